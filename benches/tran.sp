@@ -1,0 +1,22 @@
+* fc_ota unity-gain follower slew bench
+* Slew rate is the slope between 20 % and 80 % of the 0.45 V to 0.75 V step.
+
+xdut vdd vss inp out out ibias fc_ota
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd ibias 10u
+vin inp 0 pulse(0.45 0.75 100n 100p 100p 400n 1u)
+cload out 0 2p
+
+.control
+tran 50p 1u
+meas tran t_rise_20 when v(out)=0.51 rise=1
+meas tran t_rise_80 when v(out)=0.69 rise=1
+meas tran t_fall_80 when v(out)=0.69 fall=1
+meas tran t_fall_20 when v(out)=0.51 fall=1
+let slew_rise_vus = 0.18 / (t_rise_80 - t_rise_20) / 1e6
+let slew_fall_vus = 0.18 / (t_fall_20 - t_fall_80) / 1e6
+print slew_rise_vus
+print slew_fall_vus
+.endc
+.end

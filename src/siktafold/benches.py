@@ -1,0 +1,51 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 27),
+    "ss": Corner("ss", "ss", 1.2, 27),
+    "ff": Corner("ff", "ff", 1.2, 27),
+    "sf": Corner("sf", "sf", 1.2, 27),
+    "fs": Corner("fs", "fs", 1.2, 27),
+    "ss_hot": Corner("ss_hot", "ss", 1.08, 125),
+    "ff_cold": Corner("ff_cold", "ff", 1.32, -40),
+}
+
+FIGURES = {
+    "ac": ("gain_db", "gbw_mhz", "pm_deg"),
+    "tran": ("slew_rise_vus", "slew_fall_vus"),
+    "op": ("idd_ua", "vos_mv"),
+    "noise": ("vn_1mhz_nv",),
+}
+
+
+def deck_path(bench, root=ROOT):
+    return Path(root) / "benches" / f"{bench}.sp"
+
+
+def run_bench(bench, netlist, corner, folder, seed=None, deck_text=None, expected=None):
+    """One bench at one corner on a cell netlist, in its own folder."""
+    corner = CORNERS[corner] if isinstance(corner, str) else corner
+    text = deck_text if deck_text is not None else deck_path(bench).read_text()
+    head = spice.header(corner.process, corner.vdd, corner.temp,
+                        mismatch=seed is not None, seed=seed, cells=[netlist])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "conditions.toml").write_text(
+        f'bench = "{bench}"\ncorner = "{corner.name}"\nprocess = "{corner.process}"\n'
+        f"vdd = {corner.vdd}\ntemp = {corner.temp}\nseed = {seed if seed is not None else -1}\n")
+    wanted = FIGURES.get(bench, ()) if expected is None else expected
+    return spice.run(spice.compose(text, head), folder, expected=wanted)

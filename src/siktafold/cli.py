@@ -1,0 +1,110 @@
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import netlist, sizes
+from .errors import SiktaError
+from .topologies import fc_ota
+
+TOPOLOGIES = {"fc_ota": fc_ota}
+
+
+def project_root():
+    here = Path.cwd()
+    for folder in (here, *here.parents):
+        if (folder / "pyproject.toml").is_file() and (folder / "designs").is_dir():
+            return folder
+    return here
+
+
+def topology(name):
+    if name not in TOPOLOGIES:
+        raise SiktaError(f"unknown cell {name!r}; known: {', '.join(TOPOLOGIES)}")
+    return TOPOLOGIES[name]
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".part")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+def sizes_path(root, cell, built):
+    if built:
+        return root / "build" / cell / "sizes.toml"
+    return root / "designs" / cell / "sizes.toml"
+
+
+def command_netlist(args):
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
+    table = sizes.load(source, cell)
+    shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
+    target = root / "build" / "cells" / f"{args.cell}.spice"
+    write(target, netlist.write_subckt(cell, table, shown))
+    print(f"wrote {target.relative_to(root)}")
+
+
+def command_layout(args):
+    from .layout import fc_ota as drawing
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
+    table = sizes.load(source, cell)
+    target = root / "build" / "gds" / f"{args.cell}.gds"
+    drawing.write_gds(table, target)
+    print(f"wrote {target.relative_to(root)}")
+
+
+UPDATES = {
+    "cells/{cell}.spice": "build/cells/{cell}.spice",
+}
+
+
+def command_update(args):
+    root = project_root()
+    topology(args.cell)
+    pairs = []
+    for committed, built in UPDATES.items():
+        source = root / built.format(cell=args.cell)
+        if not source.is_file():
+            raise SiktaError(f"{source.relative_to(root)} is not built; run the stage that writes it")
+        pairs.append((source, root / committed.format(cell=args.cell)))
+    for source, target in pairs:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
+        print(f"{source.relative_to(root)} -> {target.relative_to(root)}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="siktafold", description="Amplifier sizing on IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("netlist", help="write build/cells/CELL.spice from the sizes")
+    step.add_argument("cell")
+    step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
+    step.set_defaults(run=command_netlist)
+
+    step = commands.add_parser("layout", help="write build/gds/CELL.gds from the sizes")
+    step.add_argument("cell")
+    step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
+    step.set_defaults(run=command_layout)
+
+    step = commands.add_parser("update", help="copy built files over the committed ones")
+    step.add_argument("cell")
+    step.set_defaults(run=command_update)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except SiktaError as error:
+        print(f"siktafold: error: {error}", file=sys.stderr)
+        return 2
+    return 0
