@@ -14,10 +14,12 @@ cac inn 0 1e9
 cload out 0 2p
 
 .control
+op
+let out_level_v = v(out)
+print out_level_v
 ac dec 40 1 10g
 let gain = db(v(out))
 meas ac gain_swing_db find gain at=10
-let vout_v = v(out)[0]
 print gain_swing_db
 .endc
 .end

@@ -10,10 +10,12 @@ cload out 0 2p
 
 .control
 tran 50p 1u
-meas tran t_rise_20 when v(out)=0.51 rise=1
-meas tran t_rise_80 when v(out)=0.69 rise=1
-meas tran t_fall_80 when v(out)=0.69 fall=1
-meas tran t_fall_20 when v(out)=0.51 fall=1
+* Each edge is searched from its own input step on, so ringing after the rising
+* edge is never taken for the falling one.
+meas tran t_rise_20 when v(out)=0.51 rise=1 td=100n
+meas tran t_rise_80 when v(out)=0.69 rise=1 td=100n
+meas tran t_fall_80 when v(out)=0.69 fall=1 td=500n
+meas tran t_fall_20 when v(out)=0.51 fall=1 td=500n
 let slew_rise_vus = 0.18 / (t_rise_80 - t_rise_20) / 1e6
 let slew_fall_vus = 0.18 / (t_fall_20 - t_fall_80) / 1e6
 print slew_rise_vus

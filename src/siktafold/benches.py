@@ -29,6 +29,7 @@ FIGURES = {
     "tran": ("slew_rise_vus", "slew_fall_vus"),
     "op": ("idd_ua", "vos_mv"),
     "noise": ("vn_1mhz_nv",),
+    "ac_swing": ("gain_swing_db", "out_level_v"),
 }
 
 
@@ -36,16 +37,18 @@ def deck_path(bench, root=ROOT):
     return Path(root) / "benches" / f"{bench}.sp"
 
 
-def run_bench(bench, netlist, corner, folder, seed=None, deck_text=None, expected=None):
+def run_bench(bench, netlist, corner, folder, seed=None, deck_text=None, expected=None,
+              params=None):
     """One bench at one corner on a cell netlist, in its own folder."""
     corner = CORNERS[corner] if isinstance(corner, str) else corner
     text = deck_text if deck_text is not None else deck_path(bench).read_text()
     head = spice.header(corner.process, corner.vdd, corner.temp,
-                        mismatch=seed is not None, seed=seed, cells=[netlist])
+                        mismatch=seed is not None, seed=seed, cells=[netlist], params=params)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "conditions.toml").write_text(
         f'bench = "{bench}"\ncorner = "{corner.name}"\nprocess = "{corner.process}"\n'
-        f"vdd = {corner.vdd}\ntemp = {corner.temp}\nseed = {seed if seed is not None else -1}\n")
+        f"vdd = {corner.vdd}\ntemp = {corner.temp}\nseed = {seed if seed is not None else -1}\n"
+        + "".join(f"{name} = {value}\n" for name, value in (params or {}).items()))
     wanted = FIGURES.get(bench, ()) if expected is None else expected
     return spice.run(spice.compose(text, head), folder, expected=wanted)

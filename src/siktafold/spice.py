@@ -11,6 +11,8 @@ KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILED_MEASURE = re.compile(r"meas\w*\s.*failed|measure.*failed|Error: measure", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
+DROPPED = re.compile(r"ignored|not a valid|unknown (model|subckt|device|parameter)|"
+                     r"could not find", re.IGNORECASE)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -30,7 +32,7 @@ def environment():
     return env
 
 
-def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=None, cells=()):
+def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=None, cells=(), params=None):
     """Model, supply and temperature lines that signoff would supply to a bench deck."""
     if process not in CORNERS:
         raise BenchError(f"process corner {process!r} is not one of {', '.join(CORNERS)}")
@@ -38,6 +40,7 @@ def header(process="tt", vdd=1.2, temp=27, mismatch=False, seed=None, cells=()):
     lines = [f".lib cornerMOSlv.lib {section}",
              f".param vdd={vdd:g}",
              f".temp {temp:g}"]
+    lines += [f".param {name}={value:g}" for name, value in (params or {}).items()]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
@@ -79,15 +82,19 @@ def parse(log, expected=(), where="run", returncode=0):
             raise BenchError(f"{where}: a measure failed: {line.strip()}")
         if ERROR.search(line) and "warning" not in line.lower():
             raise BenchError(f"{where}: ngspice error: {line.strip()}")
+        # ngspice drops a line it can't read with no more than a warning and simulates the rest
+        if DROPPED.search(line):
+            raise BenchError(f"{where}: ngspice dropped part of the deck: {line.strip()}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
+        name, text = match.groups()
         try:
-            figures[match.group(1)] = float(match.group(2))
+            figures[name] = float(text)
         except ValueError:
-            continue
+            raise BenchError(f"{where}: figure {name} has no number: {line.strip()}") from None
     for name in expected:
         if name not in figures:
             raise BenchError(f"{where}: figure {name} is missing")

@@ -1,0 +1,302 @@
+import math
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from siktafold import benches, spice
+from siktafold.errors import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = ROOT / "cells" / "fc_ota.spice"
+CLOAD = 2e-12
+IREF = 10e-6
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# IDEAL MODELS
+GM = 1e-3
+RLOAD = 1e6
+FIRST_POLE = 10e3
+SECOND_POLE = 30e6
+DRAW = 250e-6
+
+
+def two_poles_cell(second_pole=SECOND_POLE):
+    return f"""\
+.subckt fc_ota vdd vss inp inn out ibias
+gin vss first inp inn {GM:g}
+rfirst first vss {RLOAD:g}
+cfirst first vss {1 / (2 * math.pi * RLOAD * FIRST_POLE):g}
+ebuffer split vss first vss 1
+rsecond split second 1k
+csecond second vss {1 / (2 * math.pi * 1e3 * second_pole):g}
+eout out vss second vss 1
+idraw vdd vss {DRAW:g}
+rbias ibias vss 10k
+.ends fc_ota
+"""
+
+
+BELOW_UNITY = """\
+.subckt fc_ota vdd vss inp inn out ibias
+gin vss out inp inn 1u
+rout out vss 100k
+rbias ibias vss 10k
+.ends fc_ota
+"""
+
+RISE_LIMIT = 150e-6
+FALL_LIMIT = 100e-6
+
+CURRENT_LIMITED = f"""\
+.subckt fc_ota vdd vss inp inn out ibias
+bout vss out i = min(max(10m * (v(inp) - v(inn)), {-FALL_LIMIT:g}), {RISE_LIMIT:g})
+rout out vss 1G
+rbias ibias vss 10k
+.ends fc_ota
+"""
+
+RSERIES = 10e3
+
+NOISY_FOLLOWER = f"""\
+.subckt fc_ota vdd vss inp inn out ibias
+rseries inp sense {RSERIES:g}
+eout out vss sense vss 1
+rbias ibias vss 10k
+.ends fc_ota
+"""
+
+# Small-signal gain 100 * out / 0.6 grows with the output level, so a shift
+# applied with the wrong sign reads the gain at the other end of the range.
+EXPONENTIAL = """\
+.subckt fc_ota vdd vss inp inn out ibias
+bout out vss v = 0.6 * exp(min(100 * (v(inp) - v(inn)) / 0.6, 5))
+rbias ibias vss 10k
+.ends fc_ota
+"""
+
+# LOGS
+CLEAN = """\
+Circuit: * fc_ota open-loop ac bench
+No. of Data Rows : 401
+gain_db             =  5.339094e+01
+gain_db = 5.339094e+01
+gbw_mhz = 1.204028e+02
+pm_deg = 6.349170e+01
+Note: Simulation executed from .control section
+"""
+
+EXPECTED = benches.FIGURES["ac"]
+
+
+def deck(bench):
+    return benches.deck_path(bench).read_text()
+
+
+def swap(text, old, new):
+    assert old in text, f"{old!r} not in the bench deck"
+    return text.replace(old, new, 1)
+
+
+def model(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ideal.spice"
+    path.write_text(text)
+    return path
+
+
+def probe(names):
+    """Test copy of the op bench that also prints the given vectors."""
+    lines = [f"let {name} = {vector}\nprint {name}" for name, vector in names.items()]
+    return swap(deck("op"), ".endc", "\n".join(lines) + "\n.endc")
+
+
+def device(name, parameter, kind="nmos"):
+    return f"@n.xdut.x{name}.nsg13_lv_{kind}[{parameter}]"
+
+
+# PARSING
+def test_clean_log_returns_numbers():
+    figures = spice.parse(CLEAN, EXPECTED)
+    assert figures["gain_db"] == pytest.approx(53.39094)
+    assert figures["gbw_mhz"] == pytest.approx(120.4028)
+    assert figures["pm_deg"] == pytest.approx(63.4917)
+
+
+@pytest.mark.parametrize("log", [
+    CLEAN + " meas ac ugf when gain=0 failed!\n",
+    CLEAN + "Error: measure  ugf  when(WHEN) : out of interval\n",
+    CLEAN + "Error on line 11 or its substitute:\n",
+    CLEAN.replace("pm_deg = 6.349170e+01\n", ""),
+    CLEAN.replace("pm_deg = 6.349170e+01", "pm_deg = nan"),
+    CLEAN.replace("pm_deg = 6.349170e+01", "pm_deg = -inf"),
+    CLEAN.replace("pm_deg = 6.349170e+01", "pm_deg = 6.34.9e+01"),
+], ids=["failed_measure", "measure_error", "error_line", "missing", "nan", "inf", "garbled"])
+def test_bad_log_raises(log):
+    with pytest.raises(BenchError):
+        spice.parse(log, EXPECTED)
+
+
+def test_nonzero_exit_raises():
+    with pytest.raises(BenchError, match="status 1"):
+        spice.parse(CLEAN, EXPECTED, returncode=1)
+
+
+# FAILING RUNS
+def test_garbled_deck_fails(tmp_path):
+    text = swap(deck("ac"), "cload out 0 2p", "cload out 0 2p\n.foo bar")
+    with pytest.raises(BenchError):
+        benches.run_bench("ac", CELL, "tt", tmp_path, deck_text=text)
+
+
+def test_dropped_element_line_fails(tmp_path):
+    text = swap(deck("ac"), "cload out 0 2p", "cload out 0 2p\nr9 out")
+    with pytest.raises(BenchError):
+        benches.run_bench("ac", CELL, "tt", tmp_path, deck_text=text)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="not found"):
+        spice.run(deck("op"), tmp_path / "run", expected=benches.FIGURES["op"])
+
+
+def test_named_ngspice_absent_fails(tmp_path):
+    with pytest.raises(BenchError, match="not found"):
+        spice.run(deck("op"), tmp_path, expected=benches.FIGURES["op"], ngspice="no-such-ngspice")
+
+
+def test_no_unity_crossing_fails(tmp_path):
+    cell = model(tmp_path, BELOW_UNITY)
+    with pytest.raises(BenchError, match="ugf"):
+        benches.run_bench("ac", cell, "tt", tmp_path / "run")
+
+
+# IDEAL MODELS AGAINST HAND FIGURES
+def two_poles(frequency):
+    return RLOAD * GM / abs((1 + 1j * frequency / FIRST_POLE) * (1 + 1j * frequency / SECOND_POLE))
+
+
+def test_ac_figures_of_two_poles(tmp_path):
+    cell = model(tmp_path, two_poles_cell())
+    figures = benches.run_bench("ac", cell, "tt", tmp_path / "run")
+
+    unity = brentq(lambda frequency: two_poles(frequency) - 1, FIRST_POLE, 10 * SECOND_POLE)
+    margin = 180 - math.degrees(math.atan(unity / FIRST_POLE) + math.atan(unity / SECOND_POLE))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(two_poles(10)), abs=0.01)
+    assert figures["gbw_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1)
+
+
+def test_op_figures_of_two_poles(tmp_path):
+    cell = model(tmp_path, two_poles_cell())
+    figures = benches.run_bench("op", cell, "tt", tmp_path / "run")
+
+    gain = GM * RLOAD
+    assert figures["idd_ua"] == pytest.approx((DRAW + IREF) * 1e6, rel=1e-4)
+    assert figures["vos_mv"] == pytest.approx(-0.6 / (1 + gain) * 1e3, abs=1e-3)
+
+
+def test_slew_edges_of_current_limit(tmp_path):
+    cell = model(tmp_path, CURRENT_LIMITED)
+    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run")
+
+    assert figures["slew_rise_vus"] == pytest.approx(RISE_LIMIT / CLOAD / 1e6, rel=0.01)
+    assert figures["slew_fall_vus"] == pytest.approx(FALL_LIMIT / CLOAD / 1e6, rel=0.01)
+
+
+def test_slew_fall_taken_on_falling_edge(tmp_path):
+    cell = model(tmp_path, two_poles_cell(second_pole=2e6))
+    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run")
+
+    assert figures["t_fall_80"] > 500e-9
+
+
+def test_noise_of_series_resistor(tmp_path):
+    cell = model(tmp_path, NOISY_FOLLOWER)
+    figures = benches.run_bench("noise", cell, "tt", tmp_path / "run")
+
+    density = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) * RSERIES)
+    assert figures["vn_1mhz_nv"] == pytest.approx(density * 1e9, rel=0.01)
+
+
+# The ac linearization is taken one Newton step before the converged op, which at
+# the default reltol puts 0.04 dB on this steep model; tighten reltol to compare at 0.01 dB.
+@pytest.mark.parametrize("vout", [0.3, 0.9])
+def test_swing_gain_follows_output_level(tmp_path, vout):
+    cell = model(tmp_path, EXPONENTIAL)
+    text = spice.compose(deck("ac_swing"), ".option reltol=1e-6")
+    figures = benches.run_bench("ac_swing", cell, "tt", tmp_path / "run", deck_text=text,
+                                params={"vout": vout})
+
+    out = brentq(lambda level: 0.6 * math.exp(100 * (vout - level) / 0.6) - level, 0.01, 1.2)
+    assert figures["gain_swing_db"] == pytest.approx(20 * math.log10(100 * out / 0.6), abs=0.01)
+    assert figures["out_level_v"] == pytest.approx(out, abs=1e-4)
+
+
+# FC_OTA AT TT
+@pytest.fixture(scope="module")
+def cell_op(tmp_path_factory):
+    names = {"min1_gm": device("min1", "gm"), "mtail_ids": device("mtail", "ids")}
+    for name in ("msrc1", "msrc2", "mb3", "mb5", "mb6"):
+        names[f"{name}_ise"] = device(name, "ise", "pmos")
+    for name, kind in (("mpc2", "pmos"), ("mnc2", "nmos")):
+        for parameter in ("cdd", "cjd", "cgdol"):
+            names[f"{name}_{parameter}"] = device(name, parameter, kind)
+    folder = tmp_path_factory.mktemp("op")
+    return benches.run_bench("op", CELL, "tt", folder, deck_text=probe(names),
+                             expected=benches.FIGURES["op"] + tuple(names))
+
+
+@pytest.fixture(scope="module")
+def cell_ac(tmp_path_factory):
+    return benches.run_bench("ac", CELL, "tt", tmp_path_factory.mktemp("ac"))
+
+
+def output_capacitance(op):
+    return CLOAD + sum(op[f"{name}_{parameter}"] for name in ("mpc2", "mnc2")
+                       for parameter in ("cdd", "cjd", "cgdol"))
+
+
+def test_cell_gbw_against_input_gm(cell_op, cell_ac):
+    estimate = cell_op["min1_gm"] / (2 * math.pi * output_capacitance(cell_op))
+    assert cell_ac["gbw_mhz"] == pytest.approx(estimate / 1e6, rel=0.25)
+
+
+# The edges differ by a few percent: on the rise the stepped input holds the tail
+# node, on the fall the tail node follows the slewing output down towards MTAIL's
+# vdss, so MTAIL carries less and its node capacitance takes part of the current.
+def test_cell_slew_against_tail_current(cell_op, tmp_path):
+    figures = benches.run_bench("tran", CELL, "tt", tmp_path)
+
+    estimate = cell_op["mtail_ids"] / output_capacitance(cell_op) / 1e6
+    assert figures["slew_rise_vus"] == pytest.approx(estimate, rel=0.35)
+    assert figures["slew_fall_vus"] == pytest.approx(estimate, rel=0.35)
+
+
+def test_cell_supply_current_against_branches(cell_op):
+    branches = IREF - sum(cell_op[f"{name}_ise"] for name in ("msrc1", "msrc2", "mb3", "mb5", "mb6"))
+    assert cell_op["idd_ua"] == pytest.approx(branches * 1e6, rel=0.01)
+
+
+def test_cell_offset_follows_input_source(tmp_path):
+    shifted = swap(deck("op"), "xdut vdd vss inp out out ibias fc_ota",
+                   "xdut vdd vss shifted out out ibias fc_ota\nvoffset shifted inp 2m")
+    base = benches.run_bench("op", CELL, "tt", tmp_path / "base")
+    moved = benches.run_bench("op", CELL, "tt", tmp_path / "shifted", deck_text=shifted)
+
+    assert moved["vos_mv"] - base["vos_mv"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_cell_swing_gain_at_mid_rail(cell_ac, tmp_path):
+    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, params={"vout": 0.6})
+
+    assert figures["gain_swing_db"] == pytest.approx(cell_ac["gain_db"], abs=0.1)
+
+
+@pytest.mark.parametrize("vout", [0.45, 0.75])
+def test_cell_output_held_at_level(tmp_path, vout):
+    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, params={"vout": vout})
+
+    assert figures["out_level_v"] == pytest.approx(vout, abs=5e-3)

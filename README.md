@@ -1,0 +1,57 @@
+# sikta-fold
+
+sikta-fold sizes amplifiers on IHP SG13G2 without hand iteration. It follows the two-layer
+method of "An Operational Transconductance Amplifier Sizing Methodology with Genetic
+Algorithm-Based Optimization" (sections III to V): an equation-based design plan whose process
+terms come from operating points of `sg13_lv_nmos` and `sg13_lv_pmos`, then a genetic algorithm
+under batch ngspice that moves each device group around its planned W/L.
+
+The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF. Today the repository
+carries it from a first sizing (`designs/fc_ota/sizes.toml`, worked out in
+`doc/fc_ota_first_sizing.rst`) through the schematic netlist, the benches and the layout to
+`signoff run`. The characterisation, the plan, the genetic algorithm, the study and the views
+are not built yet; `signoff/pending` lists them with every specification row that is unmet.
+
+## Set-up
+
+    make size     # netlist and layout of fc_ota from the committed sizes, into build/
+    make check    # the tests, then signoff run signoff/fc_ota.toml
+
+`make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
+packages of `requirements.txt` into `.venv`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with the kit's OSDI models | benches and characterisation |
+| KLayout (Python module `klayout.db`) with the kit's SG13_dev PCells | layout |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, rebuilt views and planted faults |
+| IHP SG13G2 under `$PDK_ROOT` | models, PCells, rule decks |
+
+`signoff` is a tool that the project needs and does not contain. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
+`signoff/pending`, which is not a sign-off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/siktafold/` | the package and its command `siktafold` |
+| `designs/fc_ota/sizes.toml` | the committed sizes of every device |
+| `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
+| `benches/` | ngspice decks: ac, tran, op, noise, and ac_swing (gain at the ends of the output range) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the first sizing, the design review table |
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `siktafold netlist fc_ota` | `build/cells/fc_ota.spice` |
+| `siktafold layout fc_ota` | `build/gds/fc_ota.gds` |
+| `siktafold update fc_ota` | copies the built schematic over `cells/fc_ota.spice` |
+
+Every command refuses a missing or garbled input with a message that names the file and the
+field, and then writes nothing.
