@@ -1,0 +1,424 @@
+import hashlib
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..errors import LayoutError
+from .rules import layer, load_kit_cells, rule, snap, snap_up
+
+KIT_LIBRARY = "SG13_dev"
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+
+# ROUTING DIMENSIONS
+WIRE = 0.29               # Metal2 tracks, Metal3 columns and via pads
+TRACK_PITCH = 0.52
+COLUMN_PITCH = 0.6
+GATE_GAP = 0.25           # strip end to gate bus
+SEGMENT_GAP = 0.4         # active to active between devices of a row
+BAR = 1.0                 # tap bar width; an ntap1 narrower than 1 um fails NBL.a
+WELL_MARGIN = 1.3         # n-well beyond the ntap bars
+BAR_JOINT = 0.3           # plain Activ where a side bar meets a cross bar
+
+
+def new_layout():
+    load_kit_cells()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def index(layout, name):
+    number, datatype = layer(name)
+    return layout.layer(number, datatype)
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def add_box(cell, name, x0, y0, x1, y1):
+    shape = box(x0, y0, x1, y1)
+    if shape.width() <= 0 or shape.height() <= 0:
+        raise LayoutError(f"empty {name} shape in cell {cell.name}: {shape}")
+    cell.shapes(index(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def place(parent, child, x, y):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def tag(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace("-", "m").replace(".", "p")
+
+
+def existing(layout, name):
+    return layout.cell(name)
+
+
+def kit_cell(layout, name, params):
+    cell = layout.create_cell(name, KIT_LIBRARY, params)
+    if cell is None:
+        raise LayoutError(f"the kit library {KIT_LIBRARY} has no PCell {name}")
+    return cell
+
+
+def micron(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+# RECTANGLE
+def rectangle(layout, name="Metal1.drawing", width=1.0, height=1.0):
+    """A box on one layer, centred on the origin."""
+    cell_name = f"rect_{name.replace('.', '_')}_{tag(width)}x{tag(height)}"
+    cell = existing(layout, cell_name)
+    if cell is None:
+        cell = layout.create_cell(cell_name)
+        add_box(cell, name, -width / 2, -height / 2, width / 2, height / 2)
+    return cell
+
+
+# VIA STACK
+def via_stack(layout, bottom="Metal1", top="Metal2", columns=1, rows=1):
+    """Cuts from one metal up to another, centred on the origin, each metal padded by 50 nm."""
+    if bottom not in METALS or top not in METALS or METALS.index(bottom) >= METALS.index(top):
+        raise LayoutError(f"no via stack from {bottom} to {top}")
+    cell_name = f"via_{bottom}_{top}_{columns}x{rows}"
+    cell = existing(layout, cell_name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(cell_name)
+    size, space, enclosure = rule("V1_a"), rule("V1_b"), rule("V1_c1")
+    pitch = size + space
+    half_x = (columns * size + (columns - 1) * space) / 2
+    half_y = (rows * size + (rows - 1) * space) / 2
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for metal in levels:
+        add_box(cell, f"{metal}.drawing", -half_x - enclosure, -half_y - enclosure,
+                half_x + enclosure, half_y + enclosure)
+    for lower, upper in zip(levels, levels[1:]):
+        for column in range(columns):
+            for row in range(rows):
+                x = -half_x + column * pitch
+                y = -half_y + row * pitch
+                add_box(cell, f"{CUTS[(lower, upper)]}.drawing", x, y, x + size, y + size)
+    return cell
+
+
+# PIN AND LABEL
+def pin(layout, metal="Metal1", net="vdd", shape=None, cell=None, text_only=False):
+    """A pin shape on the metal's pin layer and the net's name on its text layer.
+
+    Draws into the given cell, which must be the top cell for the name to be seen."""
+    shape = shape or db.DBox(-0.5, -0.5, 0.5, 0.5)
+    if cell is None:
+        kind = "label" if text_only else "pin"
+        cell_name = f"{kind}_{metal}_{net}_{tag(shape.width())}x{tag(shape.height())}"
+        cell = existing(layout, cell_name) or layout.create_cell(cell_name)
+    if not text_only:
+        add_box(cell, f"{metal}.pin", shape.left, shape.bottom, shape.right, shape.top)
+    centre = shape.center()
+    text = db.DText(net, db.DTrans(db.DVector(snap(centre.x), snap(centre.y))))
+    text.size = 0.2
+    cell.shapes(index(layout, f"{metal}.text")).insert(text)
+    return cell
+
+
+# GUARD RING
+def ring_openings(heights, bar=BAR):
+    """Lower edge of each opening of a ring, from the ring's lower edge."""
+    edges, y = [], bar
+    for height in heights:
+        edges.append(snap(y))
+        y += height + bar
+    return edges
+
+
+def guard_ring(layout, kind="ptap", width=10.0, heights=(5.0,), bar=BAR, well_margin=WELL_MARGIN):
+    """A ring of tap bars around one or more openings stacked upwards, with Metal1 over the bars.
+
+    An ntap ring also draws the n-well over all openings, beyond the bars by well_margin."""
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"no guard ring of kind {kind!r}")
+    heights = tuple(snap(height) for height in heights)
+    width = snap(width)
+    cell_name = f"{kind}_ring_{tag(width)}_{'_'.join(tag(h) for h in heights)}_{tag(bar)}"
+    cell = existing(layout, cell_name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(cell_name)
+    outer_width = width + 2 * bar
+    outer_height = sum(heights) + (len(heights) + 1) * bar
+    inset = rule("Cnt_c") + 0.01
+    tap = f"{kind}1"
+
+    bars = [0.0] + [edge + height for edge, height in zip(ring_openings(heights, bar), heights)]
+    for y in bars:
+        piece = kit_cell(layout, tap, {"w": micron(outer_width), "l": micron(bar)})
+        place(cell, piece, 0, y)
+        add_box(cell, "Metal1.drawing", inset, y + inset, outer_width - inset, y + bar - inset)
+    # The kit packs a bar's contacts close to its ends, so bars that abut put contacts of two
+    # bars closer than Cnt.b. The side bars stop short and plain Activ fills the joints.
+    joint = BAR_JOINT
+    for y, height in zip(ring_openings(heights, bar), heights):
+        piece = kit_cell(layout, tap, {"w": micron(bar), "l": micron(height - 2 * joint)})
+        for x in (0.0, outer_width - bar):
+            place(cell, piece, x, y + joint)
+            add_box(cell, "Metal1.drawing", x + inset, y - 2 * inset, x + bar - inset,
+                    y + height + 2 * inset)
+            for low in (y, y + height - joint):
+                add_box(cell, "Activ.drawing", x, low, x + bar, low + joint)
+                if kind == "ptap":
+                    grow = rule("pSD_c1")
+                    add_box(cell, "pSD.drawing", x - grow, low - grow, x + bar + grow,
+                            low + joint + grow)
+
+    if kind == "ntap":
+        add_box(cell, "NWell.drawing", -well_margin, -well_margin, outer_width + well_margin,
+                outer_height + well_margin)
+    return cell
+
+
+# DEVICE ROW
+@dataclass(frozen=True)
+class Segment:
+    device: str            # schematic name, or "dummy"
+    kind: str              # nmos or pmos
+    width: float           # finger width
+    length: float
+    fingers: int
+    strips: tuple          # net of each source or drain strip, left to right
+    gate: str
+    side: str = "top"      # gate contacts above or below the active
+
+    @property
+    def tied(self):
+        return set(self.strips) == {self.gate}
+
+
+@dataclass
+class Bus:
+    net: str
+    side: str
+    y: float
+    x0: float
+    x1: float
+    via_x: float = None
+
+
+@dataclass
+class RowPlan:
+    name: str
+    segments: tuple
+    routes: dict
+    offsets: list = field(default_factory=list)
+    strips: list = field(default_factory=list)     # (segment index, x0, x1, net)
+    gates: list = field(default_factory=list)      # (segment index, x0, x1, net, side)
+    tracks: dict = field(default_factory=dict)     # net -> y
+    spans: dict = field(default_factory=dict)      # net -> (x0, x1) of its strips
+    buses: list = field(default_factory=list)
+    width: float = 0.0
+    height: float = 0.0                            # strip region
+    top_bus: float = 0.0
+    bottom_bus: float = 0.0
+
+
+def device_cell(layout, kind, width, length, fingers):
+    if kind not in ("nmos", "pmos"):
+        raise LayoutError(f"no device kind {kind!r}")
+    return kit_cell(layout, kind, {"w": micron(width * fingers), "l": micron(length),
+                                   "ng": int(fingers)})
+
+
+def device_geometry(layout, cell):
+    """Active box, source/drain strips and gate fingers that the PCell drew."""
+    def boxes(name):
+        found = {(round(s.dbox.left, 4), round(s.dbox.bottom, 4), round(s.dbox.right, 4),
+                  round(s.dbox.top, 4)) for s in cell.shapes(index(layout, name)).each()
+                 if s.is_box() or s.is_polygon()}
+        return sorted(found)
+
+    actives = boxes("Activ.drawing")
+    active = max(actives, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    strips = [(b[0], b[2]) for b in boxes("Metal1.drawing")]
+    gates = [(b[0], b[2]) for b in boxes("GatPoly.drawing")]
+    return active, strips, gates
+
+
+def assign_slots(intervals):
+    """Greedy interval colouring: the slot of each net so that nets sharing a slot never overlap."""
+    slots = []
+    result = {}
+    for net, (x0, x1) in intervals:
+        for number, used in enumerate(slots):
+            if all(x1 + 1.0 < a or x0 - 1.0 > b for a, b in used):
+                used.append((x0, x1))
+                result[net] = number
+                break
+        else:
+            slots.append([(x0, x1)])
+            result[net] = len(slots) - 1
+    return result, len(slots)
+
+
+def plan_row(layout, name, segments, routes):
+    """Place the segments of a row left to right and work out its tracks and gate buses.
+
+    routes maps a net to the side its track leaves the row by: left, right or both; any other
+    net stays inside the row."""
+    plan = RowPlan(name, tuple(segments), dict(routes))
+    x = 0.0
+    for number, segment in enumerate(segments):
+        if len(segment.strips) != segment.fingers + 1:
+            raise LayoutError(f"row {name}: {segment.device} has {segment.fingers} fingers "
+                              f"but {len(segment.strips)} strip nets")
+        cell = device_cell(layout, segment.kind, segment.width, segment.length, segment.fingers)
+        active, strips, gates = device_geometry(layout, cell)
+        if len(strips) != segment.fingers + 1 or len(gates) != segment.fingers:
+            raise LayoutError(f"row {name}: the kit drew {len(strips)} strips and {len(gates)} "
+                              f"gates for {segment.device}")
+        offset = snap(x - active[0])
+        plan.offsets.append(offset)
+        for (x0, x1), net in zip(strips, segment.strips):
+            plan.strips.append((number, offset + x0, offset + x1, net))
+        for x0, x1 in gates:
+            plan.gates.append((number, offset + x0, offset + x1, segment.gate, segment.side))
+        x = offset + active[2] + SEGMENT_GAP
+    plan.width = snap(x - SEGMENT_GAP)
+
+    for _, x0, x1, net in plan.strips:
+        low, high = plan.spans.get(net, (x0, x1))
+        plan.spans[net] = (min(low, x0), max(high, x1))
+    order = sorted(plan.spans, key=lambda net: (routes.get(net) != "both", net))
+    intervals = []
+    for net in order:
+        x0, x1 = plan.spans[net]
+        route = routes.get(net)
+        intervals.append((net, (-math.inf if route in ("left", "both") else x0,
+                                math.inf if route in ("right", "both") else x1)))
+    slots, count = assign_slots(intervals)
+    tallest = max(segment.width for segment in segments)
+    plan.height = snap_up(max(tallest, count * TRACK_PITCH))
+    step = plan.height / count
+    for net, slot in slots.items():
+        plan.tracks[net] = snap((slot + 0.5) * step)
+
+    contact = rule("Cnt_a")
+    bus_height = contact + 2 * rule("M1_c1")
+    plan.top_bus = snap(plan.height + GATE_GAP + bus_height / 2)
+    plan.bottom_bus = snap(-GATE_GAP - bus_height / 2)
+    for side in ("top", "bottom"):
+        pieces = []
+        for number, x0, x1, net, gate_side in plan.gates:
+            if gate_side != side:
+                continue
+            segment = segments[number]
+            key = (net, number if segment.tied else None)
+            if pieces and pieces[-1][0] == key:
+                pieces[-1][1].append((x0, x1))
+            else:
+                pieces.append((key, [(x0, x1)]))
+        for (net, tied), fingers in pieces:
+            y = plan.top_bus if side == "top" else plan.bottom_bus
+            first = (fingers[0][0] + fingers[0][1]) / 2
+            last = (fingers[-1][0] + fingers[-1][1]) / 2
+            bus = Bus(net, side, y, snap(min(first - 0.2, fingers[0][0])),
+                      snap(max(last + 0.2, fingers[-1][1])))
+            if tied is not None:
+                own = [(x0, x1) for n, x0, x1, _ in plan.strips if n == tied]
+                bus.x0, bus.x1 = snap(own[0][0]), snap(own[-1][1])
+            elif net in routes:
+                bus.via_x = snap(last if routes[net] == "right" else first)
+            plan.buses.append(bus)
+    return plan
+
+
+def row_cell_name(plan):
+    digest = hashlib.sha1(repr((plan.segments, sorted(plan.routes.items()))).encode())
+    return f"row_{plan.name}_{digest.hexdigest()[:8]}"
+
+
+def device_row(layout, plan):
+    """The devices of a row with their gate contacts, strip vias and local Metal2 tracks."""
+    cell_name = row_cell_name(plan)
+    cell = existing(layout, cell_name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(cell_name)
+    contact = rule("Cnt_a")
+    poly_enclosure = rule("Cnt_d")
+    metal_endcap = rule("M1_c1")
+    contact_space = rule("Cnt_b")
+    strip_via = via_stack(layout, "Metal1", "Metal2")
+
+    # devices
+    for segment, offset in zip(plan.segments, plan.offsets):
+        device = device_cell(layout, segment.kind, segment.width, segment.length, segment.fingers)
+        place(cell, device, offset, 0.0)
+
+    # one implant over the whole PMOS row, as the kit's own implants leave notches between devices
+    implants = []
+    for segment, offset in zip(plan.segments, plan.offsets):
+        if segment.kind == "pmos":
+            device = device_cell(layout, segment.kind, segment.width, segment.length,
+                                 segment.fingers)
+            shapes = device.shapes(index(layout, "pSD.drawing"))
+            implants += [shape.dbox.moved(offset, 0.0) for shape in shapes.each()]
+    if len(implants) > 1:
+        left = min(shape.left for shape in implants)
+        right = max(shape.right for shape in implants)
+        add_box(cell, "pSD.drawing", left, min(shape.bottom for shape in implants), right,
+                max(shape.top for shape in implants))
+
+    # strips up to the track region, and to the gate bus on a tied dummy
+    for number, x0, x1, net in plan.strips:
+        segment = plan.segments[number]
+        low, high = 0.0, plan.height
+        if segment.tied:
+            if segment.side == "top":
+                high = plan.top_bus + (contact / 2 + metal_endcap)
+            else:
+                low = plan.bottom_bus - (contact / 2 + metal_endcap)
+        if low < 0.0:
+            add_box(cell, "Metal1.drawing", x0, low, x1, 0.0)
+        if high > segment.width:
+            add_box(cell, "Metal1.drawing", x0, segment.width, x1, high)
+        if net in plan.tracks:
+            place(cell, strip_via, (x0 + x1) / 2, plan.tracks[net])
+
+    # tracks over the strips
+    half = WIRE / 2
+    for net, (x0, x1) in plan.spans.items():
+        add_box(cell, "Metal2.drawing", x0 - 0.07, plan.tracks[net] - half, x1 + 0.07,
+                plan.tracks[net] + half)
+
+    # gate contacts and buses
+    for number, x0, x1, net, side in plan.gates:
+        segment = plan.segments[number]
+        y = plan.top_bus if side == "top" else plan.bottom_bus
+        sign = 1 if side == "top" else -1
+        edge = segment.width if side == "top" else 0.0
+        far = y + sign * (contact / 2 + poly_enclosure)
+        near = y - sign * (contact / 2 + poly_enclosure)
+        add_box(cell, "GatPoly.drawing", x0, edge, x1, far)
+        centre = (x0 + x1) / 2
+        pad_half = max((x1 - x0) / 2, contact / 2 + poly_enclosure)
+        add_box(cell, "GatPoly.drawing", centre - pad_half, near, centre + pad_half, far)
+        room = x1 - x0 - 2 * poly_enclosure + contact_space
+        count = max(1, int(room // (contact + contact_space)))
+        run = count * contact + (count - 1) * contact_space
+        for k in range(count):
+            left = centre - run / 2 + k * (contact + contact_space)
+            add_box(cell, "Cont.drawing", left, y - contact / 2, left + contact, y + contact / 2)
+    bus_half = contact / 2 + metal_endcap
+    bus_via = via_stack(layout, "Metal1", "Metal2")
+    for bus in plan.buses:
+        add_box(cell, "Metal1.drawing", bus.x0, bus.y - bus_half, bus.x1, bus.y + bus_half)
+        if bus.via_x is not None:
+            place(cell, bus_via, bus.via_x, bus.y)
+    return cell

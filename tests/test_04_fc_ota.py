@@ -1,0 +1,171 @@
+import dataclasses
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from siktafold import sizes
+from siktafold.errors import LayoutError
+from siktafold.layout import fc_ota as drawing
+from siktafold.layout import readback
+from siktafold.layout.rules import layer
+from siktafold.topologies import fc_ota as topology
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
+SIZES = {
+    "committed": ROOT / "designs" / "fc_ota" / "sizes.toml",
+    "other": CASES / "sizes_other.toml",
+}
+PIN_METALS = ("Metal1", "Metal2", "Metal3")
+
+
+@pytest.fixture(scope="module", params=sorted(SIZES))
+def built(request, tmp_path_factory):
+    table = sizes.load(SIZES[request.param], topology)
+    path = tmp_path_factory.mktemp(request.param) / "fc_ota.gds"
+    drawing.write_gds(table, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return table, layout, path
+
+
+def region(layout, name):
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index))
+
+
+def top_texts(layout, name):
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return []
+    return [shape.text for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
+
+
+def gate_nets(layout):
+    """Each gate area (GatPoly over Activ) with the name of the net on its poly."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    names = {}
+    for name in ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
+                 "Metal2.drawing", "Via2.drawing", "Metal3.drawing"):
+        number, datatype = layer(name)
+        names[name] = extractor.make_polygon_layer(layout.layer(number, datatype), name)
+    for metal in PIN_METALS:
+        number, datatype = layer(f"{metal}.text")
+        texts = extractor.make_text_layer(layout.layer(number, datatype), f"{metal}.text")
+        extractor.connect(names[f"{metal}.drawing"], texts)
+    stack = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
+             "Metal2.drawing", "Via2.drawing", "Metal3.drawing")
+    for name in stack:
+        extractor.connect(names[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(names[lower], names[upper])
+    extractor.extract_netlist()
+
+    gates = region(layout, "GatPoly.drawing") & region(layout, "Activ.drawing")
+    found = []
+    for polygon in gates.each():
+        centre = polygon.bbox().center()
+        net = extractor.probe_net(names["GatPoly.drawing"], centre)
+        found.append((net.name if net is not None else None, polygon))
+    return found
+
+
+def test_all_pins_labelled_in_top_cell(built):
+    _, layout, _ = built
+    for pin in topology.PINS:
+        placed = False
+        for metal in PIN_METALS:
+            for text in top_texts(layout, f"{metal}.text"):
+                if text.string != pin.name:
+                    continue
+                point = db.Point(text.x, text.y)
+                pins = region(layout, f"{metal}.pin")
+                wires = region(layout, f"{metal}.drawing")
+                probe = db.Region(db.Box(point, point).enlarged(1))
+                placed = placed or (not (pins & probe).is_empty()
+                                    and not (wires & probe).is_empty())
+        assert placed, f"no pin shape with the label {pin.name} on metal in the top cell"
+
+
+def test_input_pair_common_centroid(built):
+    table, layout, _ = built
+    gates = gate_nets(layout)
+    halves = {}
+    for net, polygon in gates:
+        if net in ("inp", "inn"):
+            halves.setdefault(net, []).append(polygon)
+    fingers = table["MIN1"].fingers
+    assert len(halves.get("inp", [])) == fingers and len(halves.get("inn", [])) == fingers
+
+    def centroid(polygons):
+        xs = [polygon.bbox().center().x for polygon in polygons]
+        ys = [polygon.bbox().center().y for polygon in polygons]
+        return sum(xs) / len(xs) * layout.dbu, sum(ys) / len(ys) * layout.dbu
+
+    first, second = centroid(halves["inp"]), centroid(halves["inn"])
+    assert abs(first[0] - second[0]) <= 0.005 and abs(first[1] - second[1]) <= 0.005, \
+        f"centroids of MIN1 {first} and MIN2 {second} differ"
+
+
+def test_gate_area_matches_sizes(built):
+    table, layout, _ = built
+    area = {}
+    for net, polygon in gate_nets(layout):
+        area[net] = area.get(net, 0) + polygon.area() * layout.dbu ** 2
+    for name in ("MIN1", "MIN2"):
+        entry, size = topology.device(name), table[name]
+        assert area[entry.gate] == pytest.approx(size.w * size.l, rel=1e-6)
+
+
+def test_garbled_sizes_fail_and_write_nothing(tmp_path):
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / "designs").mkdir()
+    garbled = CASES / "sizes_garbled.toml"
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run([sys.executable, "-m", "siktafold", "layout", "fc_ota", "--sizes",
+                          str(garbled)], cwd=tmp_path, env=environment, capture_output=True,
+                         text=True)
+    assert run.returncode != 0
+    assert str(garbled) in run.stderr
+    assert not (tmp_path / "build" / "gds" / "fc_ota.gds").exists()
+
+
+def test_sizes_cases_exist():
+    for path in (*SIZES.values(), CASES / "sizes_garbled.toml"):
+        assert path.is_file(), f"{path} is missing"
+
+
+def test_fingers_read_back(built):
+    table, _, path = built
+    assert readback.compare(readback.extract_fingers(path), table, topology) == []
+
+
+def test_readback_sees_other_finger_count(built):
+    table, _, path = built
+    size = table["MIN1"]
+    other = dataclasses.replace(size, finger_width=size.finger_width / 2, fingers=size.fingers * 2)
+    assert other.w == size.w
+    changed = dict(table, MIN1=other, MIN2=other)
+    problems = readback.compare(readback.extract_fingers(path), changed, topology)
+    assert any(problem.startswith("MIN1:") for problem in problems)
+    assert any(problem.startswith("MIN2:") for problem in problems)
+    with pytest.raises(LayoutError):
+        readback.check(path, changed, topology)
+
+
+def test_readback_refuses_missing_or_garbled_layout(tmp_path, built):
+    table = built[0]
+    with pytest.raises(LayoutError, match="no such layout"):
+        readback.check(tmp_path / "absent.gds", table, topology)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"this is no layout\n" * 10)
+    with pytest.raises(LayoutError, match="garbled.gds"):
+        readback.check(garbled, table, topology)
