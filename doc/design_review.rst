@@ -44,8 +44,12 @@ Findings of the first round
    * - O6
      - Each group has a finger width, kept between 0.3 um and 10 um
      - ``tests/test_01_sizes.py`` (both width bounds, the 10 nm grid). The characterisation
-       test of current density at two finger widths: pending row
-       ``project:characterisation``.
+       sweeps every finger width of the sizes file, and
+       ``test_current_density_follows_finger_width_as_the_model_does`` in
+       ``tests/test_07_characterise.py`` compares the tables' current density at 2 um and
+       10 um fingers with two operating-point runs of the same 40 um drawn both ways. The
+       decoder test at both width bounds waits for the decoder: pending row
+       ``project:genetic_algorithm``.
    * - L2
      - A failed measure, an error exit or a missing or non-finite figure voids a run
      - ``siktafold.spice.parse`` and ``tests/test_05_benches.py`` (a garbled deck, ngspice
@@ -58,8 +62,12 @@ Findings of the first round
        headroom check: pending rows ``project:crossing_report`` and ``project:plan``.
    * - L4
      - K from the operating point, non-finite table values refused
-     - Waits for the characterisation and the plan: pending rows
-       ``project:characterisation`` and ``project:plan``.
+     - ``siktafold.tables`` gives K as gm^2/(2 ID W/L) and the overdrive form only as a
+       diagnostic. In ``tests/test_07_characterise.py``,
+       ``test_negative_overdrive_gives_a_finite_k`` reads a point with VGS below vth, and
+       ``test_nan_in_a_table_fails`` a table with one NaN. The full sweep shows the failing
+       case: at ss, 125 C, L = 0.5 um and gm/ID 17 the overdrive is -7 mV. The plan's use of
+       K waits for the plan: pending row ``project:plan``.
    * - L5
      - Cache key and run record hash every input
      - Waits for the genetic algorithm: pending row ``project:genetic_algorithm``.
@@ -71,3 +79,35 @@ Findings of the first round
      - Binding rows at the five process corners, extremes as stretch rows
      - The stretch rows at ss_hot and ff_cold in every ``signoff run``. The crossing report:
        pending row ``project:crossing_report``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Case
+     - What was found
+     - Where it stands
+   * - 1
+     - No bench read the gain at the ends of the output range.
+     - The case holds. ``benches/ac_swing.sp`` holds the output at 0.45 V and 0.75 V with a
+       DC source in series with the loop inductor, and the project row ``dc_gain_swing``
+       asks 54 dB there at the five corners. The first sizing gives 47.0 dB to 50.9 dB, so
+       the row is pending (``fc_ota:spec:dc_gain_swing``). Judging candidates on the same
+       bench is part of the genetic algorithm: pending row ``project:genetic_algorithm``.
+   * - 2
+     - LVS merges fingers, so a layout with the wrong finger count passes.
+     - The case holds. ``siktafold fingers fc_ota``, which ``make size`` runs after the
+       layout, reads each device's finger width and count back from the built GDS before
+       any merging and compares them with the sizes file. In ``tests/test_04_fc_ota.py``,
+       ``test_fingers_command_refuses_a_regrouped_cascode`` draws the NMOS cascodes in twice
+       the fingers at half the width, the same total width, and the command must fail;
+       ``test_readback_sees_other_finger_count`` does the same for the input pair.
+   * - 3
+     - The LEF waited for a sign-off table that needed the LEF, and a stale table could
+       reach the datasheet.
+     - Not built yet. The pending rows ``project:lef`` (the LEF from the layout alone, in a
+       stage of its own) and ``project:datasheet`` (CI fails when the committed table and
+       the fresh run differ beyond rounding) carry the rule.

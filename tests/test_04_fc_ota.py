@@ -169,3 +169,34 @@ def test_readback_refuses_missing_or_garbled_layout(tmp_path, built):
     garbled.write_bytes(b"this is no layout\n" * 10)
     with pytest.raises(LayoutError, match="garbled.gds"):
         readback.check(garbled, table, topology)
+
+
+
+def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, capsys):
+    from siktafold import cli
+
+    (tmp_path / "pyproject.toml").write_text((ROOT / "pyproject.toml").read_text())
+    (tmp_path / "designs" / "fc_ota").mkdir(parents=True)
+    committed = SIZES["committed"].read_text()
+    (tmp_path / "designs" / "fc_ota" / "sizes.toml").write_text(committed)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["layout", "fc_ota"]) == 0
+    assert cli.main(["fingers", "fc_ota"]) == 0
+
+    # the same total width of the NMOS cascodes in twice the fingers at half the width
+    table = sizes.load(SIZES["committed"], topology)
+    cascode = table["MNC1"]
+    text = committed
+    for name in ("MNC1", "MNC2"):
+        old = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
+               f"finger_width = {cascode.finger_width:g}\nfingers = {cascode.fingers}")
+        new = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
+               f"finger_width = {cascode.finger_width / 2:g}\nfingers = {cascode.fingers * 2}")
+        assert old in text
+        text = text.replace(old, new)
+    regrouped = tmp_path / "regrouped.toml"
+    regrouped.write_text(text)
+    assert cli.main(["layout", "fc_ota", "--sizes", str(regrouped)]) == 0
+    capsys.readouterr()
+    assert cli.main(["fingers", "fc_ota"]) == 2
+    assert "MNC1" in capsys.readouterr().err

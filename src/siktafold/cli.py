@@ -60,6 +60,18 @@ def command_layout(args):
     print(f"wrote {target.relative_to(root)}")
 
 
+def command_fingers(args):
+    from .layout import readback
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
+    table = sizes.load(source, cell)
+    layout = root / "build" / "gds" / f"{args.cell}.gds"
+    readback.check(layout, table, cell)
+    print(f"{layout.relative_to(root)}: finger width and count of every device match {source.name}")
+
+
 UPDATES = {
     "cells/{cell}.spice": "build/cells/{cell}.spice",
 }
@@ -80,6 +92,37 @@ def command_update(args):
         print(f"{source.relative_to(root)} -> {target.relative_to(root)}")
 
 
+def command_characterise(args):
+    import time
+
+    from . import characterise
+
+    root = project_root()
+    sweep_file = Path(args.sweep_file) if args.sweep_file else root / "designs" / "characterisation.toml"
+    jobs = characterise.load_sweep(sweep_file, args.sweep, root)
+    folder = Path(args.out) if args.out else root / "build" / "char"
+    start = time.monotonic()
+    paths, simulated = characterise.run(jobs, folder, workers=args.jobs)
+    seconds = time.monotonic() - start
+    models = characterise.model_hash()
+    points = sum(job.points for job in jobs)
+    run_name = f"sweep {args.sweep}, models {models[:8]}"
+    record = (f'sweep = "{args.sweep}"\ntables = {len(paths)}\npoints = {points}\n'
+              f"simulated_tables = {simulated}\nreused_tables = {len(paths) - simulated}\n"
+              f"seconds = {seconds:.1f}\n"
+              f'models = "{models}"\nngspice = "{characterise.ngspice_version()}"\n')
+    write(folder / "run.toml", record)
+    print(f"characterise: {len(paths)} tables, {points} points, {seconds:.1f} s, in {folder}")
+    if args.plots:
+        from . import charplots
+
+        target = Path(args.plots)
+        written = charplots.write(paths, target, run_name)
+        write(target / "run.toml", "# the run that made these figures, written by "
+                                   "siktafold characterise --plots\n" + record)
+        print(f"characterise: {len(written)} figures in {target}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="siktafold", description="Amplifier sizing on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -93,6 +136,21 @@ def parser():
     step.add_argument("cell")
     step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
     step.set_defaults(run=command_layout)
+
+    step = commands.add_parser("fingers",
+                               help="read each device's fingers back from the built GDS")
+    step.add_argument("cell")
+    step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
+    step.set_defaults(run=command_fingers)
+
+    step = commands.add_parser("characterise",
+                               help="operating-point tables of the kit's devices, in build/char")
+    step.add_argument("--sweep", default="full", help="a sweep of the sweep file (full, reduced)")
+    step.add_argument("--sweep-file", help="a sweep file other than designs/characterisation.toml")
+    step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    step.add_argument("--out", help="a table folder other than build/char")
+    step.add_argument("--plots", help="write the figures into this folder")
+    step.set_defaults(run=command_characterise)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")

@@ -12,3 +12,7 @@ class BenchError(SiktaError):
 
 class LayoutError(SiktaError):
     pass
+
+
+class CharError(SiktaError):
+    pass

@@ -16,11 +16,11 @@ DROPPED = re.compile(r"ignored|not a valid|unknown (model|subckt|device|paramete
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
-def kit_root():
+def kit_root(kit=KIT):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root) / KIT
+    path = Path(root) / kit
     if not path.is_dir():
-        raise BenchError(f"PDK_ROOT={root}: kit {KIT} not found")
+        raise BenchError(f"PDK_ROOT={root}: kit {kit} not found")
     return path
 
 

@@ -1,0 +1,224 @@
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, spice
+from .errors import CharError
+
+AXES = ("lengths", "vds", "vsb", "vgs")
+TOLERANCE = 1e-9
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """Process terms of one device at one bias, per um of width where a width enters."""
+    device: str
+    corner: str
+    temp: float
+    l: float                # um
+    finger_width: float     # um
+    vds: float
+    vsb: float
+    vgs: float
+    id_per_w: float         # A/um
+    gm_per_w: float         # S/um
+    gds_per_w: float        # S/um
+    vth: float
+    vdss: float
+    cgg_per_w: float        # F/um, intrinsic with both overlaps
+    cgd_per_w: float        # F/um, intrinsic with the drain overlap
+    cdd_per_w: float        # F/um, intrinsic with the junction and the drain overlap
+
+    @property
+    def gm_id(self):
+        return self.gm_per_w / self.id_per_w
+
+    @property
+    def va(self):
+        return self.id_per_w / self.gds_per_w
+
+    @property
+    def intrinsic_gain(self):
+        return self.gm_per_w / self.gds_per_w
+
+    @property
+    def k(self):
+        """K = gm^2 / (2 ID W/L) in A/V^2, which needs no overdrive voltage."""
+        return self.gm_per_w ** 2 * self.l / (2 * self.id_per_w)
+
+    @property
+    def k_overdrive(self):
+        """Square-law K = 2 ID / ((W/L) (VGS - vth)^2), printed as a diagnostic only.
+
+        It is meaningless near or below threshold, where the overdrive is about zero."""
+        overdrive = self.vgs - self.vth
+        if overdrive == 0:
+            return math.inf
+        return 2 * self.id_per_w * self.l / overdrive ** 2
+
+
+class Table:
+    def __init__(self, path, models):
+        self.path = Path(path)
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                fields = {name: data[name] for name in data.files}
+        except Exception as error:
+            raise CharError(f"{self.path}: not a readable table ({error})") from None
+        needed = ("models", "device", "corner", "temp", "finger_width", *AXES,
+                  *characterise.QUANTITIES)
+        for name in needed:
+            if name not in fields:
+                raise CharError(f"{self.path}: field {name} is missing")
+        if str(fields["models"]) != models:
+            raise CharError(f"{self.path}: made from other model files than the kit's "
+                            f"(hash {str(fields['models'])[:12]} against {models[:12]}); "
+                            f"run siktafold characterise again")
+        self.device = str(fields["device"])
+        self.corner = str(fields["corner"])
+        self.temp = float(fields["temp"])
+        self.finger_width = float(fields["finger_width"])
+        self.axes = {name: np.asarray(fields[name], dtype=float) for name in AXES}
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        self.data = {}
+        for quantity in characterise.QUANTITIES:
+            array = np.asarray(fields[quantity], dtype=float)
+            if array.shape != shape:
+                raise CharError(f"{self.path}: {quantity} has shape {array.shape}, "
+                                f"expected {shape}")
+            bad = np.argwhere(~np.isfinite(array))
+            if len(bad):
+                li, di, bi, gi = bad[0]
+                raise CharError(f"{self.path}: {quantity} is not finite at "
+                                f"L = {self.axes['lengths'][li]:g} um, "
+                                f"VDS = {self.axes['vds'][di]:g} V, "
+                                f"VSB = {self.axes['vsb'][bi]:g} V, "
+                                f"VGS = {self.axes['vgs'][gi]:g} V")
+            self.data[quantity] = array
+        self.width = self.finger_width * int(fields.get("fingers", 1))
+
+
+class Tables:
+    """The characterisation tables of one folder, checked against the kit's model files."""
+
+    def __init__(self, folder, kit=spice.KIT):
+        self.folder = Path(folder)
+        paths = sorted(self.folder.glob("*.npz"))
+        paths = [path for path in paths if not path.name.endswith(".part.npz")]
+        if not paths:
+            raise CharError(f"{self.folder}: no tables; run siktafold characterise")
+        models = characterise.model_hash(kit)
+        self.tables = [Table(path, models) for path in paths]
+
+    def _tables(self, device, corner, temp):
+        found = [table for table in self.tables if table.device == device
+                 and table.corner == corner and abs(table.temp - temp) < TOLERANCE]
+        if not found:
+            raise CharError(f"{self.folder}: no table of {device} at {corner}, {temp:g} C")
+        return sorted(found, key=lambda table: table.finger_width)
+
+    def point(self, device, corner, temp, l, finger_width, vds, vsb=0.0, vgs=None, gm_id=None):
+        """Interpolate one operating point, at a VGS or at a gm/ID on the strong side of its peak.
+
+        Length, finger width, VDS and VSB are interpolated linearly between table values,
+        and a value outside the table is refused."""
+        if (vgs is None) == (gm_id is None):
+            raise CharError("give exactly one of vgs and gm_id")
+        for name, value in (("l", l), ("finger_width", finger_width), ("vds", vds),
+                            ("vsb", vsb), ("vgs", vgs), ("gm_id", gm_id)):
+            if value is not None and not math.isfinite(value):
+                raise CharError(f"{name} = {value} is not finite")
+        tables = self._tables(device, corner, temp)
+        where = f"{device} at {corner}, {temp:g} C"
+        width_pairs = _bracket([table.finger_width for table in tables], finger_width,
+                               f"finger width {finger_width:g} um of {where}")
+        sums = dict.fromkeys(("vgs", *characterise.QUANTITIES), 0.0)
+        for wi, width_weight in width_pairs:
+            table = tables[wi]
+            axes = table.axes
+            brackets = [
+                _bracket(axes["lengths"], l, f"L = {l:g} um of {where}"),
+                _bracket(axes["vds"], vds, f"VDS = {vds:g} V of {where}"),
+                _bracket(axes["vsb"], vsb, f"VSB = {vsb:g} V of {where}"),
+            ]
+            for corner_of_cell in itertools.product(*brackets):
+                (li, lw), (di, dw), (bi, bw) = corner_of_cell
+                weight = width_weight * lw * dw * bw
+                if weight == 0:
+                    continue
+                curve = {quantity: table.data[quantity][li, di, bi, :] / (
+                    table.width if quantity not in ("vth", "vdss") else 1)
+                    for quantity in characterise.QUANTITIES}
+                at = vgs if vgs is not None else _vgs_at_gm_id(
+                    axes["vgs"], curve, gm_id, f"gm/ID = {gm_id:g} of {where}, "
+                    f"L = {axes['lengths'][li]:g} um")
+                values = _along(axes["vgs"], curve, at, f"VGS = {at:g} V of {where}")
+                sums["vgs"] += weight * at
+                for quantity, value in values.items():
+                    sums[quantity] += weight * value
+        for quantity, value in sums.items():
+            if not math.isfinite(value):
+                raise CharError(f"{where}: {quantity} is not finite at this point")
+        sums = {quantity: float(value) for quantity, value in sums.items()}
+        point = OperatingPoint(
+            device=device, corner=corner, temp=float(temp), l=float(l),
+            finger_width=float(finger_width), vds=float(vds), vsb=float(vsb),
+            vgs=sums["vgs"], id_per_w=sums["ids"], gm_per_w=sums["gm"],
+            gds_per_w=sums["gds"], vth=sums["vth"], vdss=sums["vdss"],
+            cgg_per_w=sums["cgg"] + sums["cgsol"] + sums["cgdol"],
+            cgd_per_w=sums["cgd"] + sums["cgdol"],
+            cdd_per_w=sums["cdd"] + sums["cjd"] + sums["cgdol"])
+        if not (point.id_per_w > 0 and point.gm_per_w > 0 and point.gds_per_w > 0):
+            raise CharError(f"{where}: ID, gm and gds must be positive at this point")
+        return point
+
+
+def _bracket(axis, value, what):
+    """Indices and weights of the two table values around `value`, or one exact value."""
+    axis = list(axis)
+    if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
+        raise CharError(f"{what} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+    for index, known in enumerate(axis):
+        if abs(known - value) <= TOLERANCE * max(1, abs(value)):
+            return [(index, 1.0)]
+    upper = next(index for index, known in enumerate(axis) if known > value)
+    low, high = axis[upper - 1], axis[upper]
+    fraction = (value - low) / (high - low)
+    return [(upper - 1, 1 - fraction), (upper, fraction)]
+
+
+def _along(vgs_axis, curve, vgs, what):
+    [(index, weight), *rest] = _bracket(vgs_axis, vgs, what)
+    values = {quantity: weight * array[index] for quantity, array in curve.items()}
+    for index, weight in rest:
+        for quantity, array in curve.items():
+            values[quantity] += weight * array[index]
+    return values
+
+
+def _vgs_at_gm_id(vgs_axis, curve, target, what):
+    """The VGS above the gm/ID peak where gm/ID falls to the target."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = curve["gm"] / curve["ids"]
+    valid = np.isfinite(ratio) & (curve["ids"] > 0)
+    if not valid.any():
+        raise CharError(f"{what}: the table has no conducting point")
+    peak = int(np.nanargmax(np.where(valid, ratio, -np.inf)))
+    falling = ratio[peak:]
+    if not falling[-1] <= target <= falling[0]:
+        raise CharError(f"{what} is outside the table ({falling[-1]:.3g} to {falling[0]:.3g})")
+    for offset in range(len(falling) - 1):
+        high, low = falling[offset], falling[offset + 1]
+        if high >= target >= low:
+            # the fraction at which linearly interpolated gm and ID give the target exactly
+            index = peak + offset
+            gm0, gm1 = curve["gm"][index], curve["gm"][index + 1]
+            id0, id1 = curve["ids"][index], curve["ids"][index + 1]
+            slope = (gm1 - gm0) - target * (id1 - id0)
+            fraction = 0.0 if slope == 0 else (target * id0 - gm0) / slope
+            fraction = min(max(fraction, 0.0), 1.0)
+            return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
+    raise CharError(f"{what}: gm/ID does not fall monotonically past its peak")
