@@ -4,9 +4,11 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout fingers characterise test signoff check pending clean
+.PHONY: size netlist layout fingers characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
-size: netlist layout fingers
+# The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
+# the rebuilt check, and the netlist and layout are drawn from the committed copy
+size: decode netlist layout fingers
 
 netlist:
 	$(SIKTAFOLD) netlist $(CELL)
@@ -21,15 +23,32 @@ fingers: layout
 characterise:
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)
 
+# Failed checks of the plan stay open only while signoff/pending lists them
+plan: characterise
+	$(SIKTAFOLD) plan $(CELL) --pending signoff/pending
+
+decode: plan
+	$(SIKTAFOLD) decode $(CELL) --run $(CELL)
+
+# A smoke run of the genetic algorithm at tt, 8 individuals over 2 generations; not a design
+ga-smoke: plan
+	rm -f runs/ga/$(CELL)_smoke.json
+	$(SIKTAFOLD) optimise $(CELL) --name $(CELL)_smoke --population 8 --generations 2 --corners tt
+
 test:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
+
+# The decoder's own test on its fixed vectors, run alone by the decoder_sign_cases fault
+decoder-test:
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
 signoff: size
 	signoff run signoff/$(CELL).toml
 
-# CI takes the reduced sweep by point count; `make characterise` runs the full one
-check: test
-	$(MAKE) characterise SWEEP=reduced PYTHON=$(PYTHON)
+# The plan and its tests read the full sweep, so CI runs it too
+check: characterise
+	$(MAKE) test PYTHON=$(PYTHON)
+	$(MAKE) ga-smoke PYTHON=$(PYTHON)
 	$(MAKE) signoff PYTHON=$(PYTHON)
 
 pending:

@@ -18,67 +18,89 @@ Findings of the first round
      - Covered by
    * - O1
      - SR = min(ID5, 2 Isource - ID5)/CL, every source at 1.2 ID5 or more
-     - First sizing: each source at 1.26 ID5 at tt (``doc/fc_ota_first_sizing.rst``). The tran
-       bench at every corner and over 40 mismatch samples in every ``signoff run`` (rows
-       slew_rise, slew_fall and their mismatch rows). The plan's test of the slew relation
-       waits for the plan: pending row ``project:plan``.
+     - The plan sizes every source at ``current.source_ratio`` times ID5 or more and checks
+       the ratio at the five corners (check ``source_ratio``). ``siktafold.plan.slew_current``
+       and ``test_slew_current_with_source_below_and_above_the_tail`` in
+       ``tests/test_08_plan.py``. The tran bench at every corner and over 40 mismatch samples
+       in every ``signoff run`` (rows slew_rise, slew_fall and their mismatch rows).
    * - O2
      - Bias devices keep their planned sizes in the genetic algorithm
-     - The sizes file fixes every bias device (group bias) apart from the groups. The test on
-       two chromosomes that differ only in the tail vector waits for the decoder: pending row
-       ``project:genetic_algorithm``.
+     - The decoder leaves every bias device at its planned size. In
+       ``tests/test_09_ga.py``, ``test_tail_current_follows_tail_vector`` decodes two
+       chromosomes that differ only in the tail vector and reads the simulated tail currents
+       in the decoded ratio.
    * - O3
      - Stages write under ``build/``, committed copies change only through ``siktafold update``
      - ``siktafold netlist`` writes ``build/cells/fc_ota.spice`` and ``siktafold update``
        copies it (``tests/test_02_netlist.py``); the ``[[rebuilt]]`` pair of
-       ``cells/fc_ota.spice`` in every ``signoff run``. The two decoder_sign faults wait for
-       the decoder: pending row ``project:decoder_sign``.
+       ``cells/fc_ota.spice`` in every ``signoff run``. ``siktafold decode`` writes
+       ``build/fc_ota/sizes.toml``. The decoder's fixed vectors are
+       ``test_decoder_fixed_vectors`` in ``tests/test_09_ga.py``, and
+       ``tests/faults/decoder_sign.patch`` plants the inverted sign bit.
    * - O4
      - Corrected equation 6 with the input device at the folding node
-     - First sizing: the gain estimate uses it (52.2 dB against 53.4 dB from the ac bench at
-       tt). The plan's test against the ac bench at tt and ss: pending row ``project:plan``.
+     - The plan's gain estimate uses it, with table values of gm, gmb and gds at each
+       device's own VDS. ``test_gain_estimate_against_the_ac_bench`` in
+       ``tests/test_08_plan.py`` holds it within 1.5 dB of the ac bench at tt and ss.
    * - O5
      - Cascode bias diodes at reduced W/L, sized for vdss plus 50 mV under each cascode
-     - ``siktafold.headroom`` and ``tests/test_06_headroom.py`` at the five process corners.
-       The crossings wait for the crossing report: pending row ``project:crossing_report``.
+     - The plan sizes the two cascode diodes at ``bias.pcascode_diode_ratio`` and
+       ``bias.ncascode_diode_ratio`` of the cascodes' W/L per microampere, and its headroom
+       check reads every stack device at both ends of the output range at the five corners
+       (``test_headroom_check_just_past_and_just_inside``). ``siktafold.headroom`` and
+       ``tests/test_06_headroom.py`` check the committed schematic at the five process
+       corners. The equation-only design fails the plan's check: pending row
+       ``project:plan:headroom``. The crossings wait for the crossing report: pending row
+       ``project:crossing_report``.
    * - O6
      - Each group has a finger width, kept between 0.3 um and 10 um
      - ``tests/test_01_sizes.py`` (both width bounds, the 10 nm grid). The characterisation
        sweeps every finger width of the sizes file, and
        ``test_current_density_follows_finger_width_as_the_model_does`` in
        ``tests/test_07_characterise.py`` compares the tables' current density at 2 um and
-       10 um fingers with two operating-point runs of the same 40 um drawn both ways. The
-       decoder test at both width bounds waits for the decoder: pending row
-       ``project:genetic_algorithm``.
+       10 um fingers with two operating-point runs of the same 40 um drawn both ways.
+       ``test_decoder_finger_width_bounds`` in ``tests/test_09_ga.py`` decodes at both
+       bounds. The tail and source groups deviate by finger count instead, so that each
+       stays at the finger width of its reference (``siktafold.ga.encoding``).
    * - L2
      - A failed measure, an error exit or a missing or non-finite figure voids a run
      - ``siktafold.spice.parse`` and ``tests/test_05_benches.py`` (a garbled deck, ngspice
-       absent, a deck with no unity-gain crossing). The genetic algorithm's handling of
-       failed candidates: pending row ``project:genetic_algorithm``.
+       absent, a deck with no unity-gain crossing). In ``tests/test_09_ga.py`` the same three
+       cases fail a candidate, a failed planned chromosome or generation stops the run
+       (``test_planned_chromosome_failing_stops_run``, ``test_failed_generation_stops_run``)
+       and decode refuses an infeasible best.
    * - L3
      - Headroom over the whole output range, extremes as stretch rows, crossings run
      - The project rows ``dc_gain_swing`` at 0.45 V and 0.75 V output, the stretch rows at
-       ss_hot and ff_cold in every ``signoff run``. The crossing report and the plan's
-       headroom check: pending rows ``project:crossing_report`` and ``project:plan``.
+       ss_hot and ff_cold in every ``signoff run``. The plan's headroom check at 0.45 V and
+       0.75 V, and the genetic algorithm's gain figure, which is the least of the ac gain and
+       the ac_swing gain at both ends. The crossing report: pending row
+       ``project:crossing_report``.
    * - L4
      - K from the operating point, non-finite table values refused
      - ``siktafold.tables`` gives K as gm^2/(2 ID W/L) and the overdrive form only as a
        diagnostic. In ``tests/test_07_characterise.py``,
        ``test_negative_overdrive_gives_a_finite_k`` reads a point with VGS below vth, and
        ``test_nan_in_a_table_fails`` a table with one NaN. The full sweep shows the failing
-       case: at ss, 125 C, L = 0.5 um and gm/ID 17 the overdrive is -7 mV. The plan's use of
-       K waits for the plan: pending row ``project:plan``.
+       case: at ss, 125 C, L = 0.5 um and gm/ID 17 the overdrive is -7 mV. The plan reads
+       gm/ID and ID/W directly and uses no K.
    * - L5
      - Cache key and run record hash every input
-     - Waits for the genetic algorithm: pending row ``project:genetic_algorithm``.
+     - The cache key hashes the netlist, the deck, the corner with its seed and parameters,
+       the model files and the ngspice version. In ``tests/test_09_ga.py``:
+       ``test_cache_keeps_mismatch_seeds_apart_and_misses_an_edited_bench``,
+       ``test_killed_run_resumes_to_unbroken_record`` and
+       ``test_resume_refuses_other_hashes``.
    * - B2
      - Every gm/ID stated with its corner, currents sized at the limiting corner
-     - First sizing: each gm/ID with its corner (``doc/fc_ota_first_sizing.rst``). The plan's
-       supply estimate against the op bench: pending row ``project:plan``.
+     - Every gm/ID of the design file names its corner. The plan's supply estimate is held
+       within 10 % of the op bench at tt and ff by
+       ``test_supply_estimate_against_the_op_bench`` in ``tests/test_08_plan.py``.
    * - B3
      - Binding rows at the five process corners, extremes as stretch rows
-     - The stretch rows at ss_hot and ff_cold in every ``signoff run``. The crossing report:
-       pending row ``project:crossing_report``.
+     - The stretch rows at ss_hot and ff_cold in every ``signoff run``. The plan prints its
+       estimates there, and ``test_extreme_estimates_beside_the_ac_bench`` prints them beside
+       the ac bench. The crossing report: pending row ``project:crossing_report``.
 
 Cases of the second review
 --------------------------
@@ -95,8 +117,9 @@ Cases of the second review
      - The case holds. ``benches/ac_swing.sp`` holds the output at 0.45 V and 0.75 V with a
        DC source in series with the loop inductor, and the project row ``dc_gain_swing``
        asks 54 dB there at the five corners. The first sizing gives 47.0 dB to 50.9 dB, so
-       the row is pending (``fc_ota:spec:dc_gain_swing``). Judging candidates on the same
-       bench is part of the genetic algorithm: pending row ``project:genetic_algorithm``.
+       the row is pending (``fc_ota:spec:dc_gain_swing``). The genetic algorithm judges each
+       candidate's gain as the least of the ac gain and the ac_swing gain at both ends, and
+       the plan checks the headroom of every stack device at both ends.
    * - 2
      - LVS merges fingers, so a layout with the wrong finger count passes.
      - The case holds. ``siktafold fingers fc_ota``, which ``make size`` runs after the

@@ -194,10 +194,11 @@ def test_garbled_wrdata_output_fails(tmp_path):
     (tmp_path / "cut.txt").write_text(header + "\n0.1 " + "1e-6 " * 5 + "\n")
     with pytest.raises(CharError, match="line 2 has"):
         characterise.read_columns(tmp_path / "cut.txt", 1)
-    (tmp_path / "word.txt").write_text(header + "\n0.1 " + "1e-6 " * 10 + "nan?\n")
+    count = len(characterise.QUANTITIES)
+    (tmp_path / "word.txt").write_text(header + "\n0.1 " + "1e-6 " * (count - 1) + "nan?\n")
     with pytest.raises(CharError, match="not numeric"):
         characterise.read_columns(tmp_path / "word.txt", 1)
-    (tmp_path / "nan.txt").write_text(header + "\n0.1 " + "1e-6 " * 10 + "nan\n")
+    (tmp_path / "nan.txt").write_text(header + "\n0.1 " + "1e-6 " * (count - 1) + "nan\n")
     with pytest.raises(CharError, match="not finite"):
         characterise.read_columns(tmp_path / "nan.txt", 1)
     with pytest.raises(CharError, match="wrote no table"):

@@ -14,7 +14,8 @@ from . import executor, sizes, spice
 from .errors import CharError, SiktaError
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-QUANTITIES = ("ids", "gm", "gds", "vth", "vdss", "cgg", "cgd", "cgdol", "cgsol", "cdd", "cjd")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vth", "vdss", "cgg", "cgd", "cgdol", "cgsol", "cdd",
+              "cjd")
 MODEL_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
                "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
                "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
@@ -22,7 +23,7 @@ MODEL_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
                "libs.tech/ngspice/osdi/psp103.osdi")
 SWEEP_FIELDS = ("lengths", "vds", "vsb", "vgs", "fingers", "finger_widths", "cells",
                 "conditions", "max_points")
-DECK_VERSION = 1
+DECK_VERSION = 2
 
 
 @dataclass(frozen=True)
@@ -159,8 +160,16 @@ def cell_finger_widths(cell, root):
     module = topology(cell)
     table = sizes.load(Path(root) / "designs" / cell / "sizes.toml", module)
     kinds = {module.NMOS: "nmos", module.PMOS: "pmos"}
-    return sorted({(kinds[entry.model], table[entry.name].finger_width)
-                   for entry in module.DEVICES})
+    widths = {(kinds[entry.model], table[entry.name].finger_width) for entry in module.DEVICES}
+    design_file = Path(root) / "designs" / cell / "design.toml"
+    if design_file.is_file():
+        from . import design
+
+        chosen = design.load(design_file, cell)
+        for entry in module.DEVICES:
+            if entry.group in chosen.groups:
+                widths.add((kinds[entry.model], chosen.groups[entry.group].finger_width))
+    return sorted(widths)
 
 
 # DECK

@@ -43,9 +43,10 @@ def command_netlist(args):
     source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
     table = sizes.load(source, cell)
     shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
-    target = root / "build" / "cells" / f"{args.cell}.spice"
+    folder = Path(args.out) if args.out else root / "build" / "cells"
+    target = folder.resolve() / f"{args.cell}.spice"
     write(target, netlist.write_subckt(cell, table, shown))
-    print(f"wrote {target.relative_to(root)}")
+    print(f"wrote {target.relative_to(root) if target.is_relative_to(root) else target}")
 
 
 def command_layout(args):
@@ -58,6 +59,41 @@ def command_layout(args):
     target = root / "build" / "gds" / f"{args.cell}.gds"
     drawing.write_gds(table, target)
     print(f"wrote {target.relative_to(root)}")
+
+
+def command_plan(args):
+    from . import design, plan, tables
+
+    root = project_root()
+    cell = topology(args.cell)
+    design_file = Path(args.design) if args.design else root / "designs" / args.cell / "design.toml"
+    chosen = design.load(design_file, args.cell)
+    table = tables.Tables(Path(args.tables) if args.tables else root / "build" / "char")
+    sized, steps = plan.plan(chosen, table, cell)
+    estimates = plan.evaluate(chosen, table, sized)
+    results = plan.checks(chosen, estimates)
+    shown = design_file.resolve().relative_to(root) if design_file.resolve().is_relative_to(root) \
+        else design_file
+    target = root / "build" / args.cell / "plan.toml"
+    write(target, plan.render(chosen, sized, steps, estimates, results, cell, shown))
+    print(plan.table_text(estimates))
+    for check in results:
+        print(check.line())
+    print(f"wrote {target.relative_to(root)}")
+
+    failed = [check for check in results if not check.passed]
+    if not failed:
+        print("PLAN PASS")
+        return 0
+    listed = plan.pending_checks(Path(args.pending)) if args.pending else set()
+    unlisted = [check for check in failed if check.name not in listed]
+    print(f"first failed check: {failed[0].name}")
+    if unlisted:
+        print(f"PLAN FAIL: {', '.join(check.name for check in unlisted)} "
+              f"{'is' if len(unlisted) == 1 else 'are'} not on the pending list")
+        return 1
+    print("PLAN OPEN: every failed check is on the pending list")
+    return 0
 
 
 def command_fingers(args):
@@ -73,6 +109,7 @@ def command_fingers(args):
 
 
 UPDATES = {
+    "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
 }
 
@@ -130,12 +167,21 @@ def parser():
     step = commands.add_parser("netlist", help="write build/cells/CELL.spice from the sizes")
     step.add_argument("cell")
     step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
+    step.add_argument("--out", help="a folder other than build/cells")
     step.set_defaults(run=command_netlist)
 
     step = commands.add_parser("layout", help="write build/gds/CELL.gds from the sizes")
     step.add_argument("cell")
     step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
     step.set_defaults(run=command_layout)
+
+    step = commands.add_parser("plan", help="the equation plan, into build/CELL/plan.toml")
+    step.add_argument("cell")
+    step.add_argument("--design", help="a design file other than designs/CELL/design.toml")
+    step.add_argument("--tables", help="a table folder other than build/char")
+    step.add_argument("--pending", help="a pending list whose project:plan:CHECK rows keep "
+                                        "those failed checks open rather than failing")
+    step.set_defaults(run=command_plan)
 
     step = commands.add_parser("fingers",
                                help="read each device's fingers back from the built GDS")
@@ -155,14 +201,17 @@ def parser():
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")
     step.set_defaults(run=command_update)
+
+    from .ga import commands as ga_commands
+    ga_commands.add_commands(commands)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except SiktaError as error:
         print(f"siktafold: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

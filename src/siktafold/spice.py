@@ -60,7 +60,9 @@ def run(deck_text, folder, expected=(), timeout=600, ngspice="ngspice"):
     not finite raises BenchError with the reason."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # this ngspice is built with OpenMP and ignores OMP_NUM_THREADS, so the thread count is set
+    init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck_text)
     if shutil.which(ngspice, path=environment().get("PATH")) is None:
         raise BenchError(f"{ngspice} not found on PATH")

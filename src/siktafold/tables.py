@@ -25,6 +25,7 @@ class OperatingPoint:
     vgs: float
     id_per_w: float         # A/um
     gm_per_w: float         # S/um
+    gmb_per_w: float        # S/um
     gds_per_w: float        # S/um
     vth: float
     vdss: float
@@ -120,15 +121,18 @@ class Tables:
             raise CharError(f"{self.folder}: no table of {device} at {corner}, {temp:g} C")
         return sorted(found, key=lambda table: table.finger_width)
 
-    def point(self, device, corner, temp, l, finger_width, vds, vsb=0.0, vgs=None, gm_id=None):
-        """Interpolate one operating point, at a VGS or at a gm/ID on the strong side of its peak.
+    def point(self, device, corner, temp, l, finger_width, vds, vsb=0.0, vgs=None, gm_id=None,
+              id_per_w=None):
+        """Interpolate one operating point at a VGS, at a gm/ID on the strong side of its peak,
+        or at a current density in A/um.
 
         Length, finger width, VDS and VSB are interpolated linearly between table values,
         and a value outside the table is refused."""
-        if (vgs is None) == (gm_id is None):
-            raise CharError("give exactly one of vgs and gm_id")
+        if sum(value is not None for value in (vgs, gm_id, id_per_w)) != 1:
+            raise CharError("give exactly one of vgs, gm_id and id_per_w")
         for name, value in (("l", l), ("finger_width", finger_width), ("vds", vds),
-                            ("vsb", vsb), ("vgs", vgs), ("gm_id", gm_id)):
+                            ("vsb", vsb), ("vgs", vgs), ("gm_id", gm_id),
+                            ("id_per_w", id_per_w)):
             if value is not None and not math.isfinite(value):
                 raise CharError(f"{name} = {value} is not finite")
         tables = self._tables(device, corner, temp)
@@ -152,9 +156,14 @@ class Tables:
                 curve = {quantity: table.data[quantity][li, di, bi, :] / (
                     table.width if quantity not in ("vth", "vdss") else 1)
                     for quantity in characterise.QUANTITIES}
-                at = vgs if vgs is not None else _vgs_at_gm_id(
-                    axes["vgs"], curve, gm_id, f"gm/ID = {gm_id:g} of {where}, "
-                    f"L = {axes['lengths'][li]:g} um")
+                label = f"{where}, L = {axes['lengths'][li]:g} um"
+                if vgs is not None:
+                    at = vgs
+                elif gm_id is not None:
+                    at = _vgs_at_gm_id(axes["vgs"], curve, gm_id, f"gm/ID = {gm_id:g} of {label}")
+                else:
+                    at = _vgs_at_density(axes["vgs"], curve, id_per_w,
+                                         f"ID/W = {id_per_w:.4g} A/um of {label}")
                 values = _along(axes["vgs"], curve, at, f"VGS = {at:g} V of {where}")
                 sums["vgs"] += weight * at
                 for quantity, value in values.items():
@@ -166,7 +175,7 @@ class Tables:
         point = OperatingPoint(
             device=device, corner=corner, temp=float(temp), l=float(l),
             finger_width=float(finger_width), vds=float(vds), vsb=float(vsb),
-            vgs=sums["vgs"], id_per_w=sums["ids"], gm_per_w=sums["gm"],
+            vgs=sums["vgs"], id_per_w=sums["ids"], gm_per_w=sums["gm"], gmb_per_w=sums["gmb"],
             gds_per_w=sums["gds"], vth=sums["vth"], vdss=sums["vdss"],
             cgg_per_w=sums["cgg"] + sums["cgsol"] + sums["cgdol"],
             cgd_per_w=sums["cgd"] + sums["cgdol"],
@@ -222,3 +231,16 @@ def _vgs_at_gm_id(vgs_axis, curve, target, what):
             fraction = min(max(fraction, 0.0), 1.0)
             return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
     raise CharError(f"{what}: gm/ID does not fall monotonically past its peak")
+
+
+def _vgs_at_density(vgs_axis, curve, target, what):
+    """The VGS where the current density rises through the target."""
+    density = curve["ids"]
+    if not density[0] <= target <= density[-1]:
+        raise CharError(f"{what} is outside the table ({density[0]:.3g} to {density[-1]:.3g})")
+    for index in range(len(density) - 1):
+        low, high = density[index], density[index + 1]
+        if low <= target <= high and high > low:
+            fraction = (target - low) / (high - low)
+            return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
+    raise CharError(f"{what}: the current density does not rise with VGS")

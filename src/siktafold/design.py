@@ -1,0 +1,132 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import sizes, spice
+from .errors import SiktaError
+
+
+class DesignError(SiktaError):
+    pass
+
+
+TARGET_FIELDS = ("gbw_mhz", "gbw_corner", "gain_db", "phase_margin_deg", "slew_vus",
+                 "supply_ua", "offset_mv", "load_pf", "output_pf", "output_low_v",
+                 "output_high_v", "common_mode_v", "headroom_mv")
+PLANNED_GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror")
+GM_ID_GROUPS = PLANNED_GROUPS
+CURRENT_FIELDS = ("reference_ua", "source_ratio")
+BIAS_FIELDS = ("pcascode_diode_ratio", "ncascode_diode_ratio", "diode_l")
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    l: float
+    finger_width: float
+    gm_id: float | None
+    gm_id_corner: str | None
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    cell: str
+    target: dict
+    groups: dict
+    current: dict
+    bias: dict
+    data: dict
+
+
+def _number(value, where, low=None, high=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{where} must be a finite number, found {value!r}")
+    if low is not None and not value >= low:
+        raise DesignError(f"{where} = {value} is below {low}")
+    if high is not None and not value <= high:
+        raise DesignError(f"{where} = {value} is above {high}")
+    return float(value)
+
+
+def _table(data, name, path):
+    entry = data.get(name)
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: [{name}] is missing")
+    return entry
+
+
+def _fields(entry, fields, where):
+    for field in fields:
+        if field not in entry:
+            raise DesignError(f"{where}.{field} is missing")
+
+
+def load(path, cell="fc_ota"):
+    """Read and check a design file. The plan's sections only; [ga] is read by the optimiser."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a readable TOML file ({error})") from None
+    if data.get("cell") != cell:
+        raise DesignError(f"{path}: field 'cell' must be \"{cell}\", found {data.get('cell')!r}")
+
+    entry = _table(data, "target", path)
+    _fields(entry, TARGET_FIELDS, f"{path}: target")
+    target = {}
+    for field in TARGET_FIELDS:
+        if field == "gbw_corner":
+            if entry[field] not in spice.CORNERS:
+                raise DesignError(f"{path}: target.gbw_corner must be one of "
+                                  f"{', '.join(spice.CORNERS)}, found {entry[field]!r}")
+            target[field] = entry[field]
+        else:
+            target[field] = _number(entry[field], f"{path}: target.{field}", low=0)
+    if not target["output_low_v"] < target["common_mode_v"] < target["output_high_v"]:
+        raise DesignError(f"{path}: target output range must hold the common mode")
+
+    table = _table(data, "group", path)
+    groups = {}
+    for name in PLANNED_GROUPS:
+        if name not in table:
+            raise DesignError(f"{path}: group '{name}' is missing ([group.{name}])")
+        item = table[name]
+        where = f"{path}: group.{name}"
+        _fields(item, ("l", "finger_width"), where)
+        l = _number(item["l"], f"{where}.l", sizes.LENGTH_MIN_UM, sizes.LENGTH_MAX_UM)
+        width = _number(item["finger_width"], f"{where}.finger_width",
+                        sizes.FINGER_WIDTH_MIN_UM, sizes.FINGER_WIDTH_MAX_UM)
+        for field, value in (("l", l), ("finger_width", width)):
+            if not sizes.on_grid(value):
+                raise DesignError(f"{where}.{field} = {value} is off the 10 nm grid")
+        gm_id = corner = None
+        if name in GM_ID_GROUPS:
+            _fields(item, ("gm_id", "gm_id_corner"), where)
+            gm_id = _number(item["gm_id"], f"{where}.gm_id", 1, 35)
+            corner = item["gm_id_corner"]
+            if corner not in spice.CORNERS:
+                raise DesignError(f"{where}.gm_id_corner must be one of "
+                                  f"{', '.join(spice.CORNERS)}, found {corner!r}")
+        groups[name] = Group(name, l, width, gm_id, corner)
+    unknown = sorted(set(table) - set(PLANNED_GROUPS))
+    if unknown:
+        raise DesignError(f"{path}: group.{unknown[0]} is not a planned group")
+
+    entry = _table(data, "current", path)
+    _fields(entry, CURRENT_FIELDS, f"{path}: current")
+    current = {"reference_ua": _number(entry["reference_ua"], f"{path}: current.reference_ua",
+                                       low=0.1),
+               "source_ratio": _number(entry["source_ratio"], f"{path}: current.source_ratio",
+                                       low=1.2)}
+
+    entry = _table(data, "bias", path)
+    _fields(entry, BIAS_FIELDS, f"{path}: bias")
+    bias = {field: _number(entry[field], f"{path}: bias.{field}", low=0.01)
+            for field in BIAS_FIELDS}
+    if not sizes.on_grid(bias["diode_l"]):
+        raise DesignError(f"{path}: bias.diode_l = {bias['diode_l']} is off the 10 nm grid")
+    return Design(path, cell, target, groups, current, bias, data)

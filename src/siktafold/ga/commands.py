@@ -1,0 +1,178 @@
+import dataclasses
+import hashlib
+import re
+from pathlib import Path
+
+from .. import sizes
+from ..errors import SizesError
+from . import GaError, cost, encoding, evaluate, plan_file
+
+NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
+
+
+def _shown(path, root):
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def _plan_source(args, root, cell):
+    return Path(args.plan_file) if args.plan_file else plan_file.path(root, cell)
+
+
+def _record_path(root, name):
+    if not NAME.match(name):
+        raise GaError(f"--name {name!r}: use letters, digits, '_', '-' and '.'")
+    return root / "runs" / "ga" / f"{name}.json"
+
+
+def benches_digest(decks):
+    digest = hashlib.sha256()
+    for bench in sorted(decks):
+        digest.update(bench.encode() + b"\0" + decks[bench].encode() + b"\0")
+    return digest.hexdigest()
+
+
+def _first(*values):
+    return next(value for value in values if value is not None)
+
+
+# OPTIMISE
+def command_optimise(args):
+    from ..cli import project_root, topology
+    from . import loop
+
+    root = project_root()
+    cell = topology(args.cell)
+    name = args.name or args.cell
+    record_path = _record_path(root, name)
+    design = root / "designs" / args.cell / "design.toml"
+    settings = cost.load_settings(design, args.cell)
+
+    # OVERRIDES, taken from the record on resume unless given again
+    earlier = loop.read(record_path)["settings"] if args.resume else {}
+    population = _first(args.population, earlier.get("population"), settings.population)
+    generations = _first(args.generations, earlier.get("generations"), settings.generations)
+    corners = _first(args.corners.split(",") if args.corners else None, earlier.get("corners"),
+                     list(settings.corners))
+    if not population >= 2:
+        raise GaError(f"--population {population}: at least 2 individuals")
+    if not generations >= 1:
+        raise GaError(f"--generations {generations}: at least 1")
+    settings = dataclasses.replace(settings, population=population, generations=generations,
+                                   corners=cost.check_corners("--corners", corners, "corners"))
+
+    source = _plan_source(args, root, args.cell)
+    plan = plan_file.load(source, cell)
+    decks = evaluate.bench_texts(root)
+    models, ngspice = evaluate.identity()
+    identity = {"cell": args.cell, "name": name,
+                "plan_file": _shown(source, root), "design_file": _shown(design, root),
+                "groups": list(encoding.gene_groups(cell)),
+                "counted_groups": list(encoding.counted_groups(cell)),
+                "hashes": {"plan": plan_file.sizes_digest(source, cell),
+                           "design": plan_file.digest(design),
+                           "benches": benches_digest(decks),
+                           "models": models,
+                           "ngspice": ngspice},
+                "settings": settings.record()}
+
+    folder = root / "build" / "ga" / name
+    evaluator = evaluate.Evaluator(cell, plan, settings, folder, workers=args.jobs, decks=decks,
+                                   source=f"{_shown(source, root)} and a chromosome",
+                                   cache=evaluate.Cache(folder / "cache", models, ngspice))
+    length = encoding.chromosome_length(cell, settings.bits)
+    record = loop.optimise(evaluator, settings, record_path, identity, length,
+                           resume=args.resume)
+    print(f"{_shown(record_path, root)}: {len(record['generations'])} generations, "
+          f"{evaluator.simulated} ngspice runs, {evaluator.cache.hits} from the cache")
+
+
+# DECODE
+def command_decode(args):
+    from ..cli import project_root, topology
+    from . import loop
+
+    root = project_root()
+    cell = topology(args.cell)
+    target = root / "build" / args.cell / "sizes.toml"
+
+    if args.plan:
+        source = _plan_source(args, root, args.cell)
+        table = plan_file.load(source, cell)
+        header = [f"Sizes of {args.cell}, the plan unchanged: "
+                  f"siktafold decode {args.cell} --plan",
+                  f"Plan {_shown(source, root)}, sha256 of its sizes "
+                  f"{plan_file.sizes_digest(source, cell)[:16]}",
+                  "Lengths, widths and finger widths in um"]
+    else:
+        record_path = _record_path(root, args.record)
+        record = loop.read(record_path)
+        if record.get("cell") != args.cell:
+            raise GaError(f"{record_path}: field 'cell' is {record.get('cell')!r}, "
+                          f"not {args.cell!r}")
+        if not record["finished"]:
+            raise GaError(f"{record_path}: the run has not finished; resume it with "
+                          f"'siktafold optimise {args.cell} --name {args.record} --resume'")
+        best = record.get("best") or {}
+        if best.get("status") != "feasible":
+            raise GaError(f"{record_path}: the best candidate is {best.get('status')!r}, "
+                          f"not feasible ({best.get('reason', 'no reason recorded')}); "
+                          f"nothing to decode")
+        source = Path(args.plan_file) if args.plan_file else root / record["plan_file"]
+        table = plan_file.load(source, cell)
+        if plan_file.sizes_digest(source, cell) != record["hashes"].get("plan"):
+            raise GaError(f"{_shown(source, root)}: the plan differs from the one that run "
+                          f"{args.record} used (hashes.plan of {_shown(record_path, root)})")
+        bits = record["settings"].get("bits")
+        chromosome = encoding.from_text(best["chromosome"])
+        try:
+            table = encoding.decode(chromosome, table, cell, bits)
+        except (TypeError, ValueError) as error:
+            raise GaError(f"{record_path}: the best chromosome can't be decoded "
+                          f"({error})") from None
+        header = [f"Sizes of {args.cell} decoded by 'siktafold decode {args.cell} "
+                  f"--run {args.record}'",
+                  f"Plan {_shown(source, root)}, chromosome "
+                  f"{encoding.to_text(chromosome, bits)}, cost {best['cost']:.6g}",
+                  "Lengths, widths and finger widths in um"]
+
+    # checked as a whole file before it takes the place of the old one
+    temporary = target.with_name(f"{target.name}.part")
+    temporary.parent.mkdir(parents=True, exist_ok=True)
+    temporary.write_text(sizes.dump(table, cell, header))
+    try:
+        sizes.load(temporary, cell)
+    except SizesError:
+        temporary.unlink()
+        raise
+    temporary.replace(target)
+    print(f"wrote {_shown(target, root)}")
+
+
+def add_commands(subparsers):
+    step = subparsers.add_parser("optimise",
+                                 help="run the genetic algorithm around the plan, "
+                                      "recorded in runs/ga/NAME.json")
+    step.add_argument("cell")
+    step.add_argument("--name", help="name of the run record (default: the cell)")
+    step.add_argument("--resume", action="store_true",
+                      help="go on from the last generation of the record")
+    step.add_argument("--population", type=int, help="individuals in a generation")
+    step.add_argument("--generations", type=int,
+                      help="generations in all, the first (random) one included")
+    step.add_argument("--corners", help="judging corners, comma separated (tt,ss,ff)")
+    step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml")
+    step.set_defaults(run=command_optimise)
+
+    step = subparsers.add_parser("decode", help="write build/CELL/sizes.toml from the plan "
+                                                "or from the best candidate of a run")
+    step.add_argument("cell")
+    choice = step.add_mutually_exclusive_group(required=True)
+    # dest differs from --run because cli.py keeps the command function in args.run
+    choice.add_argument("--run", dest="record", metavar="NAME",
+                        help="name of the run record in runs/ga")
+    choice.add_argument("--plan", action="store_true", help="the planned sizes unchanged")
+    step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml, "
+                                          "or than the run's own")
+    step.set_defaults(run=command_decode)

@@ -1,0 +1,226 @@
+import math
+import tomllib
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from ..benches import CORNERS
+from . import GaError
+
+# Every feasible cost is held below PENALTY, so a constraint miss always ranks behind it
+PENALTY = 1000.0
+FEASIBLE_CEILING = 999.0
+FAILED = 1.0e6
+SWING_TOLERANCE_V = 0.02  # the swing bench must hold the output this close to its level
+
+# FIGURES OF ONE CORNER
+CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
+                  "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v")
+
+GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
+             "targets", "weights", "constraints"}
+TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
+WEIGHTS = ("gain", "gbw", "slew")
+CONSTRAINTS = ("phase_margin_deg", "supply_ua")
+
+
+@dataclass(frozen=True)
+class Settings:
+    bits: int
+    population: int
+    generations: int
+    stall_generations: int
+    seed: int
+    corners: tuple
+    targets: dict
+    weights: dict
+    constraints: dict
+    output_low_v: float
+    output_high_v: float
+
+    def record(self):
+        values = asdict(self)
+        values["corners"] = list(self.corners)
+        return values
+
+
+@dataclass
+class Judgement:
+    cost: float
+    status: str  # feasible, infeasible or failed
+    reason: str = ""
+    error: float | None = None
+    worst: dict = field(default_factory=dict)
+
+    @property
+    def failed(self):
+        return self.status == "failed"
+
+    @property
+    def feasible(self):
+        return self.status == "feasible"
+
+    def record(self):
+        return asdict(self)
+
+
+def failed(reason):
+    return Judgement(FAILED, "failed", reason)
+
+
+# DESIGN FILE
+def load_settings(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise GaError(f"{path}: no such design file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise GaError(f"{path}: not a readable TOML file ({error})") from None
+    if data.get("cell") != cell:
+        raise GaError(f"{path}: field 'cell' must be \"{cell}\", found {data.get('cell')!r}")
+
+    ga = _table(path, data, "ga")
+    unknown = sorted(set(ga) - GA_FIELDS)
+    if unknown:
+        raise GaError(f"{path}: ga.{unknown[0]} is not a setting of the genetic algorithm")
+
+    bits = _whole(path, ga, "ga.bits", 2, 16)
+    population = _whole(path, ga, "ga.population", 2, 10000)
+    generations = _whole(path, ga, "ga.generations", 1, 10000)
+    stall = _whole(path, ga, "ga.stall_generations", 1, 10000)
+    seed = _whole(path, ga, "ga.seed", 0, 2 ** 63 - 1)
+    corners = check_corners(path, ga.get("corners"), "ga.corners")
+
+    targets = _numbers(path, ga, "targets", TARGETS)
+    for name, value in targets.items():
+        if not value > 0:
+            raise GaError(f"{path}: ga.targets.{name} must be positive, found {value}")
+    weights = _numbers(path, ga, "weights", WEIGHTS)
+    for name, value in weights.items():
+        if not value >= 0:
+            raise GaError(f"{path}: ga.weights.{name} must not be negative, found {value}")
+    if not sum(weights.values()) > 0:
+        raise GaError(f"{path}: ga.weights are all zero")
+    constraints = _numbers(path, ga, "constraints", CONSTRAINTS)
+    if not 0 < constraints["phase_margin_deg"] < 180:
+        raise GaError(f"{path}: ga.constraints.phase_margin_deg must lie between 0 and 180, "
+                      f"found {constraints['phase_margin_deg']}")
+    if not constraints["supply_ua"] > 0:
+        raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
+                      f"found {constraints['supply_ua']}")
+
+    target = _table(path, data, "target")
+    low = _number(path, target, "target.output_low_v")
+    high = _number(path, target, "target.output_high_v")
+    if not 0 < low < high:
+        raise GaError(f"{path}: target.output_low_v ({low}) must be positive and below "
+                      f"target.output_high_v ({high})")
+    return Settings(bits, population, generations, stall, seed, corners, targets, weights,
+                    constraints, low, high)
+
+
+def check_corners(path, corners, name):
+    if not isinstance(corners, list) or not corners:
+        raise GaError(f"{path}: {name} must be a list of corner names, found {corners!r}")
+    for corner in corners:
+        if corner not in CORNERS:
+            raise GaError(f"{path}: {name} holds {corner!r}, not one of {', '.join(CORNERS)}")
+    if len(set(corners)) != len(corners):
+        raise GaError(f"{path}: {name} names a corner twice")
+    return tuple(corners)
+
+
+def _table(path, data, name):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise GaError(f"{path}: no [{name}] table")
+    return table
+
+
+def _whole(path, table, name, low, high):
+    value = table.get(name.rsplit(".", 1)[-1])
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise GaError(f"{path}: {name} must be a whole number from {low} to {high}, "
+                      f"found {value!r}")
+    return value
+
+
+def _number(path, table, name):
+    value = table.get(name.rsplit(".", 1)[-1])
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GaError(f"{path}: {name} must be a finite number, found {value!r}")
+    return float(value)
+
+
+def _numbers(path, ga, name, fields):
+    table = ga.get(name)
+    if not isinstance(table, dict):
+        raise GaError(f"{path}: no [ga.{name}] table")
+    unknown = sorted(set(table) - set(fields))
+    if unknown:
+        raise GaError(f"{path}: ga.{name}.{unknown[0]} is not one of {', '.join(fields)}")
+    return {entry: _number(path, table, f"ga.{name}.{entry}") for entry in fields}
+
+
+# COST
+def _least(figures, names):
+    return min((min(figures[corner][name] for name in names), corner) for corner in figures)
+
+
+def _most(figures, name):
+    return max((figures[corner][name], corner) for corner in figures)
+
+
+def judge(settings, figures):
+    """Cost of one candidate from its figures {corner: {figure: value}} at the judging corners."""
+    for corner in settings.corners:
+        if corner not in figures:
+            return failed(f"{corner}: no figures")
+        for name in CORNER_FIGURES:
+            value = figures[corner].get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                return failed(f"{corner}: figure {name} is missing")
+            if not math.isfinite(value):
+                return failed(f"{corner}: figure {name} = {value} is not finite")
+        for name, level in (("out_low_v", settings.output_low_v),
+                            ("out_high_v", settings.output_high_v)):
+            held = figures[corner][name]
+            if not abs(held - level) <= SWING_TOLERANCE_V:
+                return failed(f"{corner}: the swing bench held the output at {held:.4f} V "
+                              f"instead of {level} V")
+    figures = {corner: figures[corner] for corner in settings.corners}
+
+    # WORST OVER CORNERS
+    gain, gain_corner = _least(figures, ("gain_db", "gain_low_db", "gain_high_db"))
+    gbw, gbw_corner = _least(figures, ("gbw_mhz",))
+    slew, slew_corner = _least(figures, ("slew_rise_vus", "slew_fall_vus"))
+    margin, margin_corner = _least(figures, ("pm_deg",))
+    supply, supply_corner = _most(figures, "idd_ua")
+    worst = {"gain_db": gain, "gain_corner": gain_corner,
+             "gbw_mhz": gbw, "gbw_corner": gbw_corner,
+             "slew_vus": slew, "slew_corner": slew_corner,
+             "pm_deg": margin, "pm_corner": margin_corner,
+             "idd_ua": supply, "idd_corner": supply_corner}
+
+    # WEIGHTED ERROR, EQUATIONS 16 AND 17
+    targets, weights = settings.targets, settings.weights
+    error = (weights["gain"] * abs(targets["gain_db"] - gain) / targets["gain_db"]
+             + weights["gbw"] * abs(targets["gbw_mhz"] - gbw) / targets["gbw_mhz"]
+             + weights["slew"] * abs(targets["slew_vus"] - slew) / targets["slew_vus"])
+    if not math.isfinite(error):
+        return failed(f"the error sum is {error}")
+
+    # CONSTRAINTS
+    misses = []
+    reasons = []
+    limit = settings.constraints["phase_margin_deg"]
+    if not margin >= limit:
+        misses.append((limit - margin) / limit)
+        reasons.append(f"phase margin {margin:.2f} deg at {margin_corner} is below {limit:g}")
+    limit = settings.constraints["supply_ua"]
+    if not supply <= limit:
+        misses.append((supply - limit) / limit)
+        reasons.append(f"supply current {supply:.1f} uA at {supply_corner} is above {limit:g}")
+    if misses:
+        return Judgement(PENALTY + sum(misses), "infeasible", "; ".join(reasons), error, worst)
+    return Judgement(min(error, FEASIBLE_CEILING), "feasible", "", error, worst)

@@ -1,0 +1,197 @@
+import hashlib
+import json
+import os
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import benches, characterise, executor, netlist, spice
+from ..benches import CORNERS
+from ..errors import SiktaError
+from . import cost, encoding
+
+
+@dataclass(frozen=True)
+class Run:
+    bench: str
+    figures: dict  # bench figure -> candidate figure
+    level: str = ""  # settings field of the output level, for the swing bench
+
+
+RUNS = (
+    Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg"}),
+    Run("tran", {"slew_rise_vus": "slew_rise_vus", "slew_fall_vus": "slew_fall_vus"}),
+    Run("op", {"idd_ua": "idd_ua"}),
+    Run("ac_swing", {"gain_swing_db": "gain_low_db", "out_level_v": "out_low_v"},
+        "output_low_v"),
+    Run("ac_swing", {"gain_swing_db": "gain_high_db", "out_level_v": "out_high_v"},
+        "output_high_v"),
+)
+
+
+def sha(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def bench_texts(root=benches.ROOT):
+    return {run.bench: benches.deck_path(run.bench, root).read_text() for run in RUNS}
+
+
+def identity():
+    """Model hash and ngspice version, the tool half of every cache key.
+
+    The kit's .spiceinit is copied into every run folder and sets how the models are read, so
+    it is hashed with the model files."""
+    digest = hashlib.sha256(characterise.model_hash().encode())
+    digest.update((spice.kit_root() / "libs.tech/ngspice/.spiceinit").read_bytes())
+    try:
+        version = characterise.ngspice_version()
+    except SiktaError as error:
+        # a key made with this version matches no entry of a readable one
+        version = f"unavailable ({error})"
+    return digest.hexdigest(), version
+
+
+# CACHE
+class Cache:
+    """Figures of finished bench runs, one file a run, under the run folder."""
+
+    def __init__(self, folder, models, ngspice):
+        self.folder = Path(folder)
+        self.models = models
+        self.ngspice = ngspice
+        self.hits = 0
+        self.stored = 0
+        self.lock = threading.Lock()
+
+    def key(self, netlist_text, deck_text, corner, seed=None, params=None):
+        corner = CORNERS[corner] if isinstance(corner, str) else corner
+        head = spice.header(corner.process, corner.vdd, corner.temp, mismatch=seed is not None,
+                            seed=seed, params=params)
+        material = {"netlist": sha(netlist_text), "deck": sha(deck_text), "header": head,
+                    "corner": [corner.name, corner.process, corner.vdd, corner.temp],
+                    "seed": seed, "params": sorted((params or {}).items()),
+                    "models": self.models, "ngspice": self.ngspice}
+        return sha(json.dumps(material, sort_keys=True))
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            figures = json.loads(path.read_text())["figures"]
+        except (ValueError, KeyError):
+            return None
+        with self.lock:
+            self.hits += 1
+        return figures
+
+    def put(self, key, figures, note):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+        temporary.write_text(json.dumps({**note, "figures": figures}, indent=1))
+        temporary.replace(path)
+        with self.lock:
+            self.stored += 1
+
+    def entries(self):
+        return sorted(self.folder.glob("*/*.json"))
+
+
+def run_cached(cache, bench, deck_text, netlist_text, corner, folder, seed=None, params=None,
+               expected=None):
+    """One bench run through the cache. Only a run that succeeds is stored."""
+    key = cache.key(netlist_text, deck_text, corner, seed, params)
+    figures = cache.get(key)
+    if figures is not None:
+        return figures
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "cell.spice"
+    cell.write_text(netlist_text)
+    figures = benches.run_bench(bench, cell, corner, folder / "bench", seed=seed,
+                                deck_text=deck_text, expected=expected, params=params)
+    cache.put(key, figures, {"bench": bench, "corner": str(corner), "seed": seed,
+                             "params": params or {}})
+    return figures
+
+
+# EVALUATOR
+class Evaluator:
+    """Judges candidates with ngspice at the judging corners, one worker to a run folder."""
+
+    def __init__(self, topology, plan, settings, folder, workers=None, decks=None, seed=None,
+                 source="the plan", cache=None):
+        self.topology = topology
+        self.plan = plan
+        self.settings = settings
+        self.folder = Path(folder)
+        self.workers = workers
+        self.decks = dict(decks) if decks is not None else bench_texts()
+        self.seed = seed
+        self.source = source
+        self.cache = cache if cache is not None else Cache(self.folder / "cache", *identity())
+        self.simulated = 0
+        self.lock = threading.Lock()
+
+    def netlist_text(self, chromosome):
+        table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
+        return netlist.write_subckt(self.topology, table, self.source)
+
+    def __call__(self, chromosomes):
+        return self.evaluate_netlists([self.netlist_text(genes) for genes in chromosomes])
+
+    def evaluate_netlists(self, texts):
+        levels = {run.level: getattr(self.settings, run.level) for run in RUNS if run.level}
+
+        # JOBS, one for each distinct bench run
+        jobs = {}
+        wanted = []
+        for text in texts:
+            keys = []
+            for corner in self.settings.corners:
+                for run in RUNS:
+                    params = {"vout": levels[run.level]} if run.level else None
+                    key = self.cache.key(text, self.decks[run.bench], corner, self.seed, params)
+                    keys.append((corner, run, key))
+                    jobs.setdefault(key, (run.bench, text, corner, params))
+            wanted.append(keys)
+        results = {key: self.cache.get(key) for key in jobs}
+        # the slow transient runs go first, so they don't end up last on one worker
+        missing = sorted(((key, job) for key, job in jobs.items() if results[key] is None),
+                         key=lambda item: item[1][0] != "tran")
+        if missing:
+            done = executor.run_all(missing, self._work, self.folder / "workers",
+                                    workers=self.workers, label="bench runs")
+            results.update(dict(zip((key for key, _ in missing), done)))
+
+        # FIGURES OF EACH CANDIDATE
+        judgements = []
+        for keys in wanted:
+            figures = {corner: {} for corner in self.settings.corners}
+            reason = None
+            for corner, run, key in keys:
+                result = results[key]
+                if isinstance(result, str):
+                    reason = f"{corner} {run.bench}: {result}"
+                    break
+                for name, target in run.figures.items():
+                    figures[corner][target] = result.get(name)
+            judgements.append(cost.failed(reason) if reason
+                              else cost.judge(self.settings, figures))
+        return judgements
+
+    def _work(self, job, folder):
+        key, (bench, text, corner, params) = job
+        try:
+            figures = run_cached(self.cache, bench, self.decks[bench], text, corner, folder,
+                                 self.seed, params, benches.FIGURES[bench])
+        except (SiktaError, OSError) as error:
+            return str(error)
+        with self.lock:
+            self.simulated += 1
+        return figures

@@ -1,0 +1,466 @@
+import json
+import math
+import re
+from dataclasses import dataclass, field
+
+from . import benches, sizes, spice
+from .errors import SiktaError
+from .sizes import Size
+
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+EXTREMES = ("ss_hot", "ff_cold")
+ITERATIONS = 6
+MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+
+class PlanError(SiktaError):
+    pass
+
+
+# SLEW RELATION (O1)
+def slew_current(id5, source):
+    """The current that slews the load: one input device taking the whole tail leaves
+    2 Isource - ID5 for the output branch, so a source below ID5 starves it."""
+    return min(id5, 2 * source - id5)
+
+
+# CHECKS
+@dataclass(frozen=True)
+class Check:
+    name: str
+    value: float
+    target: float
+    sense: str          # "min": value must reach the target, "max": must stay under it
+    where: str
+
+    @property
+    def passed(self):
+        # written so that a NaN fails
+        if self.sense == "min":
+            return self.value >= self.target
+        return self.value <= self.target
+
+    def line(self):
+        word = "at least" if self.sense == "min" else "at most"
+        state = "pass" if self.passed else "FAIL"
+        return f"{state}  {self.name:<22} {self.value:10.4g} ({word} {self.target:g}) at {self.where}"
+
+
+def worst(values, sense):
+    """The (key, value) that is worst for a row of the given sense; a NaN is always worst."""
+    items = list(values.items())
+    if not items:
+        raise PlanError("no values to judge")
+    for key, value in items:
+        if not math.isfinite(value):
+            return key, value
+    if sense == "min":
+        return min(items, key=lambda item: item[1])
+    return max(items, key=lambda item: item[1])
+
+
+# KIT MISMATCH
+def kit_mismatch(kit=spice.KIT):
+    """Threshold sigma (V um) and current-factor sigma (um) of one device, from the kit."""
+    path = spice.kit_root(kit) / MISMATCH_FILE
+    if not path.is_file():
+        raise PlanError(f"{path}: mismatch parameters of kit {kit} not found")
+    found = dict(re.findall(r"\.param\s+sg13g2_lv_(\w+_mm)\s*=\s*(\S+)", path.read_text()))
+    result = {}
+    for device in ("nmos", "pmos"):
+        try:
+            result[device] = (float(found[f"{device}_delvto_mm"]),
+                              float(found[f"{device}_factuo_mm"]))
+        except (KeyError, ValueError):
+            raise PlanError(f"{path}: no delvto and factuo mismatch of lv_{device}") from None
+    return result
+
+
+# OPERATING ESTIMATE AT ONE CORNER
+@dataclass
+class Estimate:
+    corner: str
+    figures: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    headroom: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+
+class Circuit:
+    """Device sizes with the tables, solved for node voltages and currents at one corner."""
+
+    def __init__(self, tables, sized, design, corner):
+        self.tables = tables
+        self.sizes = sized
+        self.design = design
+        self.corner = benches.CORNERS[corner]
+        self.estimate = Estimate(corner)
+        self.vds_range = None
+
+    def _range(self, device):
+        if self.vds_range is None:
+            table = self.tables.tables[0]
+            self.vds_range = (float(table.axes["vds"][0]), float(table.axes["vds"][-1]))
+        return self.vds_range
+
+    def point(self, kind, name, vds, vsb=0.0, **bias):
+        size = self.sizes[name]
+        low, high = self._range(kind)
+        if not low <= vds <= high:
+            self.estimate.notes.append(f"{name}: VDS {vds:.3f} V read at the table edge, "
+                                       f"{min(max(vds, low), high):g} V")
+            vds = min(max(vds, low), high)
+        vsb = min(max(vsb, 0.0), 0.3)
+        if "id_a" in bias:
+            bias = {"id_per_w": bias.pop("id_a") / size.w}
+        return self.tables.point(kind, self.corner.process, self.corner.temp, size.l,
+                                 size.finger_width, vds, vsb, **bias)
+
+    def diode(self, kind, name, current):
+        vgs = 0.45
+        for _ in range(ITERATIONS):
+            vgs = self.point(kind, name, vgs, id_a=current).vgs
+        return vgs
+
+    def copy(self, kind, reference, output, vgs, vds_reference, vds_output, current):
+        """Current of a mirror output sharing the reference's VGS, length and finger width."""
+        ratio = self.sizes[output].w / self.sizes[reference].w
+        at_output = self.point(kind, output, vds_output, vgs=vgs).id_per_w
+        at_reference = self.point(kind, reference, vds_reference, vgs=vgs).id_per_w
+        return current * ratio * at_output / at_reference
+
+    def solve(self, vout):
+        target = self.design.target
+        vdd = self.corner.vdd
+        vcm = target["common_mode_v"]
+        iref = self.design.current["reference_ua"] * 1e-6
+        nodes = {"vbp": vdd - 0.45, "vbpc": vdd - 0.6, "vbnc": 0.6, "fold": vdd - 0.3,
+                 "tail": 0.25, "low": 0.25, "mir": 0.5}
+        vgs1 = self.diode("nmos", "MB1", iref)
+        i2 = i4 = i6 = iref
+        for _ in range(ITERATIONS):
+            vsg3 = self.diode("pmos", "MB3", i2)
+            nodes["vbp"] = vdd - vsg3
+            i2 = self.copy("nmos", "MB1", "MB2", vgs1, vgs1, nodes["vbp"], iref)
+            i4 = self.copy("nmos", "MB1", "MB4", vgs1, vgs1, nodes["vbpc"], iref)
+            nodes["vbpc"] = vdd - self.diode("pmos", "MB5", i4)
+            i6 = self.copy("pmos", "MB3", "MB6", vsg3, vsg3, vdd - nodes["vbnc"], i2)
+            nodes["vbnc"] = self.diode("nmos", "MB7", i6)
+
+            id5 = self.copy("nmos", "MB1", "MTAIL", vgs1, vgs1, nodes["tail"], iref)
+            source = self.copy("pmos", "MB3", "MSRC1", vsg3, vsg3, vdd - nodes["fold"], i2)
+            cascode = source - id5 / 2
+            if not cascode > 0:
+                raise PlanError(f"{self.corner.name}: the sources carry less than half the tail")
+            vgs_in = self.point("nmos", "MIN1", nodes["fold"] - nodes["tail"], nodes["tail"],
+                                id_a=id5 / 2).vgs
+            nodes["tail"] = vcm - vgs_in
+            vsg_pc = self.point("pmos", "MPC1", nodes["fold"] - vout, vdd - nodes["fold"],
+                                id_a=cascode).vgs
+            nodes["fold"] = nodes["vbpc"] + vsg_pc
+            vgs_nc = self.point("nmos", "MNC1", vout - nodes["low"], nodes["low"],
+                                id_a=cascode).vgs
+            nodes["low"] = nodes["vbnc"] - vgs_nc
+            nodes["mir"] = self.point("nmos", "MNM1", nodes["low"], id_a=cascode).vgs
+        currents = {"reference": iref, "MB2": i2, "MB4": i4, "MB6": i6, "tail": id5,
+                    "source": source, "cascode": cascode}
+        return nodes, currents
+
+    def run(self):
+        target = self.design.target
+        vdd = self.corner.vdd
+        estimate = self.estimate
+        margin = target["headroom_mv"] * 1e-3
+
+        # HEADROOM AT BOTH ENDS OF THE OUTPUT RANGE
+        for end, vout in (("low", target["output_low_v"]), ("high", target["output_high_v"])):
+            nodes, currents = self.solve(vout)
+            cascode = currents["cascode"]
+            stacks = {
+                "MSRC1": ("pmos", vdd - nodes["fold"], 0.0, currents["source"]),
+                "MPC2": ("pmos", nodes["fold"] - vout, vdd - nodes["fold"], cascode),
+                "MNC1": ("nmos", nodes["mir"] - nodes["low"], nodes["low"], cascode),
+                "MNC2": ("nmos", vout - nodes["low"], nodes["low"], cascode),
+                "MNM1": ("nmos", nodes["low"], 0.0, cascode),
+                "MTAIL": ("nmos", nodes["tail"], 0.0, currents["tail"]),
+                "MIN1": ("nmos", nodes["fold"] - nodes["tail"], nodes["tail"],
+                         currents["tail"] / 2),
+            }
+            for name, (kind, vds, vsb, current) in stacks.items():
+                point = self.point(kind, name, max(vds, 0.0), vsb, id_a=current)
+                estimate.headroom[f"{name}_{end}"] = vds - point.vdss - margin
+
+        # SMALL SIGNAL AT THE COMMON MODE
+        vout = target["common_mode_v"]
+        nodes, currents = self.solve(vout)
+        estimate.nodes = nodes
+        estimate.currents = currents
+        id5, source, cascode = currents["tail"], currents["source"], currents["cascode"]
+        fold, tail, low = nodes["fold"], nodes["tail"], nodes["low"]
+        inp = self.point("nmos", "MIN1", fold - tail, tail, id_a=id5 / 2)
+        src = self.point("pmos", "MSRC1", vdd - fold, id_a=source)
+        pc = self.point("pmos", "MPC1", fold - vout, vdd - fold, id_a=cascode)
+        nc = self.point("nmos", "MNC1", vout - low, low, id_a=cascode)
+        mirror = self.point("nmos", "MNM1", low, id_a=cascode)
+        w = {name: self.sizes[name].w for name in ("MIN1", "MSRC1", "MPC1", "MNC1", "MNM1")}
+
+        gm_in = inp.gm_per_w * w["MIN1"]
+        gds = {name: point.gds_per_w * w[name] for name, point in
+               (("MIN1", inp), ("MSRC1", src), ("MPC1", pc), ("MNC1", nc), ("MNM1", mirror))}
+        # a cascode's source moves with the signal, so its body transconductance adds
+        gm_pc = (pc.gm_per_w + pc.gmb_per_w) * w["MPC1"]
+        gm_nc = (nc.gm_per_w + nc.gmb_per_w) * w["MNC1"]
+        gm_m = mirror.gm_per_w * w["MNM1"]
+        gm_src = src.gm_per_w * w["MSRC1"]
+        # corrected equation 6 (O4): the input device sits in parallel with the source
+        upper = gm_pc / gds["MPC1"] / (gds["MSRC1"] + gds["MIN1"])
+        lower = gm_nc / gds["MNC1"] / gds["MNM1"]
+        rout = upper * lower / (upper + lower)
+        load = (target["load_pf"] + target["output_pf"]) * 1e-12
+        gbw = gm_in / (2 * math.pi * load)
+
+        # NON-DOMINANT POLES
+        c_fold = (src.cdd_per_w * w["MSRC1"] + inp.cdd_per_w * w["MIN1"]
+                  + pc.cgg_per_w * w["MPC1"])
+        c_mirror = (2 * mirror.cgg_per_w * w["MNM1"] + nc.cdd_per_w * w["MNC1"]
+                    + pc.cdd_per_w * w["MPC1"])
+        c_low = mirror.cdd_per_w * w["MNM1"] + nc.cgg_per_w * w["MNC1"]
+        f_fold = gm_pc / (2 * math.pi * c_fold)
+        f_mirror = gm_m / (2 * math.pi * c_mirror)
+        f_low = gm_nc / (2 * math.pi * c_low)
+        # half the signal passes the mirror node and the mirror cascode's source, so those
+        # two poles act as one pole-zero doublet; the folding pole acts on both halves
+        f_doublet = 1 / (1 / f_mirror + 1 / f_low)
+        phase = (math.degrees(math.atan(gbw / f_fold))
+                 + math.degrees(math.atan(gbw / f_doublet))
+                 - math.degrees(math.atan(gbw / (2 * f_doublet))))
+
+        # OFFSET FROM THE KIT'S MISMATCH
+        mismatch = kit_mismatch()
+        variance = 0.0
+        for name, kind, gm, current in (("MIN1", "nmos", gm_in, id5 / 2),
+                                        ("MNM1", "nmos", gm_m, cascode),
+                                        ("MSRC1", "pmos", gm_src, source)):
+            size = self.sizes[name]
+            area = size.w * size.l
+            sigma_vt, sigma_beta = (value / math.sqrt(area) for value in mismatch[kind])
+            variance += 2 * ((sigma_vt * gm / gm_in) ** 2 + (sigma_beta * current / gm_in) ** 2)
+
+        supply = (currents["reference"] + currents["MB2"] + currents["MB4"] + currents["MB6"]
+                  + 2 * source)
+        estimate.figures = {
+            "gain_db": 20 * math.log10(gm_in * rout),
+            "gbw_mhz": gbw / 1e6,
+            "phase_margin_deg": 90 - phase,
+            "slew_vus": slew_current(id5, source) / load / 1e6,
+            "supply_ua": supply * 1e6,
+            "offset_mv": math.sqrt(variance) * 1e3,
+            "source_ratio": source / id5,
+            "gm_in_ms": gm_in * 1e3,
+            "fold_pole_mhz": f_fold / 1e6,
+            "mirror_pole_mhz": f_mirror / 1e6,
+            "low_pole_mhz": f_low / 1e6,
+        }
+        for key, value in estimate.figures.items():
+            if not math.isfinite(value):
+                raise PlanError(f"{self.corner.name}: estimate {key} is not finite")
+        return estimate
+
+
+# SIZING
+def _fingers(width, finger_width, even=False):
+    count = max(1, math.ceil(width / finger_width - 1e-9))
+    if even and count % 2:
+        count += 1
+    return count
+
+
+def _size(l, finger_width, fingers):
+    finger_width = round(finger_width, 2)
+    return Size(round(finger_width * fingers, 6), l, finger_width, fingers)
+
+
+def size(design, tables, topology, gm_scale=1.0, source_scale=1.0):
+    """The equation plan: W, L, finger width and finger count of every device.
+
+    gm_scale and source_scale raise the input gm and the source current over their first
+    values, for the second pass of plan()."""
+    target, groups = design.target, design.groups
+    iref = design.current["reference_ua"] * 1e-6
+    load = (target["load_pf"] + target["output_pf"]) * 1e-12
+    steps = {}
+
+    # INPUT FROM THE GBW TARGET
+    group = groups["input"]
+    gm_in = 2 * math.pi * target["gbw_mhz"] * 1e6 * load * gm_scale
+    point = tables.point("nmos", group.gm_id_corner, 27, group.l, group.finger_width, 0.6, 0.25,
+                         gm_id=group.gm_id)
+    id_in = gm_in / group.gm_id
+    fingers_in = _fingers(id_in / point.id_per_w, group.finger_width, even=True)
+    steps.update(gm_in_ms=gm_in * 1e3, id_in_ua=id_in * 1e6)
+
+    # TAIL AND SOURCES AS MIRRORS OF THE REFERENCE, AT THEIR OWN CURRENT DENSITY
+    tail, source = groups["tail"], groups["source"]
+    density = {}
+    for name, kind in (("tail", "nmos"), ("source", "pmos")):
+        chosen = groups[name]
+        density[name] = tables.point(kind, chosen.gm_id_corner, 27, chosen.l,
+                                     chosen.finger_width, 0.25, 0.0, gm_id=chosen.gm_id).id_per_w
+    fingers_reference = max(1, round(iref / (density["tail"] * tail.finger_width)))
+    fingers_tail = max(1, round(2 * id_in / iref * fingers_reference))
+    id5 = fingers_tail / fingers_reference * iref
+    fingers_source_reference = max(1, round(iref / (density["source"] * source.finger_width)))
+    fingers_source = math.ceil(design.current["source_ratio"] * source_scale * id5 / iref
+                               * fingers_source_reference - 1e-9)
+    isource = fingers_source / fingers_source_reference * iref
+    cascode = isource - id5 / 2
+    steps.update(id5_ua=id5 * 1e6, source_ua=isource * 1e6, cascode_ua=cascode * 1e6)
+
+    sized = {}
+    pair = groups["input"]
+    sized["MIN1"] = sized["MIN2"] = _size(pair.l, pair.finger_width, fingers_in)
+    sized["MTAIL"] = _size(tail.l, tail.finger_width, fingers_tail)
+    sized["MSRC1"] = sized["MSRC2"] = _size(source.l, source.finger_width, fingers_source)
+    for name, kind, devices in (("pcascode", "pmos", ("MPC1", "MPC2")),
+                                ("ncascode", "nmos", ("MNC1", "MNC2")),
+                                ("mirror", "nmos", ("MNM1", "MNM2"))):
+        group = groups[name]
+        point = tables.point(kind, group.gm_id_corner, 27, group.l, group.finger_width, 0.25,
+                             0.0, gm_id=group.gm_id)
+        fingers = _fingers(cascode / point.id_per_w, group.finger_width)
+        for device in devices:
+            sized[device] = _size(group.l, group.finger_width, fingers)
+
+    # BIAS GENERATOR: copies of the two references and two cascode diodes at reduced W/L (O5)
+    sized["MB1"] = sized["MB2"] = sized["MB4"] = _size(tail.l, tail.finger_width,
+                                                       fingers_reference)
+    sized["MB3"] = sized["MB6"] = _size(source.l, source.finger_width, fingers_source_reference)
+    diode_l = design.bias["diode_l"]
+    for name, cascode_device, ratio in (("MB5", "MPC1", design.bias["pcascode_diode_ratio"]),
+                                        ("MB7", "MNC1", design.bias["ncascode_diode_ratio"])):
+        per_ua = sized[cascode_device].w / sized[cascode_device].l / (cascode * 1e6)
+        width = per_ua / ratio * iref * 1e6 * diode_l
+        width = round(width, 2)
+        if not sizes.FINGER_WIDTH_MIN_UM <= width <= sizes.FINGER_WIDTH_MAX_UM:
+            raise PlanError(f"{design.path}: {name} comes out {width:g} um wide at "
+                            f"L = {diode_l:g} um, outside one finger of "
+                            f"{sizes.FINGER_WIDTH_MIN_UM} to {sizes.FINGER_WIDTH_MAX_UM} um; "
+                            f"change bias.diode_l")
+        sized[name] = _size(diode_l, width, 1)
+    missing = {entry.name for entry in topology.DEVICES} - set(sized)
+    if missing:
+        raise PlanError(f"the plan sized no {sorted(missing)[0]}")
+    return sized, steps
+
+
+def plan(design, tables, topology, passes=4):
+    """Size, then correct the input gm and the source current for what the first estimate
+    shows at the GBW corner and at the corner of least source ratio. The mirrors' drain
+    voltages differ from their references', so the planned ratios are not met exactly."""
+    gm_scale = source_scale = 1.0
+    for _ in range(passes):
+        sized, steps = size(design, tables, topology, gm_scale, source_scale)
+        corner = design.target["gbw_corner"]
+        first = Circuit(tables, sized, design, corner).run().figures
+        short_gbw = design.target["gbw_mhz"] / first["gbw_mhz"]
+        ratios = [Circuit(tables, sized, design, name).run().figures["source_ratio"]
+                  for name in PROCESS_CORNERS]
+        short_ratio = design.current["source_ratio"] / min(ratios)
+        if 0.98 <= short_gbw <= 1 and 0.98 <= short_ratio <= 1:
+            break
+        gm_scale *= short_gbw
+        source_scale *= short_ratio
+    steps.update(gm_scale=gm_scale, source_scale=source_scale)
+    return sized, steps
+
+
+def evaluate(design, tables, sized):
+    return {corner: Circuit(tables, sized, design, corner).run()
+            for corner in (*PROCESS_CORNERS, *EXTREMES)}
+
+
+def checks(design, estimates):
+    """The plan's checks in order; the first that fails is named."""
+    target = design.target
+    binding = {corner: estimates[corner] for corner in PROCESS_CORNERS}
+
+    def row(name, figure, sense, target_value, corners=binding):
+        corner, value = worst({key: item.figures[figure] for key, item in corners.items()}, sense)
+        return Check(name, value, target_value, sense, corner)
+
+    result = []
+    gbw_corner = target["gbw_corner"]
+    result.append(Check("gbw", estimates[gbw_corner].figures["gbw_mhz"], target["gbw_mhz"],
+                        "min", gbw_corner))
+    result.append(row("gain", "gain_db", "min", target["gain_db"]))
+    fastest, _ = worst({key: item.figures["gbw_mhz"] for key, item in binding.items()}, "max")
+    result.append(Check("phase_margin", binding[fastest].figures["phase_margin_deg"],
+                        target["phase_margin_deg"], "min", fastest))
+    result.append(row("slew", "slew_vus", "min", target["slew_vus"]))
+    result.append(row("source_ratio", "source_ratio", "min", 1.2))
+    result.append(row("supply", "supply_ua", "max", target["supply_ua"]))
+    margins = {f"{corner} {device}": value for corner, item in binding.items()
+               for device, value in item.headroom.items()}
+    where, value = worst(margins, "min")
+    result.append(Check("headroom", value * 1e3, 0.0, "min", where))
+    result.append(row("offset", "offset_mv", "max", target["offset_mv"]))
+    return result
+
+
+def render(design, sized, steps, estimates, results, topology, source_line):
+    failed = next((check for check in results if not check.passed), None)
+    lines = [f"# Written by 'siktafold plan {design.cell}' from {source_line}; do not edit.",
+             f"# The equation plan: sizes from the design file and the characterisation tables.",
+             f'cell = "{design.cell}"', ""]
+    lines += ["[plan]",
+              f'first_failed_check = "{failed.name if failed else ""}"']
+    lines += [f"{key} = {value:.6g}" for key, value in steps.items()]
+    lines.append("")
+    for entry in topology.DEVICES:
+        size = sized[entry.name]
+        lines += [f"[device.{entry.name}]  # {entry.group}",
+                  f"w = {size.w:g}", f"l = {size.l:g}",
+                  f"finger_width = {size.finger_width:g}", f"fingers = {size.fingers}", ""]
+    for check in results:
+        lines += [f"[check.{check.name}]", f"value = {check.value:.6g}",
+                  f"target = {check.target:g}", f'sense = "{check.sense}"',
+                  f'where = "{check.where}"', f"passed = {str(check.passed).lower()}", ""]
+    for corner, estimate in estimates.items():
+        lines.append(f"[estimate.{corner}]")
+        lines += [f"{key} = {value:.6g}" for key, value in estimate.figures.items()]
+        lines += [f"node_{key} = {value:.5g}" for key, value in estimate.nodes.items()]
+        lines += [f"headroom_mv_{key} = {value * 1e3:.4g}"
+                  for key, value in estimate.headroom.items()]
+        notes = sorted(set(estimate.notes))
+        lines.append(f"notes = {json.dumps(notes)}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# REPORTING
+TABLE_FIGURES = (("gain_db", "gain dB", 2), ("gbw_mhz", "GBW MHz", 1),
+                 ("phase_margin_deg", "PM deg", 1), ("slew_vus", "SR V/us", 1),
+                 ("supply_ua", "IDD uA", 1), ("offset_mv", "offset mV", 2),
+                 ("source_ratio", "Isrc/ID5", 2))
+
+
+def table_text(estimates):
+    header = f"{'corner':<8}" + "".join(f"{label:>11}" for _, label, _ in TABLE_FIGURES)
+    lines = [header]
+    for corner, estimate in estimates.items():
+        lines.append(f"{corner:<8}" + "".join(f"{estimate.figures[key]:>11.{digits}f}"
+                                              for key, _, digits in TABLE_FIGURES))
+    return "\n".join(lines)
+
+
+def pending_checks(path):
+    """Names of the plan checks that a pending list keeps open (rows project:plan:CHECK)."""
+    if not path.is_file():
+        raise PlanError(f"{path}: no such pending list")
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith("project:plan:"):
+            names.add(key.removeprefix("project:plan:"))
+    return names

@@ -1,0 +1,221 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from siktafold import benches, cli, design, netlist, plan, sizes, tables
+from siktafold.errors import CharError
+from siktafold.topologies import fc_ota
+
+DESIGN = "designs/fc_ota/design.toml"
+
+
+@pytest.fixture(scope="module")
+def table(request):
+    folder = request.config.rootpath / "build" / "char"
+    if not folder.is_dir():
+        pytest.fail("build/char holds no tables; run make characterise first")
+    return tables.Tables(folder)
+
+
+@pytest.fixture(scope="module")
+def planned(request, table):
+    chosen = design.load(request.config.rootpath / DESIGN)
+    sized, steps = plan.plan(chosen, table, fc_ota)
+    estimates = plan.evaluate(chosen, table, sized)
+    return chosen, sized, estimates
+
+
+@pytest.fixture(scope="module")
+def plan_netlist(planned, tmp_path_factory):
+    _, sized, _ = planned
+    path = tmp_path_factory.mktemp("plan") / "fc_ota.spice"
+    path.write_text(netlist.write_subckt(fc_ota, sized, "the plan"))
+    return path
+
+
+# O1
+def test_slew_current_with_source_below_and_above_the_tail():
+    assert plan.slew_current(200e-6, 150e-6) == pytest.approx(100e-6)
+    assert plan.slew_current(200e-6, 240e-6) == pytest.approx(200e-6)
+    assert plan.slew_current(200e-6, 100e-6) == pytest.approx(0.0)
+
+
+# O4
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_gain_estimate_against_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+    _, _, estimates = planned
+    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path)
+    estimate = estimates[corner].figures["gain_db"]
+    print(f"{corner}: plan {estimate:.2f} dB, ac bench {figures['gain_db']:.2f} dB")
+    assert abs(estimate - figures["gain_db"]) <= 1.5
+
+
+# B2
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_supply_estimate_against_the_op_bench(planned, plan_netlist, tmp_path, corner):
+    _, _, estimates = planned
+    figures = benches.run_bench("op", plan_netlist, corner, tmp_path)
+    estimate = estimates[corner].figures["supply_ua"]
+    print(f"{corner}: plan {estimate:.1f} uA, op bench {figures['idd_ua']:.1f} uA")
+    assert estimate == pytest.approx(figures["idd_ua"], rel=0.10)
+
+
+# B3
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_extreme_estimates_beside_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+    _, _, estimates = planned
+    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path)
+    estimate = estimates[corner].figures
+    print(f"{corner}: gain plan {estimate['gain_db']:.2f} dB, bench {figures['gain_db']:.2f} dB; "
+          f"GBW plan {estimate['gbw_mhz']:.1f} MHz, bench {figures['gbw_mhz']:.1f} MHz")
+    assert math.isfinite(estimate["gain_db"]) and math.isfinite(estimate["gbw_mhz"])
+
+
+def test_gbw_estimate_against_the_ac_bench_at_ss(planned, plan_netlist, tmp_path):
+    _, _, estimates = planned
+    figures = benches.run_bench("ac", plan_netlist, "ss", tmp_path)
+    assert estimates["ss"].figures["gbw_mhz"] == pytest.approx(figures["gbw_mhz"], rel=0.10)
+
+
+def test_plan_sizes_are_a_valid_sizes_file(planned, tmp_path):
+    chosen, sized, estimates = planned
+    text = plan.render(chosen, sized, {"gm_in_ms": 1.0}, estimates,
+                       plan.checks(chosen, estimates), fc_ota, "a test")
+    path = tmp_path / "plan.toml"
+    path.write_text(text)
+    assert sizes.load(path, fc_ota) == sized
+
+
+def test_plan_keeps_each_reference_at_its_output_geometry(planned):
+    _, sized, _ = planned
+    for output, reference in fc_ota.REFERENCES.items():
+        assert sized[output].l == sized[reference].l
+        assert sized[output].finger_width == sized[reference].finger_width
+
+
+# CHECKS
+@pytest.mark.parametrize("sense, inside, past", [("min", 54.001, 53.999), ("max", 599.9, 600.1)])
+def test_check_just_inside_and_just_past(sense, inside, past):
+    target = 54 if sense == "min" else 600
+    assert plan.Check("row", inside, target, sense, "tt").passed
+    assert not plan.Check("row", past, target, sense, "tt").passed
+    assert not plan.Check("row", float("nan"), target, sense, "tt").passed
+
+
+@pytest.mark.parametrize("name, figure, target_key", [
+    ("gain", "gain_db", "gain_db"),
+    ("slew", "slew_vus", "slew_vus"),
+    ("supply", "supply_ua", "supply_ua"),
+    ("offset", "offset_mv", "offset_mv"),
+])
+def test_each_plan_check_just_past_and_just_inside(planned, name, figure, target_key):
+    chosen, _, estimates = planned
+    found = next(check for check in plan.checks(chosen, estimates) if check.name == name)
+    room = 1e-3 if found.sense == "min" else -1e-3
+    for target_value, passes in ((found.value - room, True), (found.value + room, False)):
+        target = dict(chosen.target, **{target_key: target_value})
+        moved = design.Design(chosen.path, chosen.cell, target, chosen.groups, chosen.current,
+                              chosen.bias, chosen.data)
+        result = next(check for check in plan.checks(moved, estimates) if check.name == name)
+        assert result.passed == passes
+
+
+def test_headroom_check_just_past_and_just_inside(planned):
+    chosen, _, estimates = planned
+    for offset, passes in ((1e-4, True), (-1e-4, False)):
+        moved = {corner: plan.Estimate(corner, item.figures, item.nodes, item.currents,
+                                       {key: offset for key in item.headroom}, item.notes)
+                 for corner, item in estimates.items()}
+        result = next(check for check in plan.checks(chosen, moved) if check.name == "headroom")
+        assert result.passed == passes
+
+
+def test_worst_picks_in_both_orders():
+    assert plan.worst({"tt": 53.0, "ss": 52.0}, "min") == ("ss", 52.0)
+    assert plan.worst({"ss": 52.0, "tt": 53.0}, "min") == ("ss", 52.0)
+    assert plan.worst({"tt": 530.0, "ff": 550.0}, "max") == ("ff", 550.0)
+    assert plan.worst({"ff": 550.0, "tt": 530.0}, "max") == ("ff", 550.0)
+    assert math.isnan(plan.worst({"tt": 53.0, "ss": float("nan")}, "min")[1])
+
+
+def test_phase_margin_is_judged_at_the_corner_of_highest_gbw(planned):
+    chosen, _, estimates = planned
+    fastest = max(plan.PROCESS_CORNERS, key=lambda corner: estimates[corner].figures["gbw_mhz"])
+    result = next(check for check in plan.checks(chosen, estimates) if check.name == "phase_margin")
+    assert result.where == fastest
+
+
+# REFUSALS
+@pytest.fixture
+def project(tmp_path, request):
+    root = request.config.rootpath
+    shutil.copy(root / "pyproject.toml", tmp_path / "pyproject.toml")
+    shutil.copytree(root / "designs", tmp_path / "designs")
+    return tmp_path
+
+
+def run_plan(project, monkeypatch, *extra):
+    monkeypatch.chdir(project)
+    tables_folder = project.parent / "unused"
+    return cli.main(["plan", "fc_ota", "--tables", str(tables_folder), *extra])
+
+
+def test_garbled_design_file_fails_and_writes_nothing(project, monkeypatch, capsys):
+    (project / DESIGN).write_text("[target\ngbw_mhz = ")
+    assert run_plan(project, monkeypatch) == 2
+    assert "design.toml: not a readable TOML" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+def test_missing_group_fails_and_writes_nothing(project, monkeypatch, capsys):
+    text = (project / DESIGN).read_text()
+    start = text.index("[group.mirror]")
+    end = text.index("# CURRENTS")
+    (project / DESIGN).write_text(text[:start] + text[end:])
+    assert run_plan(project, monkeypatch) == 2
+    assert "group 'mirror' is missing" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+def test_nan_table_value_fails_and_writes_nothing(project, monkeypatch, capsys, request):
+    source = sorted((request.config.rootpath / "build" / "char").glob("nmos_tt_27C_*.npz"))[0]
+    folder = project / "char"
+    folder.mkdir()
+    with np.load(source) as data:
+        fields = {name: data[name] for name in data.files}
+    fields["gds"] = fields["gds"].copy()
+    fields["gds"][1, 2, 0, 50] = np.nan
+    np.savez(folder / source.name, **fields)
+    monkeypatch.chdir(project)
+    assert cli.main(["plan", "fc_ota", "--tables", str(folder)]) == 2
+    assert "gds is not finite" in capsys.readouterr().err
+    assert not (project / "build").exists()
+    with pytest.raises(CharError):
+        tables.Tables(folder)
+
+
+def test_failed_checks_fail_unless_pending(project, monkeypatch, capsys, request):
+    tables_folder = str(request.config.rootpath / "build" / "char")
+    monkeypatch.chdir(project)
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder]) == 1
+    out = capsys.readouterr().out
+    assert "first failed check:" in out and "PLAN FAIL" in out
+    assert (project / "build" / "fc_ota" / "plan.toml").is_file()
+
+    failed = [line.split()[1] for line in out.splitlines() if line.startswith("FAIL ")]
+    pending = project / "pending"
+    pending.write_text("".join(f"project:plan:{name}  open\n" for name in failed))
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder, "--pending", str(pending)]) == 0
+    assert "PLAN OPEN" in capsys.readouterr().out
+    pending.write_text("".join(f"project:plan:{name}  open\n" for name in failed[1:]))
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder, "--pending", str(pending)]) == 1
+
+
+def test_kit_mismatch_is_read_from_the_kit():
+    values = plan.kit_mismatch()
+    assert values["nmos"][0] == pytest.approx(0.0039)
+    assert values["pmos"][0] == pytest.approx(0.0022)
+    with pytest.raises(Exception, match="nokit"):
+        plan.kit_mismatch("nokit")

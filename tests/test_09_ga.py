@@ -1,0 +1,525 @@
+import argparse
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from siktafold import benches, netlist, sizes
+from siktafold.ga import GaError, commands, cost, encoding, evaluate, loop, plan_file
+from siktafold.topologies import fc_ota
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ga"
+DESIGN = ROOT / "designs" / "fc_ota" / "design.toml"
+PLAN = CASES / "plan.toml"
+BITS = 6
+LENGTH = 36
+GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror")
+
+
+def settings(**changes):
+    return dataclasses.replace(cost.load_settings(DESIGN, "fc_ota"), **changes)
+
+
+def planned():
+    return plan_file.load(PLAN, fc_ota)
+
+
+def chromosome(**vectors):
+    return encoding.from_text("".join(vectors.get(group, "000000") for group in GROUPS))
+
+
+def reloaded(table, tmp_path):
+    path = tmp_path / "decoded.toml"
+    path.write_text(sizes.dump(table, fc_ota, ["decoded in a test"]))
+    return sizes.load(path, fc_ota)
+
+
+# DECODER
+@pytest.mark.parametrize("vector, expected", [
+    ("000000", 1.0), ("011111", 1.484375), ("111111", 0.515625), ("010000", 1.25),
+    ("110000", 0.75), ("100000", 1.0)])
+def test_decoder_fixed_vectors(vector, expected):
+    assert encoding.factor(vector) == expected
+    table = encoding.decode(chromosome(input=vector), with_input(4.0), fc_ota, BITS)
+    assert table["MIN1"].finger_width == encoding.snap(4.0 * expected)
+
+
+def test_decoder_order_of_groups():
+    assert encoding.gene_groups(fc_ota) == GROUPS
+    assert encoding.counted_groups(fc_ota) == ("tail", "source")
+    assert encoding.chromosome_length(fc_ota, BITS) == LENGTH
+
+
+def test_decoded_sizes_load_and_keep_planned_geometry(tmp_path):
+    plan = planned()
+    draws = np.random.default_rng(5).random((20, LENGTH)) < 0.5
+    for genes in draws:
+        table = encoding.decode(genes, plan, fc_ota, BITS)
+        assert reloaded(table, tmp_path) == table
+        for entry in fc_ota.DEVICES:
+            before, after = plan[entry.name], table[entry.name]
+            assert after.l == before.l
+            if entry.group == "bias":
+                assert after == before
+            elif entry.group in ("tail", "source"):
+                assert after.finger_width == before.finger_width
+            else:
+                assert after.fingers == before.fingers
+
+
+def test_planned_chromosome_decodes_to_plan():
+    assert encoding.decode(np.zeros(LENGTH, bool), planned(), fc_ota, BITS) == planned()
+
+
+def test_tail_and_source_deviate_by_fingers():
+    table = encoding.decode(chromosome(tail="010000", source="111111"), planned(), fc_ota, BITS)
+    assert table["MTAIL"] == sizes.Size(100, 1, 4, 25)
+    assert table["MSRC1"] == table["MSRC2"] == sizes.Size(88, 1, 8, 11)
+
+
+def with_input(finger_width):
+    plan = planned()
+    fingers = plan["MIN1"].fingers
+    size = sizes.Size(encoding.snap(finger_width * fingers), plan["MIN1"].l, finger_width, fingers)
+    return {**plan, "MIN1": size, "MIN2": size}
+
+
+@pytest.mark.parametrize("finger_width, vector, expected", [
+    (0.5, "111111", 0.3),    # 0.258 um, clamped
+    (0.6, "111111", 0.31),   # 0.309 um, just inside
+    (8, "011111", 10.0),     # 11.875 um, clamped
+    (6.6, "011111", 9.8)])   # 9.797 um, just inside
+def test_decoder_finger_width_bounds(tmp_path, finger_width, vector, expected):
+    table = encoding.decode(chromosome(input=vector), with_input(finger_width), fc_ota, BITS)
+    assert table["MIN1"].finger_width == expected
+    assert table["MIN1"].w == encoding.snap(expected * table["MIN1"].fingers)
+    reloaded(table, tmp_path)
+
+
+def test_decoder_refuses_bad_chromosomes():
+    for text in ("", "0120"):
+        with pytest.raises(ValueError):
+            encoding.from_text(text)
+    with pytest.raises(ValueError):
+        encoding.decode(encoding.from_text("01"), planned(), fc_ota, BITS)
+    with pytest.raises(ValueError):
+        encoding.factor("0")
+
+
+# COST
+def corner(**changes):
+    figures = {"gain_db": 58.0, "gain_low_db": 57.5, "gain_high_db": 57.8, "gbw_mhz": 120.0,
+               "pm_deg": 70.0, "slew_rise_vus": 60.0, "slew_fall_vus": 62.0, "idd_ua": 500.0,
+               "out_low_v": 0.45, "out_high_v": 0.75}
+    return {**figures, **changes}
+
+
+TWO = settings(corners=("tt", "ss"))
+
+
+def test_error_sum_of_targets():
+    judgement = cost.judge(TWO, {"tt": corner(), "ss": corner()})
+    expected = 3 * 0.5 / 57 + 1 * 5 / 115 + 1 * 5 / 55
+    assert judgement.feasible
+    assert judgement.cost == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name, low, high, worst", [
+    ("gain_db", 55.0, 56.0, "gain"),
+    ("gain_low_db", 54.0, 56.0, "gain"),
+    ("gain_high_db", 53.0, 56.0, "gain"),
+    ("gbw_mhz", 101.0, 130.0, "gbw"),
+    ("slew_rise_vus", 41.0, 70.0, "slew"),
+    ("slew_fall_vus", 42.0, 70.0, "slew"),
+    ("pm_deg", 64.0, 80.0, "pm")])
+def test_least_over_corners_in_both_orders(name, low, high, worst):
+    figure = {"gain": "gain_db", "gbw": "gbw_mhz", "slew": "slew_vus", "pm": "pm_deg"}[worst]
+    for first, second in ((low, high), (high, low)):
+        judgement = cost.judge(TWO, {"tt": corner(**{name: first}), "ss": corner(**{name: second})})
+        assert judgement.worst[figure] == low
+        assert judgement.worst[f"{worst}_corner"] == ("tt" if first == low else "ss")
+
+
+def test_most_supply_over_corners_in_both_orders():
+    for first, second in ((450.0, 550.0), (550.0, 450.0)):
+        judgement = cost.judge(TWO, {"tt": corner(idd_ua=first), "ss": corner(idd_ua=second)})
+        assert judgement.worst["idd_ua"] == 550.0
+
+
+@pytest.mark.parametrize("figure, value, feasible", [
+    ("pm_deg", 63.0, True), ("pm_deg", 62.99, False),
+    ("idd_ua", 560.0, True), ("idd_ua", 560.01, False)])
+def test_constraint_limits(figure, value, feasible):
+    judgement = cost.judge(TWO, {"tt": corner(**{figure: value}), "ss": corner()})
+    assert judgement.feasible == feasible
+    if feasible:
+        assert judgement.cost < cost.PENALTY
+    else:
+        assert judgement.status == "infeasible"
+        assert cost.PENALTY < judgement.cost < cost.FAILED
+
+
+def test_penalty_grows_with_miss_and_beats_any_feasible_cost():
+    near = cost.judge(TWO, {"tt": corner(pm_deg=62.0), "ss": corner()})
+    far = cost.judge(TWO, {"tt": corner(pm_deg=50.0), "ss": corner()})
+    both = cost.judge(TWO, {"tt": corner(pm_deg=62.0, idd_ua=600.0), "ss": corner()})
+    absurd = cost.judge(TWO, {"tt": corner(gbw_mhz=1e9), "ss": corner()})
+    assert absurd.feasible and absurd.cost < near.cost < far.cost
+    assert near.cost < both.cost
+
+
+@pytest.mark.parametrize("name", cost.CORNER_FIGURES)
+def test_nan_figure_fails(name):
+    judgement = cost.judge(TWO, {"tt": corner(), "ss": corner(**{name: math.nan})})
+    assert judgement.failed and judgement.cost == cost.FAILED
+    assert name in judgement.reason
+
+
+def test_missing_figure_or_corner_fails():
+    partial = corner()
+    del partial["gbw_mhz"]
+    assert cost.judge(TWO, {"tt": corner(), "ss": partial}).failed
+    assert cost.judge(TWO, {"tt": corner()}).failed
+
+
+@pytest.mark.parametrize("held, fails", [(0.469, False), (0.471, True), (0.431, False),
+                                         (0.429, True)])
+def test_swing_level_held(held, fails):
+    judgement = cost.judge(TWO, {"tt": corner(out_low_v=held), "ss": corner()})
+    assert judgement.failed == fails
+
+
+# DESIGN FILE
+def test_design_file_loads():
+    loaded = cost.load_settings(DESIGN, "fc_ota")
+    assert loaded.bits == BITS and loaded.corners == ("tt", "ss", "ff")
+    assert (loaded.output_low_v, loaded.output_high_v) == (0.45, 0.75)
+
+
+def test_garbled_design_file_fails():
+    with pytest.raises(GaError, match="design_garbled.toml: not a readable TOML"):
+        cost.load_settings(CASES / "design_garbled.toml", "fc_ota")
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(GaError, match="no such design file"):
+        cost.load_settings(tmp_path / "design.toml", "fc_ota")
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("gbw_mhz = 115\nslew_vus", "slew_vus", "ga.targets.gbw_mhz"),
+    ("supply_ua = 560", "supply_ua = nan", "ga.constraints.supply_ua"),
+    ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "nokit"]', "ga.corners"),
+    ("population = 40", "population = 1", "ga.population"),
+    ("bits = 6", "bits = 6.0", "ga.bits"),
+    ("stall_generations = 8", "stall_generation = 8", "ga.stall_generation"),
+    ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain")])
+def test_bad_design_field_is_named(tmp_path, old, new, field):
+    text = DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(GaError, match=f"{path}: {field}"):
+        cost.load_settings(path, "fc_ota")
+
+
+# EVALUATION WITH NGSPICE
+def test_tail_current_follows_tail_vector(tmp_path):
+    deck = (CASES / "op_tail.sp").read_text()
+    currents = {}
+    widths = {}
+    for vector in ("010000", "110000"):
+        table = encoding.decode(chromosome(tail=vector), planned(), fc_ota, BITS)
+        cell = tmp_path / f"{vector}.spice"
+        cell.write_text(netlist.write_subckt(fc_ota, table, "a test"))
+        figures = benches.run_bench("op", cell, "tt", tmp_path / vector, deck_text=deck,
+                                    expected=("tail_ua",))
+        currents[vector] = figures["tail_ua"]
+        widths[vector] = table["MTAIL"].w
+    assert widths["010000"] / widths["110000"] == pytest.approx(25 / 15)
+    ratio = currents["010000"] / currents["110000"]
+    assert ratio == pytest.approx(widths["010000"] / widths["110000"], rel=0.03)
+
+
+def test_cache_keeps_mismatch_seeds_apart_and_misses_an_edited_bench(tmp_path):
+    cache = evaluate.Cache(tmp_path / "cache", *evaluate.identity())
+    text = netlist.write_subckt(fc_ota, planned(), "a test")
+    deck = benches.deck_path("op").read_text()
+    first = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=1)
+    second = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=2)
+    assert len(cache.entries()) == 2
+    assert first["vos_mv"] != second["vos_mv"]
+
+    again = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=1)
+    assert again == first and cache.hits == 1 and len(cache.entries()) == 2
+
+    edited = deck.replace(".control", "* edited\n.control")
+    evaluate.run_cached(cache, "op", edited, text, "tt", tmp_path / "run", seed=1)
+    assert cache.hits == 1 and len(cache.entries()) == 3
+
+
+def test_cache_key_covers_models_version_corner_and_level():
+    one = evaluate.Cache("unused", "models-a", "45")
+    key = one.key("netlist", "deck", "tt", None, {"vout": 0.45})
+    assert key != evaluate.Cache("unused", "models-b", "45").key("netlist", "deck", "tt", None,
+                                                                 {"vout": 0.45})
+    assert key != evaluate.Cache("unused", "models-a", "44").key("netlist", "deck", "tt", None,
+                                                                 {"vout": 0.45})
+    assert key != one.key("netlist", "deck", "ss", None, {"vout": 0.45})
+    assert key != one.key("netlist", "deck", "tt", None, {"vout": 0.75})
+    assert key != one.key("netlist", "deck", "tt", 0, {"vout": 0.45})
+    assert key == one.key("netlist", "deck", "tt", None, {"vout": 0.45})
+
+
+def evaluator(tmp_path, **options):
+    return evaluate.Evaluator(fc_ota, planned(), settings(corners=("tt",)), tmp_path / "run",
+                              workers=2, **options)
+
+
+def test_garbled_deck_fails_candidate(tmp_path):
+    decks = {**evaluate.bench_texts(), "ac": (CASES / "ac_garbled.sp").read_text()}
+    judgement = evaluator(tmp_path, decks=decks)(np.zeros((1, LENGTH), bool))[0]
+    assert judgement.failed and judgement.cost == cost.FAILED
+    assert judgement.reason.startswith("tt ac:") and "exited with status" in judgement.reason
+
+
+def test_no_unity_gain_crossing_fails_candidate(tmp_path):
+    cell = (CASES / "below_unity.spice").read_text()
+    judgement = evaluator(tmp_path).evaluate_netlists([cell])[0]
+    assert judgement.failed
+    assert "ugf" in judgement.reason
+
+
+def test_absent_ngspice_fails_candidate_and_stops_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    check = evaluator(tmp_path)
+    assert check.cache.ngspice.startswith("unavailable")
+    judgement = check(np.zeros((1, LENGTH), bool))[0]
+    assert judgement.failed and "not found" in judgement.reason
+    with pytest.raises(GaError, match="planned chromosome failed"):
+        loop.optimise(check, settings(population=4), tmp_path / "run.json", IDENTITY, LENGTH)
+    assert not (tmp_path / "run.json").exists()
+
+
+# LOOP WITH A STAND-IN EVALUATOR
+IDENTITY = {"cell": "fc_ota", "name": "test", "hashes": {"plan": "p", "design": "d"},
+            "settings": settings(population=6, generations=6, stall_generations=20).record()}
+AIM = np.random.default_rng(7).random(LENGTH) < 0.5
+
+
+class Killed(Exception):
+    pass
+
+
+class StandIn:
+    """Cost is the distance to a fixed chromosome, so every run is quick and repeatable."""
+
+    def __init__(self, kill_at=None, fail=lambda genes: False):
+        self.calls = 0
+        self.kill_at = kill_at
+        self.fail = fail
+
+    def __call__(self, chromosomes):
+        self.calls += 1
+        if self.calls == self.kill_at:
+            raise Killed()
+        judgements = []
+        for genes in chromosomes:
+            if self.fail(genes):
+                judgements.append(cost.failed("failed by the stand-in"))
+                continue
+            distance = float(np.sum(genes != AIM)) / LENGTH
+            judgements.append(cost.Judgement(distance, "feasible", "", distance, {}))
+        return judgements
+
+
+LOOP = settings(population=6, generations=6, stall_generations=20)
+
+
+def test_killed_run_resumes_to_unbroken_record(tmp_path):
+    unbroken = loop.optimise(StandIn(), LOOP, tmp_path / "unbroken.json", IDENTITY, LENGTH)
+    assert len(unbroken["generations"]) == 6
+
+    # calls: the planned chromosome, the rest of generation 0, then one a generation
+    with pytest.raises(Killed):
+        loop.optimise(StandIn(kill_at=5), LOOP, tmp_path / "killed.json", IDENTITY, LENGTH)
+    assert len(loop.read(tmp_path / "killed.json")["generations"]) == 3
+
+    resumed = loop.optimise(StandIn(), LOOP, tmp_path / "killed.json", IDENTITY, LENGTH,
+                            resume=True)
+    assert resumed == unbroken
+    assert (tmp_path / "killed.json").read_text() == (tmp_path / "unbroken.json").read_text()
+
+
+def test_record_holds_generations(tmp_path):
+    record = loop.optimise(StandIn(), LOOP, tmp_path / "run.json", IDENTITY, LENGTH)
+    first, last = record["generations"][0], record["generations"][-1]
+    assert first["population"][0]["cost"] <= first["population"][-1]["cost"]
+    assert last["best_cost"] <= first["best_cost"]
+    assert record["best"]["chromosome"] == last["best"]
+    assert len(last["population"]) == LOOP.population
+    assert set(last["random_state"]) >= {"bit_generator", "state"}
+    assert record["planned"]["status"] == "feasible"
+
+
+def test_resume_refuses_other_hashes(tmp_path):
+    path = tmp_path / "run.json"
+    with pytest.raises(Killed):
+        loop.optimise(StandIn(kill_at=4), LOOP, path, IDENTITY, LENGTH)
+    other = {**IDENTITY, "hashes": {**IDENTITY["hashes"], "plan": "q"}}
+    with pytest.raises(GaError, match="hashes.plan"):
+        loop.optimise(StandIn(), LOOP, path, other, LENGTH, resume=True)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace('"random_state"', '"random"', 1),
+    lambda text: text.replace('"chromosome": "', '"chromosome": "2', 1)])
+def test_garbled_record_is_refused(tmp_path, garble):
+    path = tmp_path / "run.json"
+    with pytest.raises(Killed):
+        loop.optimise(StandIn(kill_at=4), LOOP, path, IDENTITY, LENGTH)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(GaError, match="run.json"):
+        loop.optimise(StandIn(), LOOP, path, IDENTITY, LENGTH, resume=True)
+
+
+def test_existing_record_is_not_overwritten(tmp_path):
+    path = tmp_path / "run.json"
+    path.write_text("{}")
+    with pytest.raises(GaError, match="exists"):
+        loop.optimise(StandIn(), LOOP, path, IDENTITY, LENGTH)
+
+
+def test_planned_chromosome_failing_stops_run(tmp_path):
+    with pytest.raises(GaError, match="planned chromosome failed"):
+        loop.optimise(StandIn(fail=lambda genes: not genes.any()), LOOP, tmp_path / "run.json",
+                      IDENTITY, LENGTH)
+
+
+def test_failed_generation_stops_run(tmp_path):
+    with pytest.raises(GaError, match="every candidate of generation 1 failed"):
+        loop.optimise(StandIn(fail=lambda genes: genes.any()), LOOP, tmp_path / "run.json",
+                      IDENTITY, LENGTH)
+
+
+def test_stall_stops_run(tmp_path):
+    stalled = settings(population=4, generations=30, stall_generations=2)
+    identity = {**IDENTITY, "settings": stalled.record()}
+    record = loop.optimise(StandIn(), stalled, tmp_path / "run.json", identity, LENGTH)
+    assert record["generations"][-1]["stall"] == 2
+    assert "without improvement" in record["stop"]
+
+
+def test_mean_distance():
+    assert loop.mean_distance([[0, 0, 0], [1, 1, 0], [1, 0, 0]]) == pytest.approx(4 / 3)
+
+
+# COMMANDS
+def parse(*arguments):
+    top = argparse.ArgumentParser()
+    commands.add_commands(top.add_subparsers(dest="command", required=True))
+    return top.parse_args(arguments)
+
+
+def with_plan(project):
+    path = plan_file.path(project, "fc_ota")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(PLAN.read_text())
+    return path
+
+
+def test_optimise_and_decode_commands(project, monkeypatch):
+    monkeypatch.chdir(project)
+    with_plan(project)
+    args = parse("optimise", "fc_ota", "--name", "short", "--population", "2", "--generations",
+                 "1", "--corners", "tt", "--jobs", "2")
+    args.run(args)
+    record = loop.read(project / "runs/ga/short.json")
+    assert record["settings"]["corners"] == ["tt"] and record["finished"]
+    assert record["hashes"]["plan"] == plan_file.sizes_digest(PLAN, fc_ota)
+    assert list(project.glob("build/ga/short/cache/*/*.json"))
+    committed = (project / "designs/fc_ota/sizes.toml").read_text()
+
+    args = parse("decode", "fc_ota", "--run", "short")
+    if record["best"]["status"] == "feasible":
+        args.run(args)
+        decoded = sizes.load(project / "build/fc_ota/sizes.toml", fc_ota)
+        best = encoding.from_text(record["best"]["chromosome"])
+        assert decoded == encoding.decode(best, planned(), fc_ota, BITS)
+    else:
+        with pytest.raises(GaError, match="not feasible"):
+            args.run(args)
+    assert (project / "designs/fc_ota/sizes.toml").read_text() == committed
+
+
+def test_optimise_refuses_garbled_design_file(project, monkeypatch):
+    monkeypatch.chdir(project)
+    (project / "designs/fc_ota/design.toml").write_text((CASES / "design_garbled.toml").read_text())
+    with_plan(project)
+    args = parse("optimise", "fc_ota")
+    with pytest.raises(GaError, match="designs/fc_ota/design.toml: not a readable TOML"):
+        args.run(args)
+    assert not (project / "runs").exists()
+
+
+def test_decode_plan_copies_device_tables(project, monkeypatch):
+    monkeypatch.chdir(project)
+    with_plan(project)
+    args = parse("decode", "fc_ota", "--plan")
+    args.run(args)
+    assert sizes.load(project / "build/fc_ota/sizes.toml", fc_ota) == planned()
+
+
+def test_decode_refuses_missing_plan(project, monkeypatch):
+    monkeypatch.chdir(project)
+    args = parse("decode", "fc_ota", "--plan")
+    with pytest.raises(GaError, match="plan.toml: no plan"):
+        args.run(args)
+    assert not (project / "build/fc_ota/sizes.toml").exists()
+
+
+def record_with_best(project, status):
+    path = project / "runs/ga/made.json"
+    with_plan(project)
+    identity = {**IDENTITY, "hashes": {"plan": plan_file.sizes_digest(PLAN, fc_ota)},
+                "plan_file": "build/fc_ota/plan.toml"}
+    record = loop.optimise(StandIn(), LOOP, path, identity, LENGTH)
+    record["best"]["status"] = status
+    path.write_text(json.dumps(record))
+    return record
+
+
+def test_decode_refuses_infeasible_best(project, monkeypatch):
+    monkeypatch.chdir(project)
+    record_with_best(project, "infeasible")
+    args = parse("decode", "fc_ota", "--run", "made")
+    with pytest.raises(GaError, match="not feasible"):
+        args.run(args)
+    assert not (project / "build/fc_ota/sizes.toml").exists()
+
+
+def test_decode_refuses_changed_plan(project, monkeypatch):
+    monkeypatch.chdir(project)
+    record = record_with_best(project, "feasible")
+    plan = plan_file.path(project, "fc_ota")
+    # an estimate or a comment may differ, the planned sizes may not
+    plan.write_text(plan.read_text() + "\n# changed\n")
+    args = parse("decode", "fc_ota", "--run", "made")
+    args.run(args)
+    resized = PLAN.read_text().replace("w = 1.33\nl = 1\nfinger_width = 1.33",
+                                       "w = 1.34\nl = 1\nfinger_width = 1.34")
+    assert resized != PLAN.read_text()
+    plan.write_text(resized)
+    args = parse("decode", "fc_ota", "--run", "made")
+    with pytest.raises(GaError, match="differs from the one"):
+        args.run(args)
+    plan.write_text(PLAN.read_text())
+    args.run(args)
+    decoded = sizes.load(project / "build/fc_ota/sizes.toml", fc_ota)
+    assert decoded == encoding.decode(encoding.from_text(record["best"]["chromosome"]),
+                                      planned(), fc_ota, BITS)

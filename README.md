@@ -10,18 +10,19 @@ The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF. Today t
 carries it from a first sizing (`designs/fc_ota/sizes.toml`, worked out in
 `doc/fc_ota_first_sizing.rst`) through the schematic netlist, the benches and the layout to
 `signoff run`. The characterisation of the kit's devices, the first layer's source of
-process terms, is built (`doc/characterisation.rst`). The plan, the genetic algorithm, the
-study and the views are not built yet. `signoff/pending` lists them with every
+process terms, is built (`doc/characterisation.rst`), and so is the equation plan
+(`doc/plan_fc_ota.rst`). The genetic algorithm, the study and the views are not built yet. `signoff/pending` lists them with every
 specification row that is unmet.
 
 ## Set-up
 
     make size     # netlist and layout of fc_ota from the committed sizes, into build/
-    make check    # the tests, the reduced characterisation sweep, then signoff run signoff/fc_ota.toml
+    make check    # the characterisation sweep, the tests, the plan, then signoff run signoff/fc_ota.toml
 
 `make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
-packages of `requirements.txt` into `.venv`. `make characterise` runs the full sweep of
-the kit's devices (261,360 operating points, 4.6 s on eight cores in the run recorded in `doc/figures/characterisation/run.toml`).
+packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
+kit's devices (1,470,150 operating points, 25 s on eight cores in the run recorded in
+`doc/figures/characterisation/run.toml`).
 
 ## Tools
 
@@ -46,7 +47,8 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | `benches/` | ngspice decks: ac, tran, op, noise, and ac_swing (gain at the ends of the output range) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `designs/characterisation.toml` | the characterisation sweeps, full and reduced |
+| `designs/characterisation.toml` | the characterisation sweep |
+| `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
 | `doc/` | the first sizing, the characterisation, the design review table |
 
 ## Commands
@@ -56,7 +58,9 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | `siktafold netlist fc_ota` | `build/cells/fc_ota.spice` |
 | `siktafold layout fc_ota` | `build/gds/fc_ota.gds` |
 | `siktafold fingers fc_ota` | nothing; reads each device's finger width and count back from the built GDS and fails when they differ from the sizes |
-| `siktafold characterise [--sweep full\|reduced] [--plots DIR]` | `build/char/*.npz`, operating-point tables of `sg13_lv_nmos` and `sg13_lv_pmos`, and with `--plots` the figures of `doc/characterisation.rst` |
+| `siktafold characterise [--plots DIR]` | `build/char/*.npz`, operating-point tables of `sg13_lv_nmos` and `sg13_lv_pmos`, and with `--plots` the figures of `doc/characterisation.rst` |
+| `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold |
+| `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
 | `siktafold update fc_ota` | copies the built schematic over `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
