@@ -21,7 +21,7 @@ The sweeps are set in ``designs/characterisation.toml``. The full sweep covers:
    * - Axis
      - Values
    * - Length
-     - 0.13, 0.3, 0.5, 1 and 2 um
+     - 0.13, 0.3, 0.5, 1, 2, 3 and 4 um
    * - VDS
      - 0.1 V to 0.35 V in 50 mV steps, 0.45 V, 0.6 V and 0.9 V
    * - VSB
@@ -29,9 +29,10 @@ The sweeps are set in ``designs/characterisation.toml``. The full sweep covers:
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - Finger width
-     - 0.3 um and 10 um, the bounds, and every finger width of ``designs/fc_ota/sizes.toml``
-       and ``designs/fc_ota/design.toml`` for each device type (NMOS 0.42, 3.5, 4, 6 and
-       10 um, PMOS 1.33, 8 and 10 um), drawn as 4 fingers
+     - 0.3 um and 10 um, the bounds, and every group's finger width of
+       ``designs/fc_ota/design.toml`` for each device type (NMOS 0.3, 3.5, 4, 6 and 10 um,
+       PMOS 0.3, 6, 8 and 10 um), drawn as 4 fingers. Before a design file exists, the
+       widths of the sizes file are taken instead.
    * - Process and temperature
      - tt, ss, ff, sf and fs at 27 C, and ss and ff at -40 C and 125 C
 
@@ -45,12 +46,13 @@ cgg + cgsol + cgdol, its gate-drain capacitance cgd + cgdol and its drain capaci
 cdd + cjd + cgdol.
 
 A sweep is bounded by its point count. The sweep file gives ``max_points``, and a sweep
-that would exceed it is refused before anything runs. The full sweep is 90 tables of
-16,335 points, 1,470,150 points in all. The drain voltage is swept at nine values rather
+that would exceed it is refused before anything runs. The full sweep is 81 tables of
+22,869 points, 1,852,389 points in all. The drain voltage is swept at nine values rather
 than two because the plan reads gds at each device's own VDS. Between 0.25 V and 0.6 V a
 linear interpolation overstated the cascodes' gds and put the plan's gain estimate 3.9 dB
 under the ac bench. CI runs the full sweep through ``make check``, because the plan and
-its tests read it. It took 25 s on the eight cores of this machine.
+its tests read it. The run that made the figures below took 21 s on the eight cores of
+this machine.
 
 The runs go through one executor (``siktafold.executor``) with a worker for each core. Each
 worker owns one run folder, and each ngspice run has one thread. A progress line is printed
@@ -106,9 +108,9 @@ Finger width
 ------------
 
 The PSP models of this kit change the current density with the finger width (O6 of the
-design review). At tt, 27 C, L = 1 um, VDS 0.6 V and VGS 0.5 V, NMOS fingers of 0.42 um
-carry about 0.76 times the current per um of 10 um fingers, and 4 um fingers about 0.86
-times. PMOS fingers of 1.33 um carry about 1.13 times that of 10 um fingers. A group is therefore
+design review). At tt, 27 C, L = 1 um, VDS 0.6 V and VGS 0.5 V, NMOS fingers of 0.3 um
+carry about 0.77 times the current per um of 10 um fingers, and 4 um fingers about 0.86
+times. PMOS fingers of 0.3 um carry about 1.28 times that of 10 um fingers. A group is therefore
 always read at its own finger width.
 
 .. figure:: figures/characterisation/finger_width.png
@@ -124,7 +126,7 @@ device at one process corner and temperature, with 10 um fingers, VDS 0.6 V and 
 gm rds is drawn on the strong-inversion side of the gm/ID peak only, as the reader uses it.
 All figures were made by ``siktafold characterise --sweep full --plots
 doc/figures/characterisation`` in the run recorded in
-``doc/figures/characterisation/run.toml`` (90 tables simulated, 1,470,150 points).
+``doc/figures/characterisation/run.toml`` (81 tables simulated, 1,852,389 points).
 
 .. list-table::
    :header-rows: 1

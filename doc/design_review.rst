@@ -19,7 +19,9 @@ Findings of the first round
    * - O1
      - SR = min(ID5, 2 Isource - ID5)/CL, every source at 1.2 ID5 or more
      - The plan sizes every source at ``current.source_ratio`` times ID5 or more and checks
-       the ratio at the five corners (check ``source_ratio``). ``siktafold.plan.slew_current``
+       the ratio at the five corners (check ``source_ratio``). The genetic algorithm holds
+       every candidate's source at 1.2 ID5 or more by finger count, a constraint
+       (``test_constraint_limits`` in ``tests/test_09_ga.py``). ``siktafold.plan.slew_current``
        and ``test_slew_current_with_source_below_and_above_the_tail`` in
        ``tests/test_08_plan.py``. The tran bench at every corner and over 40 mismatch samples
        in every ``signoff run`` (rows slew_rise, slew_fall and their mismatch rows).

@@ -1,15 +1,16 @@
 First sizing of fc_ota
 ======================
 
-The sizes in ``designs/fc_ota/sizes.toml`` are a first estimate worked out from the design
-budget by calculation, with operating points of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` read
-from single-device ngspice sweeps at the finger widths used here. They are not an output of
-the sizing tool, whose characterisation, plan and genetic algorithm are not built yet. After
+The first sizes of fc_ota were a first estimate worked out from the design budget by
+calculation, with operating points of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` read from
+single-device ngspice sweeps at the finger widths used here. They were not an output of the
+sizing tool, whose characterisation, plan and genetic algorithm were not built then. After
 the calculation, lengths, the mirror width and the two cascode bias diodes were adjusted over
 about 25 candidate sizings, each run through the op and ac benches at tt, ss and ff by a
 scratch script outside the repository that was not kept. Each change is given below with
-its reason. The figures at the end
-are from ``signoff sim`` on the committed schematic.
+its reason. The figures at the end are from ``signoff sim`` on the schematic of that sizing.
+It stood in ``designs/fc_ota/sizes.toml`` until the design of the genetic algorithm
+(``doc/ga_fc_ota.rst``) replaced it, and git keeps it in the history of that file.
 
 Every gm/ID below is given with the corner it was read at (B2).
 
@@ -126,7 +127,7 @@ ff_cold 55.81    156.8     62.6     83.2       69.9       569.4
 ======  =======  ========  =======  =========  =========  =======  ========
 
 The gain misses the 54 dB row by 0.5 to 0.8 dB at every process corner, so the first sizing
-does not meet the binding table. Every other binding row is met on the schematic. With the
+did not meet the binding table. Every other binding row was met on the schematic. With the
 output held at 0.45 V and 0.75 V (``ac_swing``) the gain falls to 47.0 to 51.0 dB, because
 the NMOS cascode and mirror share only 0.45 V at the low end and the PMOS source and cascode
-only 0.45 V at the high end. The misses stand in ``signoff/pending`` with their figures.
+only 0.45 V at the high end.

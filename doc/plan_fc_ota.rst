@@ -22,7 +22,7 @@ gm/ID is read at (B2). The plan then sizes the block in this order:
 - The tail is a mirror of MB1, which takes the 10 uA reference at the tail's current density.
   Its finger count sets ID5.
 - Each source is a mirror of MB3 at the sources' current density, sized at
-  ``current.source_ratio`` times ID5, at least 1.2 (O1).
+  ``current.source_ratio`` times ID5 at the corner of least ratio, at least 1.2 (O1).
 - The cascodes and the mirror carry Isource - ID5/2 at their own gm/ID.
 - MB2 and MB4 copy MB1, MB6 copies MB3, and every reference has the length and finger
   width of the device it biases. The cascode gate voltages come from the diodes MB5 and MB7
@@ -30,9 +30,20 @@ gm/ID is read at (B2). The plan then sizes the block in this order:
   per microampere (O5).
 
 The mirrors' outputs sit at other drain voltages than their diode references, so the
-currents differ from the finger ratios. The plan therefore estimates the first sizing at
-the GBW corner and at every process corner, scales the input gm and the source current by
-what is short or over, and sizes again, four passes at most.
+currents differ from the finger ratios by 5 % to 10 %. The plan therefore estimates the
+GBW at its corner and raises the input gm by what it falls short, up to six passes, and then
+takes the fewest source fingers that give the design's source ratio at every process
+corner.
+
+The input pair's gm/ID sets the gain more than any length does. The cascode current
+follows the tail, and the output resistance falls with that current, so at a fixed GBW the
+gain rises with gm/ID of the pair. The design file holds the pair at gm/ID 24 at ss, near
+weak inversion. A search with the plan's estimator over the pair's gm/ID (18.2 to 24) and
+length, the NMOS cascode and mirror lengths and gm/ID, the PMOS cascode gm/ID and the GBW
+target found no choice above 54.7 dB at the lowest corner with 62 deg estimated at ff.
+An NMOS cascode of 4 um and a mirror of 3 um gave 55.1 dB to 55.5 dB on the ac bench, but
+their gate capacitance put the mirror poles below the GBW, which halved it (62 MHz to
+68 MHz) and left 26 to 46 deg. That search was a scratch script that was not kept.
 
 Estimates
 ---------
@@ -40,17 +51,19 @@ Estimates
 At each corner the plan solves the bias chain for the node voltages: the diode voltages of
 MB1, MB3, MB5 and MB7, the mirrors' currents at their own VDS, and the tail, folding, mirror
 and cascode-source nodes. Every device is read from the tables at its own current density,
-VDS and VSB. The node voltages agree with an operating point of the first sizing at tt
+VDS and VSB. For the first sizing the node voltages agree with an operating point at tt
 within 2 mV. From these points:
 
 - Gain is gm_in Rout with Rout = (gm2 + gmb2) rds2 (rds1 || rds_in) || (gm3 + gmb3) rds3 rds4,
   the corrected equation 6 with the paper's indices (O4). A cascode's body transconductance
   is included because its source moves with the signal. Without it the estimate was
   1.2 dB under the ac bench.
-- GBW is gm_in/(2 pi (CL + Cout)).
-- Phase margin takes the folding-node pole on the whole signal, and the mirror node and the
-  mirror cascode's source as one pole-zero doublet on the half of the signal that passes
-  the mirror.
+- GBW is gm_in/(2 pi (CL + Cout)), equation 3.
+- Phase margin is read at the unity-gain crossing of an open loop in which half of the
+  signal current passes the folding node alone and the other half the folding node, the
+  mirror node and the mirror cascode's source. A low mirror pole thus halves the gain above
+  it as well as turning its phase. The crossing is reported beside the GBW as
+  ``unity_mhz``.
 - Slew rate is min(ID5, 2 Isource - ID5)/(CL + Cout) (O1).
 - Supply current is the reference, the three bias branches and the two sources.
 - Offset sigma takes the threshold and current-factor mismatch of the kit's own mismatch
@@ -74,18 +87,18 @@ Equation-only design
 
 From the design file as committed, the plan gives:
 
-=======  ========  =========  ==========================================
-Group    Fingers   W/L (um)   Bias
-=======  ========  =========  ==========================================
-input    18 x 6    108/1      gm/ID 18.2 at ss, 92.8 uA each
-tail     19 x 4    76/1       190 uA from the finger ratio
-source   21 x 8    168/1      210 uA from the finger ratio
-pcascode 13 x 6    78/0.5     115 uA, gm/ID 12 at tt
-ncascode 12 x 6    72/2       115 uA, gm/ID 12 at tt
-mirror   4 x 3.5   14/1       115 uA, gm/ID 7.4 at tt
-MB5      1 x 1.04  1.04/1     PMOS cascode diode
-MB7      1 x 0.35  0.35/1     NMOS cascode diode
-=======  ========  =========  ==========================================
+=========  ==========  ==========  ==============================================
+Group      Fingers     W/L (um)    Bias
+=========  ==========  ==========  ==============================================
+input      36 x 6      216/1       gm/ID 24 at ss, 69.8 uA each
+tail       14 x 4      56/1        140 uA from the finger ratio
+source     17 x 8      136/1       170 uA from the finger ratio
+pcascode   11 x 6      66/0.5      100 uA, gm/ID 12 at tt
+ncascode   10 x 6      60/2        100 uA, gm/ID 12 at tt
+mirror     3 x 3.5     10.5/1      100 uA, gm/ID 7.4 at tt
+MB5        1 x 1.02    1.02/1      PMOS cascode diode
+MB7        1 x 0.33    0.33/1      NMOS cascode diode
+=========  ==========  ==========  ==============================================
 
 The design was simulated on its schematic at every corner of the limits file by
 ``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing --schematic -D
@@ -96,43 +109,49 @@ plan's estimates and the benches' figures:
 Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA
          plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
 =======  ==============  ==============  ==============  ==============  ==============
-tt       52.66 / 52.92   124.1 / 121.4   62.4 / 63.7     82.0 / 64.0     507.7 / 508.8
-ss       52.80 / 53.09   119.3 / 118.1   63.0 / 65.4     78.4 / 62.0     487.7 / 488.1
-ff       52.42 / 52.74   129.7 / 122.8   61.7 / 61.1     85.8 / 65.8     528.3 / 530.0
-sf       52.58 / 52.84   121.7 / 120.0   63.0 / 65.0     80.2 / 63.0     507.4 / 508.6
-fs       52.75 / 53.01   126.9 / 122.2   61.8 / 62.1     83.9 / 64.9     508.1 / 509.0
-ss_hot   37.61 / 39.72   93.1 / 74.6     60.5 / 63.2     82.6 / 48.8     481.8 / 482.2
-ff_cold  55.39 / 55.74   159.5 / 159.7   61.4 / 63.5     83.0 / 67.5     545.6 / 547.5
+tt       53.68 / 53.93   120.2 / 118.3   63.2 / 61.9     61.9 / 48.4     419.4 / 420.4
+ss       53.92 / 54.18   116.1 / 115.2   63.6 / 63.4     59.1 / 46.4     403.0 / 403.3
+ff       53.53 / 53.68   125.2 / 120.2   62.6 / 59.6     64.6 / 50.1     436.4 / 437.8
+sf       53.68 / 53.91   118.2 / 117.1   63.7 / 63.1     60.5 / 47.4     419.2 / 420.2
+fs       53.75 / 53.97   122.7 / 119.3   62.6 / 60.5     63.3 / 49.3     419.8 / 420.5
+ss_hot   37.05 / 39.37   90.4 / 72.8     62.1 / 62.4     62.5 / 39.1     397.9 / 398.2
+ff_cold  56.68 / 57.08   154.9 / 156.0   62.3 / 61.3     62.5 / 50.2     450.9 / 452.4
 =======  ==============  ==============  ==============  ==============  ==============
 
-The bench's slew rate is the smaller edge. The offset estimate is 1.08 mV to 1.11 mV
-against a sigma of 0.97 mV to 1.00 mV over 40 samples at each process corner.
+The bench's slew rate is the smaller edge. The offset estimate is 0.97 mV to 1.00 mV
+against a sigma of 1.10 mV to 1.14 mV over 40 samples at each process corner.
 
-Against the binding rows on the schematic, the equation-only design meets GBW (118.1 MHz
-at least), phase margin (61.1 deg at ff), both slew rates (62.0 V/us at least), supply
-current (530.0 uA at most), the offset sigma (1.00 mV at most) and every mismatch row but
-the gain. It misses the DC gain (52.74 dB at ff, 52.35 dB at the worst of 40 mismatch
-samples) and the project row of gain at the ends of the output range (44.4 dB at ss with
-the output at 0.45 V). The plan's own checks fail on gain, phase margin against the 65 deg
-target, and headroom. They stand as pending rows with these figures.
+Against the binding rows on the schematic, the equation-only design meets GBW (115.2 MHz
+at least), both slew rates (46.4 V/us at least), supply current (437.8 uA at most), the
+offset sigma (1.14 mV at most), the input noise (9.10 nV/rtHz at most) and every mismatch
+row but the gain. It misses the DC gain at four corners (53.68 dB at ff, 53.35 dB at the
+worst of 40 mismatch samples), the phase margin at ff (59.6 deg), and the project row of
+gain at the ends of the output range (44.0 dB at ss with the output at 0.45 V). The plan's
+own checks fail on gain and phase margin against the design targets of 57 dB and 65 deg,
+and on headroom. They stand as pending rows with these figures.
 
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.26 dB to 0.33 dB under the bench, and the supply current
+- Gain at the five corners is 0.15 dB to 0.26 dB under the bench, and the supply current
   within 0.4 %. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4)
   and the supply within 10 % at tt and ff (B2).
-- The slew estimate is 26 % to 30 % over the bench at the five corners, because the bench reads the slope
-  between 20 % and 80 % of the step, which holds the start of small-signal settling.
-- At ss_hot the GBW estimate is 25 % over the bench and the gain 2.1 dB under it. The plan
+- The phase margin estimate is up to 3 deg over the bench at ff and fs, the corners of
+  fast NMOS, where the NMOS cascode and mirror poles are nearest the GBW.
+- The slew estimate is 27 % to 29 % over the bench at the five corners, because the bench
+  reads the slope between 20 % and 80 % of the step, which holds the start of small-signal
+  settling.
+- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.3 dB under it. The plan
   does not follow the input pair and the tail out of saturation at 1.08 V, which the
   headroom estimate at that corner suggests. This was not analysed further. The extremes
   bind no row.
 - The headroom check shows why the gain falls at the ends of the range. At 0.45 V the
-  NMOS cascode MNC2 is short at every corner, by 95.5 mV at ss, and at 0.75 V the PMOS
-  cascode MPC2. The wide-swing mirror asks VGS of MNM1 to cover the saturation voltages of
-  MNM1 and MNC1 with both margins, which this kit's low-threshold devices do not give in
-  moderate inversion. A search over the mirror and NMOS cascode gm/ID (6 to 21), their
-  lengths (0.5 um to 2 um) and the NMOS diode ratio (6 to 22), with the plan's estimator at
-  ss, ff and fs, found no choice with every NMOS stack device inside its margin, the best
-  being 9 mV short at 49.3 dB. That search was a scratch script that was not kept.
+  NMOS cascode MNC2 is short at every corner, by 107.5 mV at ss, and at 0.75 V the PMOS
+  cascode MPC2, by 34 mV to 41 mV. The wide-swing mirror asks VGS of MNM1 to cover the
+  saturation voltages of MNM1 and MNC1 with both margins, which this kit's low-threshold
+  devices do not give in moderate inversion. A search over the mirror and NMOS cascode
+  gm/ID (6 to 21), their lengths (0.5 um to 2 um) and the NMOS diode ratio (6 to 22), with
+  the plan's estimator at ss, ff and fs and without its correction passes, found no choice
+  with every NMOS stack device inside its margin, the best being 9 mV short at 49.3 dB
+  estimated. That search was a
+  scratch script that was not kept.

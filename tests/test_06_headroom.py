@@ -80,11 +80,7 @@ def test_device_missing_from_netlist_fails(tmp_path):
     assert [row.device for row in table if not row.ok] == ["MNM2"]
 
 
-FF_MISS = pytest.mark.xfail(strict=True, reason="listed miss: MNM1 has vds 0.2869 V against "
-                            "vdss 0.2390 V at ff, 2.1 mV short of vdss plus 50 mV")
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=FF_MISS), "sf", "fs"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
 def test_fc_ota_at_process_corners(tmp_path, corner):
     table = headroom.check(CELL, corner, tmp_path)
 

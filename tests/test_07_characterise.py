@@ -236,12 +236,16 @@ def test_sweep_errors_name_the_field(root, tmp_path):
         characterise.load_sweep(tmp_path / "garbled.toml", "full", root)
 
 
-def test_committed_sweeps_take_fc_ota_finger_widths(root):
+def test_committed_sweep_takes_the_design_file_finger_widths(root):
+    from siktafold import design
+
     jobs = characterise.load_sweep(root / "designs/characterisation.toml", "full", root)
+    chosen = design.load(root / "designs/fc_ota/design.toml")
     nmos = {job.finger_width for job in jobs if job.device == "nmos"}
     pmos = {job.finger_width for job in jobs if job.device == "pmos"}
-    assert {6, 4, 10, 3.5, 0.42} <= nmos
-    assert {8, 10, 1.33} <= pmos
+    widths = {name: group.finger_width for name, group in chosen.groups.items()}
+    assert {widths[name] for name in ("input", "tail", "ncascode", "mirror")} | {0.3, 10} == nmos
+    assert {widths[name] for name in ("source", "pcascode")} | {0.3, 10} == pmos
     conditions = {(job.corner, job.temp) for job in jobs}
     assert {("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)} <= conditions
     assert {0.13, 0.3, 0.5, 1, 2} <= set(jobs[0].lengths)

@@ -121,40 +121,54 @@ def corner(**changes):
 TWO = settings(corners=("tt", "ss"))
 
 
+def judge(figures, source_ratio=1.3):
+    return cost.judge(TWO, figures, source_ratio)
+
+
 def test_error_sum_of_targets():
-    judgement = cost.judge(TWO, {"tt": corner(), "ss": corner()})
-    expected = 3 * 0.5 / 57 + 1 * 5 / 115 + 1 * 5 / 55
+    judgement = judge({"tt": corner(), "ss": corner()})
+    weights = TWO.weights
+    expected = (weights["gain"] * 1 / 57 + weights["swing"] * 0.5 / 57
+                + weights["gbw"] * 5 / 115 + weights["slew"] * 5 / 55)
     assert judgement.feasible
     assert judgement.cost == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("name, low, high, worst", [
     ("gain_db", 55.0, 56.0, "gain"),
-    ("gain_low_db", 54.0, 56.0, "gain"),
-    ("gain_high_db", 53.0, 56.0, "gain"),
+    ("gain_low_db", 54.0, 56.0, "swing"),
+    ("gain_high_db", 53.0, 56.0, "swing"),
     ("gbw_mhz", 101.0, 130.0, "gbw"),
     ("slew_rise_vus", 41.0, 70.0, "slew"),
     ("slew_fall_vus", 42.0, 70.0, "slew"),
     ("pm_deg", 64.0, 80.0, "pm")])
 def test_least_over_corners_in_both_orders(name, low, high, worst):
-    figure = {"gain": "gain_db", "gbw": "gbw_mhz", "slew": "slew_vus", "pm": "pm_deg"}[worst]
+    figure = {"gain": "gain_db", "swing": "swing_gain_db", "gbw": "gbw_mhz", "slew": "slew_vus",
+              "pm": "pm_deg"}[worst]
     for first, second in ((low, high), (high, low)):
-        judgement = cost.judge(TWO, {"tt": corner(**{name: first}), "ss": corner(**{name: second})})
+        judgement = judge({"tt": corner(**{name: first}), "ss": corner(**{name: second})})
         assert judgement.worst[figure] == low
         assert judgement.worst[f"{worst}_corner"] == ("tt" if first == low else "ss")
 
 
 def test_most_supply_over_corners_in_both_orders():
     for first, second in ((450.0, 550.0), (550.0, 450.0)):
-        judgement = cost.judge(TWO, {"tt": corner(idd_ua=first), "ss": corner(idd_ua=second)})
+        judgement = judge({"tt": corner(idd_ua=first), "ss": corner(idd_ua=second)})
         assert judgement.worst["idd_ua"] == 550.0
 
 
-@pytest.mark.parametrize("figure, value, feasible", [
-    ("pm_deg", 63.0, True), ("pm_deg", 62.99, False),
-    ("idd_ua", 560.0, True), ("idd_ua", 560.01, False)])
-def test_constraint_limits(figure, value, feasible):
-    judgement = cost.judge(TWO, {"tt": corner(**{figure: value}), "ss": corner()})
+@pytest.mark.parametrize("figure, constraint, step, feasible", [
+    ("pm_deg", "phase_margin_deg", 0.0, True), ("pm_deg", "phase_margin_deg", -0.01, False),
+    ("idd_ua", "supply_ua", 0.0, True), ("idd_ua", "supply_ua", 0.01, False),
+    ("gbw_mhz", "gbw_mhz", 0.0, True), ("gbw_mhz", "gbw_mhz", -0.01, False),
+    ("slew_fall_vus", "slew_vus", 0.0, True), ("slew_fall_vus", "slew_vus", -0.01, False),
+    (None, "source_ratio", 0.0, True), (None, "source_ratio", -0.001, False)])
+def test_constraint_limits(figure, constraint, step, feasible):
+    value = TWO.constraints[constraint] + step
+    if figure is None:
+        judgement = judge({"tt": corner(), "ss": corner()}, source_ratio=value)
+    else:
+        judgement = judge({"tt": corner(**{figure: value}), "ss": corner()})
     assert judgement.feasible == feasible
     if feasible:
         assert judgement.cost < cost.PENALTY
@@ -164,17 +178,17 @@ def test_constraint_limits(figure, value, feasible):
 
 
 def test_penalty_grows_with_miss_and_beats_any_feasible_cost():
-    near = cost.judge(TWO, {"tt": corner(pm_deg=62.0), "ss": corner()})
-    far = cost.judge(TWO, {"tt": corner(pm_deg=50.0), "ss": corner()})
-    both = cost.judge(TWO, {"tt": corner(pm_deg=62.0, idd_ua=600.0), "ss": corner()})
-    absurd = cost.judge(TWO, {"tt": corner(gbw_mhz=1e9), "ss": corner()})
+    near = judge({"tt": corner(pm_deg=60.0), "ss": corner()})
+    far = judge({"tt": corner(pm_deg=50.0), "ss": corner()})
+    both = judge({"tt": corner(pm_deg=60.0, idd_ua=600.0), "ss": corner()})
+    absurd = judge({"tt": corner(gbw_mhz=1e9), "ss": corner()})
     assert absurd.feasible and absurd.cost < near.cost < far.cost
     assert near.cost < both.cost
 
 
 @pytest.mark.parametrize("name", cost.CORNER_FIGURES)
 def test_nan_figure_fails(name):
-    judgement = cost.judge(TWO, {"tt": corner(), "ss": corner(**{name: math.nan})})
+    judgement = judge({"tt": corner(), "ss": corner(**{name: math.nan})})
     assert judgement.failed and judgement.cost == cost.FAILED
     assert name in judgement.reason
 
@@ -182,14 +196,14 @@ def test_nan_figure_fails(name):
 def test_missing_figure_or_corner_fails():
     partial = corner()
     del partial["gbw_mhz"]
-    assert cost.judge(TWO, {"tt": corner(), "ss": partial}).failed
-    assert cost.judge(TWO, {"tt": corner()}).failed
+    assert judge({"tt": corner(), "ss": partial}).failed
+    assert judge({"tt": corner()}).failed
 
 
 @pytest.mark.parametrize("held, fails", [(0.469, False), (0.471, True), (0.431, False),
                                          (0.429, True)])
 def test_swing_level_held(held, fails):
-    judgement = cost.judge(TWO, {"tt": corner(out_low_v=held), "ss": corner()})
+    judgement = judge({"tt": corner(out_low_v=held), "ss": corner()})
     assert judgement.failed == fails
 
 
@@ -289,7 +303,7 @@ def test_garbled_deck_fails_candidate(tmp_path):
 
 def test_no_unity_gain_crossing_fails_candidate(tmp_path):
     cell = (CASES / "below_unity.spice").read_text()
-    judgement = evaluator(tmp_path).evaluate_netlists([cell])[0]
+    judgement = evaluator(tmp_path).evaluate_netlists([cell], [1.3])[0]
     assert judgement.failed
     assert "ugf" in judgement.reason
 
@@ -523,3 +537,28 @@ def test_decode_refuses_changed_plan(project, monkeypatch):
     decoded = sizes.load(project / "build/fc_ota/sizes.toml", fc_ota)
     assert decoded == encoding.decode(encoding.from_text(record["best"]["chromosome"]),
                                       planned(), fc_ota, BITS)
+
+
+def test_plot_of_a_record(tmp_path):
+    from siktafold.ga import plots
+
+    path = tmp_path / "run.json"
+    loop.optimise(StandIn(), LOOP, path, IDENTITY, LENGTH)
+    assert plots.write(path, tmp_path / "run.png").stat().st_size > 1000
+    path.write_text("{")
+    with pytest.raises(GaError, match="not a readable run record"):
+        plots.write(path, tmp_path / "again.png")
+
+
+@pytest.mark.parametrize("ratio", [None, math.nan, "1.3"])
+def test_missing_source_ratio_fails(ratio):
+    assert judge({"tt": corner(), "ss": corner()}, source_ratio=ratio).failed
+
+
+def test_source_ratio_from_finger_counts():
+    table = planned()
+    ratio = evaluate.source_ratio(fc_ota, table)
+    expected = ((table["MSRC1"].w / table["MB3"].w) / (table["MTAIL"].w / table["MB1"].w))
+    assert ratio == pytest.approx(expected)
+    wider_tail = encoding.decode(chromosome(tail="010000"), table, fc_ota, BITS)
+    assert evaluate.source_ratio(fc_ota, wider_tail) < ratio

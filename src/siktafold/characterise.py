@@ -4,13 +4,12 @@ import math
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import executor, sizes, spice
+from . import executor, sizes, spice, tomlfile
 from .errors import CharError, SiktaError
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -73,12 +72,7 @@ def ngspice_version(ngspice="ngspice"):
 # SWEEP SETTINGS
 def load_sweep(path, name, root):
     path = Path(path)
-    if not path.is_file():
-        raise CharError(f"{path}: no such sweep file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CharError(f"{path}: not a readable TOML file ({error})") from None
+    data = tomlfile.read(path, CharError, "sweep file")
     sweeps = data.get("sweep", {})
     if name not in sweeps:
         raise CharError(f"{path}: no [sweep.{name}]; known: {', '.join(sweeps) or 'none'}")
@@ -155,21 +149,21 @@ def _numbers(value, where, low, high, count=None, ordered=True, allow_empty=Fals
 
 
 def cell_finger_widths(cell, root):
+    """Finger widths that the plan reads: the design file's, or the sizes file's before the
+    design file exists. The genetic algorithm judges its widths by simulation, not tables."""
+    from . import design
     from .cli import topology
 
     module = topology(cell)
-    table = sizes.load(Path(root) / "designs" / cell / "sizes.toml", module)
     kinds = {module.NMOS: "nmos", module.PMOS: "pmos"}
-    widths = {(kinds[entry.model], table[entry.name].finger_width) for entry in module.DEVICES}
     design_file = Path(root) / "designs" / cell / "design.toml"
     if design_file.is_file():
-        from . import design
-
         chosen = design.load(design_file, cell)
-        for entry in module.DEVICES:
-            if entry.group in chosen.groups:
-                widths.add((kinds[entry.model], chosen.groups[entry.group].finger_width))
-    return sorted(widths)
+        return sorted({(kinds[entry.model], chosen.groups[entry.group].finger_width)
+                       for entry in module.DEVICES if entry.group in chosen.groups})
+    table = sizes.load(Path(root) / "designs" / cell / "sizes.toml", module)
+    return sorted({(kinds[entry.model], table[entry.name].finger_width)
+                   for entry in module.DEVICES})
 
 
 # DECK

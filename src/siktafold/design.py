@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sizes, spice
+from . import sizes, spice, tomlfile
 from .errors import SiktaError
 
 
@@ -66,14 +65,7 @@ def _fields(entry, fields, where):
 def load(path, cell="fc_ota"):
     """Read and check a design file. The plan's sections only; [ga] is read by the optimiser."""
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no such design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: not a readable TOML file ({error})") from None
-    if data.get("cell") != cell:
-        raise DesignError(f"{path}: field 'cell' must be \"{cell}\", found {data.get('cell')!r}")
+    data = tomlfile.read(path, DesignError, "design file", cell=cell)
 
     entry = _table(data, "target", path)
     _fields(entry, TARGET_FIELDS, f"{path}: target")

@@ -10,6 +10,7 @@ from .sizes import Size
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 EXTREMES = ("ss_hot", "ff_cold")
 ITERATIONS = 6
+SOURCE_RATIO_MIN = 1.2  # every source current over ID5 (O1)
 MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 
@@ -74,6 +75,34 @@ def kit_mismatch(kit=spice.KIT):
         except (KeyError, ValueError):
             raise PlanError(f"{path}: no delvto and factuo mismatch of lv_{device}") from None
     return result
+
+
+# OPEN LOOP
+def open_loop(gm_in, rout, load, f_fold, f_mirror, f_low):
+    """Unity-gain frequency and phase margin of the folded cascode's open loop.
+
+    Half of the signal current reaches the output through the folding node alone, the other
+    half through the folding node, the mirror node and the mirror cascode's source. A low
+    mirror pole therefore halves the gain above it as well as turning its phase. The plan
+    reports GBW as gm_in over the load (equation 3), and this crossing beside it."""
+    def response(frequency):
+        s = 2j * math.pi * frequency
+        fold = 1 / (1 + s / (2 * math.pi * f_fold))
+        mirror = 1 / ((1 + s / (2 * math.pi * f_mirror)) * (1 + s / (2 * math.pi * f_low)))
+        output = rout / (1 + s * rout * load)
+        return gm_in * output * fold * (1 + mirror) / 2
+
+    low, high = 1.0, 1e11
+    if not abs(response(low)) > 1 or not abs(response(high)) < 1:
+        raise PlanError("the open loop has no unity-gain crossing between 1 Hz and 100 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(response(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
+    return unity, 180 + math.degrees(math.atan2(response(unity).imag, response(unity).real))
 
 
 # OPERATING ESTIMATE AT ONE CORNER
@@ -221,20 +250,16 @@ class Circuit:
         gbw = gm_in / (2 * math.pi * load)
 
         # NON-DOMINANT POLES
+        # a cascode's source sees its gate capacitance less the part to the drain
         c_fold = (src.cdd_per_w * w["MSRC1"] + inp.cdd_per_w * w["MIN1"]
-                  + pc.cgg_per_w * w["MPC1"])
+                  + (pc.cgg_per_w - pc.cgd_per_w) * w["MPC1"])
         c_mirror = (2 * mirror.cgg_per_w * w["MNM1"] + nc.cdd_per_w * w["MNC1"]
                     + pc.cdd_per_w * w["MPC1"])
-        c_low = mirror.cdd_per_w * w["MNM1"] + nc.cgg_per_w * w["MNC1"]
+        c_low = mirror.cdd_per_w * w["MNM1"] + (nc.cgg_per_w - nc.cgd_per_w) * w["MNC1"]
         f_fold = gm_pc / (2 * math.pi * c_fold)
         f_mirror = gm_m / (2 * math.pi * c_mirror)
         f_low = gm_nc / (2 * math.pi * c_low)
-        # half the signal passes the mirror node and the mirror cascode's source, so those
-        # two poles act as one pole-zero doublet; the folding pole acts on both halves
-        f_doublet = 1 / (1 / f_mirror + 1 / f_low)
-        phase = (math.degrees(math.atan(gbw / f_fold))
-                 + math.degrees(math.atan(gbw / f_doublet))
-                 - math.degrees(math.atan(gbw / (2 * f_doublet))))
+        unity, margin = open_loop(gm_in, rout, load, f_fold, f_mirror, f_low)
 
         # OFFSET FROM THE KIT'S MISMATCH
         mismatch = kit_mismatch()
@@ -252,7 +277,8 @@ class Circuit:
         estimate.figures = {
             "gain_db": 20 * math.log10(gm_in * rout),
             "gbw_mhz": gbw / 1e6,
-            "phase_margin_deg": 90 - phase,
+            "unity_mhz": unity / 1e6,
+            "phase_margin_deg": margin,
             "slew_vus": slew_current(id5, source) / load / 1e6,
             "supply_ua": supply * 1e6,
             "offset_mv": math.sqrt(variance) * 1e3,
@@ -281,11 +307,11 @@ def _size(l, finger_width, fingers):
     return Size(round(finger_width * fingers, 6), l, finger_width, fingers)
 
 
-def size(design, tables, topology, gm_scale=1.0, source_scale=1.0):
+def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     """The equation plan: W, L, finger width and finger count of every device.
 
-    gm_scale and source_scale raise the input gm and the source current over their first
-    values, for the second pass of plan()."""
+    gm_scale raises the input gm over its first value, and fingers_source sets the source
+    finger count in place of the ratio's, for the later passes of plan()."""
     target, groups = design.target, design.groups
     iref = design.current["reference_ua"] * 1e-6
     load = (target["load_pf"] + target["output_pf"]) * 1e-12
@@ -308,10 +334,10 @@ def size(design, tables, topology, gm_scale=1.0, source_scale=1.0):
         density[name] = tables.point(kind, chosen.gm_id_corner, 27, chosen.l,
                                      chosen.finger_width, 0.25, 0.0, gm_id=chosen.gm_id).id_per_w
     fingers_reference = max(1, round(iref / (density["tail"] * tail.finger_width)))
-    fingers_tail = max(1, round(2 * id_in / iref * fingers_reference))
+    fingers_tail = max(1, math.ceil(2 * id_in / iref * fingers_reference - 1e-9))
     id5 = fingers_tail / fingers_reference * iref
     fingers_source_reference = max(1, round(iref / (density["source"] * source.finger_width)))
-    fingers_source = math.ceil(design.current["source_ratio"] * source_scale * id5 / iref
+    fingers_source = fingers_source or math.ceil(design.current["source_ratio"] * id5 / iref
                                * fingers_source_reference - 1e-9)
     isource = fingers_source / fingers_source_reference * iref
     cascode = isource - id5 / 2
@@ -354,24 +380,39 @@ def size(design, tables, topology, gm_scale=1.0, source_scale=1.0):
     return sized, steps
 
 
-def plan(design, tables, topology, passes=4):
-    """Size, then correct the input gm and the source current for what the first estimate
-    shows at the GBW corner and at the corner of least source ratio. The mirrors' drain
-    voltages differ from their references', so the planned ratios are not met exactly."""
-    gm_scale = source_scale = 1.0
+def plan(design, tables, topology, passes=6):
+    """Size, then raise the input gm by what the estimate falls short of the GBW target at its
+    corner, and set the source finger count to the fewest that give the design's source
+    ratio at the corner of least ratio. The mirrors' drain voltages differ from their
+    references', so the finger ratios alone miss both."""
+    gm_scale = 1.0
+    corner = design.target["gbw_corner"]
     for _ in range(passes):
-        sized, steps = size(design, tables, topology, gm_scale, source_scale)
-        corner = design.target["gbw_corner"]
-        first = Circuit(tables, sized, design, corner).run().figures
-        short_gbw = design.target["gbw_mhz"] / first["gbw_mhz"]
-        ratios = [Circuit(tables, sized, design, name).run().figures["source_ratio"]
-                  for name in PROCESS_CORNERS]
-        short_ratio = design.current["source_ratio"] / min(ratios)
-        if 0.98 <= short_gbw <= 1 and 0.98 <= short_ratio <= 1:
+        sized, steps = size(design, tables, topology, gm_scale)
+        short = design.target["gbw_mhz"] / Circuit(tables, sized, design, corner).run().figures[
+            "gbw_mhz"]
+        if short <= 1:
             break
-        gm_scale *= short_gbw
-        source_scale *= short_ratio
-    steps.update(gm_scale=gm_scale, source_scale=source_scale)
+        # aim a little over, so that the next whole finger lands above the target
+        gm_scale *= short * 1.005
+
+    def least_ratio(count):
+        trial, _ = size(design, tables, topology, gm_scale, count)
+        return min(Circuit(tables, trial, design, name).run().figures["source_ratio"]
+                   for name in PROCESS_CORNERS)
+
+    count = sized["MSRC1"].fingers
+    wanted = design.current["source_ratio"]
+    most = 4 * count
+    while least_ratio(count) < wanted:
+        count += 1
+        if count > most:
+            raise PlanError(f"{design.path}: no source of up to {most} fingers reaches "
+                            f"current.source_ratio = {wanted:g} at every process corner")
+    while count > 1 and least_ratio(count - 1) >= wanted:
+        count -= 1
+    sized, steps = size(design, tables, topology, gm_scale, count)
+    steps.update(gm_scale=gm_scale)
     return sized, steps
 
 
@@ -398,7 +439,7 @@ def checks(design, estimates):
     result.append(Check("phase_margin", binding[fastest].figures["phase_margin_deg"],
                         target["phase_margin_deg"], "min", fastest))
     result.append(row("slew", "slew_vus", "min", target["slew_vus"]))
-    result.append(row("source_ratio", "source_ratio", "min", 1.2))
+    result.append(row("source_ratio", "source_ratio", "min", SOURCE_RATIO_MIN))
     result.append(row("supply", "supply_ua", "max", target["supply_ua"]))
     margins = {f"{corner} {device}": value for corner, item in binding.items()
                for device, value in item.headroom.items()}

@@ -1,8 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import tomlfile
 from .errors import SizesError
 
 GRID_UM = 0.01
@@ -29,16 +29,7 @@ def on_grid(value, grid=GRID_UM):
 def load(path, topology):
     """Read and check a sizes file against a topology. Returns {device: Size}."""
     path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not a readable TOML file ({error})") from None
-
-    if data.get("cell") != topology.NAME:
-        raise SizesError(f"{path}: field 'cell' must be \"{topology.NAME}\", "
-                         f"found {data.get('cell')!r}")
+    data = tomlfile.read(path, SizesError, "sizes file", cell=topology.NAME)
     table = data.get("device")
     if not isinstance(table, dict):
         raise SizesError(f"{path}: no [device.NAME] tables")

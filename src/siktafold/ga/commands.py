@@ -149,6 +149,15 @@ def command_decode(args):
     print(f"wrote {_shown(target, root)}")
 
 
+def command_plot_run(args):
+    from ..cli import project_root
+    from . import plots
+
+    root = project_root()
+    target = plots.write(_record_path(root, args.record), Path(args.out))
+    print(f"wrote {_shown(target, root)}")
+
+
 def add_commands(subparsers):
     step = subparsers.add_parser("optimise",
                                  help="run the genetic algorithm around the plan, "
@@ -176,3 +185,11 @@ def add_commands(subparsers):
     step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml, "
                                           "or than the run's own")
     step.set_defaults(run=command_decode)
+
+    step = subparsers.add_parser("plot-run", help="cost and distance against generation of a "
+                                                  "run record")
+    step.add_argument("cell")
+    step.add_argument("--run", dest="record", metavar="NAME", required=True,
+                      help="name of the run record in runs/ga")
+    step.add_argument("--out", required=True, help="the PNG file to write")
+    step.set_defaults(run=command_plot_run)

@@ -1,8 +1,8 @@
 import math
-import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from .. import tomlfile
 from ..benches import CORNERS
 from . import GaError
 
@@ -19,8 +19,8 @@ CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
 GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
              "targets", "weights", "constraints"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
-WEIGHTS = ("gain", "gbw", "slew")
-CONSTRAINTS = ("phase_margin_deg", "supply_ua")
+WEIGHTS = ("gain", "swing", "gbw", "slew")
+CONSTRAINTS = ("phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus", "source_ratio")
 
 
 @dataclass(frozen=True)
@@ -70,14 +70,7 @@ def failed(reason):
 # DESIGN FILE
 def load_settings(path, cell):
     path = Path(path)
-    if not path.is_file():
-        raise GaError(f"{path}: no such design file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise GaError(f"{path}: not a readable TOML file ({error})") from None
-    if data.get("cell") != cell:
-        raise GaError(f"{path}: field 'cell' must be \"{cell}\", found {data.get('cell')!r}")
+    data = tomlfile.read(path, GaError, "design file", cell=cell)
 
     ga = _table(path, data, "ga")
     unknown = sorted(set(ga) - GA_FIELDS)
@@ -108,6 +101,10 @@ def load_settings(path, cell):
     if not constraints["supply_ua"] > 0:
         raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
                       f"found {constraints['supply_ua']}")
+    for name in ("gbw_mhz", "slew_vus", "source_ratio"):
+        if not constraints[name] > 0:
+            raise GaError(f"{path}: ga.constraints.{name} must be positive, "
+                          f"found {constraints[name]}")
 
     target = _table(path, data, "target")
     low = _number(path, target, "target.output_low_v")
@@ -171,8 +168,12 @@ def _most(figures, name):
     return max((figures[corner][name], corner) for corner in figures)
 
 
-def judge(settings, figures):
-    """Cost of one candidate from its figures {corner: {figure: value}} at the judging corners."""
+def judge(settings, figures, source_ratio=None):
+    """Cost of one candidate from its figures {corner: {figure: value}} at the judging corners
+    and its source current over ID5 as the finger counts give it."""
+    if isinstance(source_ratio, bool) or not isinstance(source_ratio, (int, float)) \
+            or not math.isfinite(source_ratio):
+        return failed(f"source ratio {source_ratio!r} is not a number")
     for corner in settings.corners:
         if corner not in figures:
             return failed(f"{corner}: no figures")
@@ -191,20 +192,26 @@ def judge(settings, figures):
     figures = {corner: figures[corner] for corner in settings.corners}
 
     # WORST OVER CORNERS
-    gain, gain_corner = _least(figures, ("gain_db", "gain_low_db", "gain_high_db"))
+    gain, gain_corner = _least(figures, ("gain_db",))
+    swing, swing_corner = _least(figures, ("gain_low_db", "gain_high_db"))
     gbw, gbw_corner = _least(figures, ("gbw_mhz",))
     slew, slew_corner = _least(figures, ("slew_rise_vus", "slew_fall_vus"))
     margin, margin_corner = _least(figures, ("pm_deg",))
     supply, supply_corner = _most(figures, "idd_ua")
-    worst = {"gain_db": gain, "gain_corner": gain_corner,
+    worst = {"source_ratio": source_ratio,
+             "gain_db": gain, "gain_corner": gain_corner,
+             "swing_gain_db": swing, "swing_corner": swing_corner,
              "gbw_mhz": gbw, "gbw_corner": gbw_corner,
              "slew_vus": slew, "slew_corner": slew_corner,
              "pm_deg": margin, "pm_corner": margin_corner,
              "idd_ua": supply, "idd_corner": supply_corner}
 
     # WEIGHTED ERROR, EQUATIONS 16 AND 17
+    # The gain at the ends of the output range is a fourth term against the same target,
+    # so that a candidate which spends the headroom there is seen
     targets, weights = settings.targets, settings.weights
     error = (weights["gain"] * abs(targets["gain_db"] - gain) / targets["gain_db"]
+             + weights["swing"] * abs(targets["gain_db"] - swing) / targets["gain_db"]
              + weights["gbw"] * abs(targets["gbw_mhz"] - gbw) / targets["gbw_mhz"]
              + weights["slew"] * abs(targets["slew_vus"] - slew) / targets["slew_vus"])
     if not math.isfinite(error):
@@ -221,6 +228,22 @@ def judge(settings, figures):
     if not supply <= limit:
         misses.append((supply - limit) / limit)
         reasons.append(f"supply current {supply:.1f} uA at {supply_corner} is above {limit:g}")
+    # the least GBW and slew rate a candidate may trade down to for gain
+    limit = settings.constraints["gbw_mhz"]
+    if not gbw >= limit:
+        misses.append((limit - gbw) / limit)
+        reasons.append(f"GBW {gbw:.1f} MHz at {gbw_corner} is below {limit:g}")
+    limit = settings.constraints["slew_vus"]
+    if not slew >= limit:
+        misses.append((limit - slew) / limit)
+        reasons.append(f"slew rate {slew:.1f} V/us at {slew_corner} is below {limit:g}")
+    # every source at 1.2 ID5 or more by its finger count (O1); the drain voltages add
+    # 5 % to 10 % in the circuit, which this leaves as margin
+    limit = settings.constraints["source_ratio"]
+    if not source_ratio >= limit:
+        misses.append((limit - source_ratio) / limit)
+        reasons.append(f"source current {source_ratio:.3f} ID5 by finger count is below "
+                       f"{limit:g} ID5")
     if misses:
         return Judgement(PENALTY + sum(misses), "infeasible", "; ".join(reasons), error, worst)
     return Judgement(min(error, FEASIBLE_CEILING), "feasible", "", error, worst)

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import benches, characterise, executor, netlist, spice
 from ..benches import CORNERS
 from ..errors import SiktaError
-from . import cost, encoding
+from . import GaError, cost, encoding
 
 
 @dataclass(frozen=True)
@@ -27,6 +27,21 @@ RUNS = (
     Run("ac_swing", {"gain_swing_db": "gain_high_db", "out_level_v": "out_high_v"},
         "output_high_v"),
 )
+
+
+def source_ratio(topology, table):
+    """Each source's current over the tail's, from the finger counts of the two mirrors."""
+    sources = [output for output, reference in topology.REFERENCES.items()
+               if topology.device(output).group == "source"]
+    tails = [output for output, reference in topology.REFERENCES.items()
+             if topology.device(output).group == "tail"]
+    if not sources or not tails:
+        raise GaError(f"{topology.NAME} has no mirrored source or tail")
+
+    def ratio(output):
+        return table[output].w / table[topology.REFERENCES[output]].w
+
+    return min(ratio(name) for name in sources) / max(ratio(name) for name in tails)
 
 
 def sha(text):
@@ -142,10 +157,15 @@ class Evaluator:
         table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
         return netlist.write_subckt(self.topology, table, self.source)
 
-    def __call__(self, chromosomes):
-        return self.evaluate_netlists([self.netlist_text(genes) for genes in chromosomes])
+    def source_ratio(self, chromosome):
+        table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
+        return source_ratio(self.topology, table)
 
-    def evaluate_netlists(self, texts):
+    def __call__(self, chromosomes):
+        return self.evaluate_netlists([self.netlist_text(genes) for genes in chromosomes],
+                                      [self.source_ratio(genes) for genes in chromosomes])
+
+    def evaluate_netlists(self, texts, ratios):
         levels = {run.level: getattr(self.settings, run.level) for run in RUNS if run.level}
 
         # JOBS, one for each distinct bench run
@@ -171,7 +191,7 @@ class Evaluator:
 
         # FIGURES OF EACH CANDIDATE
         judgements = []
-        for keys in wanted:
+        for keys, ratio in zip(wanted, ratios):
             figures = {corner: {} for corner in self.settings.corners}
             reason = None
             for corner, run, key in keys:
@@ -182,7 +202,7 @@ class Evaluator:
                 for name, target in run.figures.items():
                     figures[corner][target] = result.get(name)
             judgements.append(cost.failed(reason) if reason
-                              else cost.judge(self.settings, figures))
+                              else cost.judge(self.settings, figures, ratio))
         return judgements
 
     def _work(self, job, folder):

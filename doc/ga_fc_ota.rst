@@ -1,0 +1,164 @@
+Genetic algorithm of fc_ota
+===========================
+
+``siktafold optimise fc_ota`` is the second layer of the sizing method of "An Operational
+Transconductance Amplifier Sizing Methodology with Genetic Algorithm-Based Optimization"
+(section IV, equations 13 to 17). It deviates each device group around the equation plan
+(``doc/plan_fc_ota.rst``) and judges every candidate by simulation with the sign-off bench
+decks on its decoded schematic. The best candidate of the committed run is the committed
+sizing of fc_ota.
+
+Encoding
+--------
+
+The chromosome holds one vector of 6 bits for each group, in the order input, tail,
+source, pcascode, ncascode, mirror. A vector decodes by equation 13 to the factor
+1 + (-1)^b1 (b2/2^2 + ... + b6/2^6), so that 000000 gives 1.0, 011111 gives 1.484375,
+111111 gives 0.515625, 010000 gives 1.25 and 110000 gives 0.75. The input pair and each
+cascode-load pair share one vector.
+
+Every group keeps its planned length. The input, pcascode, ncascode and mirror groups keep
+their finger count, and the factor moves their finger width, rounded to the 10 nm grid and
+kept between 0.3 um and 10 um. The tail and the sources are mirror outputs of MB1 and MB3,
+which keep their planned sizes (O2), and a mirror copies its current only when output and
+reference share the finger width (O6). For these two groups the factor moves the finger
+count instead, rounded to a whole finger. Their steps are one finger, about 6 % of the
+tail and the sources at the plan's counts.
+
+Cost
+----
+
+Each candidate is simulated with the ac, tran, op and ac_swing benches at tt, ss and ff.
+The cost is the weighted error sum of equations 16 and 17, each error divided by its
+target, with the worst value over the three corners:
+
+    err = 3 |57 - A0| / 57 + 0.5 |57 - A0,swing| / 57 + 0.5 |115 - GBW| / 115
+          + 0.5 |55 - SR| / 55
+
+A0 is the least DC gain, A0,swing the least gain with the output held at 0.45 V and 0.75 V,
+GBW the least unity-gain frequency, and SR the least slew rate of either edge. The swing
+term is our addition, so that a candidate which spends the headroom at the ends of the
+output range is seen. The targets and weights are in ``designs/fc_ota/design.toml``.
+
+Phase margin (61 deg at least), supply current (560 uA at most), GBW (108 MHz at least),
+slew rate (45 V/us at least) and each source current at 1.2 ID5 or more by the finger
+counts of the two mirrors (O1) are constraints. A candidate that misses one costs 1000 plus
+its relative misses, more than any feasible candidate. The floors on GBW and slew rate
+keep margin over the specification's limits for extraction and mismatch, so that the
+gain's larger weight does not buy gain with them. A candidate whose ngspice run
+exits with an error, whose measure fails or whose figure is missing or not finite at any
+corner costs 10^6 and keeps its reason (L2). The run stops with an error when the planned
+chromosome or a whole generation fails.
+
+Loop and record
+---------------
+
+The loop is pymoo's genetic algorithm on binary variables, with tournament selection,
+two-point crossover, bit-flip mutation and survival of the fittest of parents and offspring
+together, 40 individuals over at most 30 generations, seed 2, and a stop after 8
+generations without improvement. The first generation holds the planned chromosome. The
+bench runs go through ``siktafold.executor``, one run folder a worker and one thread a
+ngspice run, with a cache under ``build/ga/`` keyed by the netlist, deck, corner, seed,
+models and ngspice version (L5).
+
+``runs/ga/fc_ota.json`` keeps each generation's best and mean cost, mean Hamming distance,
+best chromosome, whole population with each candidate's figures and reason, and random
+state, with hashes of the planned sizes, the design file, the benches and the models.
+``siktafold optimise fc_ota --resume`` goes on from the last generation and refuses a
+record whose hashes differ. ``siktafold decode fc_ota --run fc_ota`` writes the best
+candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one.
+
+Runs
+----
+
+Four runs came before the committed one. Their records are kept in ``runs/ga/`` as they
+stopped. Their plan hashes are those of the plan at their time, so ``decode`` refuses them
+against the present plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Record
+     - Settings
+     - Outcome
+   * - ``fc_ota_first_attempt``
+     - An earlier plan with the pair at gm/ID 18.2. The gain figure was the least of the
+       ac gain and the swing gain, and only phase margin (63 deg) and supply current were
+       constraints.
+     - Stopped by hand after 14 generations. The best candidate's least gain was 47.5 dB,
+       set by the ends of the output range, so the error sum followed the swing gain alone.
+   * - ``fc_ota_second_attempt``
+     - The committed plan, the gain and swing terms apart, phase margin 61 deg.
+     - Stopped by hand after 9 generations. The best candidate had 54.5 dB at ff but
+       101.7 MHz and 41.0 V/us at ss, within 2.5 % of the specification's limits, bought
+       for gain. This led to the floors on GBW and slew rate.
+   * - ``fc_ota_third_attempt``
+     - As above, with the floors of 108 MHz and 45 V/us.
+     - All 30 generations, 1200 candidates in 1534 s on eight cores. The best had 55.6 dB
+       at ff, 117.0 MHz, 55.1 V/us and 61.0 deg, but 16 source fingers against 18 tail
+       fingers, a source current of 0.89 ID5 by finger count, against O1. This led to the
+       source-ratio constraint.
+   * - ``fc_ota_fourth_attempt``
+     - As above, with the source ratio of 1.2 ID5, and weights 3, 1, 1 and 1.
+     - Stopped by hand after 15 generations. The best had 51.9 dB at ff, below the plan,
+       because a slew rate 10 V/us nearer its target of 55 V/us outweighed 2 dB of gain.
+       The highest gain of a feasible candidate in the run was 53.9 dB at ff. This led to
+       the weights of 0.5 on the swing, GBW and slew terms.
+
+The committed run
+-----------------
+
+``runs/ga/fc_ota.json`` ran with the settings above and stopped after 22 generations, 8 of
+them without improvement. It judged 880 candidates in 644 s on eight cores: 7755 bench
+runs, of which 5160 came from the cache left by the earlier attempts. Cost and
+mean Hamming distance against generation are plotted by
+``siktafold plot-run fc_ota --run fc_ota --out doc/figures/ga/fc_ota.png``.
+
+.. figure:: figures/ga/fc_ota.png
+
+   Best cost, mean cost of the feasible candidates and mean Hamming distance of the
+   committed run. The first two generations held no feasible candidate.
+
+The best chromosome is 000001 000000 000000 000111 011010 110001, cost 0.365. It widens the
+input fingers by 1.6 % (6.09 um), the PMOS cascode fingers by 10.9 % (6.66 um) and the NMOS
+cascode fingers by 40.6 % (8.44 um), narrows the mirror fingers by 26.6 % (2.57 um), and
+leaves the tail and the sources at the plan's 14 and 17 fingers. At tt, ss and ff on the
+schematic its worst figures were 54.11 dB at ff, 42.29 dB at the ends of the range at ss,
+114.96 MHz, 45.79 V/us, 61.02 deg at ff and 438.4 uA, with the sources at 1.214 ID5 by
+finger count.
+
+After extraction
+----------------
+
+The design was carried through ``make size`` (decode, netlist, layout, finger readback) and
+``signoff run signoff/fc_ota.toml``, whose table is kept in ``doc/runs/signoff_fc_ota.md``.
+DRC, LVS, the rebuilt sizes and schematic, and the three faults passed. The layout's
+bounding box is 6087 um2. After extraction:
+
+=======  =======  =======  =======  =========  =========  =======  ==========
+Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise
+         dB       MHz      deg      V/us       V/us       uA       nV/rtHz
+=======  =======  =======  =======  =========  =========  =======  ==========
+tt       54.40    115.94   58.52    50.73      43.76      420.98   8.85
+ss       54.68    112.02   59.28    48.30      41.74      403.91   9.07
+ff       54.11    119.84   57.38    52.75      45.66      438.40   8.61
+sf       54.40    114.20   59.38    49.63      42.69      420.80   9.02
+fs       54.42    117.75   57.55    51.57      44.78      421.07   8.67
+ss_hot   38.48    69.97    63.47    34.43      37.07      398.58
+ff_cold  57.65    152.11   57.29    59.65      44.92      453.13
+=======  =======  =======  =======  =========  =========  =======  ==========
+
+The DC gain now meets 54 dB at the five corners, and GBW, both slew rates, supply current,
+offset sigma (1.23 mV at most) and their mismatch rows are met. The block is not signed
+off. The phase margin misses 60 deg at every corner (57.38 deg at ff) and over mismatch
+(57.67 deg), because extraction takes 2 deg to 4 deg from the 61 deg that the genetic
+algorithm judged on the schematic. The gain over mismatch falls to 53.83 dB in 5 of 40
+samples, and the gain at the ends of the output range stays at 42.3 dB to 48.3 dB. The slew
+rate falls from 45.8 V/us on the schematic to 41.7 V/us, near its limit. Each miss stands
+in ``signoff/pending`` with its figure.
+
+In the committed run, feasible candidates with 63.5 deg or more on the schematic held
+53.7 dB or less, so with this bias generator and these lengths the two rows trade against
+each other. Judging candidates after extraction, or a floor on the schematic's phase margin
+set from the extraction's loss, was not tried.

@@ -6,22 +6,21 @@ Algorithm-Based Optimization" (sections III to V): an equation-based design plan
 terms come from operating points of `sg13_lv_nmos` and `sg13_lv_pmos`, then a genetic algorithm
 under batch ngspice that moves each device group around its planned W/L.
 
-The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF. Today the repository
-carries it from a first sizing (`designs/fc_ota/sizes.toml`, worked out in
-`doc/fc_ota_first_sizing.rst`) through the schematic netlist, the benches and the layout to
-`signoff run`. The characterisation of the kit's devices, the first layer's source of
-process terms, is built (`doc/characterisation.rst`), and so is the equation plan
-(`doc/plan_fc_ota.rst`). The genetic algorithm, the study and the views are not built yet. `signoff/pending` lists them with every
-specification row that is unmet.
+The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF. The repository
+carries it through both layers: the characterisation of the kit's devices
+(`doc/characterisation.rst`), the equation plan (`doc/plan_fc_ota.rst`) and the genetic
+algorithm (`doc/ga_fc_ota.rst`), whose best design is the committed sizing. From there the
+schematic netlist, the benches and the layout go to `signoff run`. The study and the views
+are not built yet. `signoff/pending` lists them with every specification row that is unmet.
 
 ## Set-up
 
-    make size     # netlist and layout of fc_ota from the committed sizes, into build/
-    make check    # the characterisation sweep, the tests, the plan, then signoff run signoff/fc_ota.toml
+    make size     # characterisation, plan, decode, then netlist and layout of fc_ota, into build/
+    make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, then signoff run signoff/fc_ota.toml
 
 `make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
 packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
-kit's devices (1,470,150 operating points, 25 s on eight cores in the run recorded in
+kit's devices (1,852,389 operating points, 21 s on eight cores in the run recorded in
 `doc/figures/characterisation/run.toml`).
 
 ## Tools
@@ -42,14 +41,15 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | Path | Contents |
 |---|---|
 | `src/siktafold/` | the package and its command `siktafold` |
-| `designs/fc_ota/sizes.toml` | the committed sizes of every device |
+| `designs/fc_ota/sizes.toml` | the committed sizes of every device, the decoded best of `runs/ga/fc_ota.json` |
+| `runs/ga/` | records of the genetic algorithm's runs |
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
 | `benches/` | ngspice decks: ac, tran, op, noise, and ac_swing (gain at the ends of the output range) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
 | `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
-| `doc/` | the first sizing, the characterisation, the design review table |
+| `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
 ## Commands
 
@@ -61,7 +61,9 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | `siktafold characterise [--plots DIR]` | `build/char/*.npz`, operating-point tables of `sg13_lv_nmos` and `sg13_lv_pmos`, and with `--plots` the figures of `doc/characterisation.rst` |
 | `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold |
 | `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
-| `siktafold update fc_ota` | copies the built schematic over `cells/fc_ota.spice` |
+| `siktafold optimise fc_ota [--resume]` | `runs/ga/fc_ota.json`, the record of the genetic algorithm around the plan, with its evaluation cache in `build/ga/` |
+| `siktafold decode fc_ota --run NAME` or `--plan` | `build/fc_ota/sizes.toml`, the best of a finished run, or the plan unchanged |
+| `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
 field, and then writes nothing.
