@@ -37,11 +37,16 @@ def sizes_path(root, cell, built):
     return root / "designs" / cell / "sizes.toml"
 
 
-def command_netlist(args):
+def chosen_sizes(args):
+    """The project root, topology, sizes file and checked sizes that a command works from."""
     root = project_root()
     cell = topology(args.cell)
     source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
-    table = sizes.load(source, cell)
+    return root, cell, source, sizes.load(source, cell)
+
+
+def command_netlist(args):
+    root, cell, source, table = chosen_sizes(args)
     shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
     folder = Path(args.out) if args.out else root / "build" / "cells"
     target = folder.resolve() / f"{args.cell}.spice"
@@ -52,10 +57,7 @@ def command_netlist(args):
 def command_layout(args):
     from .layout import fc_ota as drawing
 
-    root = project_root()
-    cell = topology(args.cell)
-    source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
-    table = sizes.load(source, cell)
+    root, cell, source, table = chosen_sizes(args)
     target = root / "build" / "gds" / f"{args.cell}.gds"
     drawing.write_gds(table, target)
     print(f"wrote {target.relative_to(root)}")
@@ -99,10 +101,7 @@ def command_plan(args):
 def command_fingers(args):
     from .layout import readback
 
-    root = project_root()
-    cell = topology(args.cell)
-    source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
-    table = sizes.load(source, cell)
+    root, cell, source, table = chosen_sizes(args)
     layout = root / "build" / "gds" / f"{args.cell}.gds"
     readback.check(layout, table, cell)
     print(f"{layout.relative_to(root)}: finger width and count of every device match {source.name}")
