@@ -86,13 +86,15 @@ against the present plan.
      - An earlier plan with the pair at gm/ID 18.2. The gain figure was the least of the
        ac gain and the swing gain, and only phase margin (63 deg) and supply current were
        constraints.
-     - Stopped by hand after 14 generations. The best candidate's least gain was 47.5 dB,
-       set by the ends of the output range, so the error sum followed the swing gain alone.
+     - The run was stopped after 14 generations to change its settings. The best
+       candidate's least gain was 47.5 dB, set by the ends of the output range, so the
+       error sum followed the swing gain alone.
    * - ``fc_ota_second_attempt``
      - The committed plan, the gain and swing terms apart, phase margin 61 deg.
-     - Stopped by hand after 9 generations. The best candidate had 54.5 dB at ff but
-       101.7 MHz and 41.0 V/us at ss, within 2.5 % of the specification's limits, bought
-       for gain. This led to the floors on GBW and slew rate.
+     - The run was stopped after 9 generations to change its settings. The best candidate
+       had 54.5 dB at ff but 101.7 MHz and 41.0 V/us at ss, within 2.5 % of the
+       specification's limits, bought for gain. This led to the floors on GBW and slew
+       rate.
    * - ``fc_ota_third_attempt``
      - As above, with the floors of 108 MHz and 45 V/us.
      - All 30 generations, 1200 candidates in 1534 s on eight cores. The best had 55.6 dB
@@ -101,10 +103,10 @@ against the present plan.
        source-ratio constraint.
    * - ``fc_ota_fourth_attempt``
      - As above, with the source ratio of 1.2 ID5, and weights 3, 1, 1 and 1.
-     - Stopped by hand after 15 generations. The best had 51.9 dB at ff, below the plan,
-       because a slew rate 10 V/us nearer its target of 55 V/us outweighed 2 dB of gain.
-       The highest gain of a feasible candidate in the run was 53.9 dB at ff. This led to
-       the weights of 0.5 on the swing, GBW and slew terms.
+     - The run was stopped after 15 generations to change its settings. The best had
+       51.9 dB at ff, below the plan, because a slew rate 10 V/us nearer its target of
+       55 V/us outweighed 2 dB of gain. The highest gain of a feasible candidate in the run
+       was 53.9 dB at ff. This led to the weights of 0.5 on the swing, GBW and slew terms.
 
 The committed run
 -----------------
