@@ -29,10 +29,10 @@ The sweeps are set in ``designs/characterisation.toml``. The full sweep covers:
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - Finger width
-     - 0.3 um and 10 um, the bounds, and every group's finger width of
-       ``designs/fc_ota/design.toml`` for each device type (NMOS 0.3, 3.5, 4, 6 and 10 um,
-       PMOS 0.3, 6, 8 and 10 um), drawn as 4 fingers. Before a design file exists, the
-       widths of the sizes file are taken instead.
+     - 0.3, 0.5, 1, 2 and 10 um, for the bias diodes that the plan sizes, and every
+       group's finger width of ``designs/fc_ota/design.toml`` for each device type (NMOS
+       3.5, 4 and 6 um, PMOS 6 and 8 um), drawn as 4 fingers. Before a design file exists,
+       the widths of the sizes file are taken instead.
    * - Process and temperature
      - tt, ss, ff, sf and fs at 27 C, and ss and ff at -40 C and 125 C
 
@@ -46,13 +46,14 @@ cgg + cgsol + cgdol, its gate-drain capacitance cgd + cgdol and its drain capaci
 cdd + cjd + cgdol.
 
 A sweep is bounded by its point count. The sweep file gives ``max_points``, and a sweep
-that would exceed it is refused before anything runs. The full sweep is 81 tables of
-22,869 points, 1,852,389 points in all. The drain voltage is swept at nine values rather
+that would exceed it is refused before anything runs. The full sweep is 135 tables of
+22,869 points, 3,087,315 points in all. The drain voltage is swept at nine values rather
 than two because the plan reads gds at each device's own VDS. Between 0.25 V and 0.6 V a
 linear interpolation overstated the cascodes' gds and put the plan's gain estimate 3.9 dB
 under the ac bench. CI runs the full sweep through ``make check``, because the plan and
-its tests read it. The run that made the figures below took 21 s on the eight cores of
-this machine.
+its tests read it. The run that made the figures below took 28 s on the eight cores of
+this machine. A rerun removes the tables of another sweep from the folder, so that the
+reader never interpolates between tables of two sweeps.
 
 The runs go through one executor (``siktafold.executor``) with a worker for each core. Each
 worker owns one run folder, and each ngspice run has one thread. A progress line is printed
@@ -126,7 +127,7 @@ device at one process corner and temperature, with 10 um fingers, VDS 0.6 V and 
 gm rds is drawn on the strong-inversion side of the gm/ID peak only, as the reader uses it.
 All figures were made by ``siktafold characterise --sweep full --plots
 doc/figures/characterisation`` in the run recorded in
-``doc/figures/characterisation/run.toml`` (81 tables simulated, 1,852,389 points).
+``doc/figures/characterisation/run.toml`` (135 tables simulated, 3,087,315 points).
 
 .. list-table::
    :header-rows: 1

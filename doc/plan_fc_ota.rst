@@ -109,13 +109,13 @@ plan's estimates and the benches' figures:
 Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA
          plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
 =======  ==============  ==============  ==============  ==============  ==============
-tt       53.68 / 53.93   120.2 / 118.3   63.2 / 61.9     61.9 / 48.4     419.4 / 420.4
-ss       53.92 / 54.18   116.1 / 115.2   63.6 / 63.4     59.1 / 46.4     403.0 / 403.3
-ff       53.53 / 53.68   125.2 / 120.2   62.6 / 59.6     64.6 / 50.1     436.4 / 437.8
-sf       53.68 / 53.91   118.2 / 117.1   63.7 / 63.1     60.5 / 47.4     419.2 / 420.2
-fs       53.75 / 53.97   122.7 / 119.3   62.6 / 60.5     63.3 / 49.3     419.8 / 420.5
-ss_hot   37.05 / 39.37   90.4 / 72.8     62.1 / 62.4     62.5 / 39.1     397.9 / 398.2
-ff_cold  56.68 / 57.08   154.9 / 156.0   62.3 / 61.3     62.5 / 50.2     450.9 / 452.4
+tt       53.64 / 53.93   120.2 / 118.3   63.2 / 61.9     61.9 / 48.4     419.7 / 420.4
+ss       53.90 / 54.18   116.1 / 115.2   63.7 / 63.4     59.1 / 46.4     403.1 / 403.3
+ff       53.45 / 53.68   125.1 / 120.2   62.7 / 59.6     64.6 / 50.1     436.8 / 437.8
+sf       53.63 / 53.91   118.1 / 117.1   63.7 / 63.1     60.5 / 47.4     419.5 / 420.2
+fs       53.72 / 53.97   122.6 / 119.3   62.6 / 60.5     63.3 / 49.3     420.0 / 420.5
+ss_hot   36.88 / 39.37   90.4 / 72.8     62.1 / 62.4     62.5 / 39.1     398.0 / 398.2
+ff_cold  56.75 / 57.08   154.8 / 156.0   62.3 / 61.3     62.5 / 50.2     451.7 / 452.4
 =======  ==============  ==============  ==============  ==============  ==============
 
 The bench's slew rate is the smaller edge. The offset estimate is 0.97 mV to 1.00 mV
@@ -133,15 +133,15 @@ and on headroom. They stand as pending rows with these figures.
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.15 dB to 0.26 dB under the bench, and the supply current
-  within 0.4 %. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4)
+- Gain at the five corners is 0.23 dB to 0.29 dB under the bench, and the supply current
+  within 0.3 %. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4)
   and the supply within 10 % at tt and ff (B2).
-- The phase margin estimate is up to 3 deg over the bench at ff and fs, the corners of
+- The phase margin estimate is up to 3.1 deg over the bench at ff and fs, the corners of
   fast NMOS, where the NMOS cascode and mirror poles are nearest the GBW.
 - The slew estimate is 27 % to 29 % over the bench at the five corners, because the bench
   reads the slope between 20 % and 80 % of the step, which holds the start of small-signal
   settling.
-- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.3 dB under it. The plan
+- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.5 dB under it. The plan
   does not follow the input pair and the tail out of saturation at 1.08 V, which the
   headroom estimate at that corner suggests. This was not analysed further. The extremes
   bind no row.

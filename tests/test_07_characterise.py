@@ -124,6 +124,20 @@ def test_rerun_reuses_tables_and_a_changed_sweep_does_not(tiny):
     assert simulated == 1
 
 
+def test_tables_of_another_sweep_are_removed(tiny, tmp_path):
+    folder, jobs, _ = tiny
+    scratch = tmp_path / "tables"
+    shutil.copytree(folder, scratch)
+    (scratch / "nmos_tt_27C_fw7.npz").write_bytes((scratch / characterise.table_path(
+        scratch, jobs[0]).name).read_bytes())
+    messages = []
+    paths, simulated = characterise.run(jobs, scratch, workers=1, log=messages.append)
+    assert simulated == 0
+    assert not (scratch / "nmos_tt_27C_fw7.npz").exists()
+    assert sorted(scratch.glob("*.npz")) == sorted(paths)
+    assert "removed 1 tables" in messages[0]
+
+
 # REFUSALS
 def test_point_outside_the_table_is_refused(tiny):
     folder, _, _ = tiny
@@ -244,8 +258,9 @@ def test_committed_sweep_takes_the_design_file_finger_widths(root):
     nmos = {job.finger_width for job in jobs if job.device == "nmos"}
     pmos = {job.finger_width for job in jobs if job.device == "pmos"}
     widths = {name: group.finger_width for name, group in chosen.groups.items()}
-    assert {widths[name] for name in ("input", "tail", "ncascode", "mirror")} | {0.3, 10} == nmos
-    assert {widths[name] for name in ("source", "pcascode")} | {0.3, 10} == pmos
+    steps = {0.3, 0.5, 1, 2, 10}
+    assert {widths[name] for name in ("input", "tail", "ncascode", "mirror")} | steps == nmos
+    assert {widths[name] for name in ("source", "pcascode")} | steps == pmos
     conditions = {(job.corner, job.temp) for job in jobs}
     assert {("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)} <= conditions
     assert {0.13, 0.3, 0.5, 1, 2} <= set(jobs[0].lengths)

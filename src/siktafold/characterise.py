@@ -297,6 +297,15 @@ def run(jobs, folder, workers=None, kit=spice.KIT, ngspice="ngspice", log=print)
     folder = Path(folder)
     models = model_hash(kit)
     version = ngspice_version(ngspice)
+
+    # a table of another sweep would be read beside this one's, so it goes
+    wanted = {table_path(folder, job).name for job in jobs}
+    stale = sorted(path for path in folder.glob("*.npz") if path.name not in wanted)
+    for path in stale:
+        path.unlink()
+    if stale:
+        log(f"characterise: removed {len(stale)} tables of another sweep from {folder}")
+
     pending, reused = [], 0
     for job in jobs:
         key = job_key(job, models, version)

@@ -20,7 +20,7 @@ are not built yet. `signoff/pending` lists them with every specification row tha
 
 `make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
 packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
-kit's devices (1,852,389 operating points, 21 s on eight cores in the run recorded in
+kit's devices (3,087,315 operating points, 28 s on eight cores in the run recorded in
 `doc/figures/characterisation/run.toml`).
 
 ## Tools
