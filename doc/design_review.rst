@@ -38,7 +38,10 @@ Findings of the first round
        ``cells/fc_ota.spice`` in every ``signoff run``. ``siktafold decode`` writes
        ``build/fc_ota/sizes.toml``. The decoder's fixed vectors are
        ``test_decoder_fixed_vectors`` in ``tests/test_09_ga.py``, and
-       ``tests/faults/decoder_sign.patch`` plants the inverted sign bit.
+       ``tests/faults/decoder_sign.patch`` plants the inverted sign bit. In every
+       ``signoff run`` the fault decoder_sign fails ``rebuilt`` on the committed sizes, whose
+       chromosome has non-zero fractions in four groups, and decoder_sign_cases fails the
+       decoder's own test (``make decoder-test``).
    * - O4
      - Corrected equation 6 with the input device at the folding node
      - The plan's gain estimate uses it, with table values of gm, gmb and gds at each
