@@ -78,8 +78,7 @@ Findings of the first round
      - Headroom over the whole output range, extremes as stretch rows, crossings run
      - The project rows ``dc_gain_swing`` at 0.45 V and 0.75 V output, the stretch rows at
        ss_hot and ff_cold in every ``signoff run``. The plan's headroom check at 0.45 V and
-       0.75 V, and the genetic algorithm's gain figure, which is the least of the ac gain and
-       the ac_swing gain at both ends. The crossing report: pending row
+       0.75 V, and the genetic algorithm's swing term, the least ac_swing gain at both ends. The crossing report: pending row
        ``project:crossing_report``.
    * - L4
      - K from the operating point, non-finite table values refused
@@ -121,10 +120,11 @@ Cases of the second review
      - No bench read the gain at the ends of the output range.
      - The case holds. ``benches/ac_swing.sp`` holds the output at 0.45 V and 0.75 V with a
        DC source in series with the loop inductor, and the project row ``dc_gain_swing``
-       asks 54 dB there at the five corners. The first sizing gives 47.0 dB to 50.9 dB, so
-       the row is pending (``fc_ota:spec:dc_gain_swing``). The genetic algorithm judges each
-       candidate's gain as the least of the ac gain and the ac_swing gain at both ends, and
-       the plan checks the headroom of every stack device at both ends.
+       asks 54 dB there at the five corners. The first sizing gave 47.0 dB to 50.9 dB, and
+       the committed sizing gives 42.3 dB to 48.3 dB after extraction, so the row is still
+       open and pending (``fc_ota:spec:dc_gain_swing``). The genetic algorithm judges each
+       candidate's least ac_swing gain at both ends as a cost term of its own, and the plan
+       checks the headroom of every stack device at both ends.
    * - 2
      - LVS merges fingers, so a layout with the wrong finger count passes.
      - The case holds. ``siktafold fingers fc_ota``, which ``make size`` runs after the
