@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout fingers characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: size netlist layout fingers antenna parasitics characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -19,6 +19,10 @@ layout:
 # The layout's fingers against the sizes; LVS merges fingers and can't see a regrouping
 fingers: layout
 	$(SIKTAFOLD) fingers $(CELL)
+
+# signoff run does not judge antenna rules, so the kit's own deck runs here
+antenna: layout
+	$(SIKTAFOLD) antenna $(CELL)
 
 characterise:
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)
@@ -42,7 +46,7 @@ test:
 decoder-test:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size
+signoff: size antenna
 	signoff run signoff/$(CELL).toml
 
 # The plan and its tests read the full sweep, so CI runs it too
@@ -50,6 +54,15 @@ check: characterise
 	$(MAKE) test PYTHON=$(PYTHON)
 	$(MAKE) ga-smoke PYTHON=$(PYTHON)
 	$(MAKE) signoff PYTHON=$(PYTHON)
+
+# What wire resistance changes: the extracted block at tt, capacitance-only as signed off,
+# then with parasitics = "rc". Its record is doc/runs/parasitics_$(CELL).txt.
+parasitics: layout
+	{ echo "# made by make parasitics"; \
+	  echo "## parasitics = c"; signoff sim signoff/$(CELL).toml ac tran op --corner tt --samples 0; \
+	  echo "## parasitics = rc"; signoff sim signoff/$(CELL).toml ac tran op --corner tt --samples 0 -D parasitics=rc; \
+	} > build/parasitics_$(CELL).txt 2>&1
+	cp build/parasitics_$(CELL).txt doc/runs/parasitics_$(CELL).txt
 
 pending:
 	@echo "signoff/pending:"

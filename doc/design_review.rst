@@ -30,7 +30,10 @@ Findings of the first round
      - The decoder leaves every bias device at its planned size. In
        ``tests/test_09_ga.py``, ``test_tail_current_follows_tail_vector`` decodes two
        chromosomes that differ only in the tail vector and reads the simulated tail currents
-       in the decoded ratio.
+       in the decoded ratio. ``signoff run`` judges only the committed sizes, so a fault in
+       ``siktafold.ga`` that leaves those sizes alone passes it; the tests of
+       ``tests/test_09_ga.py`` stand for the decoder, the cost, the loop and its record
+       (``test_feasible_count_of_each_generation`` for the count of feasible candidates).
    * - O3
      - Stages write under ``build/``, committed copies change only through ``siktafold update``
      - ``siktafold netlist`` writes ``build/cells/fc_ota.spice`` and ``siktafold update``
@@ -41,7 +44,11 @@ Findings of the first round
        ``tests/faults/decoder_sign.patch`` plants the inverted sign bit. In every
        ``signoff run`` the fault decoder_sign fails ``rebuilt`` on the committed sizes, whose
        chromosome has non-zero fractions in four groups, and decoder_sign_cases fails the
-       decoder's own test (``make decoder-test``).
+       decoder's own test (``make decoder-test``). The equation plan's figures reach
+       ``signoff run`` only through the sizes, so a fault in an estimate passes it. The
+       plan's figures are held by ``tests/test_08_plan.py``: gain, GBW, supply, phase margin
+       and unity crossing against the benches, ``open_loop`` against two hand
+       calculations, every check just past and just inside, and the table-edge notes.
    * - O4
      - Corrected equation 6 with the input device at the folding node
      - The plan's gain estimate uses it, with table values of gm, gmb and gds at each
@@ -54,8 +61,9 @@ Findings of the first round
        check reads every stack device at both ends of the output range at the five corners
        (``test_headroom_check_just_past_and_just_inside``). ``siktafold.headroom`` and
        ``tests/test_06_headroom.py`` check the committed schematic at the five process
-       corners. The equation-only design fails the plan's check: pending row
-       ``project:plan:headroom``. The crossings wait for the crossing report: pending row
+       corners. ``signoff run`` does not call ``siktafold.headroom``, so a fault there
+       passes it and ``tests/test_06_headroom.py`` alone holds it. The equation-only design
+       fails the plan's check: pending row ``project:plan:headroom``. The crossings wait for the crossing report: pending row
        ``project:crossing_report``.
    * - O6
      - Each group has a finger width, kept between 0.3 um and 10 um
@@ -73,7 +81,8 @@ Findings of the first round
        absent, a deck with no unity-gain crossing). In ``tests/test_09_ga.py`` the same three
        cases fail a candidate, a failed planned chromosome or generation stops the run
        (``test_planned_chromosome_failing_stops_run``, ``test_failed_generation_stops_run``)
-       and decode refuses an infeasible best.
+       and decode refuses an infeasible best. These paths live in ``siktafold.ga`` and
+       ``siktafold.spice``, which ``signoff run`` never calls, so only these tests hold them.
    * - L3
      - Headroom over the whole output range, extremes as stretch rows, crossings run
      - The project rows ``dc_gain_swing`` at 0.45 V and 0.75 V output, the stretch rows at

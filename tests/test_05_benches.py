@@ -167,6 +167,19 @@ def test_named_ngspice_absent_fails(tmp_path):
         spice.run(deck("op"), tmp_path, expected=benches.FIGURES["op"], ngspice="no-such-ngspice")
 
 
+def test_every_run_holds_ngspice_to_one_thread(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "8")
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\n"
+                        "echo \"omp = $OMP_NUM_THREADS\"\n"
+                        "grep -c '^set num_threads=1$' .spiceinit | sed 's/^/threads = /'\n")
+    stand_in.chmod(0o755)
+    figures = spice.run(deck("op"), tmp_path / "run", expected=("omp", "threads"),
+                        ngspice=str(stand_in))
+    assert figures == {"omp": 1.0, "threads": 1.0}
+
+
 def test_no_unity_crossing_fails(tmp_path):
     cell = model(tmp_path, BELOW_UNITY)
     with pytest.raises(BenchError, match="ugf"):

@@ -79,6 +79,70 @@ def test_gbw_estimate_against_the_ac_bench_at_ss(planned, plan_netlist, tmp_path
     assert estimates["ss"].figures["gbw_mhz"] == pytest.approx(figures["gbw_mhz"], rel=0.10)
 
 
+# PHASE MARGIN AND UNITY CROSSING
+def test_open_loop_one_pole_against_hand_calculation():
+    gm, rout, load = 2e-3, 1e6, 2e-12
+    unity, margin = plan.open_loop(gm, rout, load, 1e15, 1e15, 1e15)
+    gain = gm * rout
+    assert unity == pytest.approx(math.sqrt(gain ** 2 - 1) / (2 * math.pi * rout * load),
+                                  rel=1e-6)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1))),
+                                   abs=1e-4)
+    assert margin == pytest.approx(90, abs=0.1)
+
+
+def test_open_loop_second_pole_against_hand_calculation():
+    # a folding pole at twice gm/(2 pi C): x^4/4 + x^2 - 1 = 0 with x the crossing over gm/C
+    gm, rout, load = 2e-3, 1e9, 2e-12
+    first = gm / (2 * math.pi * load)
+    unity, margin = plan.open_loop(gm, rout, load, 2 * first, 1e15, 1e15)
+    ratio = math.sqrt(2 * (math.sqrt(2) - 1))
+    assert unity == pytest.approx(ratio * first, rel=1e-4)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ratio / 2)), abs=0.01)
+
+
+# The plan lumps each node's capacitance into one pole and leaves out the zeros and the
+# coupling through gate-drain capacitance, so it reads 1.3 deg over the ac bench at tt and
+# 3.1 deg at ff on the equation-only design. 4 deg holds that and still fails a margin read
+# at half or twice its value, or as 180 deg less the margin.
+PHASE_MARGIN_TOLERANCE_DEG = 4.0
+# Its unity crossing reads 6 % to 9 % under the bench's, and 12 % fails a factor of 2.
+UNITY_TOLERANCE = 0.12
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_phase_margin_and_unity_against_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+    _, _, estimates = planned
+    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path)
+    estimate = estimates[corner].figures
+    print(f"{corner}: phase margin plan {estimate['phase_margin_deg']:.2f} deg, "
+          f"bench {figures['pm_deg']:.2f} deg; unity plan {estimate['unity_mhz']:.1f} MHz, "
+          f"bench {figures['gbw_mhz']:.1f} MHz")
+    assert abs(estimate["phase_margin_deg"] - figures["pm_deg"]) <= PHASE_MARGIN_TOLERANCE_DEG
+    assert estimate["unity_mhz"] == pytest.approx(figures["gbw_mhz"], rel=UNITY_TOLERANCE)
+
+
+# TABLE-EDGE NOTES
+def test_table_edge_notes_of_the_solved_circuit(planned):
+    _, _, estimates = planned
+    assert estimates["tt"].notes == []
+    assert sorted(set(estimates["ss_hot"].notes)) == [
+        "MNC1: VDS 0.090 V read at the table edge, 0.1 V",
+        "MNC2: VDS 0.090 V read at the table edge, 0.1 V",
+        "MPC1: VDS 0.047 V read at the table edge, 0.1 V",
+        "MPC2: VDS 0.047 V read at the table edge, 0.1 V"]
+
+
+def test_table_edge_note_names_device_and_both_voltages(planned, table):
+    chosen, sized, _ = planned
+    circuit = plan.Circuit(table, sized, chosen, "tt")
+    inside = circuit.point("nmos", "MNM1", 0.3, id_a=50e-6)
+    assert circuit.estimate.notes == []
+    edge = circuit.point("nmos", "MNM1", 1.5, id_a=50e-6)
+    assert circuit.estimate.notes == ["MNM1: VDS 1.500 V read at the table edge, 0.9 V"]
+    assert edge.vgs != inside.vgs
+
+
 def test_plan_sizes_are_a_valid_sizes_file(planned, tmp_path):
     chosen, sized, estimates = planned
     text = plan.render(chosen, sized, {"gm_in_ms": 1.0}, estimates,
@@ -211,6 +275,31 @@ def test_failed_checks_fail_unless_pending(project, monkeypatch, capsys, request
     assert "PLAN OPEN" in capsys.readouterr().out
     pending.write_text("".join(f"project:plan:{name}  open\n" for name in failed[1:]))
     assert cli.main(["plan", "fc_ota", "--tables", tables_folder, "--pending", str(pending)]) == 1
+    assert f"PLAN FAIL: {failed[0]} is not on the pending list" in capsys.readouterr().out
+
+
+def test_pending_row_without_a_failing_check_fails(project, monkeypatch, capsys, request):
+    tables_folder = str(request.config.rootpath / "build" / "char")
+    monkeypatch.chdir(project)
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder]) == 1
+    out = capsys.readouterr().out
+    failed = [line.split()[1] for line in out.splitlines() if line.startswith("FAIL ")]
+    passed = [line.split()[1] for line in out.splitlines() if line.startswith("pass ")]
+    assert failed and passed
+
+    # every failed check listed, and one row more over a check that passes
+    pending = project / "pending"
+    rows = [*failed, passed[0]]
+    pending.write_text("".join(f"project:plan:{name}  open\n" for name in rows))
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder, "--pending", str(pending)]) == 1
+    out = capsys.readouterr().out
+    assert f"PLAN FAIL: pending row project:plan:{passed[0]} covers no failing check" in out
+    assert "PLAN OPEN" not in out
+
+    # the other order: the extra row first, then the failed checks
+    pending.write_text("".join(f"project:plan:{name}  open\n" for name in reversed(rows)))
+    assert cli.main(["plan", "fc_ota", "--tables", tables_folder, "--pending", str(pending)]) == 1
+    assert f"project:plan:{passed[0]} covers no failing check" in capsys.readouterr().out
 
 
 def test_kit_mismatch_is_read_from_the_kit():

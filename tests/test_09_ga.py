@@ -380,6 +380,30 @@ def test_record_holds_generations(tmp_path):
     assert record["planned"]["status"] == "feasible"
 
 
+class KnownFeasible(StandIn):
+    """Feasible exactly where the first gene is 0, so each generation's count is known."""
+
+    def __call__(self, chromosomes):
+        judgements = []
+        for genes, judgement in zip(chromosomes, super().__call__(chromosomes)):
+            status = "infeasible" if genes[0] else "feasible"
+            judgements.append(dataclasses.replace(judgement, status=status,
+                                                  cost=judgement.cost + 10 * bool(genes[0])))
+        return judgements
+
+
+def test_feasible_count_of_each_generation(tmp_path):
+    record = loop.optimise(KnownFeasible(), LOOP, tmp_path / "run.json", IDENTITY, LENGTH)
+    counts = []
+    for entry in record["generations"]:
+        known = sum(member["chromosome"].replace(" ", "")[0] == "0"
+                    for member in entry["population"])
+        assert entry["feasible"] == known
+        counts.append(known)
+    # the count is neither always full nor always empty in this run
+    assert 0 < min(counts) and min(counts) < LOOP.population
+
+
 def test_resume_refuses_other_hashes(tmp_path):
     path = tmp_path / "run.json"
     with pytest.raises(Killed):

@@ -62,7 +62,8 @@ def model_hash(kit=spice.KIT):
 def ngspice_version(ngspice="ngspice"):
     if shutil.which(ngspice) is None:
         raise CharError(f"{ngspice} not found on PATH; characterisation needs ngspice")
-    result = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60)
+    result = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60,
+                            env=spice.environment())
     match = re.search(r"ngspice-(\S+)", result.stdout)
     if result.returncode != 0 or not match:
         raise CharError(f"{ngspice} -v printed no version")
@@ -152,7 +153,7 @@ def cell_finger_widths(cell, root):
     """Finger widths that the plan reads: the design file's, or the sizes file's before the
     design file exists. The genetic algorithm judges its widths by simulation, not tables."""
     from . import design
-    from .cli import topology
+    from .project import topology
 
     module = topology(cell)
     kinds = {module.NMOS: "nmos", module.PMOS: "pmos"}

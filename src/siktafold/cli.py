@@ -5,30 +5,8 @@ from pathlib import Path
 
 from . import netlist, sizes
 from .errors import SiktaError
-from .topologies import fc_ota
-
-TOPOLOGIES = {"fc_ota": fc_ota}
-
-
-def project_root():
-    here = Path.cwd()
-    for folder in (here, *here.parents):
-        if (folder / "pyproject.toml").is_file() and (folder / "designs").is_dir():
-            return folder
-    return here
-
-
-def topology(name):
-    if name not in TOPOLOGIES:
-        raise SiktaError(f"unknown cell {name!r}; known: {', '.join(TOPOLOGIES)}")
-    return TOPOLOGIES[name]
-
-
-def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".part")
-    temporary.write_text(text)
-    temporary.replace(path)
+from .project import root as project_root
+from .project import topology, write
 
 
 def sizes_path(root, cell, built):
@@ -84,17 +62,26 @@ def command_plan(args):
     print(f"wrote {target.relative_to(root)}")
 
     failed = [check for check in results if not check.passed]
-    if not failed:
-        print("PLAN PASS")
-        return 0
     listed = plan.pending_checks(Path(args.pending)) if args.pending else set()
-    unlisted = [check for check in failed if check.name not in listed]
-    print(f"first failed check: {failed[0].name}")
+    unlisted = [check.name for check in failed if check.name not in listed]
+    # a row that covers no failing check must go, as signoff run asks of its own rows
+    stale = sorted(listed - {check.name for check in failed})
+    if failed:
+        print(f"first failed check: {failed[0].name}")
     if unlisted:
-        print(f"PLAN FAIL: {', '.join(check.name for check in unlisted)} "
-              f"{'is' if len(unlisted) == 1 else 'are'} not on the pending list")
+        print(f"PLAN FAIL: {', '.join(unlisted)} {'is' if len(unlisted) == 1 else 'are'} "
+              f"not on the pending list")
+    if stale:
+        print(f"PLAN FAIL: pending {'row' if len(stale) == 1 else 'rows'} "
+              f"{', '.join(f'project:plan:{name}' for name in stale)} "
+              f"{'covers' if len(stale) == 1 else 'cover'} no failing check; remove "
+              f"{'it' if len(stale) == 1 else 'them'}")
+    if unlisted or stale:
         return 1
-    print("PLAN OPEN: every failed check is on the pending list")
+    if failed:
+        print("PLAN OPEN: every failed check is on the pending list")
+        return 0
+    print("PLAN PASS")
     return 0
 
 
@@ -105,6 +92,24 @@ def command_fingers(args):
     layout = root / "build" / "gds" / f"{args.cell}.gds"
     readback.check(layout, table, cell)
     print(f"{layout.relative_to(root)}: finger width and count of every device match {source.name}")
+
+
+def command_antenna(args):
+    from . import antenna
+
+    root = project_root()
+    topology(args.cell)
+    layout = root / "build" / "gds" / f"{args.cell}.gds"
+    counts = antenna.run(layout, args.cell, root / "build" / "antenna" / args.cell)
+    broken = {rule: count for rule, count in counts.items() if count}
+    for rule, count in sorted(broken.items()):
+        print(f"{rule}: {count} {'violation' if count == 1 else 'violations'}")
+    if broken:
+        print(f"ANTENNA FAIL: {sum(broken.values())} violations in {len(broken)} of "
+              f"{len(counts)} rules of the kit's deck")
+        return 1
+    print(f"ANTENNA PASS: {len(counts)} rules of the kit's deck, no violation")
+    return 0
 
 
 UPDATES = {
@@ -187,6 +192,11 @@ def parser():
     step.add_argument("cell")
     step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
     step.set_defaults(run=command_fingers)
+
+    step = commands.add_parser("antenna",
+                               help="the kit's antenna rules on build/gds/CELL.gds")
+    step.add_argument("cell")
+    step.set_defaults(run=command_antenna)
 
     step = commands.add_parser("characterise",
                                help="operating-point tables of the kit's devices, in build/char")

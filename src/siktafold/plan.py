@@ -147,8 +147,12 @@ class Circuit:
                                  size.finger_width, vds, vsb, **bias)
 
     def diode(self, kind, name, current):
+        notes = self.estimate.notes
+        mark = len(notes)
         vgs = 0.45
         for _ in range(ITERATIONS):
+            # only the last iterate's table edges are the circuit's
+            del notes[mark:]
             vgs = self.point(kind, name, vgs, id_a=current).vgs
         return vgs
 
@@ -168,7 +172,10 @@ class Circuit:
                  "tail": 0.25, "low": 0.25, "mir": 0.5}
         vgs1 = self.diode("nmos", "MB1", iref)
         i2 = i4 = i6 = iref
+        notes = self.estimate.notes
+        mark = len(notes)
         for _ in range(ITERATIONS):
+            del notes[mark:]
             vsg3 = self.diode("pmos", "MB3", i2)
             nodes["vbp"] = vdd - vsg3
             i2 = self.copy("nmos", "MB1", "MB2", vgs1, vgs1, nodes["vbp"], iref)

@@ -60,7 +60,8 @@ def run(deck_text, folder, expected=(), timeout=600, ngspice="ngspice"):
     not finite raises BenchError with the reason."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # this ngspice is built with OpenMP and ignores OMP_NUM_THREADS, so the thread count is set
+    # this ngspice is built with OpenMP: the thread count is set in .spiceinit, and
+    # OMP_NUM_THREADS=1 in its environment too, because two runs without it were seen to hang
     init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(deck_text)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from .. import sizes
 from ..errors import SizesError
+from ..project import root as project_root
+from ..project import topology
 from . import GaError, cost, encoding, evaluate, plan_file
 
 NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
@@ -38,7 +40,6 @@ def _first(*values):
 
 # OPTIMISE
 def command_optimise(args):
-    from ..cli import project_root, topology
     from . import loop
 
     root = project_root()
@@ -89,7 +90,6 @@ def command_optimise(args):
 
 # DECODE
 def command_decode(args):
-    from ..cli import project_root, topology
     from . import loop
 
     root = project_root()
@@ -150,7 +150,6 @@ def command_decode(args):
 
 
 def command_plot_run(args):
-    from ..cli import project_root
     from . import plots
 
     root = project_root()

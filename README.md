@@ -46,7 +46,7 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
 | `benches/` | ngspice decks: ac, tran, op, noise, and ac_swing (gain at the ends of the output range) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
 | `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
@@ -57,9 +57,10 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 |---|---|
 | `siktafold netlist fc_ota` | `build/cells/fc_ota.spice` |
 | `siktafold layout fc_ota` | `build/gds/fc_ota.gds` |
+| `siktafold antenna fc_ota` | `build/antenna/fc_ota/`, the kit's antenna deck on the built GDS; exits 1 on any violation and fails when the deck or its report can't be read |
 | `siktafold fingers fc_ota` | nothing; reads each device's finger width and count back from the built GDS and fails when they differ from the sizes |
 | `siktafold characterise [--plots DIR]` | `build/char/*.npz`, operating-point tables of `sg13_lv_nmos` and `sg13_lv_pmos`, and with `--plots` the figures of `doc/characterisation.rst` |
-| `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold |
+| `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold, or when a `project:plan:` row of the list covers no failing check |
 | `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
 | `siktafold optimise fc_ota [--resume]` | `runs/ga/fc_ota.json`, the record of the genetic algorithm around the plan, with its evaluation cache in `build/ga/` |
 | `siktafold decode fc_ota --run NAME` or `--plan` | `build/fc_ota/sizes.toml`, the best of a finished run, or the plan unchanged |
