@@ -56,12 +56,16 @@ check: characterise
 	$(MAKE) signoff PYTHON=$(PYTHON)
 
 # What wire resistance changes: the extracted block at tt, capacitance-only as signed off,
-# then with parasitics = "rc". Its record is doc/runs/parasitics_$(CELL).txt.
+# then with parasitics = "rc". Its record is doc/runs/parasitics_$(CELL).txt. signoff sim exits 1
+# when a row is missed, which the record notes, so only a run without figures fails here.
 parasitics: layout
 	{ echo "# made by make parasitics"; \
 	  echo "## parasitics = c"; signoff sim signoff/$(CELL).toml ac tran op --corner tt --samples 0; \
+	  echo "signoff sim exit status $$?"; \
 	  echo "## parasitics = rc"; signoff sim signoff/$(CELL).toml ac tran op --corner tt --samples 0 -D parasitics=rc; \
+	  echo "signoff sim exit status $$?"; \
 	} > build/parasitics_$(CELL).txt 2>&1
+	test "$$(grep -c "^ac tt: .*pm_deg" build/parasitics_$(CELL).txt)" -eq 2
 	cp build/parasitics_$(CELL).txt doc/runs/parasitics_$(CELL).txt
 
 pending:

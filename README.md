@@ -36,6 +36,15 @@ kit's devices (3,087,315 operating points, 28 s on eight cores in the run record
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which is not a sign-off.
 
+`signoff run` does not judge antenna rules, so `make signoff` first runs the kit's antenna
+deck on the layout (`make antenna`), and any violation stops it. The extraction that
+`signoff run` simulates is capacitance-only (`parasitics = "c"` in `signoff/fc_ota.toml`).
+`make parasitics` runs the ac, tran and op benches at tt on the extracted block with
+capacitance only and with wire resistance added. On the plain folded cascode at fde43bb, the
+record `doc/runs/parasitics_fc_ota.txt` of that run gives 54.40 dB, 115.9 MHz and 58.52 deg
+with capacitance only, and 54.01 dB, 114.5 MHz and 57.57 deg with resistance, so resistance
+costs about 0.4 dB and 1 deg there.
+
 ## Layout of the repository
 
 | Path | Contents |
