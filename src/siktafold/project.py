@@ -1,9 +1,9 @@
 from pathlib import Path
 
 from .errors import SiktaError
-from .topologies import fc_ota
+from .topologies import fc_ota, fc_plain
 
-TOPOLOGIES = {"fc_ota": fc_ota}
+TOPOLOGIES = {"fc_ota": fc_ota, "fc_plain": fc_plain}
 
 
 def root():
