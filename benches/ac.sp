@@ -22,6 +22,11 @@ meas ac ugf when gain=0
 meas ac phase_ugf find phase when gain=0
 let gbw_mhz = ugf / 1e6
 let pm_deg = 180 + phase_ugf
+* each booster's DC gain, from its output over the cascode source it senses
+let boost1 = mag(v(xdut.g1)) / mag(v(xdut.low1))
+let boost2 = mag(v(xdut.g2)) / mag(v(xdut.low2))
+meas ac booster_gain_1 find boost1 at=10
+meas ac booster_gain_2 find boost2 at=10
 print gain_db
 print gbw_mhz
 print pm_deg

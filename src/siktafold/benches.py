@@ -25,7 +25,7 @@ CORNERS = {
 }
 
 FIGURES = {
-    "ac": ("gain_db", "gbw_mhz", "pm_deg"),
+    "ac": ("gain_db", "gbw_mhz", "pm_deg", "booster_gain_1", "booster_gain_2"),
     "tran": ("slew_rise_vus", "slew_fall_vus"),
     "op": ("idd_ua", "vos_mv"),
     "noise": ("vn_1mhz_nv",),

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import sizes, spice, tomlfile
 from .errors import SiktaError
+from .project import topology
 
 
 class DesignError(SiktaError):
@@ -13,10 +14,13 @@ class DesignError(SiktaError):
 TARGET_FIELDS = ("gbw_mhz", "gbw_corner", "gain_db", "phase_margin_deg", "slew_vus",
                  "supply_ua", "offset_mv", "load_pf", "output_pf", "output_low_v",
                  "output_high_v", "common_mode_v", "headroom_mv")
-PLANNED_GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror")
-GM_ID_GROUPS = PLANNED_GROUPS
+# groups whose sizes follow from references alone
+UNPLANNED_GROUPS = ("bias", "booster_tail")
 CURRENT_FIELDS = ("reference_ua", "source_ratio")
-BIAS_FIELDS = ("pcascode_diode_ratio", "ncascode_diode_ratio", "diode_l")
+
+
+def planned_groups(module):
+    return tuple(group for group in module.GROUPS if group not in UNPLANNED_GROUPS)
 
 
 @dataclass(frozen=True)
@@ -37,6 +41,11 @@ class Design:
     current: dict
     bias: dict
     data: dict
+    booster: dict = None
+
+    @property
+    def boosted(self):
+        return bool(self.booster)
 
 
 def _number(value, where, low=None, high=None):
@@ -66,6 +75,8 @@ def load(path, cell="fc_ota"):
     """Read and check a design file. The plan's sections only; [ga] is read by the optimiser."""
     path = Path(path)
     data = tomlfile.read(path, DesignError, "design file", cell=cell)
+    module = topology(cell)
+    planned = planned_groups(module)
 
     entry = _table(data, "target", path)
     _fields(entry, TARGET_FIELDS, f"{path}: target")
@@ -83,7 +94,7 @@ def load(path, cell="fc_ota"):
 
     table = _table(data, "group", path)
     groups = {}
-    for name in PLANNED_GROUPS:
+    for name in planned:
         if name not in table:
             raise DesignError(f"{path}: group '{name}' is missing ([group.{name}])")
         item = table[name]
@@ -95,16 +106,14 @@ def load(path, cell="fc_ota"):
         for field, value in (("l", l), ("finger_width", width)):
             if not sizes.on_grid(value):
                 raise DesignError(f"{where}.{field} = {value} is off the 10 nm grid")
-        gm_id = corner = None
-        if name in GM_ID_GROUPS:
-            _fields(item, ("gm_id", "gm_id_corner"), where)
-            gm_id = _number(item["gm_id"], f"{where}.gm_id", 1, 35)
-            corner = item["gm_id_corner"]
-            if corner not in spice.CORNERS:
-                raise DesignError(f"{where}.gm_id_corner must be one of "
-                                  f"{', '.join(spice.CORNERS)}, found {corner!r}")
+        _fields(item, ("gm_id", "gm_id_corner"), where)
+        gm_id = _number(item["gm_id"], f"{where}.gm_id", 1, 35)
+        corner = item["gm_id_corner"]
+        if corner not in spice.CORNERS:
+            raise DesignError(f"{where}.gm_id_corner must be one of "
+                              f"{', '.join(spice.CORNERS)}, found {corner!r}")
         groups[name] = Group(name, l, width, gm_id, corner)
-    unknown = sorted(set(table) - set(PLANNED_GROUPS))
+    unknown = sorted(set(table) - set(planned))
     if unknown:
         raise DesignError(f"{path}: group.{unknown[0]} is not a planned group")
 
@@ -116,9 +125,17 @@ def load(path, cell="fc_ota"):
                                        low=1.2)}
 
     entry = _table(data, "bias", path)
-    _fields(entry, BIAS_FIELDS, f"{path}: bias")
+    _fields(entry, module.BIAS_FIELDS, f"{path}: bias")
     bias = {field: _number(entry[field], f"{path}: bias.{field}", low=0.01)
-            for field in BIAS_FIELDS}
-    if not sizes.on_grid(bias["diode_l"]):
-        raise DesignError(f"{path}: bias.diode_l = {bias['diode_l']} is off the 10 nm grid")
-    return Design(path, cell, target, groups, current, bias, data)
+            for field in module.BIAS_FIELDS}
+    for field in ("diode_l", "replica_l"):
+        if field in bias and not sizes.on_grid(bias[field]):
+            raise DesignError(f"{path}: bias.{field} = {bias[field]} is off the 10 nm grid")
+
+    booster = None
+    if module.BOOSTER_FIELDS:
+        entry = _table(data, "booster", path)
+        _fields(entry, module.BOOSTER_FIELDS, f"{path}: booster")
+        booster = {field: _number(entry[field], f"{path}: booster.{field}", low=0.01)
+                   for field in module.BOOSTER_FIELDS}
+    return Design(path, cell, target, groups, current, bias, data, booster)

@@ -11,6 +11,7 @@ PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 EXTREMES = ("ss_hot", "ff_cold")
 ITERATIONS = 6
 SOURCE_RATIO_MIN = 1.2  # every source current over ID5 (O1)
+BOOSTER_GAIN_MIN = 20   # DC gain of each booster at every process corner
 MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 
@@ -105,6 +106,11 @@ def open_loop(gm_in, rout, load, f_fold, f_mirror, f_low):
     return unity, 180 + math.degrees(math.atan2(response(unity).imag, response(unity).real))
 
 
+def vsb_top(tables, kind):
+    """The highest source-bulk voltage of a device's tables."""
+    return min(float(table.axes["vsb"][-1]) for table in tables.tables if table.device == kind)
+
+
 # OPERATING ESTIMATE AT ONE CORNER
 @dataclass
 class Estimate:
@@ -113,6 +119,7 @@ class Estimate:
     nodes: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
     headroom: dict = field(default_factory=dict)
+    booster_range: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
 
 
@@ -140,20 +147,24 @@ class Circuit:
             self.estimate.notes.append(f"{name}: VDS {vds:.3f} V read at the table edge, "
                                        f"{min(max(vds, low), high):g} V")
             vds = min(max(vds, low), high)
-        vsb = min(max(vsb, 0.0), 0.3)
+        top = vsb_top(self.tables, kind)
+        if vsb > top:
+            self.estimate.notes.append(f"{name}: VSB {vsb:.3f} V read at the table edge, "
+                                       f"{top:g} V")
+        vsb = min(max(vsb, 0.0), top)
         if "id_a" in bias:
             bias = {"id_per_w": bias.pop("id_a") / size.w}
         return self.tables.point(kind, self.corner.process, self.corner.temp, size.l,
                                  size.finger_width, vds, vsb, **bias)
 
-    def diode(self, kind, name, current):
+    def diode(self, kind, name, current, vsb=0.0):
         notes = self.estimate.notes
         mark = len(notes)
         vgs = 0.45
         for _ in range(ITERATIONS):
             # only the last iterate's table edges are the circuit's
             del notes[mark:]
-            vgs = self.point(kind, name, vgs, id_a=current).vgs
+            vgs = self.point(kind, name, vgs, vsb, id_a=current).vgs
         return vgs
 
     def copy(self, kind, reference, output, vgs, vds_reference, vds_output, current):
@@ -182,7 +193,10 @@ class Circuit:
             i4 = self.copy("nmos", "MB1", "MB4", vgs1, vgs1, nodes["vbpc"], iref)
             nodes["vbpc"] = vdd - self.diode("pmos", "MB5", i4)
             i6 = self.copy("pmos", "MB3", "MB6", vsg3, vsg3, vdd - nodes["vbnc"], i2)
-            nodes["vbnc"] = self.diode("nmos", "MB7", i6)
+            if self.design.boosted:
+                nodes["vref"], nodes["vbnc"] = self.replica(i6)
+            else:
+                nodes["vbnc"] = self.diode("nmos", "MB7", i6)
 
             id5 = self.copy("nmos", "MB1", "MTAIL", vgs1, vgs1, nodes["tail"], iref)
             source = self.copy("pmos", "MB3", "MSRC1", vsg3, vsg3, vdd - nodes["fold"], i2)
@@ -197,11 +211,118 @@ class Circuit:
             nodes["fold"] = nodes["vbpc"] + vsg_pc
             vgs_nc = self.point("nmos", "MNC1", vout - nodes["low"], nodes["low"],
                                 id_a=cascode).vgs
-            nodes["low"] = nodes["vbnc"] - vgs_nc
+            if self.design.boosted:
+                # the booster holds the cascode's source at vref and moves the gate
+                nodes["low"] = nodes["vref"]
+                nodes["gate"] = nodes["low"] + vgs_nc
+            else:
+                nodes["low"] = nodes["vbnc"] - vgs_nc
             nodes["mir"] = self.point("nmos", "MNM1", nodes["low"], id_a=cascode).vgs
         currents = {"reference": iref, "MB2": i2, "MB4": i4, "MB6": i6, "tail": id5,
                     "source": source, "cascode": cascode}
+        if self.design.boosted:
+            self.booster(nodes, currents, vsg3, vgs1)
         return nodes, currents
+
+    def booster_stacks(self, nodes, currents):
+        vdd = self.corner.vdd
+        tail, sink, branch = (currents[name] for name in
+                              ("booster_tail", "booster_sink", "booster_branch"))
+        sense, top = nodes["booster_sense"], nodes["booster_tail"]
+        return {
+            "MGT1": ("pmos", vdd - top, 0.0, tail),
+            "MGS1": ("pmos", top - sense, vdd - top, tail / 2),
+            "MGN1": ("nmos", sense, 0.0, sink),
+            "MGC1": ("nmos", nodes["gate"] - sense, sense, branch),
+            "MGL1": ("pmos", vdd - nodes["gate"], 0.0, branch),
+        }
+
+    def booster_range(self, end, vout, nodes, currents, margin):
+        """How far the booster's output stays inside its range at the gate voltage that MNC
+        needs (G1), with MNC at its quiescent current and at the source current, which it
+        carries when its input device is off during a step."""
+        vdd = self.corner.vdd
+        low = nodes["low"]
+        sense = nodes["booster_sense"]
+        branch = currents["booster_branch"]
+        for label, current in (("quiescent", currents["cascode"]),
+                               ("source", currents["source"])):
+            gate = low + self.point("nmos", "MNC1", max(vout - low, 0.0), low,
+                                    id_a=current).vgs
+            load = self.point("pmos", "MGL1", max(vdd - gate, 0.0), id_a=branch)
+            inner = self.point("nmos", "MGC1", max(gate - sense, 0.0), sense, id_a=branch)
+            self.estimate.booster_range[f"{end}_{label}_top"] = vdd - load.vdss - margin - gate
+            self.estimate.booster_range[f"{end}_{label}_bottom"] = (
+                gate - sense - inner.vdss - margin)
+
+    def booster_small_signal(self, nodes, currents):
+        """DC gain, unity-gain frequency into the cascode's gate, and input offset sigma of
+        booster 1 at its own operating point."""
+        vdd = self.corner.vdd
+        sense, top, gate = nodes["booster_sense"], nodes["booster_tail"], nodes["gate"]
+        branch, tail = currents["booster_branch"], currents["booster_tail"]
+        w = {name: self.sizes[name].w for name in ("MGS1", "MGN1", "MGC1", "MGL1", "MNC1")}
+        pair = self.point("pmos", "MGS1", top - sense, vdd - top, id_a=tail / 2)
+        sink = self.point("nmos", "MGN1", sense, id_a=currents["booster_sink"])
+        inner = self.point("nmos", "MGC1", gate - sense, sense, id_a=branch)
+        load = self.point("pmos", "MGL1", vdd - gate, id_a=branch)
+        cascode = self.point("nmos", "MNC1", 0.3, nodes["low"], id_a=currents["cascode"])
+        gm = pair.gm_per_w * w["MGS1"]
+        down = ((inner.gm_per_w + inner.gmb_per_w) / inner.gds_per_w
+                / (pair.gds_per_w * w["MGS1"] + sink.gds_per_w * w["MGN1"]))
+        up = 1 / (load.gds_per_w * w["MGL1"])
+        gain = gm * down * up / (down + up)
+        c_gate = (cascode.cgg_per_w * w["MNC1"] + load.cdd_per_w * w["MGL1"]
+                  + inner.cdd_per_w * w["MGC1"])
+
+        # offset of the pair and of the load mirror, at the booster's input
+        mismatch = kit_mismatch()
+        variance = 0.0
+        for name, kind, transconductance in (("MGS1", "pmos", gm),
+                                             ("MGL1", "pmos", load.gm_per_w * w["MGL1"])):
+            size = self.sizes[name]
+            sigma_vt = mismatch[kind][0] / math.sqrt(size.w * size.l)
+            variance += 2 * (sigma_vt * transconductance / gm) ** 2
+        return {"booster_gain": gain, "booster_unity_hz": gm / (2 * math.pi * c_gate),
+                "booster_offset": math.sqrt(variance)}
+
+    def replica(self, current):
+        """vref and vbnc of the MB7 and MB8 stack: MB7 is a diode on vref, and MB8, whose
+        gate is vbnc, carries the same current below saturation."""
+        low, high = 0.02, 0.6
+        for _ in range(40):
+            vref = (low + high) / 2
+            vbnc = vref + self.diode("nmos", "MB7", current, vsb=vref)
+            below = self.point("nmos", "MB8", vref, vgs=vbnc).id_per_w * self.sizes["MB8"].w
+            if below > current:
+                high = vref
+            else:
+                low = vref
+        vref = (low + high) / 2
+        return vref, vref + self.diode("nmos", "MB7", current, vsb=vref)
+
+    def booster(self, nodes, currents, vsg3, vgs1):
+        """Nodes and currents of booster 1, which booster 2 repeats."""
+        vdd = self.corner.vdd
+        iref = currents["reference"]
+        nodes.setdefault("booster_tail", vdd - 0.4)
+        nodes.setdefault("booster_sense", 0.25)
+        for _ in range(ITERATIONS):
+            tail = self.copy("pmos", "MB3", "MGT1", vsg3, vsg3, vdd - nodes["booster_tail"],
+                             currents["MB2"])
+            sink = self.copy("nmos", "MB1", "MGN1", vgs1, vgs1, nodes["booster_sense"], iref)
+            branch = sink - tail / 2
+            if not branch > 0:
+                raise PlanError(f"{self.corner.name}: the booster sinks carry less than half "
+                                f"the booster tail")
+            vsg_pair = self.point("pmos", "MGS1", nodes["booster_tail"] - nodes["booster_sense"],
+                                  vdd - nodes["booster_tail"], id_a=tail / 2).vgs
+            nodes["booster_tail"] = nodes["low"] + vsg_pair
+            vgs_inner = self.point("nmos", "MGC1", nodes["gate"] - nodes["booster_sense"],
+                                   nodes["booster_sense"], id_a=branch).vgs
+            nodes["booster_sense"] = nodes["vbnc"] - vgs_inner
+            nodes["booster_diode"] = vdd - self.diode("pmos", "MGK1", branch)
+        currents.update(booster_tail=tail, booster_sink=sink, booster_branch=branch)
 
     def run(self):
         target = self.design.target
@@ -223,6 +344,12 @@ class Circuit:
                 "MIN1": ("nmos", nodes["fold"] - nodes["tail"], nodes["tail"],
                          currents["tail"] / 2),
             }
+            if self.design.boosted:
+                # the booster holds low1 at vref whether MNC1 saturates or not, and MNC1's
+                # drain is the mirror's low-impedance input, so its headroom is not judged
+                del stacks["MNC1"]
+                stacks.update(self.booster_stacks(nodes, currents))
+                self.booster_range(end, vout, nodes, currents, margin)
             for name, (kind, vds, vsb, current) in stacks.items():
                 point = self.point(kind, name, max(vds, 0.0), vsb, id_a=current)
                 estimate.headroom[f"{name}_{end}"] = vds - point.vdss - margin
@@ -252,6 +379,8 @@ class Circuit:
         # corrected equation 6 (O4): the input device sits in parallel with the source
         upper = gm_pc / gds["MPC1"] / (gds["MSRC1"] + gds["MIN1"])
         lower = gm_nc / gds["MNC1"] / gds["MNM1"]
+        boost = self.booster_small_signal(nodes, currents) if self.design.boosted else {}
+        lower *= 1 + boost.get("booster_gain", 0.0)
         rout = upper * lower / (upper + lower)
         load = (target["load_pf"] + target["output_pf"]) * 1e-12
         gbw = gm_in / (2 * math.pi * load)
@@ -279,8 +408,15 @@ class Circuit:
             sigma_vt, sigma_beta = (value / math.sqrt(area) for value in mismatch[kind])
             variance += 2 * ((sigma_vt * gm / gm_in) ** 2 + (sigma_beta * current / gm_in) ** 2)
 
-        supply = (currents["reference"] + currents["MB2"] + currents["MB4"] + currents["MB6"]
-                  + 2 * source)
+        bias_supply = currents["reference"] + currents["MB2"] + currents["MB4"] + currents["MB6"]
+        booster_supply = 0.0
+        if self.design.boosted:
+            # each booster draws its tail and both branches from the supply (G2)
+            booster_supply = 2 * (currents["booster_tail"] + 2 * currents["booster_branch"])
+            variance += 2 * (boost["booster_offset"] * gds["MNM1"] / gm_in) ** 2
+            boost["booster_unity_ratio"] = boost["booster_unity_hz"] / gbw
+            boost["booster_pole_ratio"] = boost["booster_unity_hz"] / f_low
+        supply = bias_supply + booster_supply + 2 * source
         estimate.figures = {
             "gain_db": 20 * math.log10(gm_in * rout),
             "gbw_mhz": gbw / 1e6,
@@ -294,7 +430,17 @@ class Circuit:
             "fold_pole_mhz": f_fold / 1e6,
             "mirror_pole_mhz": f_mirror / 1e6,
             "low_pole_mhz": f_low / 1e6,
+            "bias_supply_ua": (bias_supply + booster_supply) * 1e6,
         }
+        if self.design.boosted:
+            estimate.figures.update(
+                booster_gain=boost["booster_gain"],
+                booster_unity_mhz=boost["booster_unity_hz"] / 1e6,
+                booster_unity_ratio=boost["booster_unity_ratio"],
+                booster_pole_ratio=boost["booster_pole_ratio"],
+                booster_supply_ua=booster_supply * 1e6,
+                booster_offset_mv=boost["booster_offset"] * 1e3,
+                booster_range_mv=min(estimate.booster_range.values()) * 1e3)
         for key, value in estimate.figures.items():
             if not math.isfinite(value):
                 raise PlanError(f"{self.corner.name}: estimate {key} is not finite")
@@ -312,6 +458,82 @@ def _fingers(width, finger_width, even=False):
 def _size(l, finger_width, fingers):
     finger_width = round(finger_width, 2)
     return Size(round(finger_width * fingers, 6), l, finger_width, fingers)
+
+
+def _width_at(tables, kind, corner, l, current, finger_width, **bias):
+    """Fingers of finger_width that carry current at the bias, at least one."""
+    point = tables.point(kind, corner, 27, l, finger_width, **bias)
+    return _fingers(current / point.id_per_w, finger_width)
+
+
+def size_boosters(design, tables, sized, fingers_reference, fingers_source_reference):
+    """Boosters and the vref replica, into `sized`; returns the planned booster currents.
+
+    Each booster's unity-gain frequency into its cascode's gate sets its input gm. Its tail
+    copies MB3 and its sinks copy MB1, so both currents come in whole reference fingers."""
+    groups, booster, target = design.groups, design.booster, design.target
+    iref = design.current["reference_ua"] * 1e-6
+    vref = design.bias["vref_v"]
+    cascode, pair, load = (groups[name] for name in ("ncascode", "booster_pair", "booster_load"))
+    inner = groups["booster_cascode"]
+    unity = 2 * math.pi * booster["unity_ratio"] * target["gbw_mhz"] * 1e6
+    gate = tables.point("nmos", cascode.gm_id_corner, 27, cascode.l, cascode.finger_width,
+                        0.3, vref, gm_id=cascode.gm_id)
+    c_gate = gate.cgg_per_w * sized["MNC1"].w
+    c_out = 0.0
+    for _ in range(2):
+        gm_pair = unity * (c_gate + c_out)
+        i_pair = gm_pair / pair.gm_id
+        fingers_tail = max(1, math.ceil(2 * i_pair / iref * fingers_source_reference - 1e-9))
+        i_tail = fingers_tail / fingers_source_reference * iref
+        fingers_sink = max(1, math.ceil(i_tail / 2 * (1 + booster["branch_ratio"]) / iref
+                                        * fingers_reference - 1e-9))
+        i_sink = fingers_sink / fingers_reference * iref
+        i_branch = i_sink - i_tail / 2
+        sized["MGS1"] = _size(pair.l, pair.finger_width, _width_at(
+            tables, "pmos", pair.gm_id_corner, pair.l, i_tail / 2, pair.finger_width,
+            vds=0.3, vsb=min(0.45, vsb_top(tables, "pmos")), gm_id=pair.gm_id))
+        sized["MGL1"] = _size(load.l, load.finger_width, _width_at(
+            tables, "pmos", load.gm_id_corner, load.l, i_branch, load.finger_width,
+            vds=0.3, vsb=0.0, gm_id=load.gm_id))
+        sized["MGC1"] = _size(inner.l, inner.finger_width, _width_at(
+            tables, "nmos", inner.gm_id_corner, inner.l, i_branch, inner.finger_width,
+            vds=0.3, vsb=vref, gm_id=inner.gm_id))
+        # the booster's own drains load its output
+        drains = [(tables.point("pmos", load.gm_id_corner, 27, load.l, load.finger_width, 0.3,
+                                0.0, gm_id=load.gm_id), sized["MGL1"]),
+                  (tables.point("nmos", inner.gm_id_corner, 27, inner.l, inner.finger_width,
+                                0.3, vref, gm_id=inner.gm_id), sized["MGC1"])]
+        c_out = sum(point.cdd_per_w * size.w for point, size in drains)
+    source, tail = groups["source"], groups["tail"]
+    for index in (1, 2):
+        sized[f"MGS{index}"] = sized[f"MGR{index}"] = sized["MGS1"]
+        sized[f"MGL{index}"] = sized[f"MGK{index}"] = sized["MGL1"]
+        sized[f"MGC{index}"] = sized[f"MGD{index}"] = sized["MGC1"]
+        sized[f"MGT{index}"] = _size(source.l, source.finger_width, fingers_tail)
+        sized[f"MGN{index}"] = sized[f"MGM{index}"] = _size(tail.l, tail.finger_width,
+                                                            fingers_sink)
+
+    # REPLICA: MB7 at the booster cascode's current density, MB8 wide enough for vref at tt
+    fingers_diode = max(1, round(iref / i_branch * sized["MGC1"].fingers))
+    sized["MB7"] = _size(inner.l, inner.finger_width, fingers_diode)
+    vgs = 0.45
+    for _ in range(ITERATIONS):
+        vgs = tables.point("nmos", "tt", 27, inner.l, inner.finger_width, vgs, vref,
+                           id_per_w=iref / sized["MB7"].w).vgs
+    replica_l = design.bias["replica_l"]
+    width = 1.0
+    for _ in range(3):
+        density = tables.point("nmos", "tt", 27, replica_l, min(max(width, 0.5), 10), vref,
+                               vgs=vref + vgs).id_per_w
+        width = round(iref / density, 2)
+    if not sizes.FINGER_WIDTH_MIN_UM <= width <= sizes.FINGER_WIDTH_MAX_UM:
+        raise PlanError(f"{design.path}: MB8 comes out {width:g} um wide at L = {replica_l:g} "
+                        f"um, outside one finger of {sizes.FINGER_WIDTH_MIN_UM} to "
+                        f"{sizes.FINGER_WIDTH_MAX_UM} um; change bias.replica_l or bias.vref_v")
+    sized["MB8"] = _size(replica_l, width, 1)
+    return {"booster_gm_ms": gm_pair * 1e3, "booster_tail_ua": i_tail * 1e6,
+            "booster_branch_ua": i_branch * 1e6, "booster_gate_ff": (c_gate + c_out) * 1e15}
 
 
 def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
@@ -365,13 +587,18 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
         for device in devices:
             sized[device] = _size(group.l, group.finger_width, fingers)
 
-    # BIAS GENERATOR: copies of the two references and two cascode diodes at reduced W/L (O5)
+    # BIAS GENERATOR: copies of the two references and the cascode diodes at reduced W/L (O5)
     sized["MB1"] = sized["MB2"] = sized["MB4"] = _size(tail.l, tail.finger_width,
                                                        fingers_reference)
     sized["MB3"] = sized["MB6"] = _size(source.l, source.finger_width, fingers_source_reference)
+    diodes = [("MB5", "MPC1", design.bias["pcascode_diode_ratio"])]
+    if design.boosted:
+        steps.update(size_boosters(design, tables, sized, fingers_reference,
+                                   fingers_source_reference))
+    else:
+        diodes.append(("MB7", "MNC1", design.bias["ncascode_diode_ratio"]))
     diode_l = design.bias["diode_l"]
-    for name, cascode_device, ratio in (("MB5", "MPC1", design.bias["pcascode_diode_ratio"]),
-                                        ("MB7", "MNC1", design.bias["ncascode_diode_ratio"])):
+    for name, cascode_device, ratio in diodes:
         per_ua = sized[cascode_device].w / sized[cascode_device].l / (cascode * 1e6)
         width = per_ua / ratio * iref * 1e6 * diode_l
         width = round(width, 2)
@@ -453,6 +680,13 @@ def checks(design, estimates):
     where, value = worst(margins, "min")
     result.append(Check("headroom", value * 1e3, 0.0, "min", where))
     result.append(row("offset", "offset_mv", "max", target["offset_mv"]))
+    if design.boosted:
+        result.append(row("booster_gain", "booster_gain", "min", BOOSTER_GAIN_MIN))
+        result.append(row("booster_range", "booster_range_mv", "min", 0.0))
+        result.append(row("booster_unity", "booster_unity_ratio", "min", 1.0))
+        result.append(row("booster_pole", "booster_pole_ratio", "max", 1.0))
+        result.append(row("bias_supply", "bias_supply_ua", "max",
+                          design.booster["bias_cap_ua"]))
     return result
 
 

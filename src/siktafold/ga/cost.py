@@ -14,13 +14,15 @@ SWING_TOLERANCE_V = 0.02  # the swing bench must hold the output this close to i
 
 # FIGURES OF ONE CORNER
 CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
-                  "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v")
+                  "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v",
+                  "booster_gain_1", "booster_gain_2")
 
 GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
              "targets", "weights", "constraints"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
 WEIGHTS = ("gain", "swing", "gbw", "slew")
-CONSTRAINTS = ("phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus", "source_ratio")
+CONSTRAINTS = ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus",
+               "source_ratio", "booster_gain")
 
 
 @dataclass(frozen=True)
@@ -101,7 +103,7 @@ def load_settings(path, cell):
     if not constraints["supply_ua"] > 0:
         raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
                       f"found {constraints['supply_ua']}")
-    for name in ("gbw_mhz", "slew_vus", "source_ratio"):
+    for name in ("gain_db", "gbw_mhz", "slew_vus", "source_ratio", "booster_gain"):
         if not constraints[name] > 0:
             raise GaError(f"{path}: ga.constraints.{name} must be positive, "
                           f"found {constraints[name]}")
@@ -198,7 +200,9 @@ def judge(settings, figures, source_ratio=None):
     slew, slew_corner = _least(figures, ("slew_rise_vus", "slew_fall_vus"))
     margin, margin_corner = _least(figures, ("pm_deg",))
     supply, supply_corner = _most(figures, "idd_ua")
+    boost, boost_corner = _least(figures, ("booster_gain_1", "booster_gain_2"))
     worst = {"source_ratio": source_ratio,
+             "booster_gain": boost, "booster_corner": boost_corner,
              "gain_db": gain, "gain_corner": gain_corner,
              "swing_gain_db": swing, "swing_corner": swing_corner,
              "gbw_mhz": gbw, "gbw_corner": gbw_corner,
@@ -220,6 +224,14 @@ def judge(settings, figures, source_ratio=None):
     # CONSTRAINTS
     misses = []
     reasons = []
+    limit = settings.constraints["gain_db"]
+    if not gain >= limit:
+        misses.append((limit - gain) / limit)
+        reasons.append(f"gain {gain:.2f} dB at {gain_corner} is below {limit:g}")
+    limit = settings.constraints["booster_gain"]
+    if not boost >= limit:
+        misses.append((limit - boost) / limit)
+        reasons.append(f"booster gain {boost:.1f} at {boost_corner} is below {limit:g}")
     limit = settings.constraints["phase_margin_deg"]
     if not margin >= limit:
         misses.append((limit - margin) / limit)

@@ -16,7 +16,8 @@ import numpy as np
 
 from ..sizes import FINGER_WIDTH_MAX_UM, FINGER_WIDTH_MIN_UM, GRID_UM, Size
 
-FIXED_GROUPS = ("bias",)
+# bias devices, and the boosters' tails, sinks and cascodes, keep their planned sizes (O2)
+FIXED_GROUPS = ("bias", "booster_tail", "booster_cascode")
 
 
 def gene_groups(topology):

@@ -19,7 +19,8 @@ class Run:
 
 
 RUNS = (
-    Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg"}),
+    Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg",
+               "booster_gain_1": "booster_gain_1", "booster_gain_2": "booster_gain_2"}),
     Run("tran", {"slew_rise_vus": "slew_rise_vus", "slew_fall_vus": "slew_fall_vus"}),
     Run("op", {"idd_ua": "idd_ua"}),
     Run("ac_swing", {"gain_swing_db": "gain_low_db", "out_level_v": "out_low_v"},

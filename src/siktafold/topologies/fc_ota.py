@@ -70,6 +70,10 @@ DEVICES = (
     Device("MB8", "bias", NMOS, "vref", "vbnc", "vss", "vss"),
 )
 
+# DESIGN FILE FIELDS
+BIAS_FIELDS = ("pcascode_diode_ratio", "diode_l", "vref_v", "replica_l")
+BOOSTER_FIELDS = ("unity_ratio", "branch_ratio", "bias_cap_ua")
+
 # Device pairs whose sizes must be equal
 MATCHED = (("MIN1", "MIN2"), ("MSRC1", "MSRC2"), ("MPC1", "MPC2"),
            ("MNC1", "MNC2"), ("MNM1", "MNM2"),

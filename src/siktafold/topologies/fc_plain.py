@@ -87,3 +87,7 @@ def device(name):
 
 def group_devices(group):
     return [entry for entry in DEVICES if entry.group == group]
+
+# DESIGN FILE FIELDS
+BIAS_FIELDS = ("pcascode_diode_ratio", "ncascode_diode_ratio", "diode_l")
+BOOSTER_FIELDS = ()
