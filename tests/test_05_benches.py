@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from siktafold.errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "fc_ota.spice"
+SETTLE_CASES = ROOT / "tests" / "cases" / "settle"
 CLOAD = 2e-12
 IREF = 10e-6
 BOLTZMANN = 1.380649e-23
@@ -248,6 +250,103 @@ def test_swing_gain_follows_output_level(tmp_path, vout):
     assert figures["out_level_v"] == pytest.approx(out, abs=1e-4)
 
 
+# SETTLING OF IDEAL FOLLOWERS
+# Element values of tests/cases/settle/doublet.spice and single_pole.spice
+STAGE_GM = 1e-3
+STAGE_R = 1e6
+STAGE_C = 1.6e-12
+LAG_SERIES = 1e3
+LAG_SHUNT = 10e3
+LAG_C = 2.9e-12
+
+STEP = 0.3
+BAND = 0.3e-3
+EDGE = 100e-12  # the input's own rise and fall time
+
+
+def follower_error(time, gain, first, pole, zero):
+    """Output minus its final value after a unit step, for a follower around
+    L(s) = gain (1 + s/zero) / ((1 + s/first)(1 + s/pole))."""
+    a = 1 / (first * pole)
+    b = 1 / first + 1 / pole + gain / zero
+    c = 1 + gain
+    root = math.sqrt(b * b - 4 * a * c)
+    poles = ((-b + root) / (2 * a), (-b - root) / (2 * a))
+    total = 0.0
+    for this, other in (poles, poles[::-1]):
+        residue = gain * (1 + this / zero) / (this * a * (this - other))
+        total += residue * math.exp(this * time)
+    return total
+
+
+def last_exit(error, window=1e-6, step=0.1e-9):
+    """Last time at which |error| falls through BAND, refined between grid points."""
+    points = [index * step for index in range(int(window / step) + 1)]
+    outside = [index for index, time in enumerate(points) if abs(error(time)) > BAND]
+    index = outside[-1]
+    return brentq(lambda time: abs(error(time)) - BAND, points[index], points[index + 1])
+
+
+def settle_bench(tmp_path, name):
+    return benches.run_bench("settle", SETTLE_CASES / f"{name}.spice", "tt", tmp_path / name)
+
+
+def test_settling_of_doublet_against_hand_calculation(tmp_path):
+    """The stand-in is a follower around a dominant pole (gm 1 mS into 1 MOhm and 1.6 pF,
+    so A0 = 1000 and A0 w1 = 2 pi 99.5 MHz) and a buffered lag-lead section, whose zero
+    wz = 1/(Rshunt C) = 2 pi 5.49 MHz lies above its pole wp = 1/((Rseries + Rshunt) C)
+    = 2 pi 4.99 MHz. In closed loop
+
+        H(s) = A0 (1 + s/wz) / (s^2/(w1 wp) + s (1/w1 + 1/wp + A0/wz) + 1 + A0)
+
+    has a fast pole near A0 w1 wp/wz (90.0 MHz) and a slow one just above wz (5.52 MHz),
+    and the step response is 1/(1 + 1/A0) plus the residues of H(s)/s at the two poles.
+    The slow residue is about (wz - wp)/(A0 w1 wp/wz - wz), 0.6 %, so the 0.3 V step keeps
+    1.85 mV of slow tail, which takes ln(1.85 mV/0.3 mV) over the slow pole, 52.5 ns, to fall
+    into the band, against 11 ns without the doublet. The 100 ps input edge adds half its
+    length."""
+    figures = settle_bench(tmp_path, "doublet")
+
+    first = 1 / (STAGE_R * STAGE_C)
+    zero = 1 / (LAG_SHUNT * LAG_C)
+    pole = 1 / ((LAG_SERIES + LAG_SHUNT) * LAG_C)
+    gain = STAGE_GM * STAGE_R
+    expected = last_exit(lambda time: STEP * follower_error(time, gain, first, pole, zero))
+    expected = (expected + EDGE / 2) * 1e9
+    assert 50 < expected < 55
+    assert figures["settle_rise_ns"] == pytest.approx(expected, abs=0.2)
+    assert figures["settle_fall_ns"] == pytest.approx(expected, abs=0.2)
+
+
+def test_settling_of_single_pole_against_hand_calculation(tmp_path):
+    """Without the lag-lead section the loop has its dominant pole alone, so the output
+    moves by A0/(1 + A0) of the step with the one closed-loop pole w1 (1 + A0), and leaves
+    the band for the last time at ln(step A0/((1 + A0) band))/(w1 (1 + A0)), 11.0 ns."""
+    figures = settle_bench(tmp_path, "single_pole")
+
+    gain = STAGE_GM * STAGE_R
+    closed = (1 + gain) / (STAGE_R * STAGE_C)
+    expected = (math.log(STEP * gain / (1 + gain) / BAND) / closed + EDGE / 2) * 1e9
+    assert figures["settle_rise_ns"] == pytest.approx(expected, abs=0.2)
+    assert figures["settle_fall_ns"] == pytest.approx(expected, abs=0.2)
+
+
+# The run fails on its first edge, so the log is read for the second
+def test_output_that_never_leaves_band_fails(tmp_path):
+    with pytest.raises(BenchError, match="t_rise_out"):
+        settle_bench(tmp_path, "stuck")
+    log = (tmp_path / "stuck" / "run.log").read_text()
+    assert re.search(r"meas tran t_fall_out .* failed", log) and "settle_fall_ns =" not in log
+
+
+def test_output_unsettled_at_window_end_fails(tmp_path):
+    with pytest.raises(BenchError, match="settle_rise_ns is missing"):
+        settle_bench(tmp_path, "slow")
+    log = (tmp_path / "slow" / "run.log").read_text()
+    assert "settle_fall_ns: the output has not settled" in log
+    assert "settle_fall_ns =" not in log
+
+
 # FC_OTA AT TT
 @pytest.fixture(scope="module")
 def cell_op(tmp_path_factory):
@@ -313,3 +412,16 @@ def test_cell_output_held_at_level(tmp_path, vout):
     figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, params={"vout": vout})
 
     assert figures["out_level_v"] == pytest.approx(vout, abs=5e-3)
+
+
+# A follower that slews until its error is SR tau and then settles with tau = 1/(2 pi GBW).
+# The second pole is left out, so the estimate is loose.
+def test_cell_settling_against_slew_and_gbw(cell_ac, tmp_path):
+    slew = benches.run_bench("tran", CELL, "tt", tmp_path / "tran")
+    figures = benches.run_bench("settle", CELL, "tt", tmp_path / "settle")
+
+    tau = 1 / (2 * math.pi * cell_ac["gbw_mhz"] * 1e6)
+    for edge in ("rise", "fall"):
+        rate = slew[f"slew_{edge}_vus"] * 1e6
+        estimate = (STEP - rate * tau) / rate + tau * math.log(rate * tau / BAND)
+        assert figures[f"settle_{edge}_ns"] == pytest.approx(estimate * 1e9, rel=0.2)

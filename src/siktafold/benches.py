@@ -30,6 +30,7 @@ FIGURES = {
     "op": ("idd_ua", "vos_mv"),
     "noise": ("vn_1mhz_nv",),
     "ac_swing": ("gain_swing_db", "out_level_v"),
+    "settle": ("settle_rise_ns", "settle_fall_ns"),
 }
 
 
