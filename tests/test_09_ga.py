@@ -114,7 +114,8 @@ def test_decoder_refuses_bad_chromosomes():
 def corner(**changes):
     figures = {"gain_db": 58.0, "gain_low_db": 57.5, "gain_high_db": 57.8, "gbw_mhz": 120.0,
                "pm_deg": 70.0, "slew_rise_vus": 60.0, "slew_fall_vus": 62.0, "idd_ua": 500.0,
-               "out_low_v": 0.45, "out_high_v": 0.75}
+               "out_low_v": 0.45, "out_high_v": 0.75, "settle_rise_ns": 13.0,
+               "settle_fall_ns": 14.0}
     return {**figures, **changes}
 
 
@@ -157,12 +158,27 @@ def test_most_supply_over_corners_in_both_orders():
         assert judgement.worst["idd_ua"] == 550.0
 
 
+@pytest.mark.parametrize("name, other", [("settle_rise_ns", "settle_fall_ns"),
+                                         ("settle_fall_ns", "settle_rise_ns")])
+def test_slowest_settling_over_edges_and_corners(name, other):
+    for first, second in ((16.0, 18.0), (18.0, 16.0)):
+        judgement = judge({"tt": corner(**{name: first, other: 15.0}),
+                           "ss": corner(**{name: second, other: 17.0})})
+        assert judgement.worst["settle_ns"] == 18.0
+        assert judgement.worst["settle_corner"] == ("tt" if first == 18.0 else "ss")
+    # the edge that settles last decides, whichever it is
+    judgement = judge({"tt": corner(**{name: 12.0, other: 19.0}), "ss": corner()})
+    assert judgement.worst["settle_ns"] == 19.0 and judgement.worst["settle_corner"] == "tt"
+
+
 @pytest.mark.parametrize("figure, constraint, step, feasible", [
     ("pm_deg", "phase_margin_deg", 0.0, True), ("pm_deg", "phase_margin_deg", -0.01, False),
     ("idd_ua", "supply_ua", 0.0, True), ("idd_ua", "supply_ua", 0.01, False),
     ("gbw_mhz", "gbw_mhz", 0.0, True), ("gbw_mhz", "gbw_mhz", -0.01, False),
     ("slew_fall_vus", "slew_vus", 0.0, True), ("slew_fall_vus", "slew_vus", -0.01, False),
-    (None, "source_ratio", 0.0, True), (None, "source_ratio", -0.001, False)])
+    (None, "source_ratio", 0.0, True), (None, "source_ratio", -0.001, False),
+    ("settle_rise_ns", "settle_ns", 0.0, True), ("settle_rise_ns", "settle_ns", 0.01, False),
+    ("settle_fall_ns", "settle_ns", 0.0, True), ("settle_fall_ns", "settle_ns", 0.01, False)])
 def test_constraint_limits(figure, constraint, step, feasible):
     value = TWO.constraints[constraint] + step
     if figure is None:
@@ -200,6 +216,23 @@ def test_missing_figure_or_corner_fails():
     assert judge({"tt": corner()}).failed
 
 
+@pytest.mark.parametrize("name", ["settle_rise_ns", "settle_fall_ns"])
+def test_missing_settling_figure_fails(name):
+    partial = corner()
+    del partial[name]
+    judgement = judge({"tt": corner(), "ss": partial})
+    assert judgement.failed and judgement.cost == cost.FAILED
+    assert judgement.reason == f"ss: figure {name} is missing"
+
+
+def test_settling_miss_names_figure_corner_and_limit():
+    limit = TWO.constraints["settle_ns"]
+    judgement = judge({"tt": corner(), "ss": corner(settle_fall_ns=limit + 2.5)})
+    assert judgement.status == "infeasible"
+    assert judgement.reason == (f"settling time {limit + 2.5:.2f} ns at ss is above {limit:g}")
+    assert judgement.cost == pytest.approx(cost.PENALTY + 2.5 / limit)
+
+
 @pytest.mark.parametrize("held, fails", [(0.469, False), (0.471, True), (0.431, False),
                                          (0.429, True)])
 def test_swing_level_held(held, fails):
@@ -231,7 +264,11 @@ def test_missing_design_file_fails(tmp_path):
     ("population = 40", "population = 1", "ga.population"),
     ("bits = 6", "bits = 6.0", "ga.bits"),
     ("stall_generations = 8", "stall_generation = 8", "ga.stall_generation"),
-    ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain")])
+    ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain"),
+    ("settle_ns = 20", "", "ga.constraints.settle_ns"),
+    ("settle_ns = 20", 'settle_ns = "20"', "ga.constraints.settle_ns"),
+    ("settle_ns = 20", "settle_ns = 0", "ga.constraints.settle_ns"),
+    ("settle_ns = 20", "settle_ns = -20", "ga.constraints.settle_ns")])
 def test_bad_design_field_is_named(tmp_path, old, new, field):
     text = DESIGN.read_text()
     assert old in text
@@ -479,6 +516,7 @@ def test_optimise_and_decode_commands(project, monkeypatch):
     args.run(args)
     record = loop.read(project / "runs/ga/short.json")
     assert record["settings"]["corners"] == ["tt"] and record["finished"]
+    assert record["planned"]["worst"]["settle_corner"] == "tt"
     assert record["hashes"]["plan"] == plan_file.sizes_digest(PLAN, fc_ota)
     assert list(project.glob("build/ga/short/cache/*/*.json"))
     committed = (project / "designs/fc_ota/sizes.toml").read_text()

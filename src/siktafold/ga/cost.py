@@ -14,13 +14,15 @@ SWING_TOLERANCE_V = 0.02  # the swing bench must hold the output this close to i
 
 # FIGURES OF ONE CORNER
 CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
-                  "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v")
+                  "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v",
+                  "settle_rise_ns", "settle_fall_ns")
 
 GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
              "targets", "weights", "constraints"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
 WEIGHTS = ("gain", "swing", "gbw", "slew")
-CONSTRAINTS = ("phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus", "source_ratio")
+CONSTRAINTS = ("phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus", "source_ratio",
+               "settle_ns")
 
 
 @dataclass(frozen=True)
@@ -101,7 +103,7 @@ def load_settings(path, cell):
     if not constraints["supply_ua"] > 0:
         raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
                       f"found {constraints['supply_ua']}")
-    for name in ("gbw_mhz", "slew_vus", "source_ratio"):
+    for name in ("gbw_mhz", "slew_vus", "source_ratio", "settle_ns"):
         if not constraints[name] > 0:
             raise GaError(f"{path}: ga.constraints.{name} must be positive, "
                           f"found {constraints[name]}")
@@ -164,8 +166,8 @@ def _least(figures, names):
     return min((min(figures[corner][name] for name in names), corner) for corner in figures)
 
 
-def _most(figures, name):
-    return max((figures[corner][name], corner) for corner in figures)
+def _most(figures, names):
+    return max((max(figures[corner][name] for name in names), corner) for corner in figures)
 
 
 def judge(settings, figures, source_ratio=None):
@@ -197,14 +199,16 @@ def judge(settings, figures, source_ratio=None):
     gbw, gbw_corner = _least(figures, ("gbw_mhz",))
     slew, slew_corner = _least(figures, ("slew_rise_vus", "slew_fall_vus"))
     margin, margin_corner = _least(figures, ("pm_deg",))
-    supply, supply_corner = _most(figures, "idd_ua")
+    supply, supply_corner = _most(figures, ("idd_ua",))
+    settle, settle_corner = _most(figures, ("settle_rise_ns", "settle_fall_ns"))
     worst = {"source_ratio": source_ratio,
              "gain_db": gain, "gain_corner": gain_corner,
              "swing_gain_db": swing, "swing_corner": swing_corner,
              "gbw_mhz": gbw, "gbw_corner": gbw_corner,
              "slew_vus": slew, "slew_corner": slew_corner,
              "pm_deg": margin, "pm_corner": margin_corner,
-             "idd_ua": supply, "idd_corner": supply_corner}
+             "idd_ua": supply, "idd_corner": supply_corner,
+             "settle_ns": settle, "settle_corner": settle_corner}
 
     # WEIGHTED ERROR, EQUATIONS 16 AND 17
     # The gain at the ends of the output range is a fourth term against the same target,
@@ -244,6 +248,11 @@ def judge(settings, figures, source_ratio=None):
         misses.append((limit - source_ratio) / limit)
         reasons.append(f"source current {source_ratio:.3f} ID5 by finger count is below "
                        f"{limit:g} ID5")
+    # a slow booster's doublet shows in the follower's settling tail, not in the phase margin
+    limit = settings.constraints["settle_ns"]
+    if not settle <= limit:
+        misses.append((settle - limit) / limit)
+        reasons.append(f"settling time {settle:.2f} ns at {settle_corner} is above {limit:g}")
     if misses:
         return Judgement(PENALTY + sum(misses), "infeasible", "; ".join(reasons), error, worst)
     return Judgement(min(error, FEASIBLE_CEILING), "feasible", "", error, worst)

@@ -22,11 +22,14 @@ RUNS = (
     Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg"}),
     Run("tran", {"slew_rise_vus": "slew_rise_vus", "slew_fall_vus": "slew_fall_vus"}),
     Run("op", {"idd_ua": "idd_ua"}),
+    Run("settle", {"settle_rise_ns": "settle_rise_ns", "settle_fall_ns": "settle_fall_ns"}),
     Run("ac_swing", {"gain_swing_db": "gain_low_db", "out_level_v": "out_low_v"},
         "output_low_v"),
     Run("ac_swing", {"gain_swing_db": "gain_high_db", "out_level_v": "out_high_v"},
         "output_high_v"),
 )
+
+SLOWEST = {"settle": 0, "tran": 1}  # order of the transient benches, longest first
 
 
 def source_ratio(topology, table):
@@ -183,7 +186,7 @@ class Evaluator:
         results = {key: self.cache.get(key) for key in jobs}
         # the slow transient runs go first, so they don't end up last on one worker
         missing = sorted(((key, job) for key, job in jobs.items() if results[key] is None),
-                         key=lambda item: item[1][0] != "tran")
+                         key=lambda item: SLOWEST.get(item[1][0], len(SLOWEST)))
         if missing:
             done = executor.run_all(missing, self._work, self.folder / "workers",
                                     workers=self.workers, label="bench runs")
