@@ -28,7 +28,8 @@ tail and the sources at the plan's counts.
 Cost
 ----
 
-Each candidate is simulated with the ac, tran, op and ac_swing benches at tt, ss and ff.
+Each candidate is simulated with the ac, tran, op, settle and ac_swing benches at tt, ss
+and ff.
 The cost is the weighted error sum of equations 16 and 17, each error divided by its
 target, with the worst value over the three corners:
 
@@ -41,11 +42,25 @@ term is our addition, so that a candidate which spends the headroom at the ends 
 output range is seen. The targets and weights are in ``designs/fc_ota/design.toml``.
 
 Phase margin (61 deg at least), supply current (560 uA at most), GBW (108 MHz at least),
-slew rate (45 V/us at least) and each source current at 1.2 ID5 or more by the finger
-counts of the two mirrors (O1) are constraints. A candidate that misses one costs 1000 plus
-its relative misses, more than any feasible candidate. The floors on GBW and slew rate
+slew rate (45 V/us at least), settling time (20 ns at most) and each source current at
+1.2 ID5 or more by the finger counts of the two mirrors (O1) are constraints. A candidate
+that misses one costs 1000 plus its relative misses, more than any feasible candidate. The floors on GBW and slew rate
 keep margin over the specification's limits for extraction and mismatch, so that the
-gain's larger weight does not buy gain with them. A candidate whose ngspice run
+gain's larger weight does not buy gain with them.
+
+The settling time is read by ``benches/settle.sp``. The follower steps from 0.45 V to
+0.75 V and back, and the bench prints the time from each input edge to the last moment the
+output lies more than 0.3 mV (0.1 % of the step) from its own level at the end of the edge's
+1 us window. The constraint holds the slower edge at the worst of the three corners. It is
+there for the gain boosters of the NMOS cascodes: a slow booster leaves a pole-zero doublet
+that hardly moves the phase margin but adds a slow tail to the last 0.5 % of the step. The
+stretch rows settling_rise and settling_fall ask 25 ns at the five corners in sign-off. A
+run whose output never leaves the band, or is still outside it in the last 100 ns of its
+window, fails. ``test_settling_of_doublet_against_hand_calculation`` in
+``tests/test_05_benches.py`` holds the figure of an ideal follower with a doublet to its
+closed-form step response.
+
+A candidate whose ngspice run
 exits with an error, whose measure fails or whose figure is missing or not finite at any
 corner costs 10^6 and keeps its reason (L2). The run stops with an error when the planned
 chromosome or a whole generation fails.
@@ -70,6 +85,11 @@ candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one.
 
 Runs
 ----
+
+Every run below, the committed one included, was made before the settle bench and its
+constraint were added, so their records hold no settling figure, and ``--resume`` refuses
+them because the design file and the benches differ from their hashes. ``decode`` reads
+neither, so the committed run still decodes to the committed sizes.
 
 Four runs came before the committed one. Their records are kept in ``runs/ga/`` as they
 stopped. Their plan hashes are those of the plan at their time, so ``decode`` refuses them
@@ -128,7 +148,9 @@ cascode fingers by 40.6 % (8.44 um), narrows the mirror fingers by 26.6 % (2.57 
 leaves the tail and the sources at the plan's 14 and 17 fingers. At tt, ss and ff on the
 schematic its worst figures were 54.11 dB at ff, 42.29 dB at the ends of the range at ss,
 114.96 MHz, 45.79 V/us, 61.02 deg at ff and 438.4 uA, with the sources at 1.214 ID5 by
-finger count.
+finger count. The settle bench on the committed schematic at the five corners
+(``doc/runs/settle_fc_ota_sim.txt``) gives 11.50 ns to 15.00 ns, the slowest being the
+falling edge at ss, inside the 20 ns constraint.
 
 After extraction
 ----------------

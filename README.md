@@ -44,7 +44,7 @@ and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure i
 | `designs/fc_ota/sizes.toml` | the committed sizes of every device, the decoded best of `runs/ga/fc_ota.json` |
 | `runs/ga/` | records of the genetic algorithm's runs |
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
-| `benches/` | ngspice decks: ac, tran, op, noise, and ac_swing (gain at the ends of the output range) |
+| `benches/` | ngspice decks: ac, tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of a 0.3 V step, rising and falling) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
