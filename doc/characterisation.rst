@@ -23,9 +23,9 @@ The sweeps are set in ``designs/characterisation.toml``. The full sweep covers:
    * - Length
      - 0.13, 0.3, 0.5, 1, 2, 3 and 4 um
    * - VDS
-     - 0.1 V to 0.35 V in 50 mV steps, 0.45 V, 0.6 V and 0.9 V
+     - 0.05 V to 0.35 V in 50 mV steps, 0.45 V, 0.6 V and 0.9 V
    * - VSB
-     - 0, 0.15 V and 0.3 V
+     - NMOS 0 to 0.45 V and PMOS 0 to 0.6 V, in 0.15 V steps
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - Finger width
@@ -45,19 +45,31 @@ capacitance cjd. The reader adds the overlaps and the junction, so its gate capa
 cgg + cgsol + cgdol, its gate-drain capacitance cgd + cgdol and its drain capacitance
 cdd + cjd + cgdol.
 
-A sweep is bounded by its point count. The sweep file gives ``max_points``, and a sweep
-that would exceed it is refused before anything runs. The full sweep is 135 tables of
-22,869 points, 3,087,315 points in all. The drain voltage is swept at nine values rather
-than two because the plan reads gds at each device's own VDS. Between 0.25 V and 0.6 V a
-linear interpolation overstated the cascodes' gds and put the plan's gain estimate 3.9 dB
-under the ac bench. CI runs the full sweep through ``make check``, because the plan and
-its tests read it. The run that made the figures below took 28 s on the eight cores of
-this machine. A rerun removes the tables of another sweep from the folder, so that the
-reader never interpolates between tables of two sweeps.
+The VSB axis reaches the gain boosters planned on the NMOS cascodes (G3 of the design
+review). The PMOS input pair of a booster has its well at vdd and sits at VSB 0.4 V to
+0.55 V, and its NMOS devices at up to about 0.45 V. The sweep file therefore gives VSB
+for each device (``vsb = {nmos = [...], pmos = [...]}``), so that the NMOS tables do not
+carry the PMOS range. A single list still serves both devices, as in the test sweeps. We
+kept the 0.15 V step up to the top. In a scratch sweep that was not kept (0.3 and 10 um
+fingers, all lengths, tt at 27 C and ss and ff at -40 C and 125 C), reading VSB 0.45 V
+from a step of 0.3 V put the PMOS VGS at a given gm/ID up to 4.4 mV off and its current
+density up to 3.7 % off, at L = 0.13 um, VDS 50 mV and gm/ID 20 at ff and 125 C. The 50 mV drain point is there for
+devices at small VDS, for example a cascode near the end of the output range.
 
-The runs go through one executor (``siktafold.executor``) with a worker for each core. Each
-worker owns one run folder, and each ngspice run has one thread. A progress line is printed
-as tables finish. Every table holds the corner, temperature, finger width, the SHA-256 of
+A sweep is bounded by its point count. The sweep file gives ``max_points``, and a sweep
+that would exceed it is refused before anything runs. The full sweep is 135 tables, each
+of 33,880 points for the NMOS and 42,350 points for the PMOS, 5,107,410 points in all. The
+drain voltage is swept at ten values rather than two because the plan reads gds at each
+device's own VDS. Between 0.25 V and 0.6 V a linear interpolation overstated the cascodes'
+gds and put the plan's gain estimate 3.9 dB under the ac bench. CI runs the full sweep
+through ``make check``, because the plan and its tests read it. The run that made the
+figures below simulated every table in 221 s with four workers (``--jobs 4``) on a machine
+shared with other runs. A rerun removes the tables of another sweep from the folder, so
+that the reader never interpolates between tables of two sweeps.
+
+The runs go through one executor (``siktafold.executor``) with a worker for each core, or
+as many as ``--jobs`` gives. Each worker owns one run folder, and each ngspice run has one
+thread. A progress line is printed as tables finish. Every table holds the corner, temperature, finger width, the SHA-256 of
 the model files (``cornerMOSlv.lib``, the three ``sg13g2_moslv`` libraries and
 ``psp103.osdi``), the ngspice version and a key over all of these with the sweep axes. A
 rerun reuses a table whose key matches and simulates the rest.
@@ -125,9 +137,9 @@ Curves
 Each figure shows gm/ID against ID/W and gm rds against gm/ID for every length of one
 device at one process corner and temperature, with 10 um fingers, VDS 0.6 V and VSB 0.
 gm rds is drawn on the strong-inversion side of the gm/ID peak only, as the reader uses it.
-All figures were made by ``siktafold characterise --sweep full --plots
+All figures were made by ``siktafold characterise --sweep full --jobs 4 --plots
 doc/figures/characterisation`` in the run recorded in
-``doc/figures/characterisation/run.toml`` (135 tables simulated, 3,087,315 points).
+``doc/figures/characterisation/run.toml`` (135 tables simulated, 5,107,410 points).
 
 .. list-table::
    :header-rows: 1
@@ -178,4 +190,19 @@ char_sweep.toml``, 480 points) and checks:
 - a NaN, a missing field, a garbled file, a table of other model files, points outside the
   table, a missing ngspice and the kit name ``nokit``, each of which must fail,
 - reuse of unchanged tables, and a new run when an axis changes,
-- the point-count bound, one point over it.
+- the point-count bound, one point over it, for one VSB list and for one list a device,
+- a VSB table with a device missing, a device other than nmos and pmos, a value past 1.2 V,
+  a value that is not a number and a falling list, and a VDS of 49 mV, each of which must
+  fail with the field's name,
+- the common range of two tables with unequal axes, in both orders.
+
+It also reads the tables of the full sweep in ``build/char``, and fails when they are
+missing or were made from other inputs. At the bias of the gain boosters (G3) it compares
+three points at L = 1 um and 2 um fingers with ``.op`` runs at the VGS the reader returns:
+``sg13_lv_pmos`` at VSB 0.5 V, VDS 0.3 V and gm/ID 18, ``sg13_lv_nmos`` at VSB 0.4 V,
+VDS 0.3 V and gm/ID 15, and ``sg13_lv_nmos`` at VDS 50 mV, VSB 0.15 V and gm/ID 15. vth
+must agree within 2 mV, and ID, gm and gds within 1 %. Read at the old table edge
+(VSB 0.3 V or VDS 0.1 V), each point must miss by more than three times these
+tolerances; the PMOS vth is then 28 mV low. A VSB of 0.65 V for the PMOS, 0.5 V for the
+NMOS and a VDS of 40 mV must be refused with the axis named, and the table tops
+themselves must be read.

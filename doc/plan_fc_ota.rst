@@ -51,8 +51,9 @@ Estimates
 At each corner the plan solves the bias chain for the node voltages: the diode voltages of
 MB1, MB3, MB5 and MB7, the mirrors' currents at their own VDS, and the tail, folding, mirror
 and cascode-source nodes. Every device is read from the tables at its own current density,
-VDS and VSB. For the first sizing the node voltages agree with an operating point at tt
-within 2 mV. From these points:
+VDS and VSB. A VDS or VSB outside the device's own table is read at the table's edge, and
+the estimate notes the device and both voltages. For the first sizing the node voltages
+agree with an operating point at tt within 2 mV. From these points:
 
 - Gain is gm_in Rout with Rout = (gm2 + gmb2) rds2 (rds1 || rds_in) || (gm3 + gmb3) rds3 rds4,
   the corrected equation 6 with the paper's indices (O4). A cascode's body transconductance
@@ -103,19 +104,21 @@ MB7        1 x 0.33    0.33/1      NMOS cascode diode
 The design was simulated on its schematic at every corner of the limits file by
 ``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing --schematic -D
 schematics=build/plan``, whose output is kept in ``doc/runs/plan_fc_ota_sim.txt``. The
-plan's estimates and the benches' figures:
+plan's estimates are those of ``make plan`` on the tables of the characterisation run
+recorded in ``doc/figures/characterisation/run.toml``. The estimates and the benches'
+figures:
 
 =======  ==============  ==============  ==============  ==============  ==============
 Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA
          plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
 =======  ==============  ==============  ==============  ==============  ==============
-tt       53.64 / 53.93   120.2 / 118.3   63.2 / 61.9     61.9 / 48.4     419.7 / 420.4
-ss       53.90 / 54.18   116.1 / 115.2   63.7 / 63.4     59.1 / 46.4     403.1 / 403.3
-ff       53.45 / 53.68   125.1 / 120.2   62.7 / 59.6     64.6 / 50.1     436.8 / 437.8
-sf       53.63 / 53.91   118.1 / 117.1   63.7 / 63.1     60.5 / 47.4     419.5 / 420.2
-fs       53.72 / 53.97   122.6 / 119.3   62.6 / 60.5     63.3 / 49.3     420.0 / 420.5
-ss_hot   36.88 / 39.37   90.4 / 72.8     62.1 / 62.4     62.5 / 39.1     398.0 / 398.2
-ff_cold  56.75 / 57.08   154.8 / 156.0   62.3 / 61.3     62.5 / 50.2     451.7 / 452.4
+tt       53.59 / 53.93   120.1 / 118.3   63.2 / 61.9     61.8 / 48.4     419.7 / 420.4
+ss       53.85 / 54.18   116.1 / 115.2   63.6 / 63.4     59.1 / 46.4     403.1 / 403.3
+ff       53.39 / 53.68   125.0 / 120.2   62.7 / 59.6     64.4 / 50.1     436.8 / 437.8
+sf       53.57 / 53.91   118.1 / 117.1   63.7 / 63.1     60.5 / 47.4     419.5 / 420.2
+fs       53.67 / 53.97   122.5 / 119.3   62.7 / 60.5     63.1 / 49.3     420.0 / 420.5
+ss_hot   37.41 / 39.37   90.4 / 72.8     62.4 / 62.4     62.4 / 39.1     398.0 / 398.2
+ff_cold  56.72 / 57.08   154.7 / 156.0   62.4 / 61.3     62.4 / 50.2     451.6 / 452.4
 =======  ==============  ==============  ==============  ==============  ==============
 
 The bench's slew rate is the smaller edge. The offset estimate is 0.97 mV to 1.00 mV
@@ -133,7 +136,7 @@ and on headroom. They stand as pending rows with these figures.
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.23 dB to 0.29 dB under the bench, and the supply current
+- Gain at the five corners is 0.29 dB to 0.34 dB under the bench, and the supply current
   within 0.3 %. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4)
   and the supply within 10 % at tt and ff (B2).
 - The phase margin estimate is up to 3.1 deg over the bench at ff and fs, the corners of
@@ -141,13 +144,13 @@ Where the estimates and the benches part
 - The slew estimate is 27 % to 29 % over the bench at the five corners, because the bench
   reads the slope between 20 % and 80 % of the step, which holds the start of small-signal
   settling.
-- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.5 dB under it. The plan
+- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.0 dB under it. The plan
   does not follow the input pair and the tail out of saturation at 1.08 V, which the
   headroom estimate at that corner suggests. This was not analysed further. The extremes
   bind no row.
 - The headroom check shows why the gain falls at the ends of the range. At 0.45 V the
-  NMOS cascode MNC2 is short at every corner, by 107.5 mV at ss, and at 0.75 V the PMOS
-  cascode MPC2, by 34 mV to 41 mV. The wide-swing mirror asks VGS of MNM1 to cover the
+  NMOS cascode MNC2 is short at every corner, by 105.0 mV at ss, and at 0.75 V the PMOS
+  cascode MPC2, by 37 mV to 43 mV. The wide-swing mirror asks VGS of MNM1 to cover the
   saturation voltages of MNM1 and MNC1 with both margins, which this kit's low-threshold
   devices do not give in moderate inversion. A search over the mirror and NMOS cascode
   gm/ID (6 to 21), their lengths (0.5 um to 2 um) and the NMOS diode ratio (6 to 22), with

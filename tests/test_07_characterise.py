@@ -250,6 +250,29 @@ def test_sweep_errors_name_the_field(root, tmp_path):
         characterise.load_sweep(tmp_path / "garbled.toml", "full", root)
 
 
+def test_each_device_takes_its_own_vsb_axis(root):
+    jobs = characterise.load_sweep(root / SWEEP, "vsb_per_device", root)
+    assert {job.device: job.vsb for job in jobs} == {"nmos": (0, 0.45), "pmos": (0, 0.3, 0.6)}
+    assert {job.device: job.points for job in jobs} == {"nmos": 60, "pmos": 90}
+    assert all(job.vds == (0.05, 0.3) for job in jobs)
+    assert characterise.deck(jobs[1])[0].count(" sg13_lv_pmos w=") == 6
+    with pytest.raises(CharError, match="150 points exceed max_points = 149"):
+        characterise.load_sweep(root / SWEEP, "vsb_per_device_too_many", root)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("vsb_no_pmos", "sweep.vsb_no_pmos.vsb.pmos is missing"),
+    ("vsb_other_device", "sweep.vsb_other_device.vsb.npn is not a device"),
+    ("vsb_pmos_past_the_top", "sweep.vsb_pmos_past_the_top.vsb.pmos: 1.21 is outside 0 to 1.2"),
+    ("vsb_nmos_garbled", "sweep.vsb_nmos_garbled.vsb.nmos: '0.45' is not a finite number"),
+    ("vsb_pmos_falling", "sweep.vsb_pmos_falling.vsb.pmos must rise"),
+    ("vds_under_50mv", "sweep.vds_under_50mv.vds: 0.049 is outside 0.05 to 1.5"),
+])
+def test_per_device_vsb_and_low_vds_errors_name_the_field(root, name, message):
+    with pytest.raises(CharError, match=message):
+        characterise.load_sweep(root / SWEEP, name, root)
+
+
 def test_committed_sweep_takes_the_design_file_finger_widths(root):
     from siktafold import design
 
@@ -264,6 +287,86 @@ def test_committed_sweep_takes_the_design_file_finger_widths(root):
     conditions = {(job.corner, job.temp) for job in jobs}
     assert {("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)} <= conditions
     assert {0.13, 0.3, 0.5, 1, 2} <= set(jobs[0].lengths)
+    assert all(job.vds[0] == 0.05 for job in jobs)
+    assert {job.vsb[-1] for job in jobs if job.device == "nmos"} == {0.45}
+    assert {job.vsb[-1] for job in jobs if job.device == "pmos"} == {0.6}
+
+
+# G3
+@pytest.fixture(scope="module")
+def full(request):
+    """The tables of the committed full sweep in build/char, each made from today's inputs."""
+    root = request.config.rootpath
+    folder = root / "build" / "char"
+    jobs = characterise.load_sweep(root / "designs/characterisation.toml", "full", root)
+    models = characterise.model_hash()
+    version = characterise.ngspice_version()
+    for job in jobs:
+        path = characterise.table_path(folder, job)
+        if characterise.stored_key(path) != characterise.job_key(job, models, version):
+            pytest.fail(f"{path} is missing or of another sweep; run make characterise first")
+    return Tables(folder)
+
+
+VTH_TOLERANCE = 2e-3  # V
+TERM_TOLERANCE = 0.01
+
+
+# Each case also reads the old table edge (VSB 0.3 V or VDS 0.1 V), which must miss the
+# operating point by more than the tolerances.
+@pytest.mark.parametrize("device, model, vds, vsb, gm_id, old_edge", [
+    ("pmos", "sg13_lv_pmos", 0.3, 0.5, 18, {"vsb": 0.3}),
+    ("nmos", "sg13_lv_nmos", 0.3, 0.4, 15, {"vsb": 0.3}),
+    ("nmos", "sg13_lv_nmos", 0.05, 0.15, 15, {"vds": 0.1}),
+])
+def test_booster_bias_matches_an_op_run(full, tmp_path, device, model, vds, vsb, gm_id,
+                                        old_edge):
+    point = full.point(device, "tt", 27, 1, 2, vds, vsb, gm_id=gm_id)
+    assert point.gm_id == pytest.approx(gm_id, rel=1e-6)
+    direct = op_point(tmp_path, model, w=8, l=1, fingers=4, vgs=round(point.vgs, 6), vds=vds,
+                      vsb=vsb)
+    assert point.vth == pytest.approx(direct["vth_v"], abs=VTH_TOLERANCE)
+    assert point.id_per_w * 8 == pytest.approx(direct["id_a"], rel=TERM_TOLERANCE)
+    assert point.gm_per_w * 8 == pytest.approx(direct["gm_s"], rel=TERM_TOLERANCE)
+    assert point.gds_per_w * 8 == pytest.approx(direct["gds_s"], rel=TERM_TOLERANCE)
+
+    bias = {"vds": vds, "vsb": vsb, **old_edge}
+    edge = full.point(device, "tt", 27, 1, 2, bias["vds"], bias["vsb"], vgs=point.vgs)
+    errors = [abs(edge.vth - direct["vth_v"]) / VTH_TOLERANCE,
+              abs(edge.id_per_w * 8 / direct["id_a"] - 1) / TERM_TOLERANCE,
+              abs(edge.gm_per_w * 8 / direct["gm_s"] - 1) / TERM_TOLERANCE,
+              abs(edge.gds_per_w * 8 / direct["gds_s"] - 1) / TERM_TOLERANCE]
+    assert max(errors) > 3
+
+
+def test_booster_bias_past_the_table_top_is_refused(full):
+    full.point("pmos", "tt", 27, 1, 2, 0.3, 0.6, gm_id=15)
+    full.point("nmos", "tt", 27, 1, 2, 0.3, 0.45, gm_id=15)
+    full.point("nmos", "tt", 27, 1, 2, 0.05, 0, gm_id=15)
+    with pytest.raises(CharError, match=r"VSB = 0.65 V of pmos at tt, 27 C is outside the "
+                                        r"table \(0 to 0.6\)"):
+        full.point("pmos", "tt", 27, 1, 2, 0.3, 0.65, gm_id=15)
+    with pytest.raises(CharError, match=r"VSB = 0.5 V of nmos at tt, 27 C is outside the "
+                                        r"table \(0 to 0.45\)"):
+        full.point("nmos", "tt", 27, 1, 2, 0.3, 0.5, gm_id=15)
+    with pytest.raises(CharError, match=r"VDS = 0.04 V of nmos .* outside the table "
+                                        r"\(0.05 to 0.9\)"):
+        full.point("nmos", "tt", 27, 1, 2, 0.04, 0, gm_id=15)
+
+
+# SPAN
+@pytest.mark.parametrize("first, second", [((0.1, 0.3), (0, 0.45)), ((0, 0.45), (0.1, 0.3))])
+def test_span_is_the_range_that_every_table_covers(tiny, tmp_path, first, second):
+    folder, jobs, _ = tiny
+    nmos = [job for job in jobs if job.device == "nmos"]
+    for job, vsb in zip(nmos, (first, second)):
+        source = characterise.table_path(folder, job)
+        rewrite(source, tmp_path / source.name, vsb=np.array(vsb))
+    tables = Tables(tmp_path)
+    assert tables.span("nmos", "tt", 27, "vsb") == (0.1, 0.3)
+    assert tables.span("nmos", "tt", 27, "vds") == (0.3, 0.6)
+    with pytest.raises(CharError, match="no table of pmos at tt"):
+        tables.span("pmos", "tt", 27, "vsb")
 
 
 # EXECUTOR

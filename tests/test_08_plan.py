@@ -127,10 +127,8 @@ def test_table_edge_notes_of_the_solved_circuit(planned):
     _, _, estimates = planned
     assert estimates["tt"].notes == []
     assert sorted(set(estimates["ss_hot"].notes)) == [
-        "MNC1: VDS 0.090 V read at the table edge, 0.1 V",
-        "MNC2: VDS 0.090 V read at the table edge, 0.1 V",
-        "MPC1: VDS 0.047 V read at the table edge, 0.1 V",
-        "MPC2: VDS 0.047 V read at the table edge, 0.1 V"]
+        "MNC1: VDS 0.026 V read at the table edge, 0.05 V",
+        "MPC2: VDS 0.000 V read at the table edge, 0.05 V"]
 
 
 def test_table_edge_note_names_device_and_both_voltages(planned, table):
@@ -141,6 +139,30 @@ def test_table_edge_note_names_device_and_both_voltages(planned, table):
     edge = circuit.point("nmos", "MNM1", 1.5, id_a=50e-6)
     assert circuit.estimate.notes == ["MNM1: VDS 1.500 V read at the table edge, 0.9 V"]
     assert edge.vgs != inside.vgs
+
+
+@pytest.mark.parametrize("kind, name, top", [("nmos", "MNC1", 0.45), ("pmos", "MPC1", 0.6)])
+def test_vsb_is_read_up_to_the_device_table_top(planned, table, kind, name, top):
+    chosen, sized, _ = planned
+    circuit = plan.Circuit(table, sized, chosen, "tt")
+    current = 50e-6
+    density = current / sized[name].w
+    for vsb in (0.0, 0.4, top):
+        read = circuit.point(kind, name, 0.3, vsb, id_a=current)
+        direct = table.point(kind, "tt", 27, sized[name].l, sized[name].finger_width, 0.3, vsb,
+                             id_per_w=density)
+        assert read.vgs == direct.vgs
+    assert circuit.estimate.notes == []
+    assert circuit.point(kind, name, 0.3, 0.4, id_a=current).vgs != circuit.point(
+        kind, name, 0.3, 0.3, id_a=current).vgs
+
+    past = circuit.point(kind, name, 0.3, top + 0.01, id_a=current)
+    below = circuit.point(kind, name, 0.3, -0.01, id_a=current)
+    assert circuit.estimate.notes == [
+        f"{name}: VSB {top + 0.01:.3f} V read at the table edge, {top:g} V",
+        f"{name}: VSB -0.010 V read at the table edge, 0 V"]
+    assert past.vgs == circuit.point(kind, name, 0.3, top, id_a=current).vgs
+    assert below.vgs == circuit.point(kind, name, 0.3, 0.0, id_a=current).vgs
 
 
 def test_plan_sizes_are_a_valid_sizes_file(planned, tmp_path):

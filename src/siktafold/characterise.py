@@ -89,7 +89,7 @@ def load_sweep(path, name, root):
     lengths = _numbers(entry["lengths"], f"{where}.lengths", low=sizes.LENGTH_MIN_UM,
                        high=sizes.LENGTH_MAX_UM)
     vds = _numbers(entry["vds"], f"{where}.vds", low=0.05, high=1.5)
-    vsb = _numbers(entry["vsb"], f"{where}.vsb", low=0, high=1.2)
+    vsb = _per_device(entry["vsb"], f"{where}.vsb", low=0, high=1.2)
     start, stop, step = _numbers(entry["vgs"], f"{where}.vgs", low=0, high=1.5, count=3,
                                  ordered=False)
     if not (step > 0 and stop > start):
@@ -119,7 +119,7 @@ def load_sweep(path, name, root):
                             f"corner of {', '.join(spice.CORNERS)}")
         conditions.append((item[0], float(item[1])))
 
-    jobs = [Job(device, corner, temp, width, fingers, lengths, vds, vsb, vgs)
+    jobs = [Job(device, corner, temp, width, fingers, lengths, vds, vsb[device], vgs)
             for device in MODELS for corner, temp in conditions
             for width in sorted(widths[device])]
     if not jobs:
@@ -147,6 +147,20 @@ def _numbers(value, where, low, high, count=None, ordered=True, allow_empty=Fals
     if ordered and list(numbers) != sorted(set(numbers)):
         raise CharError(f"{where} must rise without repeats")
     return numbers
+
+
+def _per_device(value, where, **limits):
+    """One list for both devices, or a table of one list for each."""
+    if not isinstance(value, dict):
+        numbers = _numbers(value, where, **limits)
+        return dict.fromkeys(MODELS, numbers)
+    for device in MODELS:
+        if device not in value:
+            raise CharError(f"{where}.{device} is missing")
+    extra = sorted(set(value) - set(MODELS))
+    if extra:
+        raise CharError(f"{where}.{extra[0]} is not a device; give {' and '.join(MODELS)}")
+    return {device: _numbers(value[device], f"{where}.{device}", **limits) for device in MODELS}
 
 
 def cell_finger_widths(cell, root):

@@ -125,22 +125,26 @@ class Circuit:
         self.design = design
         self.corner = benches.CORNERS[corner]
         self.estimate = Estimate(corner)
-        self.vds_range = None
+        self.spans = {}
 
-    def _range(self, device):
-        if self.vds_range is None:
-            table = self.tables.tables[0]
-            self.vds_range = (float(table.axes["vds"][0]), float(table.axes["vds"][-1]))
-        return self.vds_range
+    def _edge(self, kind, name, axis, value):
+        """The value, or the nearest end of the device's own table axis with a note."""
+        key = (kind, axis)
+        if key not in self.spans:
+            self.spans[key] = self.tables.span(kind, self.corner.process, self.corner.temp,
+                                               axis)
+        low, high = self.spans[key]
+        if low <= value <= high:
+            return value
+        edge = min(max(value, low), high)
+        self.estimate.notes.append(f"{name}: {axis.upper()} {value:.3f} V read at the table "
+                                   f"edge, {edge:g} V")
+        return edge
 
     def point(self, kind, name, vds, vsb=0.0, **bias):
         size = self.sizes[name]
-        low, high = self._range(kind)
-        if not low <= vds <= high:
-            self.estimate.notes.append(f"{name}: VDS {vds:.3f} V read at the table edge, "
-                                       f"{min(max(vds, low), high):g} V")
-            vds = min(max(vds, low), high)
-        vsb = min(max(vsb, 0.0), 0.3)
+        vds = self._edge(kind, name, "vds", vds)
+        vsb = self._edge(kind, name, "vsb", vsb)
         if "id_a" in bias:
             bias = {"id_per_w": bias.pop("id_a") / size.w}
         return self.tables.point(kind, self.corner.process, self.corner.temp, size.l,

@@ -121,6 +121,12 @@ class Tables:
             raise CharError(f"{self.folder}: no table of {device} at {corner}, {temp:g} C")
         return sorted(found, key=lambda table: table.finger_width)
 
+    def span(self, device, corner, temp, axis):
+        """The range of one axis that every table of a device and condition covers."""
+        tables = self._tables(device, corner, temp)
+        return (max(float(table.axes[axis][0]) for table in tables),
+                min(float(table.axes[axis][-1]) for table in tables))
+
     def point(self, device, corner, temp, l, finger_width, vds, vsb=0.0, vgs=None, gm_id=None,
               id_per_w=None):
         """Interpolate one operating point at a VGS, at a gm/ID on the strong side of its peak,

@@ -20,8 +20,8 @@ are not built yet. `signoff/pending` lists them with every specification row tha
 
 `make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
 packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
-kit's devices (3,087,315 operating points, 28 s on eight cores in the run recorded in
-`doc/figures/characterisation/run.toml`).
+kit's devices (5,107,410 operating points, 221 s with four workers on a shared machine in
+the run recorded in `doc/figures/characterisation/run.toml`).
 
 ## Tools
 
