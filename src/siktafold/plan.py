@@ -106,11 +106,6 @@ def open_loop(gm_in, rout, load, f_fold, f_mirror, f_low):
     return unity, 180 + math.degrees(math.atan2(response(unity).imag, response(unity).real))
 
 
-def vsb_top(tables, kind):
-    """The highest source-bulk voltage of a device's tables."""
-    return min(float(table.axes["vsb"][-1]) for table in tables.tables if table.device == kind)
-
-
 # OPERATING ESTIMATE AT ONE CORNER
 @dataclass
 class Estimate:
@@ -132,26 +127,26 @@ class Circuit:
         self.design = design
         self.corner = benches.CORNERS[corner]
         self.estimate = Estimate(corner)
-        self.vds_range = None
+        self.spans = {}
 
-    def _range(self, device):
-        if self.vds_range is None:
-            table = self.tables.tables[0]
-            self.vds_range = (float(table.axes["vds"][0]), float(table.axes["vds"][-1]))
-        return self.vds_range
+    def _edge(self, kind, name, axis, value):
+        """The value, or the nearest end of the device's own table axis with a note."""
+        key = (kind, axis)
+        if key not in self.spans:
+            self.spans[key] = self.tables.span(kind, self.corner.process, self.corner.temp,
+                                               axis)
+        low, high = self.spans[key]
+        if low <= value <= high:
+            return value
+        edge = min(max(value, low), high)
+        self.estimate.notes.append(f"{name}: {axis.upper()} {value:.3f} V read at the table "
+                                   f"edge, {edge:g} V")
+        return edge
 
     def point(self, kind, name, vds, vsb=0.0, **bias):
         size = self.sizes[name]
-        low, high = self._range(kind)
-        if not low <= vds <= high:
-            self.estimate.notes.append(f"{name}: VDS {vds:.3f} V read at the table edge, "
-                                       f"{min(max(vds, low), high):g} V")
-            vds = min(max(vds, low), high)
-        top = vsb_top(self.tables, kind)
-        if vsb > top:
-            self.estimate.notes.append(f"{name}: VSB {vsb:.3f} V read at the table edge, "
-                                       f"{top:g} V")
-        vsb = min(max(vsb, 0.0), top)
+        vds = self._edge(kind, name, "vds", vds)
+        vsb = self._edge(kind, name, "vsb", vsb)
         if "id_a" in bias:
             bias = {"id_per_w": bias.pop("id_a") / size.w}
         return self.tables.point(kind, self.corner.process, self.corner.temp, size.l,
@@ -492,7 +487,7 @@ def size_boosters(design, tables, sized, fingers_reference, fingers_source_refer
         i_branch = i_sink - i_tail / 2
         sized["MGS1"] = _size(pair.l, pair.finger_width, _width_at(
             tables, "pmos", pair.gm_id_corner, pair.l, i_tail / 2, pair.finger_width,
-            vds=0.3, vsb=min(0.45, vsb_top(tables, "pmos")), gm_id=pair.gm_id))
+            vds=0.3, vsb=0.45, gm_id=pair.gm_id))
         sized["MGL1"] = _size(load.l, load.finger_width, _width_at(
             tables, "pmos", load.gm_id_corner, load.l, i_branch, load.finger_width,
             vds=0.3, vsb=0.0, gm_id=load.gm_id))
