@@ -330,3 +330,131 @@ def test_kit_mismatch_is_read_from_the_kit():
     assert values["pmos"][0] == pytest.approx(0.0022)
     with pytest.raises(Exception, match="nokit"):
         plan.kit_mismatch("nokit")
+
+
+# BOOSTERS
+BOOSTER_CASES = "tests/cases/booster"
+
+
+def booster_run(request, deck, cell_text, corner, folder, expected):
+    from siktafold import spice
+    corner = benches.CORNERS[corner]
+    cell = folder / "cell.spice"
+    cell.write_text(cell_text)
+    head = spice.header(corner.process, corner.vdd, corner.temp, cells=[cell])
+    text = (request.config.rootpath / BOOSTER_CASES / deck).read_text()
+    return spice.run(spice.compose(text, head), folder / "run", expected=expected)
+
+
+def with_lines(cell_text, old, new, extra):
+    """The cell with one device line changed and test elements added before .ends."""
+    assert old in cell_text
+    text = cell_text.replace(old, new)
+    return text.replace(".ends fc_ota", "\n".join(extra) + "\n.ends fc_ota")
+
+
+# G2
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_booster_currents_against_the_op_bench(request, planned, plan_netlist, tmp_path, corner):
+    _, _, estimates = planned
+    figures = booster_run(request, "op_currents.sp", plan_netlist.read_text(), corner, tmp_path,
+                          ("idd_ua", "booster_tail_ua", "booster_sink_ua", "booster_branch_ua"))
+    currents = estimates[corner].currents
+    supply = estimates[corner].figures["supply_ua"]
+    print(f"{corner}: tail {currents['booster_tail'] * 1e6:.2f} / "
+          f"{figures['booster_tail_ua']:.2f} uA, branch {currents['booster_branch'] * 1e6:.2f} / "
+          f"{figures['booster_branch_ua']:.2f} uA, supply {supply:.1f} / "
+          f"{figures['idd_ua']:.1f} uA")
+    assert currents["booster_tail"] * 1e6 == pytest.approx(figures["booster_tail_ua"], abs=1.5)
+    assert currents["booster_sink"] * 1e6 == pytest.approx(figures["booster_sink_ua"], abs=1.5)
+    assert currents["booster_branch"] * 1e6 == pytest.approx(figures["booster_branch_ua"],
+                                                             abs=1.5)
+    assert supply == pytest.approx(figures["idd_ua"], abs=6)
+
+
+# G1
+def test_booster_gate_and_vref_against_the_op_bench(request, planned, plan_netlist, tmp_path):
+    _, _, estimates = planned
+    figures = booster_run(request, "op_currents.sp", plan_netlist.read_text(), "tt", tmp_path,
+                          ("gate_v", "low_v", "vref_v"))
+    nodes = estimates["tt"].nodes
+    print(f"gate {nodes['gate']:.3f} / {figures['gate_v']:.3f} V, "
+          f"vref {nodes['vref']:.3f} / {figures['vref_v']:.3f} V")
+    assert nodes["vref"] == pytest.approx(figures["vref_v"], abs=0.03)
+    assert nodes["gate"] == pytest.approx(figures["gate_v"], abs=0.04)
+    # the booster holds the cascode's source at vref
+    assert figures["low_v"] == pytest.approx(figures["vref_v"], abs=0.005)
+
+
+def test_booster_gain_and_unity_against_the_opened_booster(request, planned, plan_netlist,
+                                                           tmp_path):
+    _, _, estimates = planned
+    line = next(line for line in plan_netlist.read_text().splitlines()
+                if line.startswith("XMGS2 "))
+    opened = with_lines(plan_netlist.read_text(), line, line.replace(" low2 ", " bx2 ", 1),
+                        ["Lbreak low2 bx2 1e9", "Cdrive bx2 drive 1e9",
+                         "Vdrive drive 0 dc 0 ac 1"])
+    figures = booster_run(request, "loop.sp", opened, "tt", tmp_path,
+                          ("booster_dc", "booster_unity_mhz"))
+    estimate = estimates["tt"].figures
+    print(f"gain {estimate['booster_gain']:.1f} / {figures['booster_dc']:.1f}, unity "
+          f"{estimate['booster_unity_mhz']:.1f} / {figures['booster_unity_mhz']:.1f} MHz")
+    assert estimate["booster_gain"] == pytest.approx(figures["booster_dc"], rel=0.25)
+    assert estimate["booster_unity_mhz"] == pytest.approx(figures["booster_unity_mhz"], rel=0.25)
+
+
+def test_booster_offset_reaches_the_input_through_the_mirror(request, planned, plan_netlist,
+                                                             tmp_path):
+    _, _, estimates = planned
+    text = plan_netlist.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMGR2 "))
+    levels = {}
+    for shift in (0.0, 0.01):
+        shifted = with_lines(text, line, line.replace(" vref ", " vrefb ", 1),
+                             [f"Vshift vrefb vref {shift}"])
+        levels[shift] = booster_run(request, "follower_out.sp", shifted, "tt",
+                                    tmp_path / f"shift{shift}", ("out_v",))["out_v"]
+    moved = abs(levels[0.01] - levels[0.0]) / 0.01
+    estimate = estimates["tt"].figures["booster_offset_gain"]
+    print(f"output over booster offset: plan {estimate:.4f}, bench {moved:.4f}")
+    assert estimate == pytest.approx(moved, rel=0.35)
+
+
+@pytest.mark.parametrize("step, passed", [(-1.0, True), (1.0, False)])
+def test_booster_range_check_just_inside_and_just_past(planned, table, step, passed):
+    chosen, sized, estimates = planned
+    first = estimates["tt"].figures["booster_range_mv"]
+    target = dict(chosen.target)
+    target["headroom_mv"] = chosen.target["headroom_mv"] + first + step
+    moved = design.Design(chosen.path, chosen.cell, target, chosen.groups, chosen.current,
+                          chosen.bias, chosen.data, chosen.booster)
+    estimate = plan.Circuit(table, sized, moved, "tt").run()
+    check = plan.Check("booster_range", estimate.figures["booster_range_mv"], 0.0, "min", "tt")
+    assert estimate.figures["booster_range_mv"] == pytest.approx(-step, abs=0.05)
+    assert check.passed == passed
+
+
+def test_booster_gain_at_every_corner_on_the_ac_bench(planned, plan_netlist, tmp_path):
+    for corner in plan.PROCESS_CORNERS:
+        figures = benches.run_bench("ac", plan_netlist, corner, tmp_path / corner)
+        print(f"{corner}: booster gains {figures['booster_gain_1']:.1f}, "
+              f"{figures['booster_gain_2']:.1f}")
+        assert min(figures["booster_gain_1"], figures["booster_gain_2"]) >= plan.BOOSTER_GAIN_MIN
+
+
+def test_booster_checks_are_judged_only_on_a_boosted_design(planned):
+    chosen, _, estimates = planned
+    names = {check.name for check in plan.checks(chosen, estimates)}
+    assert {"booster_gain", "booster_range", "booster_unity", "booster_pole",
+            "bias_supply"} <= names
+
+
+def test_the_plain_topology_keeps_its_own_plan(request, table):
+    from siktafold.topologies import fc_plain
+    chosen = design.load(request.config.rootpath / "designs/fc_plain/design.toml", "fc_plain")
+    assert not chosen.boosted
+    sized, _ = plan.plan(chosen, table, fc_plain)
+    assert set(sized) == {entry.name for entry in fc_plain.DEVICES}
+    estimates = plan.evaluate(chosen, table, sized)
+    names = {check.name for check in plan.checks(chosen, estimates)}
+    assert "booster_gain" not in names and "gain" in names

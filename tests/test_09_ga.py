@@ -115,7 +115,7 @@ def corner(**changes):
     figures = {"gain_db": 58.0, "gain_low_db": 57.5, "gain_high_db": 57.8, "gbw_mhz": 120.0,
                "pm_deg": 70.0, "slew_rise_vus": 60.0, "slew_fall_vus": 62.0, "idd_ua": 500.0,
                "out_low_v": 0.45, "out_high_v": 0.75, "settle_rise_ns": 13.0,
-               "settle_fall_ns": 14.0}
+               "settle_fall_ns": 14.0, "booster_gain_1": 120.0, "booster_gain_2": 125.0}
     return {**figures, **changes}
 
 
@@ -142,10 +142,12 @@ def test_error_sum_of_targets():
     ("gbw_mhz", 101.0, 130.0, "gbw"),
     ("slew_rise_vus", 41.0, 70.0, "slew"),
     ("slew_fall_vus", 42.0, 70.0, "slew"),
-    ("pm_deg", 64.0, 80.0, "pm")])
+    ("pm_deg", 64.0, 80.0, "pm"),
+    ("booster_gain_1", 30.0, 90.0, "booster"),
+    ("booster_gain_2", 31.0, 90.0, "booster")])
 def test_least_over_corners_in_both_orders(name, low, high, worst):
     figure = {"gain": "gain_db", "swing": "swing_gain_db", "gbw": "gbw_mhz", "slew": "slew_vus",
-              "pm": "pm_deg"}[worst]
+              "pm": "pm_deg", "booster": "booster_gain"}[worst]
     for first, second in ((low, high), (high, low)):
         judgement = judge({"tt": corner(**{name: first}), "ss": corner(**{name: second})})
         assert judgement.worst[figure] == low
@@ -178,7 +180,10 @@ def test_slowest_settling_over_edges_and_corners(name, other):
     ("slew_fall_vus", "slew_vus", 0.0, True), ("slew_fall_vus", "slew_vus", -0.01, False),
     (None, "source_ratio", 0.0, True), (None, "source_ratio", -0.001, False),
     ("settle_rise_ns", "settle_ns", 0.0, True), ("settle_rise_ns", "settle_ns", 0.01, False),
-    ("settle_fall_ns", "settle_ns", 0.0, True), ("settle_fall_ns", "settle_ns", 0.01, False)])
+    ("settle_fall_ns", "settle_ns", 0.0, True), ("settle_fall_ns", "settle_ns", 0.01, False),
+    ("gain_db", "gain_db", 0.0, True), ("gain_db", "gain_db", -0.01, False),
+    ("booster_gain_1", "booster_gain", 0.0, True), ("booster_gain_1", "booster_gain", -0.01, False),
+    ("booster_gain_2", "booster_gain", 0.0, True), ("booster_gain_2", "booster_gain", -0.01, False)])
 def test_constraint_limits(figure, constraint, step, feasible):
     value = TWO.constraints[constraint] + step
     if figure is None:
@@ -225,6 +230,13 @@ def test_missing_settling_figure_fails(name):
     assert judgement.reason == f"ss: figure {name} is missing"
 
 
+def test_booster_gain_miss_names_the_corner_and_limit():
+    limit = TWO.constraints["booster_gain"]
+    judgement = judge({"tt": corner(booster_gain_2=limit - 5), "ss": corner()})
+    assert judgement.status == "infeasible"
+    assert judgement.reason == f"booster gain {limit - 5:.1f} at tt is below {limit:g}"
+
+
 def test_settling_miss_names_figure_corner_and_limit():
     limit = TWO.constraints["settle_ns"]
     judgement = judge({"tt": corner(), "ss": corner(settle_fall_ns=limit + 2.5)})
@@ -260,10 +272,14 @@ def test_missing_design_file_fails(tmp_path):
 @pytest.mark.parametrize("old, new, field", [
     ("gbw_mhz = 115\nslew_vus", "slew_vus", "ga.targets.gbw_mhz"),
     ("supply_ua = 560", "supply_ua = nan", "ga.constraints.supply_ua"),
-    ('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "nokit"]', "ga.corners"),
-    ("population = 40", "population = 1", "ga.population"),
+    ('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "nokit"]', "ga.corners"),
+    ("population = 24", "population = 1", "ga.population"),
     ("bits = 6", "bits = 6.0", "ga.bits"),
-    ("stall_generations = 8", "stall_generation = 8", "ga.stall_generation"),
+    ("stall_generations = 5", "stall_generation = 5", "ga.stall_generation"),
+    ("gain_db = 55.6", "", "ga.constraints.gain_db"),
+    ("gain_db = 55.6", "gain_db = -55.6", "ga.constraints.gain_db"),
+    ("booster_gain = 25", "", "ga.constraints.booster_gain"),
+    ("booster_gain = 25", "booster_gain = 0", "ga.constraints.booster_gain"),
     ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain"),
     ("settle_ns = 20", "", "ga.constraints.settle_ns"),
     ("settle_ns = 20", 'settle_ns = "20"', "ga.constraints.settle_ns"),

@@ -435,7 +435,9 @@ class Circuit:
                 booster_pole_ratio=boost["booster_pole_ratio"],
                 booster_supply_ua=booster_supply * 1e6,
                 booster_offset_mv=boost["booster_offset"] * 1e3,
-                booster_range_mv=min(estimate.booster_range.values()) * 1e3)
+                booster_range_mv=min(estimate.booster_range.values()) * 1e3,
+                # a booster offset moves MNM2's drain, and so the output current
+                booster_offset_gain=gds["MNM1"] / gm_in)
         for key, value in estimate.figures.items():
             if not math.isfinite(value):
                 raise PlanError(f"{self.corner.name}: estimate {key} is not finite")
