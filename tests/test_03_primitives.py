@@ -1,10 +1,15 @@
 import hashlib
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from siktafold.layout import primitives as draw
+from siktafold.layout import rules
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "layout"
 RECORD = CASES / "primitives.txt"
 
@@ -112,3 +117,70 @@ def test_refuses_bad_requests():
         draw.via_stack(layout, "Metal3", "Metal1")
     with pytest.raises(draw.LayoutError):
         draw.guard_ring(layout, "psub")
+
+
+# SPREAD ROWS
+SPREAD_ROUTES = {"a": "left", "b": "left", "c": "right", "ga": "left", "gb": "left",
+                 "gc": "right", "s": "both"}
+
+
+def spread_segments():
+    return [
+        draw.Segment("MA", "nmos", 1.0, 0.13, 2, ("s", "a", "s"), "ga", "top"),
+        draw.Segment("MB", "nmos", 1.0, 0.13, 1, ("s", "b"), "gb", "bottom"),
+        draw.Segment("MC", "nmos", 1.0, 0.13, 2, ("s", "c", "s"), "gc", "top"),
+    ]
+
+
+def test_spread_row_reaches_its_width():
+    layout = draw.new_layout()
+    packed = draw.plan_row(layout, "packed", spread_segments(), SPREAD_ROUTES)
+    spread = draw.plan_row(layout, "spread", spread_segments(), SPREAD_ROUTES,
+                           packed.width + 10.0, (1, 2))
+    assert spread.width == pytest.approx(packed.width + 10.0, abs=1e-6)
+    shifts = [after - before for before, after in zip(packed.offsets, spread.offsets)]
+    assert shifts == pytest.approx([0.0, 5.0, 10.0], abs=1e-6)
+
+
+def test_spread_row_at_its_packed_width_and_just_below():
+    layout = draw.new_layout()
+    packed = draw.plan_row(layout, "packed", spread_segments(), SPREAD_ROUTES)
+    exact = draw.plan_row(layout, "exact", spread_segments(), SPREAD_ROUTES, packed.width, (1,))
+    assert exact.offsets == packed.offsets
+    with pytest.raises(draw.LayoutError, match="do not fit"):
+        draw.plan_row(layout, "short", spread_segments(), SPREAD_ROUTES, packed.width - 0.005,
+                      (1,))
+
+
+def test_spread_row_refuses_gaps_outside_the_row():
+    layout = draw.new_layout()
+    for gaps in ((), (0,), (3,), (1, 3)):
+        with pytest.raises(draw.LayoutError, match="gaps"):
+            draw.plan_row(layout, "bad", spread_segments(), SPREAD_ROUTES, 30.0, gaps)
+
+
+def test_spread_rows_of_other_widths_are_other_cells():
+    layout = draw.new_layout()
+    packed = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES)
+    narrow = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES, 20.0, (1,))
+    wide = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES, 30.0, (1,))
+    names = {draw.row_cell_name(plan) for plan in (packed, narrow, wide)}
+    assert len(names) == 3
+
+
+# KIT LOADING
+def test_kit_loads_while_another_build_holds_its_temporary_files(tmp_path):
+    modules = rules.kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/ihp"
+    held = sorted(f"{path.stem}_pre.py" for path in modules.glob("*_code.py"))
+    assert "via_stack_code_pre.py" in held
+    for name in held:
+        (tmp_path / name).mkdir()
+    script = ("from siktafold.layout import primitives as draw\n"
+              "layout = draw.new_layout()\n"
+              "print(draw.device_cell(layout, 'nmos', 1.0, 0.13, 2).bbox().empty())")
+    environment = dict(os.environ, TMPDIR=str(tmp_path), PYTHONPATH=str(ROOT / "src"))
+    run = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.strip() == "False"
+    assert sorted(path.name for path in tmp_path.iterdir()) == held

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..errors import LayoutError
-from .rules import layer, load_kit_cells, rule, snap, snap_up
+from .rules import GRID, layer, load_kit_cells, rule, snap, snap_up
 
 KIT_LIBRARY = "SG13_dev"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -216,6 +216,7 @@ class RowPlan:
     name: str
     segments: tuple
     routes: dict
+    gaps: tuple = ()                               # segments that extra room goes before
     offsets: list = field(default_factory=list)
     strips: list = field(default_factory=list)     # (segment index, x0, x1, net)
     gates: list = field(default_factory=list)      # (segment index, x0, x1, net, side)
@@ -266,14 +267,15 @@ def assign_slots(intervals):
     return result, len(slots)
 
 
-def plan_row(layout, name, segments, routes):
+def plan_row(layout, name, segments, routes, width=None, gaps=()):
     """Place the segments of a row left to right and work out its tracks and gate buses.
 
     routes maps a net to the side its track leaves the row by: left, right or both; any other
-    net stays inside the row."""
-    plan = RowPlan(name, tuple(segments), dict(routes))
-    x = 0.0
-    for number, segment in enumerate(segments):
+    net stays inside the row. Given a width, the row is spread to it, with the room left over
+    shared equally before each segment whose index gaps lists."""
+    plan = RowPlan(name, tuple(segments), dict(routes), tuple(gaps))
+    drawn = []
+    for segment in segments:
         if len(segment.strips) != segment.fingers + 1:
             raise LayoutError(f"row {name}: {segment.device} has {segment.fingers} fingers "
                               f"but {len(segment.strips)} strip nets")
@@ -282,6 +284,24 @@ def plan_row(layout, name, segments, routes):
         if len(strips) != segment.fingers + 1 or len(gates) != segment.fingers:
             raise LayoutError(f"row {name}: the kit drew {len(strips)} strips and {len(gates)} "
                               f"gates for {segment.device}")
+        drawn.append((active, strips, gates))
+
+    extra = 0.0
+    if width is not None:
+        if not plan.gaps or any(not 0 < gap < len(segments) for gap in plan.gaps):
+            raise LayoutError(f"row {name}: a spread row needs gaps between its segments, "
+                              f"found {plan.gaps!r}")
+        natural = sum(active[2] - active[0] for active, _, _ in drawn) + \
+            SEGMENT_GAP * (len(segments) - 1)
+        if width < natural - 1e-6:
+            raise LayoutError(f"row {name}: {natural:.3f} um of devices do not fit in {width} um")
+        # each share is rounded down to the grid, so a row may end up to 5 nm short per gap
+        extra = math.floor((width - natural) / len(plan.gaps) / GRID + 1e-6) * GRID
+
+    x = 0.0
+    for number, (segment, (active, strips, gates)) in enumerate(zip(segments, drawn)):
+        if number in plan.gaps:
+            x += extra
         offset = snap(x - active[0])
         plan.offsets.append(offset)
         for (x0, x1), net in zip(strips, segment.strips):
@@ -339,7 +359,10 @@ def plan_row(layout, name, segments, routes):
 
 
 def row_cell_name(plan):
-    digest = hashlib.sha1(repr((plan.segments, sorted(plan.routes.items()))).encode())
+    key = (plan.segments, sorted(plan.routes.items()))
+    if plan.gaps:
+        key = (*key, plan.width, plan.gaps)
+    digest = hashlib.sha1(repr(key).encode())
     return f"row_{plan.name}_{digest.hexdigest()[:8]}"
 
 

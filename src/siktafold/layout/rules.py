@@ -2,7 +2,9 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from functools import cache
 from pathlib import Path
 
@@ -99,10 +101,18 @@ def load_kit_cells():
     for path in reversed(kit_python_paths()):
         if path not in sys.path:
             sys.path.insert(0, path)
+    # The kit writes each PCell module to a fixed name in the temporary folder and deletes it
+    # after import, so two builds loading at once remove each other's file. It gets a folder
+    # of its own for the import.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
     try:
         import pya  # noqa: F401
         import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         raise LayoutError(f"cannot load the SG13G2 PCells from {kit_python_paths()[0]} "
                           f"({error})") from None
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
     return True
