@@ -2,6 +2,7 @@ import dataclasses
 import os
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -125,6 +126,47 @@ def test_gate_area_matches_sizes(built):
         assert area[entry.gate] == pytest.approx(size.w * size.l, rel=1e-6)
 
 
+def gates_by_net(layout):
+    found = {}
+    for net, polygon in gate_nets(layout):
+        found.setdefault(net, []).append(polygon.bbox().to_dtype(layout.dbu))
+    return found
+
+
+def test_booster_gate_area_matches_sizes(built):
+    table, layout, _ = built
+    area = {}
+    for net, boxes in gates_by_net(layout).items():
+        area[net] = sum(box.area() for box in boxes)
+    for index in (1, 2):
+        gated = {f"low{index}": [f"MGS{index}"], f"gd{index}": [f"MGL{index}", f"MGK{index}"],
+                 f"g{index}": [f"MNC{index}"]}
+        for net, names in gated.items():
+            expected = sum(table[name].w * table[name].l for name in names)
+            assert area[net] == pytest.approx(expected, rel=1e-6), net
+    assert area["vref"] == pytest.approx(2 * table["MGR1"].w * table["MGR1"].l, rel=1e-6)
+
+
+def test_boosters_are_mirror_images(built):
+    _, layout, _ = built
+    gates = gates_by_net(layout)
+    for first, second in (("g1", "g2"), ("low1", "low2"), ("gd1", "gd2"), ("vref", "vref")):
+        mirrored = sorted((-box.right, box.bottom, -box.left, box.top) for box in gates[first])
+        own = sorted((box.left, box.bottom, box.right, box.top) for box in gates[second])
+        assert len(mirrored) == len(own), f"{first} and {second}"
+        for image, box in zip(mirrored, own):
+            assert image == pytest.approx(box, abs=0.005), f"{first} and {second}"
+
+
+def test_each_booster_on_its_cascode_side(built):
+    _, layout, _ = built
+    gates = gates_by_net(layout)
+    for net in ("g1", "low1", "gd1"):
+        assert all(box.right < 0 for box in gates[net]), f"a gate on {net} right of the middle"
+    for net in ("g2", "low2", "gd2"):
+        assert all(box.left > 0 for box in gates[net]), f"a gate on {net} left of the middle"
+
+
 def test_garbled_sizes_fail_and_write_nothing(tmp_path):
     (tmp_path / "pyproject.toml").write_text("")
     (tmp_path / "designs").mkdir()
@@ -136,6 +178,27 @@ def test_garbled_sizes_fail_and_write_nothing(tmp_path):
     assert run.returncode != 0
     assert str(garbled) in run.stderr
     assert not (tmp_path / "build" / "gds" / "fc_ota.gds").exists()
+
+
+def test_mirror_refuses_partners_of_other_sizes():
+    table = sizes.load(SIZES["committed"], topology)
+    plan = drawing.Floorplan(table)
+    left = [drawing.whole(table, "MGS1")]
+    assert drawing.mirrored(plan, left)[0].device == "MGS2"
+    size = table["MGS2"]
+    for fingers in (size.fingers + 1, size.fingers - 1):
+        other = dataclasses.replace(size, fingers=fingers, w=size.finger_width * fingers)
+        plan = drawing.Floorplan(dict(table, MGS2=other))
+        with pytest.raises(LayoutError, match="MGS2"):
+            drawing.mirrored(plan, left)
+
+
+def test_partners_pair_the_two_halves():
+    devices, nets = drawing.partners()
+    assert devices["MNC1"] == "MNC2" and devices["MGS1"] == "MGS2" and devices["MGK1"] == "MGK2"
+    assert {nets[net] for net in ("g1", "low1", "gs1", "gr1", "gd1", "gt1", "mir")} == \
+        {"g2", "low2", "gs2", "gr2", "gd2", "gt2", "out"}
+    assert all(nets[net] == net for net in ("vref", "vbnc", "ibias", "vbp", "vdd", "vss"))
 
 
 def test_sizes_cases_exist():
@@ -159,6 +222,36 @@ def test_readback_sees_other_finger_count(built):
     assert any(problem.startswith("MIN2:") for problem in problems)
     with pytest.raises(LayoutError):
         readback.check(path, changed, topology)
+
+
+def test_readback_sees_booster_finger_count(built):
+    table, _, path = built
+    size = table["MGS1"]
+    other = dataclasses.replace(size, finger_width=size.finger_width / 2, fingers=size.fingers * 2)
+    problems = readback.compare(readback.extract_fingers(path), dict(table, MGS1=other), topology)
+    assert problems and all(problem.startswith("MGS1:") for problem in problems)
+    with pytest.raises(LayoutError, match="MGS1"):
+        readback.check(path, dict(table, MGS1=other), topology)
+
+
+@pytest.mark.parametrize("name", ["MB8", "MGK2", "MGC1", "MGT2", "MGN1"])
+def test_readback_misses_no_device(built, name):
+    table, _, path = built
+    entry = topology.device(name)
+    ends = frozenset((entry.drain, entry.source))
+    fingers = [finger for finger in readback.extract_fingers(path)
+               if (finger.gate, finger.ends) != (entry.gate, ends)]
+    problems = readback.compare(fingers, table, topology)
+    assert problems == [f"{name}: 0 fingers drawn, {table[name].fingers} sized"]
+
+
+def test_readback_refuses_devices_it_cannot_tell_apart(built):
+    table, _, path = built
+    devices = [dataclasses.replace(entry, drain="gs1", gate="low1", source="gt1")
+               if entry.name == "MGS2" else entry for entry in topology.DEVICES]
+    twin = types.SimpleNamespace(NAME=topology.NAME, DEVICES=tuple(devices))
+    with pytest.raises(LayoutError, match="MGS1 and MGS2"):
+        readback.compare(readback.extract_fingers(path), table, twin)
 
 
 def test_readback_refuses_missing_or_garbled_layout(tmp_path, built):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,15 +8,17 @@ import klayout.db as db
 from ..errors import LayoutError
 from ..topologies import fc_ota as topology
 from . import primitives as draw
-from .rules import snap
+from .rules import snap, snap_up
 
 # NET SIDES
-# Each half of the amplifier leaves its rows on its own side, so the two halves are routed as
-# mirror images. A net and its partner share a column number.
-LEFT = ("fold1", "mir", "low1", "inp", "tail", "vbp", "ibias")
-RIGHT = ("fold2", "out", "low2", "inn", "vbpc", "vbnc")
+# Each half of the amplifier and its booster leave their rows on their own side, so the two
+# halves are routed as mirror images. A net and its partner share a column number, and the
+# booster's output and sensed node take the columns nearest the rings.
+LEFT = ("g1", "low1", "gs1", "gr1", "gd1", "gt1", "fold1", "mir", "inp", "tail", "vbp", "ibias")
+RIGHT = ("g2", "low2", "gs2", "gr2", "gd2", "gt2", "fold2", "out", "inn", "vbpc", "vbnc", "vref")
 SUPPLIES = ("vdd", "vss")
-INTERNAL = ("tail", "fold1", "fold2", "mir", "low1", "low2", "vbp", "vbpc", "vbnc")
+INTERNAL = ("tail", "fold1", "fold2", "mir", "low1", "low2", "vbp", "vbpc", "vbnc", "vref",
+            "g1", "g2", "gs1", "gs2", "gr1", "gr2", "gd1", "gd2", "gt1", "gt2")
 
 ROW_MARGIN_X = 0.6          # outer active to tap bar
 ROW_MARGIN_Y = 0.9          # strip region to tap bar
@@ -24,6 +27,7 @@ CHANNEL_GAP = 1.0           # outermost ring or well to the first column
 
 MIN_TARGET = 12.0           # narrowest row width that groups fold to
 FOLD_SLACK = 1.15           # a group folds once it is this much wider than the input pair
+SIDE_GAP = 3.0              # least room between the parts of a spread row
 
 
 @dataclass
@@ -36,6 +40,7 @@ class Floorplan:
     columns: dict = field(default_factory=dict)    # net -> x
     rings: dict = field(default_factory=dict)      # "nmos"/"pmos" -> (x0, y0, x1, y1) outer box
     blocks: dict = field(default_factory=dict)     # row name -> "nmos"/"pmos"
+    spread: dict = field(default_factory=dict)     # row name -> segments that room goes before
     well: tuple = None
     target: float = MIN_TARGET
 
@@ -163,7 +168,8 @@ def place_interdigitated(plan, group, first, second):
 
 def place_tail(plan):
     sizes = plan.sizes
-    parts = parts_for(plan, [whole(sizes, name) for name in ("MB2", "MB1", "MTAIL", "MB4", "MB7")])
+    parts = parts_for(plan, [whole(sizes, name)
+                             for name in ("MB2", "MB1", "MTAIL", "MB4", "MB7", "MB8")])
     for part, count in enumerate(split(sizes["MTAIL"].fingers, parts)):
         if count:
             plan.rows[f"tail_{part}"] = [whole(sizes, "MTAIL", fingers=count)]
@@ -176,7 +182,6 @@ def place_sources(plan):
 
 def place_cascodes(plan):
     place_pair_rows(plan, "pcascode", "MPC1", "MPC2", [whole(plan.sizes, "MB5")])
-    place_interdigitated(plan, "ncascode", "MNC1", "MNC2")
 
 
 def place_mirror(plan):
@@ -187,7 +192,7 @@ def place_bias(plan):
     """Each reference sits beside the devices that copy its current, in the middle of their row.
 
     MB3 and MB6 go to the first and last source row, MB5 to the first pcascode row, and the
-    NMOS references and their copies around the first part of the tail."""
+    NMOS references and their copies around the first part of the tail, where MB8 follows MB7."""
     sizes = plan.sizes
     sources = [name for name in plan.rows if name.startswith("source_")]
     if len(sources) == 1:
@@ -203,12 +208,108 @@ def place_bias(plan):
     plan.rows["pcascode_0"] = [row[0], whole(sizes, "MB5"), *row[1:]]
     row = plan.rows["tail_0"]
     plan.rows["tail_0"] = [whole(sizes, "MB2"), whole(sizes, "MB1"), *row,
-                           whole(sizes, "MB4"), whole(sizes, "MB7", side="bottom")]
+                           whole(sizes, "MB4"), whole(sizes, "MB7", side="bottom"),
+                           whole(sizes, "MB8", side="bottom")]
+
+
+# BOOSTERS
+def partners():
+    """The second half's devices and nets by those of the first, read from the boosters."""
+    first, second = topology.BOOSTERS["MNC1"][2], topology.BOOSTERS["MNC2"][2]
+    devices = {"MNC1": "MNC2", **{first[role]: second[role] for role in first}}
+    nets = {}
+    for one, other in devices.items():
+        for terminal in ("drain", "gate", "source"):
+            net = getattr(topology.device(one), terminal)
+            partner = getattr(topology.device(other), terminal)
+            if nets.setdefault(net, partner) != partner:
+                raise LayoutError(f"net {net} of {one} has two partners, {nets[net]} and "
+                                  f"{partner}")
+    return devices, nets
+
+
+def mirrored(plan, segments):
+    """The partners of the segments in reverse order, each flipped."""
+    devices, nets = partners()
+    result = []
+    for segment in reversed(segments):
+        partner = devices[segment.device]
+        if plan.sizes[partner] != plan.sizes[segment.device]:
+            raise LayoutError(f"{partner} is drawn as the mirror image of {segment.device}, "
+                              f"but their sizes differ")
+        strips = tuple(nets[net] for net in reversed(segment.strips))
+        result.append(dataclasses.replace(segment, device=partner, strips=strips,
+                                          gate=nets[segment.gate]))
+    return result
+
+
+def spread_parts(plan, segments):
+    """How many spread rows a group folds into when each row holds it twice."""
+    width = 2 * estimate_width(segments) + SIDE_GAP
+    return max(1, math.ceil(width / (plan.target * FOLD_SLACK)))
+
+
+def add_spread(plan, name, left, middle=()):
+    """A row of the left part, the middle and the left part's mirror image, to be spread to the
+    width of its ring so that both parts reach their columns."""
+    plan.rows[name] = [*left, *middle, *mirrored(plan, left)]
+    plan.spread[name] = (len(left), len(left) + len(middle)) if middle else (len(left),)
+
+
+def shares(sizes, devices, parts):
+    """The segments of each part when every device, given as (name, flipped, side), splits its
+    fingers over the parts."""
+    counts = [split(sizes[name].fingers, parts) for name, _, _ in devices]
+    return [[whole(sizes, name, flipped, side, fingers=count[part])
+             for (name, flipped, side), count in zip(devices, counts) if count[part]]
+            for part in range(parts)]
+
+
+def place_boosters(plan):
+    """Booster 1 beside MNC1 against the left columns, booster 2 as its mirror image.
+
+    MNC1 and the booster's NMOS cascodes share the top rows of the NMOS ring, the booster pair
+    takes the bottom rows of the PMOS ring just above them, and the sinks, loads and tail go to
+    the ends of the mirror, pcascode and source rows. MNC1 and MNC2 are not interleaved.
+    Each booster holds its cascode's source at vref whatever the cascodes' mismatch, and split
+    halves keep g1, g2, low1 and low2 out of the middle of the array."""
+    sizes = plan.sizes
+    roles = topology.BOOSTERS["MNC1"][2]
+
+    # cascodes
+    cascodes = [("MNC1", False, "top"), (roles["cascode"], True, "bottom"),
+                (roles["cascode_reference"], True, "bottom")]
+    parts = spread_parts(plan, [whole(sizes, name) for name, _, _ in cascodes])
+    for part, left in enumerate(shares(sizes, cascodes, parts)):
+        if left:
+            add_spread(plan, f"ncascode_{part}", left)
+
+    # booster pair
+    sense, reference = roles["sense"], roles["reference"]
+    count = sizes[sense].fingers
+    parts = spread_parts(plan, units_in_order(sizes, alternate(count), sense, reference))
+    for part, share in enumerate(split(count, parts)):
+        if share:
+            left = units_in_order(sizes, alternate(share), sense, reference, ("top", "bottom"))
+            add_spread(plan, f"booster_pair_{part}", left)
+
+    # sinks, loads and tail over the rows they share a gate side with
+    beside = {
+        "mirror": [(roles["sink"], True, "bottom"), (roles["sink_reference"], False, "bottom")],
+        "pcascode": [(roles["load"], True, "bottom"), (roles["diode"], False, "bottom")],
+        "source": [(roles["tail"], True, "top")],
+    }
+    for group, devices in beside.items():
+        rows = sorted(name for name in plan.rows if name.rsplit("_", 1)[0] == group)
+        for name, left in zip(rows, shares(sizes, devices, len(rows))):
+            if left:
+                add_spread(plan, name, left, plan.rows[name])
 
 
 def stacking(plan):
     """Row names of the NMOS ring and of the PMOS ring, bottom to top."""
-    order = ("tail", "pair_lower", "pair_upper", "mirror", "ncascode", "pcascode", "source")
+    order = ("tail", "pair_lower", "pair_upper", "mirror", "ncascode", "booster_pair",
+             "pcascode", "source")
     names = sorted(plan.rows, key=lambda name: (order.index(name.rsplit("_", 1)[0]
                                                             if name[-1].isdigit() else name),
                                                 name))
@@ -220,10 +321,12 @@ def stacking(plan):
 # RINGS
 def add_guard_rings(plan, layout, top):
     """Stack the rows in a ptap ring (NMOS) and an ntap ring in one n-well (PMOS) above it."""
+    routes = {}
     for name, segments in plan.rows.items():
         nets = {net for segment in segments for net in (*segment.strips, segment.gate)}
-        routes = {net: route_of(net) for net in nets}
-        plan.plans[name] = draw.plan_row(layout, name, segments, routes)
+        routes[name] = {net: route_of(net) for net in nets}
+        plan.plans[name] = draw.plan_row(layout, name, segments, routes[name])
+    spread_rows(plan, layout, routes)
 
     y = 0.0
     for kind, names in zip(("ptap", "ntap"), stacking(plan)):
@@ -247,6 +350,24 @@ def add_guard_rings(plan, layout, top):
             plan.blocks[name] = "nmos" if kind == "ptap" else "pmos"
             draw.place(top, draw.device_row(layout, row), *origin)
         y = box[3]
+
+
+def spread_rows(plan, layout, routes):
+    """Plan each spread row again at the full width of its ring.
+
+    The PMOS rows stop short by the n-well's margin, so the n-well ends where the ptap ring does
+    and the columns stay as close as the widest row lets them."""
+    nmos, pmos = stacking(plan)
+
+    def needed(names):
+        return max(plan.plans[name].width + SIDE_GAP * len(plan.spread.get(name, ()))
+                   for name in names)
+
+    half = snap_up(max(needed(nmos) / 2, needed(pmos) / 2 + draw.WELL_MARGIN))
+    for name, gaps in plan.spread.items():
+        width = 2 * half if name in nmos else 2 * (half - draw.WELL_MARGIN)
+        plan.plans[name] = draw.plan_row(layout, name, plan.rows[name], routes[name],
+                                         snap(width), gaps)
 
 
 # ROUTING
@@ -351,6 +472,7 @@ def build(sizes):
     place_cascodes(plan)
     place_mirror(plan)
     place_bias(plan)
+    place_boosters(plan)
     add_guard_rings(plan, layout, top)
 
     choose_columns(plan)

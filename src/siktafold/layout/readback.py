@@ -103,7 +103,12 @@ def compare(fingers, sizes, topology):
     owners = {}
     for entry in topology.DEVICES:
         kind = "nmos" if "nmos" in entry.model else "pmos"
-        owners[(kind, entry.gate, frozenset((entry.drain, entry.source)))] = entry.name
+        key = (kind, entry.gate, frozenset((entry.drain, entry.source)))
+        # fingers are told apart by their nets alone, so two such devices would share them
+        if key in owners:
+            raise LayoutError(f"{owners[key]} and {entry.name} of {topology.NAME} have the same "
+                              f"kind and nets, so their fingers cannot be told apart")
+        owners[key] = entry.name
     drawn = {entry.name: [] for entry in topology.DEVICES}
     problems = []
     for finger in fingers:

@@ -58,7 +58,7 @@ costs about 0.4 dB and 1 deg there.
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
 | `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
-| `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
+| `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
 ## Commands
 
