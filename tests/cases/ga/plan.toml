@@ -1,4 +1,5 @@
 # Planned sizes for the tests of the genetic algorithm, a copy of the first sizing of fc_ota
+# with the boosters and MB8 of the first boosted hand sizes added,
 # and a table of estimates beside the device tables, which the decoder must pass over
 # Lengths, widths and finger widths in um
 cell = "fc_ota"
@@ -109,6 +110,120 @@ fingers = 1
 w = 0.42
 l = 1
 finger_width = 0.42
+fingers = 1
+
+[device.MGS1]  # booster_pair
+w = 8
+l = 0.5
+finger_width = 4
+fingers = 2
+
+[device.MGR1]  # booster_pair
+w = 8
+l = 0.5
+finger_width = 4
+fingers = 2
+
+[device.MGL1]  # booster_load
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGK1]  # booster_load
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGT1]  # booster_tail
+w = 8
+l = 1
+finger_width = 8
+fingers = 1
+
+[device.MGN1]  # booster_tail
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGM1]  # booster_tail
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGC1]  # booster_cascode
+w = 2
+l = 0.5
+finger_width = 2
+fingers = 1
+
+[device.MGD1]  # booster_cascode
+w = 2
+l = 0.5
+finger_width = 2
+fingers = 1
+
+[device.MGS2]  # booster_pair
+w = 8
+l = 0.5
+finger_width = 4
+fingers = 2
+
+[device.MGR2]  # booster_pair
+w = 8
+l = 0.5
+finger_width = 4
+fingers = 2
+
+[device.MGL2]  # booster_load
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGK2]  # booster_load
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGT2]  # booster_tail
+w = 8
+l = 1
+finger_width = 8
+fingers = 1
+
+[device.MGN2]  # booster_tail
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGM2]  # booster_tail
+w = 4
+l = 1
+finger_width = 4
+fingers = 1
+
+[device.MGC2]  # booster_cascode
+w = 2
+l = 0.5
+finger_width = 2
+fingers = 1
+
+[device.MGD2]  # booster_cascode
+w = 2
+l = 0.5
+finger_width = 2
+fingers = 1
+
+[device.MB8]  # bias
+w = 1
+l = 2
+finger_width = 1
 fingers = 1
 
 [estimates]
