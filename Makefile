@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout fingers antenna parasitics characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: size netlist layout fingers antenna parasitics parasitic-fit parasitic-check characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -67,6 +67,20 @@ parasitics: layout
 	} > build/parasitics_$(CELL).txt 2>&1
 	test "$$(grep -c "^ac tt: .*pm_deg" build/parasitics_$(CELL).txt)" -eq 2
 	cp build/parasitics_$(CELL).txt doc/runs/parasitics_$(CELL).txt
+
+# Each net's extracted capacitance against device width, over layouts of fixed chromosomes
+# around the plan. build/gds/$(CELL).gds is put back afterwards.
+parasitic-fit: plan
+	$(SIKTAFOLD) parasitics $(CELL)
+
+# The fit's phase margin at ff against the extracted layout's. Its record is
+# doc/runs/parasitic_check_$(CELL).toml, copied even when the check fails so that a miss is kept.
+parasitic-check:
+	rm -f build/$(CELL)/parasitic_check.toml
+	$(SIKTAFOLD) parasitic-check $(CELL) --corner ff; status=$$?; \
+	  if [ -f build/$(CELL)/parasitic_check.toml ]; then \
+	    cp build/$(CELL)/parasitic_check.toml doc/runs/parasitic_check_$(CELL).toml; fi; \
+	  exit $$status
 
 pending:
 	@echo "signoff/pending:"

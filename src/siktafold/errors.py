@@ -16,3 +16,7 @@ class LayoutError(SiktaError):
 
 class CharError(SiktaError):
     pass
+
+
+class ParasiticsError(SiktaError):
+    pass
