@@ -164,3 +164,117 @@ In the committed run, feasible candidates with 63.5 deg or more on the schematic
 53.7 dB or less, so with this bias generator and these lengths the two rows trade against
 each other. Judging candidates after extraction, or a floor on the schematic's phase margin
 set from the extraction's loss, was not tried.
+
+Wiring capacitance estimate
+---------------------------
+
+The genetic algorithm judges the schematic, but extraction takes 3.6 deg of phase margin at
+ff (61.02 deg to 57.38 deg in the record below). We estimate the wiring from the
+extracted layouts of the block, as a straight-line fit of each net's capacitance against
+device width, so that the optimiser's netlist can carry it. ``parasitics.annotate`` adds one
+capacitor to vss on each fitted net (``CPAR_fold1`` and so on). The annotated netlist is an
+estimate for the optimiser and never the block. ``siktafold optimise`` does not use it yet.
+
+The fit
+~~~~~~~
+
+- The capacitance of a net is the sum of every capacitor in the netlist of
+  ``signoff extract`` that touches it, with a capacitor between two signal nets counted in
+  full on both, as if to ground. On fold1, 51 fF of 77 fF go to the supplies, the bias
+  nets and the tail, which carry little signal (the extraction cut in
+  ``tests/fixtures/parasitics/fc_plain_extracted_cut.spice``). With each net's total put to
+  vss in place of the extracted capacitors, the extracted block gives 57.37 deg at ff
+  against 57.38 deg, so the coupling to signal nets can be counted as to ground.
+- The width of a net is the sum of the drawn W of the devices whose drain, gate or source is
+  on it, and ``C = offset + slope x width`` is fitted by least squares. Each device's
+  contact strips and gate bus run over its fingers, so the wiring grows with W. The layout
+  generator folds every group to rows about as wide as the input pair, whose finger count
+  and length the decoder keeps, so the row lengths change little and explain less.
+- Every net except vdd and vss is fitted. Each fit needs two points of different width and
+  fails otherwise, as it does when a layout can't be drawn or extracted.
+
+The data points are the plan (``build/fc_ota/plan.toml``) and seven chromosomes drawn with
+seed 11, each group deviated by 0.625, 0.8125, 1, 1.1875 or 1.375. Each point is decoded,
+drawn by the layout generator into ``build/gds/fc_ota.gds`` and extracted by
+``signoff extract`` against its own schematic (``-D schematics=``), so the committed
+``cells/fc_ota.spice`` is never touched. The GDS that was there before is put back.
+``make parasitic-fit`` writes ``designs/CELL/parasitics.toml`` with the chromosomes, each
+point's widths and capacitances, and for each net its devices, coefficients and largest
+residual.
+
+What was run
+~~~~~~~~~~~~
+
+The layout generator at 5fd771e does not place the boosters of fc_ota (``siktafold layout
+fc_ota`` stops at "net 'vref' of fc_ota has no routing side"), and the plan of the boosted
+block stops at "the plan sized no MB8". The fit was therefore made on the plain folded
+cascode, in a worktree at 51ba047 where fc_ota is still the plain block, with
+``parasitics.py``, ``cli.py``, ``errors.py`` and the ``Makefile`` of this branch laid over it.
+Its output is committed as ``designs/fc_plain/parasitics.toml``, and its first line names
+that checkout. ``designs/fc_ota/parasitics.toml`` will be made by ``make parasitic-fit`` once
+the generator draws the boosters.
+
+The plain fit is below, with each net's capacitance at the committed sizing
+(``designs/fc_plain/sizes.toml``) as extracted and as fitted, from
+``doc/runs/parasitic_check_fc_plain.toml``.
+
+=====  =======================  =========  =========  ========  =========  =========
+Net    Devices                  Offset     Slope      Largest   Extracted  Fitted
+                                fF         fF/um      residual  fF         fF
+                                                      fF
+=====  =======================  =========  =========  ========  =========  =========
+fold1  MIN1 MSRC1 MPC1          46.08      0.0757     2.15      77.4       78.5
+fold2  MIN2 MSRC2 MPC2          44.92      0.0761     2.11      76.2       77.5
+mir    MPC1 MNC1 MNM1 MNM2      36.64      0.0279     1.36      41.9       41.5
+out    MPC2 MNC2                25.07      0.0235     0.56      29.6       28.8
+low1   MNC1 MNM1                26.30      -0.0058    2.60      27.5       25.8
+low2   MNC2 MNM2                23.99      -0.0002    1.52      24.8       24.0
+tail   MIN1 MIN2 MTAIL          40.57      0.1117     1.34      94.7       95.8
+inp    MIN1                     37.26      0.1540     0.15      71.0       71.0
+inn    MIN2                     36.46      0.1563     0.08      70.7       70.7
+ibias  MTAIL MB1 MB2 MB4        13.32      0.2083     0.03      27.5       27.5
+vbp    MSRC1 MSRC2 MB2 MB3 MB6  15.87      0.2023     0.53      75.0       74.9
+vbpc   MPC1 MPC2 MB4 MB5        27.33      0.0752     1.27      39.2       38.7
+vbnc   MNC1 MNC2 MB6 MB7        41.43      0.2706     0.73      89.4       89.4
+=====  =======================  =========  =========  ========  =========  =========
+
+The committed sizing is not one of the eight points. The nets that the decoder moves most
+(inp, inn, tail, vbp, vbnc) follow width to within 1.4 fF over ranges of 24 fF to 40 fF.
+fold1 and fold2 keep residuals of about 2 fF on 75 fF. low1 and low2 hardly move with the
+decoded widths (23 fF to 28.5 fF over the eight points), so their slopes are near zero and the
+offset carries them.
+
+Phase margin against extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make parasitic-check`` draws and extracts the committed sizing, runs
+``signoff sim signoff/fc_ota.toml ac --corner ff --samples 0`` on the layout and with
+``--schematic``, and runs the ac bench through ``benches.run_bench`` on the schematic, on
+the schematic with the fit's capacitors and on three forms of the extracted netlist. It
+exits 1 when the annotated schematic's phase margin is more than 1 deg from the extracted
+layout's. The record of the plain run, ``doc/runs/parasitic_check_fc_plain.toml``, gives at
+ff:
+
+==========================================================  ========  =========
+Netlist                                                     PM deg    GBW MHz
+==========================================================  ========  =========
+Schematic (signoff sim, and run_bench alike)                61.02     122.78
+Schematic with the fit's capacitors                         58.18     121.04
+Extracted devices, capacitors taken out                     60.18     121.91
+Extracted devices, each net's total capacitance to vss      57.37     120.21
+Extracted layout (signoff sim, and run_bench alike)         57.38     119.84
+==========================================================  ========  =========
+
+The fit's phase margin is 0.80 deg above the extracted layout's, within the check's bound
+of 1 deg. The fit recovers 2.84 deg of the 3.64 deg that extraction takes, and the wiring itself
+takes 2.80 deg (60.18 deg to 57.38 deg). The other 0.84 deg comes with the extracted devices
+alone, from the drain and source areas that extraction gives the drawn fingers. The input
+pair and the NMOS cascodes are drawn as unit fingers that share no diffusion, unlike the
+schematic's multi-finger devices. The fit does not cover that part, so the annotated
+schematic still reads about 0.8 deg high.
+
+``tests/test_11_parasitics.py`` reads this record rather than building the extraction,
+because the layout generator at this commit can't draw the plain block. The test checks the
+1 deg bound, checks that the record's hashes match the committed fit and sizes, and runs the
+annotated schematic again to match the record's figure. Its twin for the boosted fc_ota is
+marked as an expected failure until the boosters are drawn.

@@ -73,6 +73,8 @@ costs about 0.4 dB and 1 deg there.
 | `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
 | `siktafold optimise fc_ota [--resume]` | `runs/ga/fc_ota.json`, the record of the genetic algorithm around the plan, with its evaluation cache in `build/ga/` |
 | `siktafold decode fc_ota --run NAME` or `--plan` | `build/fc_ota/sizes.toml`, the best of a finished run, or the plan unchanged |
+| `siktafold parasitics fc_ota` | `designs/fc_ota/parasitics.toml`, each net's extracted capacitance fitted against device width over layouts of fixed chromosomes around the plan (`make parasitic-fit`) |
+| `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
