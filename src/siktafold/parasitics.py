@@ -210,7 +210,13 @@ def fit_points(topology, points):
                                   f"{missing[0]}")
         widths = [width(point.sizes, devices) for point in points]
         values = [point.capacitance_ff[net] for point in points]
-        nets[net] = NetFit(devices, *fit_line(widths, values, f"net {net}"))
+        if len(points) >= 2 and max(widths) - min(widths) <= 1e-9 * max(1.0, max(widths)):
+            # every device on the net keeps its planned size (O2), so its capacitance is a
+            # constant, the mean of the points
+            mean = sum(values) / len(values)
+            nets[net] = NetFit(devices, mean, 0.0, max(abs(value - mean) for value in values))
+        else:
+            nets[net] = NetFit(devices, *fit_line(widths, values, f"net {net}"))
     return Fit(topology.NAME, nets)
 
 

@@ -76,6 +76,12 @@ def command_optimise(args):
                            "models": models,
                            "ngspice": ngspice},
                 "settings": settings.record()}
+    if settings.parasitics:
+        fit = root / settings.parasitics
+        if not fit.is_file():
+            raise GaError(f"{_shown(design, root)}: ga.parasitics names {settings.parasitics}, "
+                          f"which does not exist; run make parasitic-fit")
+        identity["hashes"]["parasitics"] = plan_file.digest(fit)
 
     folder = root / "build" / "ga" / name
     evaluator = evaluate.Evaluator(cell, plan, settings, folder, workers=args.jobs, decks=decks,

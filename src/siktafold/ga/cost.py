@@ -18,7 +18,7 @@ CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
                   "booster_gain_1", "booster_gain_2", "settle_rise_ns", "settle_fall_ns")
 
 GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
-             "targets", "weights", "constraints"}
+             "targets", "weights", "constraints", "parasitics"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
 WEIGHTS = ("gain", "swing", "gbw", "slew")
 CONSTRAINTS = ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus",
@@ -38,6 +38,7 @@ class Settings:
     constraints: dict
     output_low_v: float
     output_high_v: float
+    parasitics: str = ""  # the wiring capacitance fit that each candidate is annotated with
 
     def record(self):
         values = asdict(self)
@@ -114,8 +115,12 @@ def load_settings(path, cell):
     if not 0 < low < high:
         raise GaError(f"{path}: target.output_low_v ({low}) must be positive and below "
                       f"target.output_high_v ({high})")
+    parasitics = ga.get("parasitics", "")
+    if not isinstance(parasitics, str):
+        raise GaError(f"{path}: ga.parasitics must be the path of a fit file, found "
+                      f"{parasitics!r}")
     return Settings(bits, population, generations, stall, seed, corners, targets, weights,
-                    constraints, low, high)
+                    constraints, low, high, parasitics)
 
 
 def check_corners(path, corners, name):

@@ -5,7 +5,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import benches, characterise, executor, netlist, spice
+from .. import benches, characterise, executor, netlist, parasitics, spice
 from ..benches import CORNERS
 from ..errors import SiktaError
 from . import GaError, cost, encoding
@@ -156,10 +156,17 @@ class Evaluator:
         self.cache = cache if cache is not None else Cache(self.folder / "cache", *identity())
         self.simulated = 0
         self.lock = threading.Lock()
+        self.fit = None
+        if settings.parasitics:
+            self.fit = parasitics.load(benches.ROOT / settings.parasitics, topology)
 
     def netlist_text(self, chromosome):
         table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
-        return netlist.write_subckt(self.topology, table, self.source)
+        text = netlist.write_subckt(self.topology, table, self.source)
+        if self.fit is None:
+            return text
+        # the extracted layout's wiring, as the fit gives it for these widths
+        return parasitics.annotate(text, table, self.fit)
 
     def source_ratio(self, chromosome):
         table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
