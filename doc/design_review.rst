@@ -148,3 +148,52 @@ Cases of the second review
      - Not built yet. The pending rows ``project:lef`` (the LEF from the layout alone, in a
        stage of its own) and ``project:datasheet`` (CI fails when the committed table and
        the fresh run differ beyond rounding) carry the rule.
+
+Findings of the review of gain boosting
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Finding
+     - Fix carried
+     - Covered by
+   * - G1
+     - Each NMOS cascode has a PMOS-input folded-cascode booster whose output sits on its
+       PMOS load side; the plan checks the booster's output range
+     - The plan's check ``booster_range`` at the five corners, at both ends of the output
+       range, with MNC at its quiescent current and at the source current (at least
+       1.2 ID5). ``test_booster_range_check_just_inside_and_just_past`` and
+       ``test_booster_gate_and_vref_against_the_op_bench`` in ``tests/test_08_plan.py``.
+       The booster's DC gain at the five corners on the ac bench:
+       ``test_booster_gain_at_every_corner_on_the_ac_bench`` (equation-only design) and the
+       rows ``booster_gain_1`` and ``booster_gain_2`` (at least 20) in every
+       ``signoff run``. The headroom check covers the booster's tail, input, sink, cascode
+       and load devices.
+   * - G2
+     - The boosters and the replica have their own line of the supply estimate; bias plus
+       boosters are capped at ``booster.bias_cap_ua``
+     - The plan's check ``bias_supply``. ``test_booster_currents_against_the_op_bench`` at
+       tt and ff compares the booster tail, sink and branch currents within 1.5 uA and the
+       supply within 6 uA.
+   * - G3
+     - The source-bulk sweep reaches 0.6 V for sg13_lv_pmos and 0.45 V for sg13_lv_nmos, and
+       VDS starts at 0.05 V
+     - The lookups against operating-point runs at the boosters' source-bulk voltages and at
+       VDS = 0.05 V in ``tests/test_07_characterise.py``, and the plan's table-edge notes
+       in ``tests/test_08_plan.py``.
+   * - G4
+     - The settle bench prints the time to 0.1 % of the follower's step; the genetic
+       algorithm holds it as a constraint and sign-off prints it as a stretch row
+     - ``benches/settle.sp``, the stretch rows ``settling_rise`` and ``settling_fall``, the
+       constraint ``settle_ns`` (``test_constraint_limits`` and
+       ``test_slowest_settling_over_edges_and_corners`` in ``tests/test_09_ga.py``), and
+       ``test_settling_of_doublet_against_hand_calculation`` in ``tests/test_05_benches.py``,
+       a stand-in with a known doublet against its hand calculation.
+
+The booster's unity-gain frequency and its share of the offset are compared with a second
+simulation in ``test_booster_gain_and_unity_against_the_opened_booster`` and
+``test_booster_offset_reaches_the_input_through_the_mirror``. The phase margin that the
+genetic algorithm reads with the fitted wiring capacitance is compared with the extracted
+layout at ff by ``make parasitic-check`` (record ``doc/runs/parasitic_check_fc_ota.toml``).

@@ -12,13 +12,15 @@ Encoding
 --------
 
 The chromosome holds one vector of 6 bits for each group, in the order input, tail,
-source, pcascode, ncascode, mirror. A vector decodes by equation 13 to the factor
+source, pcascode, ncascode, mirror, booster_pair, booster_load. A vector decodes by equation 13 to the factor
 1 + (-1)^b1 (b2/2^2 + ... + b6/2^6), so that 000000 gives 1.0, 011111 gives 1.484375,
 111111 gives 0.515625, 010000 gives 1.25 and 110000 gives 0.75. The input pair and each
-cascode-load pair share one vector.
+cascode-load pair share one vector, and so do the four input devices of the two boosters
+and their four load devices.
 
-Every group keeps its planned length. The input, pcascode, ncascode and mirror groups keep
-their finger count, and the factor moves their finger width, rounded to the 10 nm grid and
+Every group keeps its planned length. The boosters' tails, sinks and cascodes keep their
+planned sizes, as the bias devices do (O2). The input, pcascode, ncascode, mirror and the
+two booster groups keep their finger count, and the factor moves their finger width, rounded to the 10 nm grid and
 kept between 0.3 um and 10 um. The tail and the sources are mirror outputs of MB1 and MB3,
 which keep their planned sizes (O2), and a mirror copies its current only when output and
 reference share the finger width (O6). For these two groups the factor moves the finger
@@ -28,10 +30,14 @@ tail and the sources at the plan's counts.
 Cost
 ----
 
-Each candidate is simulated with the ac, tran, op, settle and ac_swing benches at tt, ss
-and ff.
-The cost is the weighted error sum of equations 16 and 17, each error divided by its
-target, with the worst value over the three corners:
+Each candidate is simulated with the ac, tran, op, settle and ac_swing benches at the five
+process corners, because sf and fs bind the boosters' headroom. Its schematic carries a
+capacitor to vss on every net, the wiring capacitance that the fit of
+``designs/fc_ota/parasitics.toml`` gives for the candidate's device widths (see "Wiring
+capacitance estimate" below), so that the phase margin, GBW, slew rate and settling time
+are read about as they will be after extraction. The cost is the weighted error sum of
+equations 16 and 17, each error divided by its target, with the worst value over the five
+corners:
 
     err = 3 |57 - A0| / 57 + 0.5 |57 - A0,swing| / 57 + 0.5 |115 - GBW| / 115
           + 0.5 |55 - SR| / 55
@@ -41,17 +47,22 @@ GBW the least unity-gain frequency, and SR the least slew rate of either edge. T
 term is our addition, so that a candidate which spends the headroom at the ends of the
 output range is seen. The targets and weights are in ``designs/fc_ota/design.toml``.
 
-Phase margin (61 deg at least), supply current (560 uA at most), GBW (108 MHz at least),
-slew rate (45 V/us at least), settling time (20 ns at most) and each source current at
-1.2 ID5 or more by the finger counts of the two mirrors (O1) are constraints. A candidate
-that misses one costs 1000 plus its relative misses, more than any feasible candidate. The floors on GBW and slew rate
-keep margin over the specification's limits for extraction and mismatch, so that the
-gain's larger weight does not buy gain with them.
+Every binding row of the specification is a constraint with margin: gain (55.6 dB at
+least), phase margin (61.5 deg at least), supply current (560 uA at most), GBW (108 MHz at
+least) and slew rate (43.5 V/us at least). So are each booster's DC gain (25 at least),
+the settling time (20 ns at most) and each source current at 1.2 ID5 or more by the finger
+counts of the two mirrors (O1). A candidate that misses one costs 1000 plus its relative
+misses, more than any feasible candidate. The margins are stated beside the constraints in
+the design file. Extraction is covered by the fitted wiring capacitance, whose phase margin
+came out 0.32 deg over the extracted layout's at ff, and mismatch by the spread that 40
+samples at tt showed: 0.6 dB of gain and 0.9 deg of phase margin in the plain block's
+sign-off run at a864fa1, and 3.4 V/us of slew rate on the boosted equation-only design's
+schematic. The gain floor also holds the 1 dB asked of the schematic.
 
 The settling time is read by ``benches/settle.sp``. The follower steps from 0.45 V to
 0.75 V and back, and the bench prints the time from each input edge to the last moment the
 output lies more than 0.3 mV (0.1 % of the step) from its own level at the end of the edge's
-1 us window. The constraint holds the slower edge at the worst of the three corners. It is
+1 us window. The constraint holds the slower edge at the worst of the five corners. It is
 there for the gain boosters of the NMOS cascodes: a slow booster leaves a pole-zero doublet
 that hardly moves the phase margin but adds a slow tail to the last 0.5 % of the step. The
 stretch rows settling_rise and settling_fall ask 25 ns at the five corners in sign-off. A

@@ -25,9 +25,18 @@ gm/ID is read at (B2). The plan then sizes the block in this order:
   ``current.source_ratio`` times ID5 at the corner of least ratio, at least 1.2 (O1).
 - The cascodes and the mirror carry Isource - ID5/2 at their own gm/ID.
 - MB2 and MB4 copy MB1, MB6 copies MB3, and every reference has the length and finger
-  width of the device it biases. The cascode gate voltages come from the diodes MB5 and MB7
-  at ``bias.pcascode_diode_ratio`` and ``bias.ncascode_diode_ratio`` of the cascodes' W/L
-  per microampere (O5).
+  width of the device it biases. The PMOS cascode gate voltage comes from the diode MB5 at
+  ``bias.pcascode_diode_ratio`` of the cascodes' W/L per microampere (O5).
+- Each NMOS cascode's gate is driven by its booster. The booster's input gm is set by its
+  unity-gain frequency, ``booster.unity_ratio`` times the GBW target, into the cascode's gate
+  capacitance and the booster's own output drains. Its tail copies MB3 and its two sinks
+  copy MB1, so both currents come in whole reference fingers (10 uA), and each sink carries
+  the input device's current times 1 + ``booster.branch_ratio``. The input pair, the load
+  and the booster cascodes take their finger counts from their own gm/ID at those currents.
+- MB7 and MB8 are a replica of the cascode's source. MB7 runs at the booster cascodes'
+  current density with its gate on its drain (vbnc), and MB8, whose gate is vbnc, runs
+  below saturation under it. MB8's width puts vref, the voltage where the boosters hold
+  low1 and low2, at ``bias.vref_v`` at tt.
 
 The mirrors' outputs sit at other drain voltages than their diode references, so the
 currents differ from the finger ratios by 5 % to 10 %. The plan therefore estimates the
@@ -49,16 +58,23 @@ Estimates
 ---------
 
 At each corner the plan solves the bias chain for the node voltages: the diode voltages of
-MB1, MB3, MB5 and MB7, the mirrors' currents at their own VDS, and the tail, folding, mirror
-and cascode-source nodes. Every device is read from the tables at its own current density,
+MB1, MB3 and MB5, the replica's vref and vbnc, the mirrors' currents at their own VDS, the
+tail, folding, mirror and cascode-source nodes, and booster 1's tail, sense and diode nodes
+and the cascode gate voltage that it must deliver. Every device is read from the tables at its own current density,
 VDS and VSB. A VDS or VSB outside the device's own table is read at the table's edge, and
 the estimate notes the device and both voltages. For the first sizing the node voltages
 agree with an operating point at tt within 2 mV. From these points:
 
-- Gain is gm_in Rout with Rout = (gm2 + gmb2) rds2 (rds1 || rds_in) || (gm3 + gmb3) rds3 rds4,
-  the corrected equation 6 with the paper's indices (O4). A cascode's body transconductance
-  is included because its source moves with the signal. Without it the estimate was
-  1.2 dB under the ac bench.
+- Gain is gm_in Rout with
+  Rout = (gm2 + gmb2) rds2 (rds1 || rds_in) || (1 + Ab) (gm3 + gmb3) rds3 rds4, the corrected
+  equation 6 with the paper's indices (O4) and the booster's DC gain Ab. A cascode's body
+  transconductance is included because its source moves with the signal. Without it the
+  estimate was 1.2 dB under the ac bench.
+- Ab is gm of the booster's input device times its output resistance, the booster cascode's
+  (gm + gmb) rds over the input device and sink in parallel, against the load's rds. The
+  booster's unity-gain frequency is its input gm over the capacitance of the cascode's
+  gate and the booster's output drains. The booster's input capacitance is added to the
+  cascode's source node.
 - GBW is gm_in/(2 pi (CL + Cout)), equation 3.
 - Phase margin is read at the unity-gain crossing of an open loop in which half of the
   signal current passes the folding node alone and the other half the folding node, the
@@ -66,16 +82,30 @@ agree with an operating point at tt within 2 mV. From these points:
   it as well as turning its phase. The crossing is reported beside the GBW as
   ``unity_mhz``.
 - Slew rate is min(ID5, 2 Isource - ID5)/(CL + Cout) (O1).
-- Supply current is the reference, the three bias branches and the two sources.
+- Supply current is the reference, the three bias branches, the two sources and the two
+  boosters, each of which draws its tail and both branches (G2). The bias branches and the
+  boosters are also reported alone (``bias_supply_ua``).
 - Offset sigma takes the threshold and current-factor mismatch of the kit's own mismatch
   library (3.9 mV um and 0.5 % um for sg13_lv_nmos, 2.2 mV um and 0.33 % um for
   sg13_lv_pmos, over the square root of the gate area) for the pair, the mirror and the
-  sources, each scaled to the input by its gm or current over gm_in.
+  sources, each scaled to the input by its gm or current over gm_in. A booster's own offset
+  (its input pair and load) moves the mirror's drain, and reaches the input times
+  gds4/gm_in.
 - Headroom is VDS - vdss - 50 mV for every stack device at both ends of the output range,
-  0.45 V and 0.75 V.
+  0.45 V and 0.75 V, the booster's tail, input, sink, cascode and load included. MNC1 is
+  left out, because booster 1 holds low1 at vref whether MNC1 saturates or not, and its
+  drain is the mirror's low-impedance input.
+- The booster's output range (G1) is the room between the cascode's gate voltage and the
+  ends of the booster's output, vdd less the load's vdss at the top and the sense node plus
+  the booster cascode's vdss at the bottom, each with the 50 mV margin. It is read at both
+  ends of the output range, with MNC at its quiescent current and at the source current,
+  which MNC carries when its input device is off during a step.
 
-The checks run in the order gbw, gain, phase_margin, slew, source_ratio, supply, headroom
-and offset, against the targets of the design file. The gain is judged at the lowest of the
+The checks run in the order gbw, gain, phase_margin, slew, source_ratio, supply, headroom,
+offset, booster_gain (at least 20), booster_range (at least 0 mV), booster_unity (the
+booster's unity-gain frequency at least the GBW of the corner), booster_pole (at most the
+pole at the cascode's source) and bias_supply (at most ``booster.bias_cap_ua``), against
+the targets of the design file. The gain is judged at the lowest of the
 five process corners, the phase margin at the corner of highest GBW, the slew rate and the
 source ratio at the least, the supply current and the offset at the most, and the headroom
 at the least over every stack device, both ends and the five corners. The plan names the
@@ -95,66 +125,71 @@ input      36 x 6      216/1       gm/ID 24 at ss, 69.8 uA each
 tail       14 x 4      56/1        140 uA from the finger ratio
 source     17 x 8      136/1       170 uA from the finger ratio
 pcascode   11 x 6      66/0.5      100 uA, gm/ID 12 at tt
-ncascode   10 x 6      60/2        100 uA, gm/ID 12 at tt
-mirror     3 x 3.5     10.5/1      100 uA, gm/ID 7.4 at tt
+ncascode   5 x 6       30/0.35     100 uA, gm/ID 16 at tt
+mirror     4 x 3.5     14/1        100 uA, gm/ID 8 at tt
+MGS, MGR   5 x 2       10/0.5      booster input pair, 5 uA each, gm/ID 18 at tt
+MGL, MGK   2 x 2       4/1         booster load, 5 uA each
+MGT        1 x 8       8/1         booster tail, 10 uA, a copy of MB3
+MGN, MGM   1 x 4       4/1         booster sinks, 10 uA each, copies of MB1
+MGC, MGD   1 x 2       2/0.5       booster cascodes on vbnc
 MB5        1 x 1.02    1.02/1      PMOS cascode diode
-MB7        1 x 0.33    0.33/1      NMOS cascode diode
+MB7, MB8   2 x 2, 1    4/0.5,      replica of the cascode source, vref 0.27 V at tt
+           x 0.77      0.77/2
 =========  ==========  ==========  ==============================================
 
 The design was simulated on its schematic at every corner of the limits file by
-``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing --schematic -D
+``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing settle --schematic -D
 schematics=build/plan``, whose output is kept in ``doc/runs/plan_fc_ota_sim.txt``. The
 plan's estimates are those of ``make plan`` on the tables of the characterisation run
 recorded in ``doc/figures/characterisation/run.toml``. The estimates and the benches'
 figures:
 
-=======  ==============  ==============  ==============  ==============  ==============
-Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA
-         plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
-=======  ==============  ==============  ==============  ==============  ==============
-tt       53.59 / 53.93   120.1 / 118.3   63.2 / 61.9     61.8 / 48.4     419.7 / 420.4
-ss       53.85 / 54.18   116.1 / 115.2   63.6 / 63.4     59.1 / 46.4     403.1 / 403.3
-ff       53.39 / 53.68   125.0 / 120.2   62.7 / 59.6     64.4 / 50.1     436.8 / 437.8
-sf       53.57 / 53.91   118.1 / 117.1   63.7 / 63.1     60.5 / 47.4     419.5 / 420.2
-fs       53.67 / 53.97   122.5 / 119.3   62.7 / 60.5     63.1 / 49.3     420.0 / 420.5
-ss_hot   37.41 / 39.37   90.4 / 72.8     62.4 / 62.4     62.4 / 39.1     398.0 / 398.2
-ff_cold  56.72 / 57.08   154.7 / 156.0   62.4 / 61.3     62.4 / 50.2     451.6 / 452.4
-=======  ==============  ==============  ==============  ==============  ==============
+=======  ==============  ==============  ==============  ==============  ==============  ==========
+Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA          Ab
+         plan / bench    plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
+=======  ==============  ==============  ==============  ==============  ==============  ==========
+tt       58.59 / 59.03   120.1 / 120.0   70.8 / 65.3     61.8 / 48.5     458.7 / 459.5   149 / 148
+ss       58.85 / 59.30   116.1 / 115.9   71.1 / 65.9     59.1 / 46.3     441.2 / 441.4   141 / 138
+ff       58.44 / 58.90   125.0 / 124.9   70.4 / 64.5     64.4 / 50.6     476.9 / 477.9   159 / 158
+sf       58.68 / 59.10   118.1 / 118.1   71.2 / 65.9     60.5 / 47.4     458.2 / 458.9   148 / 146
+fs       58.55 / 59.02   122.5 / 122.2   70.3 / 64.7     63.1 / 49.5     459.4 / 459.9   152 / 151
+ss_hot   39.67 / 41.85   90.4 / 86.1     70.9 / 66.5     62.4 / 43.5     438.6 / 438.7   54 / 58
+ff_cold  63.51 / 63.95   154.7 / 156.6   69.8 / 63.7     62.4 / 49.9     490.0 / 490.8   220 / 220
+=======  ==============  ==============  ==============  ==============  ==============  ==========
 
-The bench's slew rate is the smaller edge. The offset estimate is 0.97 mV to 1.00 mV
-against a sigma of 1.10 mV to 1.14 mV over 40 samples at each process corner.
+The bench's slew rate is the smaller edge, and Ab is booster 2's gain on the ac bench. The
+booster's unity-gain frequency is estimated at 201 MHz to 205 MHz at the five corners, its
+output range keeps 148 mV or more, and the bias branches and boosters draw 84.5 uA at ff.
 
-Against the binding rows on the schematic, the equation-only design meets GBW (115.2 MHz
-at least), both slew rates (46.4 V/us at least), supply current (437.8 uA at most), the
-offset sigma (1.14 mV at most), the input noise (9.10 nV/rtHz at most) and every mismatch
-row but the gain. It misses the DC gain at four corners (53.68 dB at ff, 53.35 dB at the
-worst of 40 mismatch samples), the phase margin at ff (59.6 deg), and the project row of
-gain at the ends of the output range (44.0 dB at ss with the output at 0.45 V). The plan's
-own checks fail on gain and phase margin against the design targets of 57 dB and 65 deg,
-and on headroom. They stand as pending rows with these figures.
+On the schematic, the equation-only design meets every binding row of the specification at
+the five corners and over 40 mismatch samples: 58.90 dB least gain (58.24 dB over the
+samples), 64.5 deg at ff (64.19 deg over the samples), 115.9 MHz, 46.3 V/us, 477.9 uA and
+an offset sigma of 0.94 mV. It misses the project row of gain at the ends of the output
+range (48.87 dB at ff with the output at 0.75 V), and the stretch rows of gain (60 dB) and
+of the extremes at ss_hot. The plan's own checks fail on headroom only, which stands as a
+pending row.
 
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.29 dB to 0.34 dB under the bench, and the supply current
-  within 0.3 %. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4)
-  and the supply within 10 % at tt and ff (B2).
-- The phase margin estimate is up to 3.1 deg over the bench at ff and fs, the corners of
-  fast NMOS, where the NMOS cascode and mirror poles are nearest the GBW.
-- The slew estimate is 27 % to 29 % over the bench at the five corners, because the bench
-  reads the slope between 20 % and 80 % of the step, which holds the start of small-signal
-  settling.
-- At ss_hot the GBW estimate is 24 % over the bench and the gain 2.0 dB under it. The plan
-  does not follow the input pair and the tail out of saturation at 1.08 V, which the
-  headroom estimate at that corner suggests. This was not analysed further. The extremes
-  bind no row.
-- The headroom check shows why the gain falls at the ends of the range. At 0.45 V the
-  NMOS cascode MNC2 is short at every corner, by 105.0 mV at ss, and at 0.75 V the PMOS
-  cascode MPC2, by 37 mV to 43 mV. The wide-swing mirror asks VGS of MNM1 to cover the
-  saturation voltages of MNM1 and MNC1 with both margins, which this kit's low-threshold
-  devices do not give in moderate inversion. A search over the mirror and NMOS cascode
-  gm/ID (6 to 21), their lengths (0.5 um to 2 um) and the NMOS diode ratio (6 to 22), with
-  the plan's estimator at ss, ff and fs and without its correction passes, found no choice
-  with every NMOS stack device inside its margin, the best being 9 mV short at 49.3 dB
-  estimated. That search was a
-  scratch script that was not kept.
+- Gain at the five corners is 0.42 dB to 0.47 dB under the bench, and the supply current
+  within 1 uA. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4),
+  the supply within 6 uA and the booster currents within 1.5 uA at tt and ff (G2), and the
+  booster's gain and unity-gain frequency within 25 % of a bench that opens booster 2 at
+  its input.
+- The phase margin estimate is 5.3 to 6.1 deg over the bench at the five corners. With an
+  ideal boost of 140 in place of both boosters, the ac bench reads 66.0 deg at tt and
+  65.4 deg at ff, 0.7 deg over the real boosters, so most of the gap lies in the main
+  amplifier's poles at the shorter cascode lengths, which the open-loop model does not
+  follow. That comparison was a scratch run that was not kept. The test of the phase margin
+  against the bench holds the plain topology within 4 deg and lists the boosted one as a
+  miss.
+- The slew estimate is 27 % to 30 % over the bench, because the bench reads the slope
+  between 20 % and 80 % of the step, which holds the start of small-signal settling.
+- At ss_hot the booster's range is 109 mV short and its gain falls to 54, and the gain of
+  the block to 41.85 dB. The extremes bind no row.
+- The headroom check fails at 0.75 V on the PMOS cascode MPC2, 37 mV to 43 mV short at
+  every corner, and at 0.45 V on MNC2, 31 mV to 37 mV short. The boosters hold the gain at
+  0.45 V (62.77 dB least on the schematic) although MNC2 is near the edge of saturation
+  there, but nothing boosts the PMOS cascodes, so the gain at 0.75 V stays at 48.87 dB to
+  49.74 dB.

@@ -13,6 +13,10 @@ CELL = ROOT / "cells" / "fc_ota.spice"
 SETTLE_CASES = ROOT / "tests" / "cases" / "settle"
 CLOAD = 2e-12
 IREF = 10e-6
+# every PMOS whose source is vdd: the sources, the bias diodes and copies, and each booster's
+# tail and load
+SUPPLIED = ("msrc1", "msrc2", "mb3", "mb5", "mb6", "mgt1", "mgt2", "mgl1", "mgk1", "mgl2",
+            "mgk2")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
@@ -89,7 +93,12 @@ pm_deg = 6.349170e+01
 Note: Simulation executed from .control section
 """
 
-EXPECTED = benches.FIGURES["ac"]
+EXPECTED = ("gain_db", "gbw_mhz", "pm_deg")
+
+
+def plain_ac():
+    """The ac bench without its booster probes, for stand-ins that have no boosters."""
+    return "\n".join(line for line in deck("ac").splitlines() if "boost" not in line) + "\n"
 
 
 def deck(bench):
@@ -185,7 +194,8 @@ def test_every_run_holds_ngspice_to_one_thread(tmp_path, monkeypatch):
 def test_no_unity_crossing_fails(tmp_path):
     cell = model(tmp_path, BELOW_UNITY)
     with pytest.raises(BenchError, match="ugf"):
-        benches.run_bench("ac", cell, "tt", tmp_path / "run")
+        benches.run_bench("ac", cell, "tt", tmp_path / "run", deck_text=plain_ac(),
+                          expected=EXPECTED)
 
 
 # IDEAL MODELS AGAINST HAND FIGURES
@@ -195,7 +205,8 @@ def two_poles(frequency):
 
 def test_ac_figures_of_two_poles(tmp_path):
     cell = model(tmp_path, two_poles_cell())
-    figures = benches.run_bench("ac", cell, "tt", tmp_path / "run")
+    figures = benches.run_bench("ac", cell, "tt", tmp_path / "run", deck_text=plain_ac(),
+                                expected=EXPECTED)
 
     unity = brentq(lambda frequency: two_poles(frequency) - 1, FIRST_POLE, 10 * SECOND_POLE)
     margin = 180 - math.degrees(math.atan(unity / FIRST_POLE) + math.atan(unity / SECOND_POLE))
@@ -351,7 +362,7 @@ def test_output_unsettled_at_window_end_fails(tmp_path):
 @pytest.fixture(scope="module")
 def cell_op(tmp_path_factory):
     names = {"min1_gm": device("min1", "gm"), "mtail_ids": device("mtail", "ids")}
-    for name in ("msrc1", "msrc2", "mb3", "mb5", "mb6"):
+    for name in SUPPLIED:
         names[f"{name}_ise"] = device(name, "ise", "pmos")
     for name, kind in (("mpc2", "pmos"), ("mnc2", "nmos")):
         for parameter in ("cdd", "cjd", "cgdol"):
@@ -388,7 +399,7 @@ def test_cell_slew_against_tail_current(cell_op, tmp_path):
 
 
 def test_cell_supply_current_against_branches(cell_op):
-    branches = IREF - sum(cell_op[f"{name}_ise"] for name in ("msrc1", "msrc2", "mb3", "mb5", "mb6"))
+    branches = IREF - sum(cell_op[f"{name}_ise"] for name in SUPPLIED)
     assert cell_op["idd_ua"] == pytest.approx(branches * 1e6, rel=0.01)
 
 

@@ -16,8 +16,9 @@ CASES = ROOT / "tests" / "cases" / "ga"
 DESIGN = ROOT / "designs" / "fc_ota" / "design.toml"
 PLAN = CASES / "plan.toml"
 BITS = 6
-LENGTH = 36
-GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror")
+LENGTH = 48
+GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "booster_pair",
+          "booster_load")
 
 
 def settings(**changes):
@@ -255,7 +256,7 @@ def test_swing_level_held(held, fails):
 # DESIGN FILE
 def test_design_file_loads():
     loaded = cost.load_settings(DESIGN, "fc_ota")
-    assert loaded.bits == BITS and loaded.corners == ("tt", "ss", "ff")
+    assert loaded.bits == BITS and loaded.corners == ("tt", "ss", "ff", "sf", "fs")
     assert (loaded.output_low_v, loaded.output_high_v) == (0.45, 0.75)
 
 

@@ -206,6 +206,22 @@ def test_fit_with_a_net_missing_from_an_extraction_fails():
         parasitics.fit_points(fc_plain, points)
 
 
+def test_net_of_fixed_devices_is_fitted_as_its_mean():
+    """vbnc carries only bias devices, which keep their planned sizes in every point."""
+    nets = parasitics.fitted_nets(fc_plain)
+    points = synthetic_points(dict.fromkeys(nets, 10.0), dict.fromkeys(nets, 0.1))
+    fixed = {name: size for name, size in points[0].sizes.items()}
+    values = (40.0, 41.0, 43.0, 40.0)
+    points = [Point(point.chromosome, {**point.sizes, **{name: fixed[name] for name in
+                                                          parasitics.members(fc_plain, "vbnc")}},
+                    {**point.capacitance_ff, "vbnc": value})
+              for point, value in zip(points, values)]
+    fit = parasitics.fit_points(fc_plain, points)
+    assert fit.nets["vbnc"].slope_ff_per_um == 0.0
+    assert fit.nets["vbnc"].offset_ff == pytest.approx(41.0)
+    assert fit.nets["vbnc"].residual_ff == pytest.approx(2.0)
+
+
 def test_fit_with_one_point_fails():
     nets = parasitics.fitted_nets(fc_plain)
     points = synthetic_points(dict.fromkeys(nets, 10.0), dict.fromkeys(nets, 0.1), (1.0,))
@@ -365,7 +381,7 @@ def test_chromosomes_of_the_data_points():
     assert rows == parasitics.chromosomes(fc_plain, 6)
     assert len(set(rows)) == len(rows)
     assert all(vector in parasitics.LEVELS for row in rows[1:] for vector in row.split())
-    assert len(parasitics.chromosomes(fc_ota, 6)[1].split()) == 10
+    assert len(parasitics.chromosomes(fc_ota, 6)[1].split()) == 8
 
 
 def test_chromosomes_for_other_vector_lengths_fail():
@@ -479,7 +495,12 @@ def annotated_phase_margin(topology, table, fit, folder):
     cell = folder / "fc_ota.spice"
     cell.parent.mkdir(parents=True, exist_ok=True)
     cell.write_text(text)
-    return benches.run_bench("ac", cell, "ff", folder / "bench")["pm_deg"]
+    deck = benches.deck_path("ac").read_text()
+    if not getattr(topology, "BOOSTERS", None):
+        # the plain block has no booster nodes to probe
+        deck = "\n".join(line for line in deck.splitlines() if "boost" not in line) + "\n"
+    return benches.run_bench("ac", cell, "ff", folder / "bench", deck_text=deck,
+                             expected=("pm_deg",))["pm_deg"]
 
 
 def check_record(record, fit_path, topology, table, tmp_path):
@@ -511,9 +532,6 @@ def test_plain_record_agrees_with_second_simulations():
     assert bench["pm_schematic_deg"] > bench["pm_devices_only_deg"] > bench["pm_extracted_deg"]
 
 
-@pytest.mark.xfail(strict=True, reason="misses: the committed layout generator does not draw the "
-                                       "boosters of fc_ota, so fc_ota has no fit and no "
-                                       "extracted phase margin to compare")
 def test_boosted_fit_meets_extracted_phase_margin_at_ff(tmp_path):
     table = sizes.load(ROOT / "designs" / "fc_ota" / "sizes.toml", fc_ota)
     check_record(read_record(BOOSTED_RECORD), BOOSTED_FIT, fc_ota, table, tmp_path)

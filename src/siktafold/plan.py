@@ -279,7 +279,8 @@ class Circuit:
             sigma_vt = mismatch[kind][0] / math.sqrt(size.w * size.l)
             variance += 2 * (sigma_vt * transconductance / gm) ** 2
         return {"booster_gain": gain, "booster_unity_hz": gm / (2 * math.pi * c_gate),
-                "booster_offset": math.sqrt(variance)}
+                "booster_offset": math.sqrt(variance),
+                "booster_input_f": pair.cgg_per_w * w["MGS1"]}
 
     def replica(self, current):
         """vref and vbnc of the MB7 and MB8 stack: MB7 is a diode on vref, and MB8, whose
@@ -387,6 +388,9 @@ class Circuit:
         c_mirror = (2 * mirror.cgg_per_w * w["MNM1"] + nc.cdd_per_w * w["MNC1"]
                     + pc.cdd_per_w * w["MPC1"])
         c_low = mirror.cdd_per_w * w["MNM1"] + (nc.cgg_per_w - nc.cgd_per_w) * w["MNC1"]
+        if self.design.boosted:
+            # the booster's input device senses the cascode's source
+            c_low += boost["booster_input_f"]
         f_fold = gm_pc / (2 * math.pi * c_fold)
         f_mirror = gm_m / (2 * math.pi * c_mirror)
         f_low = gm_nc / (2 * math.pi * c_low)

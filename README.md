@@ -6,11 +6,15 @@ Algorithm-Based Optimization" (sections III to V): an equation-based design plan
 terms come from operating points of `sg13_lv_nmos` and `sg13_lv_pmos`, then a genetic algorithm
 under batch ngspice that moves each device group around its planned W/L.
 
-The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF. The repository
-carries it through both layers: the characterisation of the kit's devices
+The first block is `fc_ota`, a folded-cascode OTA at 1.2 V driving 2 pF, with a gain
+booster on each NMOS cascode. Each booster is a PMOS-input folded-cascode amplifier that
+holds its cascode's source at a reference from a replica stack. The repository carries the
+block through both layers: the characterisation of the kit's devices
 (`doc/characterisation.rst`), the equation plan (`doc/plan_fc_ota.rst`) and the genetic
 algorithm (`doc/ga_fc_ota.rst`), whose best design is the committed sizing. From there the
-schematic netlist, the benches and the layout go to `signoff run`. The study and the views
+schematic netlist, the benches and the layout (`doc/layout_fc_ota.rst`) go to
+`signoff run`. The folded cascode without boosters stays in the tool as the topology
+`fc_plain`, with its own design file and the sizes of its last run. The study and the views
 are not built yet. `signoff/pending` lists them with every specification row that is unmet.
 
 ## Set-up
@@ -58,6 +62,8 @@ costs about 0.4 dB and 1 deg there.
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
 | `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
+| `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
+| `designs/fc_plain/` | design file and sizes of the folded cascode without boosters |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
 ## Commands
