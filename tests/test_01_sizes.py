@@ -64,18 +64,18 @@ def test_missing_field_is_named(root, tmp_path):
     (10.0, 1, True), (10.01, 1, False),
 ])
 def test_finger_width_bounds(root, tmp_path, finger_width, fingers, accepted):
-    text = edit_device(committed_text(root), "MB7", "finger_width", finger_width)
-    text = edit_device(text, "MB7", "w", round(finger_width * fingers, 4))
+    text = edit_device(committed_text(root), "MB8", "finger_width", finger_width)
+    text = edit_device(text, "MB8", "w", round(finger_width * fingers, 4))
     if accepted:
-        assert load_text(tmp_path, text)["MB7"].finger_width == pytest.approx(finger_width)
+        assert load_text(tmp_path, text)["MB8"].finger_width == pytest.approx(finger_width)
     else:
-        with pytest.raises(SizesError, match=r"device\.MB7\.finger_width .* outside"):
+        with pytest.raises(SizesError, match=r"device\.MB8\.finger_width .* outside"):
             load_text(tmp_path, text)
 
 
 def test_off_grid(root, tmp_path):
-    text = edit_device(committed_text(root), "MB7", "finger_width", 0.425)
-    text = edit_device(text, "MB7", "w", 0.425)
+    text = edit_device(committed_text(root), "MB8", "finger_width", 0.425)
+    text = edit_device(text, "MB8", "w", 0.425)
     with pytest.raises(SizesError, match="off the 10 nm grid"):
         load_text(tmp_path, text)
 

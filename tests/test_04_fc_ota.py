@@ -276,15 +276,19 @@ def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, caps
     assert cli.main(["layout", "fc_ota"]) == 0
     assert cli.main(["fingers", "fc_ota"]) == 0
 
-    # the same total width of the NMOS cascodes in twice the fingers at half the width
+    # the same total width of the NMOS cascodes in more fingers, the fewest whose width stays
+    # on the 10 nm grid
     table = sizes.load(SIZES["committed"], topology)
     cascode = table["MNC1"]
+    steps = round(cascode.w * 100)
+    count = next(count for count in range(cascode.fingers + 1, steps + 1)
+                 if steps % count == 0 and steps // count >= 30)
     text = committed
     for name in ("MNC1", "MNC2"):
         old = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
                f"finger_width = {cascode.finger_width:g}\nfingers = {cascode.fingers}")
         new = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
-               f"finger_width = {cascode.finger_width / 2:g}\nfingers = {cascode.fingers * 2}")
+               f"finger_width = {steps // count / 100:g}\nfingers = {count}")
         assert old in text
         text = text.replace(old, new)
     regrouped = tmp_path / "regrouped.toml"
