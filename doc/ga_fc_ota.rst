@@ -81,7 +81,7 @@ Loop and record
 
 The loop is pymoo's genetic algorithm on binary variables, with tournament selection,
 two-point crossover, bit-flip mutation and survival of the fittest of parents and offspring
-together, 40 individuals over at most 30 generations, seed 2, and a stop after 8
+together, 24 individuals over at most 16 generations, seed 2, and a stop after 5
 generations without improvement. The first generation holds the planned chromosome. The
 bench runs go through ``siktafold.executor``, one run folder a worker and one thread a
 ngspice run, with a cache under ``build/ga/`` keyed by the netlist, deck, corner, seed,
@@ -89,22 +89,22 @@ models and ngspice version (L5).
 
 ``runs/ga/fc_ota.json`` keeps each generation's best and mean cost, mean Hamming distance,
 best chromosome, whole population with each candidate's figures and reason, and random
-state, with hashes of the planned sizes, the design file, the benches and the models.
+state, with hashes of the planned sizes, the design file, the benches, the wiring fit and
+the models.
 ``siktafold optimise fc_ota --resume`` goes on from the last generation and refuses a
 record whose hashes differ. ``siktafold decode fc_ota --run fc_ota`` writes the best
 candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one.
 
-Runs
-----
+Runs of the plain block
+-----------------------
 
-Every run below, the committed one included, was made before the settle bench and its
-constraint were added, so their records hold no settling figure, and ``--resume`` refuses
-them because the design file and the benches differ from their hashes. ``decode`` reads
-neither, so the committed run still decodes to the committed sizes.
-
-Four runs came before the committed one. Their records are kept in ``runs/ga/`` as they
-stopped. Their plan hashes are those of the plan at their time, so ``decode`` refuses them
-against the present plan.
+Before the boosters, five runs sized the plain folded cascode, which was fc_ota then. The
+last, which was committed and signed off at a864fa1, is kept as ``runs/ga/fc_plain.json``
+and the four before it as ``runs/ga/fc_ota_*_attempt.json``. Their plan hashes are those of
+the plain plan, so ``decode`` refuses them against the present plan, and none holds a
+settling figure. The plain run judged 880 candidates and its best gave 54.11 dB and
+61.02 deg at ff on the schematic and 57.38 deg after extraction, which led to the boosters
+(see the section "Gain boosting" of the architecture note).
 
 .. list-table::
    :header-rows: 1
@@ -142,71 +142,79 @@ against the present plan.
 The committed run
 -----------------
 
-``runs/ga/fc_ota.json`` ran with the settings above and stopped after 22 generations, 8 of
-them without improvement. It judged 880 candidates in 644 s on eight cores: 7755 bench
-runs, of which 5160 came from the cache left by the earlier attempts. Cost and
-mean Hamming distance against generation are plotted by
+``runs/ga/fc_ota.json`` ran with the settings above on the boosted block, every candidate
+carrying the fitted wiring capacitance. It ran all 16 generations and stopped with 5 of
+them without improvement. It judged 384 candidates in 2482 s on eight cores, which were
+shared with other work for part of the run: 9840 bench runs, of which 1650 came from the
+cache. The feasible candidates numbered 1, 2, 5 and 11 in the first four generations and
+all 24 from the fifth on. Cost and mean Hamming distance against generation are plotted by
 ``siktafold plot-run fc_ota --run fc_ota --out doc/figures/ga/fc_ota.png``.
 
 .. figure:: figures/ga/fc_ota.png
 
    Best cost, mean cost of the feasible candidates and mean Hamming distance of the
-   committed run. The first two generations held no feasible candidate.
+   committed run.
 
-The best chromosome is 000001 000000 000000 000111 011010 110001, cost 0.365. It widens the
-input fingers by 1.6 % (6.09 um), the PMOS cascode fingers by 10.9 % (6.66 um) and the NMOS
-cascode fingers by 40.6 % (8.44 um), narrows the mirror fingers by 26.6 % (2.57 um), and
-leaves the tail and the sources at the plan's 14 and 17 fingers. At tt, ss and ff on the
-schematic its worst figures were 54.11 dB at ff, 42.29 dB at the ends of the range at ss,
-114.96 MHz, 45.79 V/us, 61.02 deg at ff and 438.4 uA, with the sources at 1.214 ID5 by
-finger count. The settle bench on the committed schematic at the five corners
-(``doc/runs/settle_fc_ota_sim.txt``) gives 11.50 ns to 15.00 ns, the slowest being the
-falling edge at ss, inside the 20 ns constraint.
+The best chromosome is 000000 000010 001011 000000 110101 011001 110000 000000, cost 0.200.
+It raises the sources from 17 to 20 fingers (200 uA each, 1.43 ID5), narrows the NMOS
+cascode fingers by 33 % (4.03 um) and the booster input fingers by 25 % (1.5 um), widens
+the mirror fingers by 39 % (4.87 um), and leaves the input pair, the tail, the PMOS
+cascodes and the booster loads at the plan. The tail vector's step is under half a finger,
+so the tail keeps 14. With the fitted wiring at the five corners its worst figures were
+57.28 dB at ff, 47.75 dB at the ends of the range (ff, 0.75 V), 115.06 MHz, 43.66 V/us and
+11.69 ns at ss, 62.96 deg at ff, 545.1 uA and a booster gain of 114.8. The error sum
+prefers a gain near its 57 dB target, so the run spent the plan's 1.5 dB of gain above it
+on GBW and slew rate.
+
+On its schematic without the fit, at the five corners and over 40 mismatch samples at tt
+(``doc/runs/schematic_fc_ota_sim.txt``), the committed design gives 57.28 dB least gain
+(56.73 dB over the samples), 65.64 deg least phase margin (65.68 deg over the samples),
+116.67 MHz, 46.13 V/us (45.37 V/us), 545.1 uA (554.3 uA), an offset sigma of 0.90 mV and a
+booster gain of 114.8 or more. Every binding row holds with at least 2.7 dB of gain and
+65.6 deg of phase margin. The gain at 0.75 V misses (47.75 dB), and so do the stretch rows
+of gain (60 dB), noise (10.23 nV/rtHz at ss), area and the ss_hot extreme.
 
 After extraction
 ----------------
 
-The design was carried through ``make size`` (decode, netlist, layout, finger readback) and
-``signoff run signoff/fc_ota.toml``, whose table is kept in ``doc/runs/signoff_fc_ota.md``.
-DRC, LVS, the rebuilt sizes and schematic, and the three faults passed. The layout's
-bounding box is 6087 um2. After extraction:
+The design was carried through ``make size`` (decode, netlist, layout, finger readback),
+the kit's antenna deck and ``signoff run signoff/fc_ota.toml``. DRC, LVS, extraction, the
+rebuilt sizes and schematic and the four faults passed, and the verdict is SIGNOFF OPEN on
+the rows of ``signoff/pending``. The layout's bounding box is 6666.8 um2. After extraction:
 
-=======  =======  =======  =======  =========  =========  =======  ==========
-Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise
-         dB       MHz      deg      V/us       V/us       uA       nV/rtHz
-=======  =======  =======  =======  =========  =========  =======  ==========
-tt       54.40    115.94   58.52    50.73      43.76      420.98   8.85
-ss       54.68    112.02   59.28    48.30      41.74      403.91   9.07
-ff       54.11    119.84   57.38    52.75      45.66      438.40   8.61
-sf       54.40    114.20   59.38    49.63      42.69      420.80   9.02
-fs       54.42    117.75   57.55    51.57      44.78      421.07   8.67
-ss_hot   38.48    69.97    63.47    34.43      37.07      398.58
-ff_cold  57.65    152.11   57.29    59.65      44.92      453.13
-=======  =======  =======  =======  =========  =========  =======  ==========
+=======  =======  =======  =======  =========  =========  =======  ==========  ===============
+Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise       Booster gain
+         dB       MHz      deg      V/us       V/us       uA       nV/rtHz     1 / 2
+=======  =======  =======  =======  =========  =========  =======  ==========  ===============
+tt       57.40    120.08   63.41    59.62      44.69      523.93   10.00       126.7 / 127.4
+ss       57.63    115.71   63.96    57.53      42.63      503.19   10.23       114.7 / 115.8
+ff       57.28    125.43   62.32    61.28      46.83      545.06   9.74        140.5 / 138.3
+sf       57.42    118.07   64.02    58.69      43.60      523.32   10.18       124.3 / 124.0
+fs       57.43    122.46   62.68    60.47      45.82      524.42   9.80        129.4 / 130.7
+ss_hot   41.52    85.40    64.45    50.86      40.97      499.95 
+ff_cold  62.15    156.65   61.78    63.44      45.90      560.02 
+=======  =======  =======  =======  =========  =========  =======  ==========  ===============
 
-The DC gain now meets 54 dB at the five corners, and GBW, both slew rates, supply current,
-offset sigma (1.23 mV at most) and their mismatch rows are met. The block is not signed
-off. The phase margin misses 60 deg at every corner (57.38 deg at ff) and over mismatch
-(57.67 deg), because extraction takes 2 deg to 4 deg from the 61 deg that the genetic
-algorithm judged on the schematic. The gain over mismatch falls to 53.83 dB in 5 of 40
-samples, and the gain at the ends of the output range stays at 42.3 dB to 48.3 dB. The slew
-rate falls from 45.8 V/us on the schematic to 41.7 V/us, near its limit. Each miss stands
-in ``signoff/pending`` with its figure.
-
-In the committed run, feasible candidates with 63.5 deg or more on the schematic held
-53.7 dB or less, so with this bias generator and these lengths the two rows trade against
-each other. Judging candidates after extraction, or a floor on the schematic's phase margin
-set from the extraction's loss, was not tried.
+Over 40 mismatch samples at tt, the least gain is 56.66 dB, the least phase margin
+62.37 deg, the least GBW 116.18 MHz, the least slew rate 42.09 V/us (falling) and the most
+supply current 555.4 uA. The offset sigma is 1.22 mV to 1.26 mV at the five corners. Every
+binding row of the specification is met, the least margins being 3.28 dB of gain at ff,
+2.32 deg of phase margin at ff, 15.7 MHz of GBW at ss, 2.09 V/us of falling slew rate over
+mismatch and 44.6 uA of supply current over mismatch. Extraction took 3.3 deg of phase
+margin at ff (65.64 deg to 62.32 deg) and 3.5 V/us of falling slew rate at ss. The gain
+with the output at 0.75 V (47.75 dB to 48.51 dB) stays pending, since the PMOS cascodes are
+not boosted. The settling time is 7.1 ns to 11.8 ns against the 25 ns stretch row.
 
 Wiring capacitance estimate
 ---------------------------
 
-The genetic algorithm judges the schematic, but extraction takes 3.6 deg of phase margin at
-ff (61.02 deg to 57.38 deg in the record below). We estimate the wiring from the
+Extraction took 3.6 deg of phase margin at ff from the plain block (61.02 deg to 57.38 deg
+in its record below) and 3.3 deg from the boosted one. We estimate the wiring from the
 extracted layouts of the block, as a straight-line fit of each net's capacitance against
 device width, so that the optimiser's netlist can carry it. ``parasitics.annotate`` adds one
 capacitor to vss on each fitted net (``CPAR_fold1`` and so on). The annotated netlist is an
-estimate for the optimiser and never the block. ``siktafold optimise`` does not use it yet.
+estimate for the optimiser and never the block. ``siktafold optimise`` adds it to every
+candidate when the design file's ``ga.parasitics`` names a fit.
 
 The fit
 ~~~~~~~
@@ -224,7 +232,9 @@ The fit
   generator folds every group to rows about as wide as the input pair, whose finger count
   and length the decoder keeps, so the row lengths change little and explain less.
 - Every net except vdd and vss is fitted. Each fit needs two points of different width and
-  fails otherwise, as it does when a layout can't be drawn or extracted.
+  fails otherwise, as it does when a layout can't be drawn or extracted. A net whose devices
+  all keep their planned sizes, such as vbnc in the boosted block, has the same width in
+  every point, and its capacitance is taken as the mean of the points.
 
 The data points are the plan (``build/fc_ota/plan.toml``) and seven chromosomes drawn with
 seed 11, each group deviated by 0.625, 0.8125, 1, 1.1875 or 1.375. Each point is decoded,
@@ -238,14 +248,16 @@ residual.
 What was run
 ~~~~~~~~~~~~
 
-The layout generator at 5fd771e does not place the boosters of fc_ota (``siktafold layout
-fc_ota`` stops at "net 'vref' of fc_ota has no routing side"), and the plan of the boosted
-block stops at "the plan sized no MB8". The fit was therefore made on the plain folded
-cascode, in a worktree at 51ba047 where fc_ota is still the plain block, with
+The boosted fit, ``designs/fc_ota/parasitics.toml``, was made by
+``siktafold parasitics fc_ota`` on the plan of the committed design file, before the
+committed run of the genetic algorithm, which reads it. Its largest residuals are 2.0 fF on
+fold1 and fold2 (about 80 fF), 1.8 fF on vbnc and under 1.6 fF on every other net. The
+booster nets gs1, gs2, gr1 and gr2 have negative slopes, their capacitance ranging over
+14 fF to 19 fF in the points; why it grows as their devices narrow was not analysed. The plain fit
+was made earlier, in a worktree at 51ba047 where fc_ota was still the plain block, with
 ``parasitics.py``, ``cli.py``, ``errors.py`` and the ``Makefile`` of this branch laid over it.
 Its output is committed as ``designs/fc_plain/parasitics.toml``, and its first line names
-that checkout. ``designs/fc_ota/parasitics.toml`` will be made by ``make parasitic-fit`` once
-the generator draws the boosters.
+that checkout.
 
 The plain fit is below, with each net's capacitance at the committed sizing
 (``designs/fc_plain/sizes.toml``) as extracted and as fitted, from
@@ -306,8 +318,11 @@ pair and the NMOS cascodes are drawn as unit fingers that share no diffusion, un
 schematic's multi-finger devices. The fit does not cover that part, so the annotated
 schematic still reads about 0.8 deg high.
 
-``tests/test_11_parasitics.py`` reads this record rather than building the extraction,
-because the layout generator at this commit can't draw the plain block. The test checks the
-1 deg bound, checks that the record's hashes match the committed fit and sizes, and runs the
-annotated schematic again to match the record's figure. Its twin for the boosted fc_ota is
-marked as an expected failure until the boosters are drawn.
+On the committed boosted design, ``doc/runs/parasitic_check_fc_ota.toml`` gives 65.64 deg
+on the schematic, 62.96 deg with the fit's capacitors, 65.16 deg on the extracted devices
+with the capacitors taken out, and 62.32 deg on the extracted layout, so the fit reads
+0.64 deg high. On the hand sizes of the first boosted trial it read 0.32 deg high.
+
+``tests/test_11_parasitics.py`` reads both records rather than building the extraction,
+checks the 1 deg bound, checks that each record's hashes match the committed fit and sizes,
+and runs the annotated schematic again to match the record's figure.

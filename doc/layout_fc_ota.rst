@@ -64,8 +64,12 @@ source groups already fold into, and add no row of their own.
 Results
 -------
 
-These figures are for the hand sizes of the first boosted trial in
-``designs/fc_ota/sizes.toml``. They will change when the genetic algorithm is rerun.
+The table below was first made on the hand sizes of the first boosted trial. On the
+committed sizes, decoded from ``runs/ga/fc_ota.json``, ``make signoff`` passes DRC, LVS, the
+antenna deck, the finger readback and the four faults, and ``fc_ota.area_um2`` is 6666.8 um².
+The wiring capacitance of the committed layout is in ``doc/runs/parasitic_check_fc_ota.toml``
+(9.2 fF on g1, 9.8 fF on g2, 20.1 fF on low1 and 20.2 fF on low2). The figures below are
+those of the hand sizes.
 
 .. list-table::
    :header-rows: 1
