@@ -1,7 +1,9 @@
 """Folded-cascode OTA with an NMOS input pair, a wide-swing NMOS cascode mirror and a gain
 booster on each NMOS cascode."""
 
-from .fc_plain import NMOS, PINS, PMOS, Device
+from . import fc_plain
+from .fc_plain import PINS
+from .parts import NMOS, PMOS, Device, find, in_group
 
 NAME = "fc_ota"
 
@@ -84,27 +86,19 @@ MATCHED = (("MIN1", "MIN2"), ("MSRC1", "MSRC2"), ("MPC1", "MPC2"),
 
 # Each mirror output and the reference it copies, which share length and finger width
 REFERENCES = {
-    "MTAIL": "MB1",
-    "MB2": "MB1",
-    "MB4": "MB1",
+    **fc_plain.REFERENCES,
     "MGN1": "MB1",
     "MGM1": "MB1",
     "MGN2": "MB1",
     "MGM2": "MB1",
-    "MSRC1": "MB3",
-    "MSRC2": "MB3",
-    "MB6": "MB3",
     "MGT1": "MB3",
     "MGT2": "MB3",
 }
 
 
 def device(name):
-    for entry in DEVICES:
-        if entry.name == name:
-            return entry
-    raise KeyError(name)
+    return find(DEVICES, name)
 
 
 def group_devices(group):
-    return [entry for entry in DEVICES if entry.group == group]
+    return in_group(DEVICES, group)

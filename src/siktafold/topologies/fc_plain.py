@@ -1,30 +1,9 @@
-"""Folded-cascode OTA with an NMOS input pair and a wide-swing NMOS cascode mirror, without gain boosting."""
+"""Folded-cascode OTA with an NMOS input pair and a wide-swing NMOS cascode mirror, without
+gain boosting."""
 
-from dataclasses import dataclass
+from .parts import NMOS, PMOS, Device, Pin, find, in_group
 
 NAME = "fc_plain"
-
-
-@dataclass(frozen=True)
-class Pin:
-    name: str
-    direction: str
-    description: str
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    group: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-
-
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 
 # PINS
 PINS = (
@@ -79,14 +58,12 @@ REFERENCES = {
 
 
 def device(name):
-    for entry in DEVICES:
-        if entry.name == name:
-            return entry
-    raise KeyError(name)
+    return find(DEVICES, name)
 
 
 def group_devices(group):
-    return [entry for entry in DEVICES if entry.group == group]
+    return in_group(DEVICES, group)
+
 
 # DESIGN FILE FIELDS
 BIAS_FIELDS = ("pcascode_diode_ratio", "ncascode_diode_ratio", "diode_l")
