@@ -162,7 +162,6 @@ def test_table_edge_notes_of_the_solved_circuit(planned):
     _, _, estimates = planned
     assert estimates["tt"].notes == []
     assert sorted(set(estimates["ss_hot"].notes)) == [
-        "MB7: VSB 0.455 V read at the table edge, 0.45 V",
         "MPC2: VDS 0.000 V read at the table edge, 0.05 V"]
 
 

@@ -128,6 +128,7 @@ class Circuit:
         self.corner = benches.CORNERS[corner]
         self.estimate = Estimate(corner)
         self.spans = {}
+        self.vref_guess = None
 
     def _edge(self, kind, name, axis, value):
         """The value, or the nearest end of the device's own table axis with a note."""
@@ -285,16 +286,28 @@ class Circuit:
     def replica(self, current):
         """vref and vbnc of the MB7 and MB8 stack: MB7 is a diode on vref, and MB8, whose
         gate is vbnc, carries the same current below saturation."""
-        low, high = 0.02, 0.6
-        for _ in range(40):
-            vref = (low + high) / 2
+        def excess(vref):
             vbnc = vref + self.diode("nmos", "MB7", current, vsb=vref)
-            below = self.point("nmos", "MB8", vref, vgs=vbnc).id_per_w * self.sizes["MB8"].w
-            if below > current:
+            return self.point("nmos", "MB8", vref, vgs=vbnc).id_per_w * self.sizes["MB8"].w \
+                - current
+
+        # bisection to 10 uV, from the last solution's neighbourhood when it brackets; only the
+        # solution's table edges are the circuit's, so the probes' notes are dropped
+        notes = self.estimate.notes
+        mark = len(notes)
+        low, high = 0.02, 0.6
+        last = self.vref_guess
+        if last is not None and excess(max(low, last - 0.02)) < 0 < excess(min(high, last + 0.02)):
+            low, high = max(low, last - 0.02), min(high, last + 0.02)
+        while high - low > 1e-5:
+            vref = (low + high) / 2
+            if excess(vref) > 0:
                 high = vref
             else:
                 low = vref
         vref = (low + high) / 2
+        self.vref_guess = vref
+        del notes[mark:]
         return vref, vref + self.diode("nmos", "MB7", current, vsb=vref)
 
     def booster(self, nodes, currents, vsg3, vgs1):

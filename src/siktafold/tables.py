@@ -193,13 +193,13 @@ class Tables:
 
 def _bracket(axis, value, what):
     """Indices and weights of the two table values around `value`, or one exact value."""
-    axis = list(axis)
     if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
         raise CharError(f"{what} is outside the table ({axis[0]:g} to {axis[-1]:g})")
-    for index, known in enumerate(axis):
-        if abs(known - value) <= TOLERANCE * max(1, abs(value)):
+    # the axis rises, so only the two values around the search point can match
+    upper = int(np.searchsorted(axis, value, side="right"))
+    for index in (upper - 1, upper):
+        if 0 <= index < len(axis) and abs(axis[index] - value) <= TOLERANCE * max(1, abs(value)):
             return [(index, 1.0)]
-    upper = next(index for index, known in enumerate(axis) if known > value)
     low, high = axis[upper - 1], axis[upper]
     fraction = (value - low) / (high - low)
     return [(upper - 1, 1 - fraction), (upper, fraction)]
