@@ -155,6 +155,12 @@ all 24 from the fifth on. Cost and mean Hamming distance against generation are 
    Best cost, mean cost of the feasible candidates and mean Hamming distance of the
    committed run.
 
+Two starts of this run were stopped and their records not kept. The first held the slew
+rate at 45 V/us, and in three generations no candidate was feasible: with the fitted wiring
+the planned candidate read 43.9 V/us on the falling edge at ss. The second, at 42 V/us, was
+stopped within its first generation because the floor had taken the wrong mismatch spread.
+The committed run holds 43.5 V/us as the design file states.
+
 The best chromosome is 000000 000010 001011 000000 110101 011001 110000 000000, cost 0.200.
 It raises the sources from 17 to 20 fingers (200 uA each, 1.43 ID5), narrows the NMOS
 cascode fingers by 33 % (4.03 um) and the booster input fingers by 25 % (1.5 um), widens
@@ -204,6 +210,31 @@ mismatch and 44.6 uA of supply current over mismatch. Extraction took 3.3 deg of
 margin at ff (65.64 deg to 62.32 deg) and 3.5 V/us of falling slew rate at ss. The gain
 with the output at 0.75 V (47.75 dB to 48.51 dB) stays pending, since the PMOS cascodes are
 not boosted. The settling time is 7.1 ns to 11.8 ns against the 25 ns stretch row.
+
+Each binding row's worst figure and margin, on the schematic
+(``doc/runs/schematic_fc_ota_sim.txt``) and after extraction (``doc/runs/signoff_fc_ota.md``):
+
+=======================  ===============  =========  ======  =========  ======
+Row                      Limit            Schematic  Margin  Extracted  Margin
+=======================  ===============  =========  ======  =========  ======
+dc_gain                  at least 54 dB   57.28      3.28    57.28      3.28
+dc_gain_mismatch         at least 54 dB   56.73      2.73    56.66      2.66
+gbw                      at least 100 MHz 116.67     16.67   115.71     15.71
+gbw_mismatch             at least 100 MHz 116.21     16.21   116.18     16.18
+phase_margin             at least 60 deg  65.64      5.64    62.32      2.32
+phase_margin_mismatch    at least 60 deg  65.68      5.68    62.37      2.37
+slew_rise                at least 40 V/us 56.59      16.59   57.53      17.53
+slew_rise_mismatch       at least 40 V/us 56.39      16.39   56.36      16.36
+slew_fall                at least 40 V/us 46.13      6.13    42.63      2.63
+slew_fall_mismatch       at least 40 V/us 45.37      5.37    42.09      2.09
+supply_current           at most 600 uA   545.06     54.94   545.06     54.94
+supply_current_mismatch  at most 600 uA   554.29     45.71   555.42     44.58
+offset_sigma             at most 3 mV     0.90       2.10    1.26       1.74
+=======================  ===============  =========  ======  =========  ======
+
+The offset sigma is the one binding row that the genetic algorithm does not hold as a
+constraint, because it needs 40 mismatch samples a candidate. The plan's estimate
+(0.96 mV to 0.99 mV) and the sign-off run hold it instead.
 
 Wiring capacitance estimate
 ---------------------------
