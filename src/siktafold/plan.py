@@ -330,7 +330,7 @@ class Circuit:
             vgs_inner = self.point("nmos", "MGC1", nodes["gate"] - nodes["booster_sense"],
                                    nodes["booster_sense"], id_a=branch).vgs
             nodes["booster_sense"] = nodes["vbnc"] - vgs_inner
-            nodes["booster_diode"] = vdd - self.diode("pmos", "MGK1", branch)
+        nodes["booster_diode"] = vdd - self.diode("pmos", "MGK1", branch)
         currents.update(booster_tail=tail, booster_sink=sink, booster_branch=branch)
 
     def run(self):

@@ -86,7 +86,8 @@ def command_optimise(args):
     folder = root / "build" / "ga" / name
     evaluator = evaluate.Evaluator(cell, plan, settings, folder, workers=args.jobs, decks=decks,
                                    source=f"{_shown(source, root)} and a chromosome",
-                                   cache=evaluate.Cache(folder / "cache", models, ngspice))
+                                   cache=evaluate.Cache(folder / "cache", models, ngspice),
+                                   root=root)
     length = encoding.chromosome_length(cell, settings.bits)
     record = loop.optimise(evaluator, settings, record_path, identity, length,
                            resume=args.resume)

@@ -229,45 +229,35 @@ def judge(settings, figures, source_ratio=None):
         return failed(f"the error sum is {error}")
 
     # CONSTRAINTS
+    # (constraint, value, "min" or "max", what a miss says, the limit's unit in the reason)
+    bounds = (
+        ("gain_db", gain, "min", f"gain {gain:.2f} dB at {gain_corner}", ""),
+        ("booster_gain", boost, "min", f"booster gain {boost:.1f} at {boost_corner}", ""),
+        ("phase_margin_deg", margin, "min",
+         f"phase margin {margin:.2f} deg at {margin_corner}", ""),
+        ("supply_ua", supply, "max", f"supply current {supply:.1f} uA at {supply_corner}", ""),
+        # the least GBW and slew rate a candidate may trade down to for gain
+        ("gbw_mhz", gbw, "min", f"GBW {gbw:.1f} MHz at {gbw_corner}", ""),
+        ("slew_vus", slew, "min", f"slew rate {slew:.1f} V/us at {slew_corner}", ""),
+        # every source at 1.2 ID5 or more by its finger count (O1); the drain voltages add
+        # 5 % to 10 % in the circuit, which this leaves as margin
+        ("source_ratio", source_ratio, "min",
+         f"source current {source_ratio:.3f} ID5 by finger count", " ID5"),
+        # a slow booster's doublet shows in the follower's settling tail, not in the phase
+        # margin
+        ("settle_ns", settle, "max", f"settling time {settle:.2f} ns at {settle_corner}", ""),
+    )
     misses = []
     reasons = []
-    limit = settings.constraints["gain_db"]
-    if not gain >= limit:
-        misses.append((limit - gain) / limit)
-        reasons.append(f"gain {gain:.2f} dB at {gain_corner} is below {limit:g}")
-    limit = settings.constraints["booster_gain"]
-    if not boost >= limit:
-        misses.append((limit - boost) / limit)
-        reasons.append(f"booster gain {boost:.1f} at {boost_corner} is below {limit:g}")
-    limit = settings.constraints["phase_margin_deg"]
-    if not margin >= limit:
-        misses.append((limit - margin) / limit)
-        reasons.append(f"phase margin {margin:.2f} deg at {margin_corner} is below {limit:g}")
-    limit = settings.constraints["supply_ua"]
-    if not supply <= limit:
-        misses.append((supply - limit) / limit)
-        reasons.append(f"supply current {supply:.1f} uA at {supply_corner} is above {limit:g}")
-    # the least GBW and slew rate a candidate may trade down to for gain
-    limit = settings.constraints["gbw_mhz"]
-    if not gbw >= limit:
-        misses.append((limit - gbw) / limit)
-        reasons.append(f"GBW {gbw:.1f} MHz at {gbw_corner} is below {limit:g}")
-    limit = settings.constraints["slew_vus"]
-    if not slew >= limit:
-        misses.append((limit - slew) / limit)
-        reasons.append(f"slew rate {slew:.1f} V/us at {slew_corner} is below {limit:g}")
-    # every source at 1.2 ID5 or more by its finger count (O1); the drain voltages add
-    # 5 % to 10 % in the circuit, which this leaves as margin
-    limit = settings.constraints["source_ratio"]
-    if not source_ratio >= limit:
-        misses.append((limit - source_ratio) / limit)
-        reasons.append(f"source current {source_ratio:.3f} ID5 by finger count is below "
-                       f"{limit:g} ID5")
-    # a slow booster's doublet shows in the follower's settling tail, not in the phase margin
-    limit = settings.constraints["settle_ns"]
-    if not settle <= limit:
-        misses.append((settle - limit) / limit)
-        reasons.append(f"settling time {settle:.2f} ns at {settle_corner} is above {limit:g}")
+    for name, value, sense, text, unit in bounds:
+        limit = settings.constraints[name]
+        # written so that a NaN misses
+        if sense == "min" and not value >= limit:
+            misses.append((limit - value) / limit)
+            reasons.append(f"{text} is below {limit:g}{unit}")
+        elif sense == "max" and not value <= limit:
+            misses.append((value - limit) / limit)
+            reasons.append(f"{text} is above {limit:g}{unit}")
     if misses:
         return Judgement(PENALTY + sum(misses), "infeasible", "; ".join(reasons), error, worst)
     return Judgement(min(error, FEASIBLE_CEILING), "feasible", "", error, worst)

@@ -144,7 +144,7 @@ class Evaluator:
     """Judges candidates with ngspice at the judging corners, one worker to a run folder."""
 
     def __init__(self, topology, plan, settings, folder, workers=None, decks=None, seed=None,
-                 source="the plan", cache=None):
+                 source="the plan", cache=None, root=benches.ROOT):
         self.topology = topology
         self.plan = plan
         self.settings = settings
@@ -158,7 +158,7 @@ class Evaluator:
         self.lock = threading.Lock()
         self.fit = None
         if settings.parasitics:
-            self.fit = parasitics.load(benches.ROOT / settings.parasitics, topology)
+            self.fit = parasitics.load(Path(root) / settings.parasitics, topology)
 
     def netlist_text(self, chromosome):
         table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)

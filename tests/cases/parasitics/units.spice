@@ -1,4 +1,4 @@
-* Scale suffixes and continuation lines, written by hand
+* Scale suffixes and continuation lines, a case for the parser's tests
 * Hand sums: a = 1.5 + 0.25 + 1 + 2 = 4.75 fF, b = 0.25 + 2 = 2.25 fF, c = 2 + 3 = 5 fF,
 * vss = 1.5 + 2 + 1 + 3 = 7.5 fF. C7 has both ends on c and adds nothing.
 .subckt units a b c vss
