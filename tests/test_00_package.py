@@ -5,7 +5,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BELOW_THE_COMMAND_LINE = ("siktafold.characterise", "siktafold.plan", "siktafold.headroom",
-                          "siktafold.ga.commands", "siktafold.ga.evaluate", "siktafold.tables")
+                          "siktafold.ga.commands", "siktafold.ga.evaluate", "siktafold.tables",
+                          "siktafold.currents", "siktafold.layout.density")
 
 
 def test_no_module_below_the_command_line_imports_it():
