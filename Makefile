@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout fingers antenna parasitics parasitic-fit parasitic-check characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: size netlist layout fingers antenna parasitics parasitic-fit parasitic-check currents characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -23,6 +23,10 @@ fingers: layout
 # signoff run does not judge antenna rules, so the kit's own deck runs here
 antenna: layout
 	$(SIKTAFOLD) antenna $(CELL)
+
+# Each device's largest drain current over the five corners at 125 C, for the layout's wires
+currents:
+	$(SIKTAFOLD) currents $(CELL)
 
 characterise:
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)

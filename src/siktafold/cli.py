@@ -172,6 +172,29 @@ def command_parasitic_check(args):
     return 0
 
 
+def command_currents(args):
+    from . import currents
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.netlist) if args.netlist else root / "cells" / f"{args.cell}.spice"
+    shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
+    readings = currents.run(source, root / "build" / args.cell / "currents", cell,
+                            workers=args.jobs)
+    currents.check_supply(readings, cell)
+    text = currents.render(args.cell, readings, source, cell, shown)
+    target = root / "designs" / args.cell / "currents.toml"
+    write(target, text)
+    worst = currents.largest(readings)
+    for device in cell.DEVICES:
+        current, corner = worst[device.name]
+        print(f"{device.name:6s} {current:10.3f} uA  {corner}")
+    for reading in readings:
+        print(f"{reading.corner}: supply {reading.idd_ua:.3f} uA, vdd side "
+              f"{currents.vdd_side(reading, cell):.3f} uA")
+    print(f"wrote {target.relative_to(root)}")
+
+
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
@@ -283,6 +306,14 @@ def parser():
     step.add_argument("--out", help="a table folder other than build/char")
     step.add_argument("--plots", help="write the figures into this folder")
     step.set_defaults(run=command_characterise)
+
+    step = commands.add_parser("currents",
+                               help="each device's largest drain current over the corners at "
+                                    "125 C, into designs/CELL/currents.toml")
+    step.add_argument("cell")
+    step.add_argument("--netlist", help="a schematic other than cells/CELL.spice")
+    step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    step.set_defaults(run=command_currents)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")

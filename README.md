@@ -63,6 +63,7 @@ costs about 0.4 dB and 1 deg there.
 | `designs/characterisation.toml` | the characterisation sweep |
 | `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
+| `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
 | `designs/fc_plain/` | design file and sizes of the folded cascode without boosters |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
@@ -81,6 +82,7 @@ costs about 0.4 dB and 1 deg there.
 | `siktafold decode fc_ota --run NAME` or `--plan` | `build/fc_ota/sizes.toml`, the best of a finished run, or the plan unchanged |
 | `siktafold parasitics fc_ota` | `designs/fc_ota/parasitics.toml`, each net's extracted capacitance fitted against device width over layouts of fixed chromosomes around the plan (`make parasitic-fit`) |
 | `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
+| `siktafold currents fc_ota` | `designs/fc_ota/currents.toml`, from the op bench on `cells/fc_ota.spice` at every process corner at 125 C (`make currents`); fails when the devices fed from vdd and the reference differ from the bench's supply current by more than 2 % at a corner |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
