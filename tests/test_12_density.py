@@ -121,9 +121,15 @@ def test_supply_within_two_percent_passes(idd_ua):
     currents.check_supply([supply_reading(idd_ua)])
 
 
-@pytest.mark.parametrize("idd_ua", [100.0 / 1.0201, 100.0 / 0.9799, math.nan])
+@pytest.mark.parametrize("idd_ua", [100.0 / 1.0201, 100.0 / 0.9799])
 def test_supply_past_two_percent_fails(idd_ua):
     with pytest.raises(BenchError, match="vdd side"):
+        currents.check_supply([supply_reading(idd_ua)])
+
+
+@pytest.mark.parametrize("idd_ua", [0.0, -100.0, math.nan])
+def test_supply_of_no_current_fails(idd_ua):
+    with pytest.raises(BenchError, match="supply current"):
         currents.check_supply([supply_reading(idd_ua)])
 
 

@@ -104,6 +104,9 @@ def supply_error(reading, topology=fc_ota):
 
 def check_supply(readings, topology=fc_ota, tolerance=SUPPLY_TOLERANCE):
     for reading in readings:
+        if not reading.idd_ua > 0:
+            raise BenchError(f"{reading.corner}: the op bench's supply current is "
+                             f"{reading.idd_ua} uA")
         error = supply_error(reading, topology)
         if not abs(error) <= tolerance:
             raise BenchError(f"{reading.corner}: the vdd side of the cell draws "
