@@ -119,55 +119,6 @@ def test_refuses_bad_requests():
         draw.guard_ring(layout, "psub")
 
 
-# SPREAD ROWS
-SPREAD_ROUTES = {"a": "left", "b": "left", "c": "right", "ga": "left", "gb": "left",
-                 "gc": "right", "s": "both"}
-
-
-def spread_segments():
-    return [
-        draw.Segment("MA", "nmos", 1.0, 0.13, 2, ("s", "a", "s"), "ga", "top"),
-        draw.Segment("MB", "nmos", 1.0, 0.13, 1, ("s", "b"), "gb", "bottom"),
-        draw.Segment("MC", "nmos", 1.0, 0.13, 2, ("s", "c", "s"), "gc", "top"),
-    ]
-
-
-def test_spread_row_reaches_its_width():
-    layout = draw.new_layout()
-    packed = draw.plan_row(layout, "packed", spread_segments(), SPREAD_ROUTES)
-    spread = draw.plan_row(layout, "spread", spread_segments(), SPREAD_ROUTES,
-                           packed.width + 10.0, (1, 2))
-    assert spread.width == pytest.approx(packed.width + 10.0, abs=1e-6)
-    shifts = [after - before for before, after in zip(packed.offsets, spread.offsets)]
-    assert shifts == pytest.approx([0.0, 5.0, 10.0], abs=1e-6)
-
-
-def test_spread_row_at_its_packed_width_and_just_below():
-    layout = draw.new_layout()
-    packed = draw.plan_row(layout, "packed", spread_segments(), SPREAD_ROUTES)
-    exact = draw.plan_row(layout, "exact", spread_segments(), SPREAD_ROUTES, packed.width, (1,))
-    assert exact.offsets == packed.offsets
-    with pytest.raises(draw.LayoutError, match="do not fit"):
-        draw.plan_row(layout, "short", spread_segments(), SPREAD_ROUTES, packed.width - 0.005,
-                      (1,))
-
-
-def test_spread_row_refuses_gaps_outside_the_row():
-    layout = draw.new_layout()
-    for gaps in ((), (0,), (3,), (1, 3)):
-        with pytest.raises(draw.LayoutError, match="gaps"):
-            draw.plan_row(layout, "bad", spread_segments(), SPREAD_ROUTES, 30.0, gaps)
-
-
-def test_spread_rows_of_other_widths_are_other_cells():
-    layout = draw.new_layout()
-    packed = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES)
-    narrow = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES, 20.0, (1,))
-    wide = draw.plan_row(layout, "row", spread_segments(), SPREAD_ROUTES, 30.0, (1,))
-    names = {draw.row_cell_name(plan) for plan in (packed, narrow, wide)}
-    assert len(names) == 3
-
-
 # KIT LOADING
 def test_kit_loads_while_another_build_holds_its_temporary_files(tmp_path):
     modules = rules.kit_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/ihp"

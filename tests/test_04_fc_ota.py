@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from siktafold import sizes
+from siktafold import currents, sizes
 from siktafold.errors import LayoutError
 from siktafold.layout import fc_ota as drawing
 from siktafold.layout import readback
@@ -22,13 +22,14 @@ SIZES = {
     "other": CASES / "sizes_other.toml",
 }
 PIN_METALS = ("Metal1", "Metal2", "Metal3")
+CURRENTS = ROOT / "designs" / "fc_ota" / "currents.toml"
 
 
 @pytest.fixture(scope="module", params=sorted(SIZES))
 def built(request, tmp_path_factory):
     table = sizes.load(SIZES[request.param], topology)
     path = tmp_path_factory.mktemp(request.param) / "fc_ota.gds"
-    drawing.write_gds(table, path)
+    drawing.write_gds(table, currents.load(CURRENTS, topology), path)
     layout = db.Layout()
     layout.read(str(path))
     return table, layout, path
@@ -182,15 +183,13 @@ def test_garbled_sizes_fail_and_write_nothing(tmp_path):
 
 def test_mirror_refuses_partners_of_other_sizes():
     table = sizes.load(SIZES["committed"], topology)
-    plan = drawing.Floorplan(table)
-    left = [drawing.whole(table, "MGS1")]
-    assert drawing.mirrored(plan, left)[0].device == "MGS2"
+    left = drawing.orient(drawing.fingers_of(table, "MGS1"))
+    assert {item.device for item in drawing.mirrored(table, left)} == {"MGS2"}
     size = table["MGS2"]
     for fingers in (size.fingers + 1, size.fingers - 1):
         other = dataclasses.replace(size, fingers=fingers, w=size.finger_width * fingers)
-        plan = drawing.Floorplan(dict(table, MGS2=other))
         with pytest.raises(LayoutError, match="MGS2"):
-            drawing.mirrored(plan, left)
+            drawing.mirrored(dict(table, MGS2=other), left)
 
 
 def test_partners_pair_the_two_halves():
@@ -272,6 +271,9 @@ def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, caps
     (tmp_path / "designs" / "fc_ota").mkdir(parents=True)
     committed = SIZES["committed"].read_text()
     (tmp_path / "designs" / "fc_ota" / "sizes.toml").write_text(committed)
+    (tmp_path / "designs" / "fc_ota" / "currents.toml").write_text(CURRENTS.read_text())
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "fc_ota.spice").write_text((ROOT / "cells" / "fc_ota.spice").read_text())
     monkeypatch.chdir(tmp_path)
     assert cli.main(["layout", "fc_ota"]) == 0
     assert cli.main(["fingers", "fc_ota"]) == 0

@@ -401,7 +401,7 @@ def stand_in_layout(monkeypatch, fault=None):
         if fault:
             raise fault
         Path(path).write_bytes(b"drawn for a point")
-    monkeypatch.setattr(parasitics, "layout_writer", lambda cell: draw)
+    monkeypatch.setattr(parasitics, "layout_writer", lambda root, cell: draw)
 
 
 def collect(scratch):

@@ -33,12 +33,21 @@ def command_netlist(args):
 
 
 def command_layout(args):
+    from . import currents
     from .layout import fc_ota as drawing
 
     root, cell, source, table = chosen_sizes(args)
+    # the committed branch currents must come from the committed schematic; other sizes are
+    # drawn with them too, as an estimate of their own
+    committed = None if args.sizes else root / "cells" / f"{args.cell}.spice"
+    branch = currents.load(root / "designs" / args.cell / "currents.toml", cell, committed)
     target = root / "build" / "gds" / f"{args.cell}.gds"
-    drawing.write_gds(table, target)
-    print(f"wrote {target.relative_to(root)}")
+    plan = drawing.write_gds(table, branch, target)
+    record = root / "build" / args.cell / "wires.txt"
+    write(record, f"# made by 'siktafold layout {args.cell}' from "
+                  f"{source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source}"
+                  f" and designs/{args.cell}/currents.toml\n" + drawing.wire_table(plan))
+    print(f"wrote {target.relative_to(root)} and {record.relative_to(root)}")
 
 
 def command_plan(args):
@@ -118,7 +127,7 @@ def command_parasitics(args):
 
     root = project_root()
     cell = topology(args.cell)
-    parasitics.layout_writer(args.cell)
+    parasitics.layout_writer(root, args.cell)
     if not (root / "signoff" / f"{args.cell}.toml").is_file():
         raise SiktaError(f"signoff/{args.cell}.toml: no signoff configuration to extract with")
     source = Path(args.plan_file) if args.plan_file else plan_file.path(root, args.cell)
@@ -146,7 +155,7 @@ def command_parasitic_check(args):
     cell = topology(args.cell)
     if args.corner not in CORNERS:
         raise SiktaError(f"--corner {args.corner}: not one of {', '.join(CORNERS)}")
-    parasitics.layout_writer(args.cell)
+    parasitics.layout_writer(root, args.cell)
     if not (root / "signoff" / f"{args.cell}.toml").is_file():
         raise SiktaError(f"signoff/{args.cell}.toml: no signoff configuration to simulate with")
     source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)

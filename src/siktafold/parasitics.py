@@ -433,12 +433,19 @@ def simulate(root, cell, bench, corner, folder, schematic=False):
 
 
 # LAYOUTS
-def layout_writer(cell):
+def layout_writer(root, cell):
+    """The layout generator, holding the committed design's branch currents, which size the
+    wires of every layout drawn here."""
+    from . import currents
     from .layout import fc_ota as drawing
 
     if drawing.topology.NAME != cell:
         raise ParasiticsError(f"the layout generator draws {drawing.topology.NAME}, not {cell}")
-    return drawing.write_gds
+    try:
+        branch = currents.load(Path(root) / "designs" / cell / "currents.toml", drawing.topology)
+    except SiktaError as error:
+        raise ParasiticsError(str(error)) from None
+    return lambda table, path: drawing.write_gds(table, branch, path)
 
 
 class KeptLayout:
@@ -466,7 +473,7 @@ def draw_and_extract(root, cell, topology, table, folder, source):
     folder.mkdir(parents=True, exist_ok=True)
     write(folder / "cells" / f"{cell}.spice", netlist.write_subckt(topology, table, source))
     try:
-        layout_writer(cell)(table, Path(root) / "build" / "gds" / f"{cell}.gds")
+        layout_writer(root, cell)(table, Path(root) / "build" / "gds" / f"{cell}.gds")
     except SiktaError as error:
         raise ParasiticsError(f"layout of {shown(folder, root)}: {error}") from None
     return extract(root, cell, folder)

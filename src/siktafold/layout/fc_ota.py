@@ -7,52 +7,64 @@ import klayout.db as db
 
 from ..errors import LayoutError
 from ..topologies import fc_ota as topology
+from . import density
 from . import primitives as draw
-from .rules import snap, snap_up
+from .rules import rule, snap, snap_up
 
-# NET SIDES
-# Each half of the amplifier and its booster leave their rows on their own side, so the two
-# halves are routed as mirror images. A net and its partner share a column number, and the
-# booster's output and sensed node take the columns nearest the rings.
-LEFT = ("g1", "low1", "gs1", "gr1", "gd1", "gt1", "fold1", "mir", "inp", "tail", "vbp", "ibias")
-RIGHT = ("g2", "low2", "gs2", "gr2", "gd2", "gt2", "fold2", "out", "inn", "vbpc", "vbnc", "vref")
 SUPPLIES = ("vdd", "vss")
 INTERNAL = ("tail", "fold1", "fold2", "mir", "low1", "low2", "vbp", "vbpc", "vbnc", "vref",
             "g1", "g2", "gs1", "gs2", "gr1", "gr2", "gd1", "gd2", "gt1", "gt2")
 
-ROW_MARGIN_X = 0.6          # outer active to tap bar
-ROW_MARGIN_Y = 0.9          # strip region to tap bar
+# COLUMNS
+# Every signal net has one Metal3 column over the rows. The folding nodes sit either side of
+# a vss column in the middle, with the next column on their other side left empty, so both
+# see the same neighbours. A vss column on that side too would add 5 fF to each (10 fF and
+# 0.15 deg of phase margin at ff for both sides together, measured on the committed sizes).
+# The partners of each pair take columns at the same distance from the middle; the other
+# nets take the free column nearest the middle of what they connect.
+SHIELDS = (0,)                              # vss columns, in column pitches from the middle
+FOLDS = {"fold1": -1, "fold2": 1}
+EMPTY = (-2, 2)
+PAIRS = (("mir", "out"), ("inp", "inn"), ("low1", "low2"), ("g1", "g2"), ("gd1", "gd2"),
+         ("gs1", "gs2"), ("gr1", "gr2"), ("gt1", "gt2"))
+SINGLES = ("tail", "vbpc", "vbp", "ibias", "vbnc", "vref")
+
+ROW_MARGIN_X = 0.6          # outer active to the ring's side bar
+RING_GAP = 0.3              # ring bar to the outline of the nearest row
+ROW_GAP = 0.6               # outline to outline between rows
+BUS_REACH = 0.3             # gate bus centre to the row's outline
 BLOCK_GAP = 1.0             # n-well edge to the ptap ring below it
-CHANNEL_GAP = 1.0           # outermost ring or well to the first column
 
 MIN_TARGET = 12.0           # narrowest row width that groups fold to
-FOLD_SLACK = 1.15           # a group folds once it is this much wider than the input pair
-SIDE_GAP = 3.0              # least room between the parts of a spread row
+FOLD_SLACK = 1.1            # a group folds once it is this much wider than the input pair
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str             # schematic name, or "dummy"
+    kind: str
+    width: float
+    length: float
+    gate: str
+    side: str
+    left: str               # net of the strip on each side of the gate
+    right: str
 
 
 @dataclass
 class Floorplan:
     sizes: dict
-    rows: dict = field(default_factory=dict)       # row name -> list of segments
+    currents: dict = field(default_factory=dict)   # device -> largest DC current in uA
+    flows: dict = field(default_factory=dict)      # row name -> net -> current in uA
+    rows: dict = field(default_factory=dict)       # row name -> segments
     plans: dict = field(default_factory=dict)      # row name -> RowPlan
     origins: dict = field(default_factory=dict)    # row name -> (x, y) of the row cell
     points: dict = field(default_factory=dict)     # net -> [y] where its column takes a via
     columns: dict = field(default_factory=dict)    # net -> x
     rings: dict = field(default_factory=dict)      # "nmos"/"pmos" -> (x0, y0, x1, y1) outer box
     blocks: dict = field(default_factory=dict)     # row name -> "nmos"/"pmos"
-    spread: dict = field(default_factory=dict)     # row name -> segments that room goes before
     well: tuple = None
     target: float = MIN_TARGET
-
-
-def route_of(net):
-    if net in LEFT:
-        return "left"
-    if net in RIGHT:
-        return "right"
-    if net in SUPPLIES:
-        return "both"
-    raise LayoutError(f"net {net!r} of {topology.NAME} has no routing side")
 
 
 def supply_of(kind):
@@ -64,152 +76,131 @@ def kind_of(name):
     return "nmos" if "nmos" in model else "pmos"
 
 
-def strips_of(name, fingers, flipped=False):
-    entry = topology.device(name)
-    nets = tuple(entry.source if k % 2 == 0 else entry.drain for k in range(fingers + 1))
-    return tuple(reversed(nets)) if flipped else nets
-
-
-def whole(sizes, name, flipped=False, side="top", fingers=None):
-    """A device, or some of its fingers, drawn as one multi-finger PCell."""
-    size = sizes[name]
-    fingers = fingers or size.fingers
-    return draw.Segment(name, kind_of(name), size.finger_width, size.l, fingers,
-                        strips_of(name, fingers, flipped), topology.device(name).gate, side)
-
-
-def unit(sizes, name, flipped, side="top"):
-    """One finger of a device as its own PCell."""
-    size = sizes[name]
-    return draw.Segment(name, kind_of(name), size.finger_width, size.l, 1,
-                        strips_of(name, 1, flipped), topology.device(name).gate, side)
+# FINGERS
+def finger(sizes, name, side="top"):
+    entry, size = topology.device(name), sizes[name]
+    return Finger(name, kind_of(name), size.finger_width, size.l, entry.gate, side,
+                  entry.source, entry.drain)
 
 
 def dummy(sizes, name, side="top"):
-    size = sizes[name]
-    supply = supply_of(kind_of(name))
-    return draw.Segment("dummy", kind_of(name), size.finger_width, size.l, 1,
-                        (supply, supply), supply, side)
+    size, kind = sizes[name], kind_of(name)
+    supply = supply_of(kind)
+    return Finger("dummy", kind, size.finger_width, size.l, supply, side, supply, supply)
 
 
-def alternate(count):
-    """ABBA ABBA ... over 2 x count places, as True for A."""
-    return [(position % 4) in (0, 3) for position in range(2 * count)]
+def fingers_of(sizes, name, count=None, side="top"):
+    return [finger(sizes, name, side)] * (sizes[name].fingers if count is None else count)
 
 
-def units_in_order(sizes, pattern, first, second, sides=("top", "top")):
-    """Unit fingers in the given A/B pattern; the right half is flipped so the row is symmetric."""
-    segments = []
-    for position, is_first in enumerate(pattern):
-        flipped = position >= len(pattern) / 2
-        name, side = (first, sides[0]) if is_first else (second, sides[1])
-        segments.append(unit(sizes, name, flipped, side))
+def turned(item):
+    return dataclasses.replace(item, left=item.right, right=item.left)
+
+
+def joins(first, second):
+    """Whether two neighbouring fingers can share a strip in one active."""
+    return ("dummy" not in (first.device, second.device)
+            and (first.kind, first.width, first.length) ==
+            (second.kind, second.width, second.length)
+            and first.right == second.left)
+
+
+def orient(items):
+    """Turn the fingers so that as many neighbours as possible share a strip.
+
+    A finger keeps its drawn direction where turning it gains nothing."""
+    if not items:
+        return []
+    options = [(item, turned(item)) for item in items]
+    best = [(0, 0), (0, -1)]                  # shared strips so far, less the turns
+    back = []
+    for position in range(1, len(items)):
+        step, links = [], []
+        for choice, current in enumerate(options[position]):
+            scores = []
+            for before, previous in enumerate(options[position - 1]):
+                shared, turns = best[before]
+                scores.append((shared + joins(previous, current), turns - choice, before))
+            top = max(scores)
+            step.append(top[:2])
+            links.append(top[2])
+        best = step
+        back.append(links)
+    choice = max(range(2), key=lambda number: best[number])
+    chosen = [choice]
+    for links in reversed(back):
+        choice = links[choice]
+        chosen.append(choice)
+    return [options[position][choice] for position, choice in enumerate(reversed(chosen))]
+
+
+def merge(items):
+    """Fingers in order as segments, one for each run of fingers in one active."""
+    segments, run = [], []
+    for item in items:
+        if run and not joins(run[-1], item):
+            segments.append(segment_of(run))
+            run = []
+        run.append(item)
+    if run:
+        segments.append(segment_of(run))
     return segments
 
 
-# PLACEMENT
-def estimate_width(segments):
-    """Row width from the kit's finger pitch, before any PCell is drawn."""
-    actives = sum(segment.fingers * (segment.length + 0.38) + 0.3 for segment in segments)
-    return actives + draw.SEGMENT_GAP * (len(segments) - 1)
+def segment_of(run):
+    def single(values):
+        return values[0] if len(set(values)) == 1 else tuple(values)
+
+    first = run[0]
+    return draw.Segment(single([item.device for item in run]), first.kind, first.width,
+                        first.length, len(run), (first.left, *(item.right for item in run)),
+                        single([item.gate for item in run]), single([item.side for item in run]))
 
 
-def parts_for(plan, segments):
-    """How many rows a group folds into to stay near the width of the input pair."""
-    return max(1, math.ceil(estimate_width(segments) / (plan.target * FOLD_SLACK)))
+def centroid_pattern(count):
+    """Places of two devices of count fingers each, as True for the first: ABBA ABBA ... and
+    its mirror image, so both centroids fall on the middle. An odd count puts one finger of
+    each in the middle, off the centre by half a finger."""
+    half = count // 2
+    first = [(position % 4) in (0, 3) for position in range(2 * half)]
+    return first + ([True, False] if count % 2 else []) + first[::-1]
+
+
+def interleave(sizes, first, second, count, sides=("top", "top"), swap=False):
+    pattern = centroid_pattern(count)
+    return [finger(sizes, first if is_first != swap else second,
+                   sides[0] if is_first != swap else sides[1]) for is_first in pattern]
+
+
+def quad(sizes, first, second, counts, row, sides=("top", "top")):
+    """One row of a cross-coupled pair: the first device's block, then the second's, and the
+    other way round on odd rows, so that two rows put both centroids on the middle while each
+    device's drains stay on one side of each row."""
+    blocks = [[finger(sizes, first, sides[0])] * counts[0],
+              [finger(sizes, second, sides[1])] * counts[1]]
+    return blocks[0] + blocks[1] if row % 2 == 0 else blocks[1] + blocks[0]
+
+
+def halves(count):
+    """Fingers of each device in the even row and in the odd row."""
+    return (count + 1) // 2, count // 2
 
 
 def split(count, parts):
     return [count // parts + (1 if part < count % parts else 0) for part in range(parts)]
 
 
-def place_input_pair(plan):
-    """Two rows of unit fingers in a common centroid, a dummy at each end of each row.
-
-        upper row:  D  A B B A  A B B A ...  D
-        lower row:  D  B A A B  B A A B ...  D
-
-    A is MIN1 (gate inp, contacted above), B is MIN2 (gate inn, contacted below). The lower row
-    is the upper row with A and B exchanged, so every column holds one finger of each and both
-    centroids fall on the centre of the pair."""
-    sizes = plan.sizes
-    fingers = sizes["MIN1"].fingers
-    upper = [(position % 4) in (0, 3) for position in range(fingers)]
-    lower = [not is_first for is_first in upper]
-    for row, pattern in (("pair_lower", lower), ("pair_upper", upper)):
-        segments = units_in_order(sizes, pattern, "MIN1", "MIN2", ("top", "bottom"))
-        plan.rows[row] = [dummy(sizes, "MIN1"), *segments, dummy(sizes, "MIN1")]
-    plan.target = max(MIN_TARGET, estimate_width(plan.rows["pair_upper"]))
+def estimate_width(items):
+    """Row width from the kit's finger pitch, before any PCell is drawn."""
+    if not items:
+        return 0.0
+    segments = merge(orient(items))
+    actives = sum(segment.fingers * (segment.length + 0.38) + 0.3 for segment in segments)
+    return actives + draw.SEGMENT_GAP * (len(segments) - 1)
 
 
-def place_pair_rows(plan, group, first, second, extras=()):
-    """A matched pair of multi-finger devices side by side, folded over several rows."""
-    sizes = plan.sizes
-    whole_row = [whole(sizes, first), *extras, whole(sizes, second, flipped=True)]
-    parts = parts_for(plan, whole_row)
-    for part, count in enumerate(split(sizes[first].fingers, parts)):
-        if count == 0:
-            continue
-        plan.rows[f"{group}_{part}"] = [whole(sizes, first, fingers=count),
-                                        whole(sizes, second, flipped=True, fingers=count)]
-
-
-def place_interdigitated(plan, group, first, second):
-    """A matched pair as unit fingers, ABBA ABBA ..., with a dummy at each end of each row."""
-    sizes = plan.sizes
-    every = units_in_order(sizes, alternate(sizes[first].fingers), first, second)
-    parts = parts_for(plan, every)
-    for part, count in enumerate(split(sizes[first].fingers, parts)):
-        if count == 0:
-            continue
-        segments = units_in_order(sizes, alternate(count), first, second)
-        plan.rows[f"{group}_{part}"] = [dummy(sizes, first), *segments, dummy(sizes, first)]
-
-
-def place_tail(plan):
-    sizes = plan.sizes
-    parts = parts_for(plan, [whole(sizes, name)
-                             for name in ("MB2", "MB1", "MTAIL", "MB4", "MB7", "MB8")])
-    for part, count in enumerate(split(sizes["MTAIL"].fingers, parts)):
-        if count:
-            plan.rows[f"tail_{part}"] = [whole(sizes, "MTAIL", fingers=count)]
-
-
-def place_sources(plan):
-    place_pair_rows(plan, "source", "MSRC1", "MSRC2",
-                    [whole(plan.sizes, "MB3"), whole(plan.sizes, "MB6")])
-
-
-def place_cascodes(plan):
-    place_pair_rows(plan, "pcascode", "MPC1", "MPC2", [whole(plan.sizes, "MB5")])
-
-
-def place_mirror(plan):
-    place_interdigitated(plan, "mirror", "MNM1", "MNM2")
-
-
-def place_bias(plan):
-    """Each reference sits beside the devices that copy its current, in the middle of their row.
-
-    MB3 and MB6 go to the first and last source row, MB5 to the first pcascode row, and the
-    NMOS references and their copies around the first part of the tail, where MB8 follows MB7."""
-    sizes = plan.sizes
-    sources = [name for name in plan.rows if name.startswith("source_")]
-    if len(sources) == 1:
-        beside = {sources[0]: ["MB3", "MB6"]}
-    else:
-        beside = {sources[0]: ["MB3"], sources[-1]: ["MB6"]}
-    for name, devices in beside.items():
-        row = plan.rows[name]
-        middle = len(row) // 2
-        plan.rows[name] = [*row[:middle], *(whole(sizes, device) for device in devices),
-                           *row[middle:]]
-    row = plan.rows["pcascode_0"]
-    plan.rows["pcascode_0"] = [row[0], whole(sizes, "MB5"), *row[1:]]
-    row = plan.rows["tail_0"]
-    plan.rows["tail_0"] = [whole(sizes, "MB2"), whole(sizes, "MB1"), *row,
-                           whole(sizes, "MB4"), whole(sizes, "MB7", side="bottom"),
-                           whole(sizes, "MB8", side="bottom")]
+def parts_for(plan, items):
+    return max(1, math.ceil(estimate_width(items) / (plan.target * FOLD_SLACK)))
 
 
 # BOOSTERS
@@ -228,194 +219,389 @@ def partners():
     return devices, nets
 
 
-def mirrored(plan, segments):
-    """The partners of the segments in reverse order, each flipped."""
+def mirrored(sizes, items):
+    """The partners of oriented fingers in reverse order, each turned."""
     devices, nets = partners()
     result = []
-    for segment in reversed(segments):
-        partner = devices[segment.device]
-        if plan.sizes[partner] != plan.sizes[segment.device]:
-            raise LayoutError(f"{partner} is drawn as the mirror image of {segment.device}, "
+    for item in reversed(items):
+        if item.device == "dummy":
+            result.append(turned(item))
+            continue
+        partner = devices[item.device]
+        if sizes[partner] != sizes[item.device]:
+            raise LayoutError(f"{partner} is drawn as the mirror image of {item.device}, "
                               f"but their sizes differ")
-        strips = tuple(nets[net] for net in reversed(segment.strips))
-        result.append(dataclasses.replace(segment, device=partner, strips=strips,
-                                          gate=nets[segment.gate]))
+        result.append(dataclasses.replace(item, device=partner, gate=nets[item.gate],
+                                          left=nets[item.right], right=nets[item.left]))
     return result
 
 
-def spread_parts(plan, segments):
-    """How many spread rows a group folds into when each row holds it twice."""
-    width = 2 * estimate_width(segments) + SIDE_GAP
-    return max(1, math.ceil(width / (plan.target * FOLD_SLACK)))
+def roles(index):
+    return topology.BOOSTERS[f"MNC{index}"][2]
 
 
-def add_spread(plan, name, left, middle=()):
-    """A row of the left part, the middle and the left part's mirror image, to be spread to the
-    width of its ring so that both parts reach their columns."""
-    plan.rows[name] = [*left, *middle, *mirrored(plan, left)]
-    plan.spread[name] = (len(left), len(left) + len(middle)) if middle else (len(left),)
+def add_row(plan, name, left, middle):
+    """A row of booster 1's fingers, the middle and booster 2's as their mirror image.
+
+    Each part is merged on its own, so the two ends stay mirror images whatever the middle
+    shares."""
+    left = orient(left)
+    plan.rows[name] = [*merge(left), *merge(orient(middle)),
+                       *merge(mirrored(plan.sizes, left))]
 
 
-def shares(sizes, devices, parts):
-    """The segments of each part when every device, given as (name, flipped, side), splits its
-    fingers over the parts."""
-    counts = [split(sizes[name].fingers, parts) for name, _, _ in devices]
-    return [[whole(sizes, name, flipped, side, fingers=count[part])
-             for (name, flipped, side), count in zip(devices, counts) if count[part]]
-            for part in range(parts)]
+# PLACEMENT
+def place_input_pair(plan):
+    """Two rows of one active each, MIN1 and MIN2 cross-coupled between end dummies:
 
+        D  A A A ... A  B B B ... B  D
+        D  B B B ... B  A A A ... A  D
 
-def place_boosters(plan):
-    """Booster 1 beside MNC1 against the left columns, booster 2 as its mirror image.
-
-    MNC1 and the booster's NMOS cascodes share the top rows of the NMOS ring, the booster pair
-    takes the bottom rows of the PMOS ring just above them, and the sinks, loads and tail go to
-    the ends of the mirror, pcascode and source rows. MNC1 and MNC2 are not interleaved.
-    Each booster holds its cascode's source at vref whatever the cascodes' mismatch, and split
-    halves keep g1, g2, low1 and low2 out of the middle of the array."""
+    Within a device the strips run tail, fold, tail, so each folding strip serves two fingers
+    and each folding node's track covers one half of each row only. MIN1's gates are
+    contacted above, MIN2's below."""
     sizes = plan.sizes
-    roles = topology.BOOSTERS["MNC1"][2]
+    even, odd = halves(sizes["MIN1"].fingers)
+    for row, counts in enumerate(((even, odd), (odd, even))):
+        items = quad(sizes, "MIN1", "MIN2", counts, row, ("top", "bottom"))
+        plan.rows[f"pair_{row}"] = merge([dummy(sizes, "MIN1"), *orient(items),
+                                          dummy(sizes, "MIN1")])
+    plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()))
 
-    # cascodes
-    cascodes = [("MNC1", False, "top"), (roles["cascode"], True, "bottom"),
-                (roles["cascode_reference"], True, "bottom")]
-    parts = spread_parts(plan, [whole(sizes, name) for name, _, _ in cascodes])
-    for part, left in enumerate(shares(sizes, cascodes, parts)):
-        if left:
-            add_spread(plan, f"ncascode_{part}", left)
 
-    # booster pair
-    sense, reference = roles["sense"], roles["reference"]
-    count = sizes[sense].fingers
-    parts = spread_parts(plan, units_in_order(sizes, alternate(count), sense, reference))
-    for part, share in enumerate(split(count, parts)):
-        if share:
-            left = units_in_order(sizes, alternate(share), sense, reference, ("top", "bottom"))
-            add_spread(plan, f"booster_pair_{part}", left)
+def draw_width(segments):
+    return sum(segment.fingers * (segment.length + 0.38) + 0.3 for segment in segments) + \
+        draw.SEGMENT_GAP * (len(segments) - 1)
 
-    # sinks, loads and tail over the rows they share a gate side with
-    beside = {
-        "mirror": [(roles["sink"], True, "bottom"), (roles["sink_reference"], False, "bottom")],
-        "pcascode": [(roles["load"], True, "bottom"), (roles["diode"], False, "bottom")],
-        "source": [(roles["tail"], True, "top")],
-    }
-    for group, devices in beside.items():
-        rows = sorted(name for name in plan.rows if name.rsplit("_", 1)[0] == group)
-        for name, left in zip(rows, shares(sizes, devices, len(rows))):
-            if left:
-                add_spread(plan, name, left, plan.rows[name])
+
+def place_tail(plan):
+    """MTAIL between the NMOS references and the replica, the booster sinks at the ends."""
+    sizes = plan.sizes
+    sinks = [dummy(sizes, "MTAIL"),
+             *interleave(sizes, roles(1)["sink"], roles(1)["sink_reference"],
+                         sizes[roles(1)["sink"]].fingers)]
+    references = [*fingers_of(sizes, "MB2"), *fingers_of(sizes, "MB1")]
+    after = [*fingers_of(sizes, "MB4"), *fingers_of(sizes, "MB7", side="bottom"),
+             *fingers_of(sizes, "MB8", side="bottom")]
+    tail = fingers_of(sizes, "MTAIL")
+    everything = [*sinks, *references, *tail, *after, *sinks]
+    parts = parts_for(plan, everything)
+    for part, count in enumerate(split(sizes["MTAIL"].fingers, parts)):
+        share = fingers_of(sizes, "MTAIL", count)
+        if part == 0:
+            add_row(plan, "tail_0", sinks, [*references, *share, *after])
+        elif count:
+            plan.rows[f"tail_{part}"] = merge([dummy(sizes, "MTAIL"), *orient(share),
+                                               dummy(sizes, "MTAIL")])
+
+
+def place_mirror(plan):
+    """The mirror as a common centroid in the middle, each NMOS cascode beside it on its own
+    side and the booster cascodes beyond."""
+    sizes = plan.sizes
+    cascodes = [*interleave(sizes, roles(1)["cascode"], roles(1)["cascode_reference"],
+                            sizes[roles(1)["cascode"]].fingers, ("bottom", "bottom")),
+                *fingers_of(sizes, "MNC1")]
+    mirror = [dummy(sizes, "MNM1"),
+              *interleave(sizes, "MNM1", "MNM2", sizes["MNM1"].fingers),
+              dummy(sizes, "MNM1")]
+    add_row(plan, "mirror", cascodes, mirror)
+
+
+def place_sources(plan):
+    """MSRC1 and MSRC2 cross-coupled over two rows like the input pair, MB3 and MB6 at the
+    ends of the first row and the booster tails beyond them."""
+    sizes = plan.sizes
+    tails = [dummy(sizes, "MSRC1"), *fingers_of(sizes, roles(1)["tail"])]
+    even, odd = halves(sizes["MSRC1"].fingers)
+    for row, counts in enumerate(((even, odd), (odd, even))):
+        items = quad(sizes, "MSRC1", "MSRC2", counts, row)
+        if row == 0:
+            add_row(plan, "source_0", tails, [*fingers_of(sizes, "MB3"), *items,
+                                               *fingers_of(sizes, "MB6")])
+        else:
+            plan.rows["source_1"] = merge([dummy(sizes, "MSRC1"), *orient(items),
+                                           dummy(sizes, "MSRC1")])
+
+
+def place_cascodes(plan):
+    """MPC1 and MPC2 cross-coupled over two rows between dummies. The first row holds MB5 and
+    the booster loads at its ends, the second each booster's input pair as a common centroid,
+    booster 1 left of the cascodes and booster 2 as its mirror image right of them."""
+    sizes = plan.sizes
+    loads = interleave(sizes, roles(1)["load"], roles(1)["diode"], sizes[roles(1)["load"]].fingers,
+                       ("bottom", "bottom"))
+    sense, reference = roles(1)["sense"], roles(1)["reference"]
+    pair = [dummy(sizes, sense),
+            *interleave(sizes, sense, reference, sizes[sense].fingers, ("top", "bottom")),
+            dummy(sizes, sense)]
+    even, odd = halves(sizes["MPC1"].fingers)
+    for row, counts in enumerate(((even, odd), (odd, even))):
+        items = [dummy(sizes, "MPC1"), *quad(sizes, "MPC1", "MPC2", counts, row),
+                 dummy(sizes, "MPC1")]
+        if row == 0:
+            add_row(plan, "pcascode_0", loads, [*fingers_of(sizes, "MB5"), *items])
+        else:
+            add_row(plan, "pcascode_1", pair, items)
 
 
 def stacking(plan):
-    """Row names of the NMOS ring and of the PMOS ring, bottom to top."""
-    order = ("tail", "pair_lower", "pair_upper", "mirror", "ncascode", "booster_pair",
-             "pcascode", "source")
-    names = sorted(plan.rows, key=lambda name: (order.index(name.rsplit("_", 1)[0]
-                                                            if name[-1].isdigit() else name),
-                                                name))
+    """Row names of the NMOS ring and of the PMOS ring, bottom to top.
+
+    The pair sits at the top of the NMOS ring and the PMOS cascodes and sources above it in
+    the PMOS ring, so the folding nodes' columns stay short."""
+    order = ("tail", "mirror", "pair", "pcascode", "source")
+    names = sorted(plan.rows, key=lambda name: (order.index(name.split("_")[0]), name))
     nmos = [name for name in names if plan.rows[name][0].kind == "nmos"]
     pmos = [name for name in names if plan.rows[name][0].kind == "pmos"]
     return nmos, pmos
 
 
-# RINGS
-def add_guard_rings(plan, layout, top):
-    """Stack the rows in a ptap ring (NMOS) and an ntap ring in one n-well (PMOS) above it."""
-    routes = {}
-    for name, segments in plan.rows.items():
-        nets = {net for segment in segments for net in (*segment.strips, segment.gate)}
-        routes[name] = {net: route_of(net) for net in nets}
-        plan.plans[name] = draw.plan_row(layout, name, segments, routes[name])
-    spread_rows(plan, layout, routes)
+# COLUMNS
+def connections(plan):
+    """Each routed net's spans in x over every row: its strips and its gate buses."""
+    found = {}
+    for name, row in plan.plans.items():
+        x = -row.width / 2
+        for net, (x0, x1) in row.spans.items():
+            found.setdefault(net, []).append((x + x0, x + x1))
+        for bus in row.buses:
+            found.setdefault(bus.net, []).append((x + bus.x0, x + bus.x1))
+    return {net: spans for net, spans in found.items() if net not in SUPPLIES}
 
+
+def desired(spans):
+    """The x that brings the least Metal2 to a column: a median of the spans' ends."""
+    ends = sorted(end for span in spans for end in span)
+    middle = len(ends) // 2
+    return (ends[middle - 1] + ends[middle]) / 2
+
+
+def choose_columns(plan):
+    pitch = draw.COLUMN_PITCH
+    spans = connections(plan)
+    taken = set(SHIELDS) | set(FOLDS.values()) | set(EMPTY)
+    numbers = dict(FOLDS)
+
+    def nearest(wanted, accept):
+        for distance in range(0, 1000):
+            for number in (wanted - distance, wanted + distance):
+                if accept(number):
+                    return number
+        raise LayoutError("no free column for a net")
+
+    for first, second in PAIRS:
+        if first not in spans or second not in spans:
+            raise LayoutError(f"{first} or {second} connects nothing in the rows")
+        wanted = min(-3, round((desired(spans[first]) - desired(spans[second])) / 2 / pitch))
+        number = nearest(wanted, lambda k: k < 0 and k not in taken and -k not in taken)
+        numbers[first], numbers[second] = number, -number
+        taken |= {number, -number}
+    for net in SINGLES:
+        if net not in spans:
+            raise LayoutError(f"{net} connects nothing in the rows")
+        number = nearest(round(desired(spans[net]) / pitch), lambda k: k not in taken)
+        numbers[net] = number
+        taken.add(number)
+    missing = sorted(set(spans) - set(numbers))
+    if missing:
+        raise LayoutError(f"no column for {', '.join(missing)}")
+    plan.columns = {net: snap(number * pitch) for net, number in numbers.items()}
+
+
+# WIRE SIZING
+def device_at(segment, finger):
+    return segment.device if isinstance(segment.device, str) else segment.device[finger]
+
+
+def add_flows(plan):
+    """Each row's current on each net, and each strip's, from the devices' DC currents.
+
+    A finger carries its device's current over its finger count. A row's track on a net
+    carries the sum over every finger that the net touches in that row, which is the most
+    that can flow between its strips and its column or ring."""
+    missing = sorted({entry.name for entry in topology.DEVICES} - set(plan.currents))
+    if missing:
+        raise LayoutError(f"no branch current for {', '.join(missing)}")
+    for name, segments in plan.rows.items():
+        flows, strips = {}, {}
+        for number, segment in enumerate(segments):
+            for finger_number in range(segment.fingers):
+                device = device_at(segment, finger_number)
+                if device == "dummy":
+                    continue
+                share = plan.currents[device] / plan.sizes[device].fingers
+                for strip in (finger_number, finger_number + 1):
+                    net = segment.strips[strip]
+                    flows[net] = flows.get(net, 0.0) + share
+                    strips[(number, strip)] = strips.get((number, strip), 0.0) + share
+        plan.flows[name] = flows
+        plan.flows[name, "strips"] = strips
+
+
+def pad_height(cuts):
+    return cuts * rule("V1_a") + (cuts - 1) * rule("V1_b") + 2 * rule("V1_c1")
+
+
+def wiring(plan, name):
+    """Track widths and strip via cuts of a row from its currents."""
+    flows, strips = plan.flows[name], plan.flows[name, "strips"]
+    cuts = {}
+    for (number, strip), current in strips.items():
+        net = plan.rows[name][number].strips[strip]
+        cuts[net] = max(cuts.get(net, 1), density.cuts_for("Via1", current))
+    widths = {}
+    for net, current in flows.items():
+        widths[net] = max(draw.WIRE, density.width_for("Metal2", current),
+                          snap_up(pad_height(cuts.get(net, 1))))
+    return widths, cuts
+
+
+def column_currents(plan):
+    """Each signal net's column current: half the sum of its fingers' currents, which is what
+    enters the net and leaves it again."""
+    total = {}
+    for name in plan.rows:
+        for net, current in plan.flows[name].items():
+            total[net] = total.get(net, 0.0) + current / 2
+    return {net: current for net, current in total.items() if net not in SUPPLIES}
+
+
+def check_columns(plan):
+    for net, current in column_currents(plan).items():
+        needed = density.width_for("Metal3", current)
+        if needed > draw.WIRE:
+            raise LayoutError(f"the column of {net} carries {current:.1f} uA and needs "
+                              f"{needed} um of Metal3, more than its {draw.WIRE} um")
+        if density.cuts_for("Via2", current) > 1:
+            raise LayoutError(f"the column of {net} carries {current:.1f} uA, more than one "
+                              f"Via2 cut takes")
+
+
+def check_rings(plan):
+    width = draw.BAR - 2 * (rule("Cnt_c") + 0.01)
+    for kind, supply in (("nmos", "vss"), ("pmos", "vdd")):
+        current = sum(plan.flows[name].get(supply, 0.0) for name in plan.rows
+                      if plan.rows[name][0].kind == kind)
+        if density.width_for("Metal1", current) > width:
+            raise LayoutError(f"the {supply} ring's Metal1 carries {current:.1f} uA, more than "
+                              f"its {width:.2f} um take")
+
+
+def wire_table(plan):
+    """Lines of the record of every row's supply and signal currents and their wires."""
+    lines = ["# row, net, current in uA, track or column width in um, cuts of each via (Via1 "
+             "of a strip or ring tie, Via2 of a column)",
+             f"# current-density limits at {density.TEMPERATURE_C} C, used at 125 C"]
+    for name in sum(stacking(plan), []):
+        row = plan.plans[name]
+        for net in sorted(row.widths):
+            current = plan.flows[name].get(net, 0.0)
+            cuts = ring_cuts(current) if net in SUPPLIES else row.cuts.get(net, 1)
+            lines.append(f"{name:12s} {net:6s} {current:8.1f} {row.widths[net]:6.3f} {cuts}")
+    for net, current in sorted(column_currents(plan).items()):
+        lines.append(f"{'column':12s} {net:6s} {current:8.1f} {draw.WIRE:6.3f} 1")
+    return "\n".join(lines) + "\n"
+
+
+def ring_cuts(current):
+    """Via1 cuts where a supply track meets a ring bar, each end sized for the whole row."""
+    return density.cuts_for("Via1", current)
+
+
+# ROWS AND RINGS
+def plan_rows(plan, layout):
+    """Plan every row twice: once to find where its nets lie, then with their columns."""
+    for name, segments in plan.rows.items():
+        plan.plans[name] = draw.plan_row(layout, name, segments, {})
+    choose_columns(plan)
+    add_flows(plan)
+    check_columns(plan)
+    check_rings(plan)
+    for name, segments in plan.rows.items():
+        nets = {net for segment in segments for net in (*segment.strips, *segment.gates)}
+        width = plan.plans[name].width
+        routes = {net: ("both" if net in SUPPLIES else snap(plan.columns[net] + width / 2))
+                  for net in nets}
+        widths, cuts = wiring(plan, name)
+        for supply in SUPPLIES:
+            if supply in widths:
+                widths[supply] = max(widths[supply], snap_up(pad_height(
+                    math.ceil(ring_cuts(plan.flows[name].get(supply, 0.0)) / 2))))
+        plan.plans[name] = draw.plan_row(layout, name, segments, routes, widths, cuts)
+        if plan.plans[name].width != width:
+            raise LayoutError(f"row {name} changed width between its two plans")
+
+
+def add_guard_rings(plan, layout, top):
+    """The NMOS rows in one ptap ring and the PMOS rows in one ntap ring in an n-well above it."""
     y = 0.0
     for kind, names in zip(("ptap", "ntap"), stacking(plan)):
         rows = [plan.plans[name] for name in names]
         inner = max(row.width for row in rows) + 2 * ROW_MARGIN_X
-        heights = [row.height + 2 * ROW_MARGIN_Y for row in rows]
+        outlines = [row.top_bus - row.bottom_bus + 2 * BUS_REACH for row in rows]
+        height = sum(outlines) + ROW_GAP * (len(rows) - 1) + 2 * RING_GAP
         if kind == "ntap":
             y += draw.WELL_MARGIN + BLOCK_GAP
-        ring = draw.guard_ring(layout, kind, inner, heights)
+        ring = draw.guard_ring(layout, kind, inner, [height])
         x0 = snap(-inner / 2 - draw.BAR)
         draw.place(top, ring, x0, y)
-        box = (x0, y, snap(x0 + inner + 2 * draw.BAR),
-               snap(y + sum(heights) + (len(heights) + 1) * draw.BAR))
+        box = (x0, y, snap(x0 + inner + 2 * draw.BAR), snap(y + height + 2 * draw.BAR))
         if kind == "ntap":
             plan.well = (box[0] - draw.WELL_MARGIN, box[1] - draw.WELL_MARGIN,
                          box[2] + draw.WELL_MARGIN, box[3] + draw.WELL_MARGIN)
-        plan.rings["nmos" if kind == "ptap" else "pmos"] = box
-        for name, row, opening in zip(names, rows, draw.ring_openings(heights)):
-            origin = (snap(-row.width / 2), snap(y + opening + ROW_MARGIN_Y))
+        block = "nmos" if kind == "ptap" else "pmos"
+        plan.rings[block] = box
+        level = y + draw.BAR + RING_GAP
+        for name, row, outline in zip(names, rows, outlines):
+            origin = (snap(-row.width / 2), snap(level + BUS_REACH - row.bottom_bus))
             plan.origins[name] = origin
-            plan.blocks[name] = "nmos" if kind == "ptap" else "pmos"
+            plan.blocks[name] = block
             draw.place(top, draw.device_row(layout, row), *origin)
+            level += outline + ROW_GAP
         y = box[3]
 
 
-def spread_rows(plan, layout, routes):
-    """Plan each spread row again at the full width of its ring.
-
-    The PMOS rows stop short by the n-well's margin, so the n-well ends where the ptap ring does
-    and the columns stay as close as the widest row lets them."""
-    nmos, pmos = stacking(plan)
-
-    def needed(names):
-        return max(plan.plans[name].width + SIDE_GAP * len(plan.spread.get(name, ()))
-                   for name in names)
-
-    half = snap_up(max(needed(nmos) / 2, needed(pmos) / 2 + draw.WELL_MARGIN))
-    for name, gaps in plan.spread.items():
-        width = 2 * half if name in nmos else 2 * (half - draw.WELL_MARGIN)
-        plan.plans[name] = draw.plan_row(layout, name, plan.rows[name], routes[name],
-                                         snap(width), gaps)
-
-
 # ROUTING
-def choose_columns(plan):
-    edge = max(abs(x) for box in (*plan.rings.values(), plan.well) for x in (box[0], box[2]))
-    for number, net in enumerate(LEFT):
-        plan.columns[net] = snap(-(edge + CHANNEL_GAP + number * draw.COLUMN_PITCH))
-    for number, net in enumerate(RIGHT):
-        plan.columns[net] = snap(edge + CHANNEL_GAP + number * draw.COLUMN_PITCH)
-
-
-def metal2(top, x0, x1, y):
-    half = draw.WIRE / 2
-    draw.add_box(top, "Metal2.drawing", x0, y - half, x1, y + half)
+def metal2(top, x0, x1, y, width=draw.WIRE):
+    draw.add_box(top, "Metal2.drawing", x0, y - width / 2, x1, y + width / 2)
 
 
 def route_tracks(plan, layout, top):
-    """Carry each row track out to its column, or across the ring on a supply."""
-    bar_via = draw.via_stack(layout, "Metal1", "Metal2")
+    """Tie each supply track to the ring's bars and mark where each signal track meets its
+    column."""
     for name, row in plan.plans.items():
         x, y = plan.origins[name]
         ring = plan.rings[plan.blocks[name]]
         for net, track in row.tracks.items():
-            low, high = (x + value for value in row.spans[net])
             track_y = y + track
             if net in SUPPLIES:
+                cuts = ring_cuts(plan.flows[name].get(net, 0.0))
+                columns = min(cuts, 2)
+                bar_via = draw.via_stack(layout, "Metal1", "Metal2", columns,
+                                         math.ceil(cuts / columns))
                 left, right = ring[0] + draw.BAR / 2, ring[2] - draw.BAR / 2
-                metal2(top, left - 0.15, right + 0.15, track_y)
+                reach = pad_height(columns) / 2
+                metal2(top, left - reach, right + reach, track_y, row.widths[net])
                 draw.place(top, bar_via, left, track_y)
                 draw.place(top, bar_via, right, track_y)
+                if net == "vss":
+                    plan.points.setdefault("vss", []).append(track_y)
                 continue
-            column = plan.columns[net]
-            if column < low:
-                metal2(top, column - 0.15, low, track_y)
-            else:
-                metal2(top, high, column + 0.15, track_y)
             plan.points.setdefault(net, []).append(track_y)
 
 
 def route_gates(plan, layout, top):
-    """Carry each gate bus from its via out to its column on Metal2."""
+    """Take each gate bus to its column: at the bus's own via, or by a Metal2 stub."""
     for name, row in plan.plans.items():
         x, y = plan.origins[name]
         for bus in row.buses:
             if bus.via_x is None:
                 continue
-            column = plan.columns[bus.net]
-            metal2(top, x + bus.via_x, column + (0.15 if column > 0 else -0.15), y + bus.y)
+            if bus.column is not None:
+                low, high = sorted((x + bus.via_x, x + bus.column))
+                grow = max(0.15, (draw.METAL2_LENGTH - (high - low)) / 2)
+                metal2(top, low - grow, high + grow, y + bus.y)
             plan.points.setdefault(bus.net, []).append(y + bus.y)
 
 
@@ -423,11 +609,32 @@ def route_columns(plan, layout, top):
     via = draw.via_stack(layout, "Metal2", "Metal3")
     half = draw.WIRE / 2
     for net, points in plan.points.items():
+        if net in SUPPLIES:
+            continue
         x = plan.columns[net]
         draw.add_box(top, "Metal3.drawing", x - half, min(points) - 0.15, x + half,
                      max(points) + 0.15)
         for y in sorted(set(points)):
             draw.place(top, via, x, y)
+
+
+def route_shields(plan, layout, top):
+    """vss columns beside the folding nodes, over their whole length, tied to every vss track
+    that they cross."""
+    via = draw.via_stack(layout, "Metal2", "Metal3")
+    half = draw.WIRE / 2
+    reach = [y for net in FOLDS for y in plan.points[net]]
+    low, high = min(reach) - 0.15, max(reach) + 0.15
+    ties = sorted(set(plan.points.get("vss", [])))
+    if not any(low <= y <= high for y in ties):
+        raise LayoutError("no vss track crosses the folding nodes' columns")
+    for number in SHIELDS:
+        x = snap(number * draw.COLUMN_PITCH)
+        bottom = min(low, min(ties) - 0.15)
+        draw.add_box(top, "Metal3.drawing", x - half, bottom, x + half, high)
+        for y in ties:
+            if y <= high:
+                draw.place(top, via, x, y)
 
 
 def add_pins(plan, layout, top, internal_labels=True):
@@ -459,35 +666,40 @@ def check_sizes(sizes):
         raise LayoutError(f"no size for {', '.join(missing)}")
 
 
-def build(sizes):
-    """The fc_ota layout as a klayout.db Layout and its top cell."""
+def floorplan(sizes, currents):
+    plan = Floorplan(sizes, dict(currents))
+    place_input_pair(plan)
+    place_tail(plan)
+    place_mirror(plan)
+    place_sources(plan)
+    place_cascodes(plan)
+    return plan
+
+
+def build(sizes, currents):
+    """The fc_ota layout as a klayout.db Layout, its top cell and its floorplan.
+
+    currents gives each device's largest DC current in uA, which sizes the wires."""
     check_sizes(sizes)
     layout = draw.new_layout()
     top = layout.create_cell(topology.NAME)
-    plan = Floorplan(sizes)
-
-    place_input_pair(plan)
-    place_tail(plan)
-    place_sources(plan)
-    place_cascodes(plan)
-    place_mirror(plan)
-    place_bias(plan)
-    place_boosters(plan)
+    plan = floorplan(sizes, currents)
+    plan_rows(plan, layout)
     add_guard_rings(plan, layout, top)
 
-    choose_columns(plan)
     route_tracks(plan, layout, top)
     route_gates(plan, layout, top)
     route_columns(plan, layout, top)
+    route_shields(plan, layout, top)
     add_pins(plan, layout, top)
-    return layout, top
+    return layout, top, plan
 
 
-def write_gds(sizes, path):
-    layout, top = build(sizes)
+def write_gds(sizes, currents, path):
+    layout, top, plan = build(sizes, currents)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".part.gds")
     layout.write(str(temporary))
     temporary.replace(path)
-    return path
+    return plan

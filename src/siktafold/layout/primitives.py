@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..errors import LayoutError
-from .rules import GRID, layer, load_kit_cells, rule, snap, snap_up
+from .rules import layer, load_kit_cells, rule, snap, snap_up
 
 KIT_LIBRARY = "SG13_dev"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
@@ -15,6 +15,7 @@ CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
 # ROUTING DIMENSIONS
 WIRE = 0.29               # Metal2 tracks, Metal3 columns and via pads
 TRACK_PITCH = 0.52
+METAL2_LENGTH = 0.5       # shortest Metal2 piece at WIRE, for the area rule Mn.d
 COLUMN_PITCH = 0.6
 GATE_GAP = 0.25           # strip end to gate bus
 SEGMENT_GAP = 0.4         # active to active between devices of a row
@@ -193,12 +194,22 @@ class Segment:
     length: float
     fingers: int
     strips: tuple          # net of each source or drain strip, left to right
-    gate: str
-    side: str = "top"      # gate contacts above or below the active
+    gate: object           # net of every gate, or a tuple with the net of each finger
+    side: object = "top"   # gate contacts above or below the active, or a tuple by finger
+
+    def gate_of(self, finger):
+        return self.gate if isinstance(self.gate, str) else self.gate[finger]
+
+    def side_of(self, finger):
+        return self.side if isinstance(self.side, str) else self.side[finger]
+
+    @property
+    def gates(self):
+        return {self.gate_of(finger) for finger in range(self.fingers)}
 
     @property
     def tied(self):
-        return set(self.strips) == {self.gate}
+        return set(self.strips) | self.gates == {self.strips[0]}
 
 
 @dataclass
@@ -209,6 +220,7 @@ class Bus:
     x0: float
     x1: float
     via_x: float = None
+    column: float = None                           # column x that a Metal2 stub runs to
 
 
 @dataclass
@@ -216,11 +228,12 @@ class RowPlan:
     name: str
     segments: tuple
     routes: dict
-    gaps: tuple = ()                               # segments that extra room goes before
     offsets: list = field(default_factory=list)
     strips: list = field(default_factory=list)     # (segment index, x0, x1, net)
     gates: list = field(default_factory=list)      # (segment index, x0, x1, net, side)
     tracks: dict = field(default_factory=dict)     # net -> y
+    widths: dict = field(default_factory=dict)     # net -> track width
+    cuts: dict = field(default_factory=dict)       # net -> Via1 cuts of each strip via
     spans: dict = field(default_factory=dict)      # net -> (x0, x1) of its strips
     buses: list = field(default_factory=list)
     width: float = 0.0
@@ -267,18 +280,25 @@ def assign_slots(intervals):
     return result, len(slots)
 
 
-def plan_row(layout, name, segments, routes, width=None, gaps=()):
+def plan_row(layout, name, segments, routes, widths=None, cuts=None):
     """Place the segments of a row left to right and work out its tracks and gate buses.
 
-    routes maps a net to the side its track leaves the row by: left, right or both; any other
-    net stays inside the row. Given a width, the row is spread to it, with the room left over
-    shared equally before each segment whose index gaps lists."""
-    plan = RowPlan(name, tuple(segments), dict(routes), tuple(gaps))
+    routes maps a net to where its track goes: left or right out of the row, both for a supply
+    that crosses it, or the x of a column in row coordinates that the track reaches and the
+    gate bus takes a via to. Any other net stays inside the row. widths gives a track's width
+    where it is not WIRE, and cuts the number of Via1 cuts in each of a net's strip vias where
+    it is not one."""
+    plan = RowPlan(name, tuple(segments), dict(routes))
+    plan.cuts = {net: count for net, count in (cuts or {}).items() if count != 1}
     drawn = []
     for segment in segments:
         if len(segment.strips) != segment.fingers + 1:
             raise LayoutError(f"row {name}: {segment.device} has {segment.fingers} fingers "
                               f"but {len(segment.strips)} strip nets")
+        for value in (segment.gate, segment.side):
+            if not isinstance(value, str) and len(value) != segment.fingers:
+                raise LayoutError(f"row {name}: {segment.device} has {segment.fingers} fingers "
+                                  f"but {len(value)} gate nets or sides")
         cell = device_cell(layout, segment.kind, segment.width, segment.length, segment.fingers)
         active, strips, gates = device_geometry(layout, cell)
         if len(strips) != segment.fingers + 1 or len(gates) != segment.fingers:
@@ -286,48 +306,43 @@ def plan_row(layout, name, segments, routes, width=None, gaps=()):
                               f"gates for {segment.device}")
         drawn.append((active, strips, gates))
 
-    extra = 0.0
-    if width is not None:
-        if not plan.gaps or any(not 0 < gap < len(segments) for gap in plan.gaps):
-            raise LayoutError(f"row {name}: a spread row needs gaps between its segments, "
-                              f"found {plan.gaps!r}")
-        natural = sum(active[2] - active[0] for active, _, _ in drawn) + \
-            SEGMENT_GAP * (len(segments) - 1)
-        if width < natural - 1e-6:
-            raise LayoutError(f"row {name}: {natural:.3f} um of devices do not fit in {width} um")
-        # each share is rounded down to the grid, so a row may end up to 5 nm short per gap
-        extra = math.floor((width - natural) / len(plan.gaps) / GRID + 1e-6) * GRID
-
     x = 0.0
     for number, (segment, (active, strips, gates)) in enumerate(zip(segments, drawn)):
-        if number in plan.gaps:
-            x += extra
         offset = snap(x - active[0])
         plan.offsets.append(offset)
         for (x0, x1), net in zip(strips, segment.strips):
             plan.strips.append((number, offset + x0, offset + x1, net))
-        for x0, x1 in gates:
-            plan.gates.append((number, offset + x0, offset + x1, segment.gate, segment.side))
+        for finger, (x0, x1) in enumerate(gates):
+            plan.gates.append((number, offset + x0, offset + x1, segment.gate_of(finger),
+                               segment.side_of(finger)))
         x = offset + active[2] + SEGMENT_GAP
     plan.width = snap(x - SEGMENT_GAP)
 
+    # tracks
     for _, x0, x1, net in plan.strips:
         low, high = plan.spans.get(net, (x0, x1))
         plan.spans[net] = (min(low, x0), max(high, x1))
-    order = sorted(plan.spans, key=lambda net: (routes.get(net) != "both", net))
     intervals = []
-    for net in order:
+    for net in sorted(plan.spans, key=lambda net: (routes.get(net) != "both", net)):
         x0, x1 = plan.spans[net]
         route = routes.get(net)
+        if isinstance(route, (int, float)):
+            x0, x1 = min(x0, route - WIRE / 2), max(x1, route + WIRE / 2)
+            plan.spans[net] = (x0, x1)
         intervals.append((net, (-math.inf if route in ("left", "both") else x0,
                                 math.inf if route in ("right", "both") else x1)))
     slots, count = assign_slots(intervals)
+    plan.widths = {net: snap_up((widths or {}).get(net, WIRE)) for net in plan.spans}
+    pitches = [max(plan.widths[net] for net, slot in slots.items() if slot == number)
+               + TRACK_PITCH - WIRE for number in range(count)]
     tallest = max(segment.width for segment in segments)
-    plan.height = snap_up(max(tallest, count * TRACK_PITCH))
-    step = plan.height / count
+    plan.height = snap_up(max(tallest, sum(pitches)))
+    spare = (plan.height - sum(pitches)) / count
+    bottoms = [sum(pitches[:number]) + number * spare for number in range(count)]
     for net, slot in slots.items():
-        plan.tracks[net] = snap((slot + 0.5) * step)
+        plan.tracks[net] = snap(bottoms[slot] + (pitches[slot] + spare) / 2)
 
+    # gate buses
     contact = rule("Cnt_a")
     bus_height = contact + 2 * rule("M1_c1")
     plan.top_bus = snap(plan.height + GATE_GAP + bus_height / 2)
@@ -349,19 +364,49 @@ def plan_row(layout, name, segments, routes, width=None, gaps=()):
             last = (fingers[-1][0] + fingers[-1][1]) / 2
             bus = Bus(net, side, y, snap(min(first - 0.2, fingers[0][0])),
                       snap(max(last + 0.2, fingers[-1][1])))
+            route = routes.get(net)
             if tied is not None:
                 own = [(x0, x1) for n, x0, x1, _ in plan.strips if n == tied]
                 bus.x0, bus.x1 = snap(own[0][0]), snap(own[-1][1])
+            elif isinstance(route, (int, float)):
+                bus.via_x = snap(min(max(route, first), last))
+                if bus.via_x != snap(route):
+                    bus.column = snap(route)
             elif net in routes:
-                bus.via_x = snap(last if routes[net] == "right" else first)
+                bus.via_x = snap(last if route == "right" else first)
             plan.buses.append(bus)
+    check_stubs(plan)
     return plan
 
 
+def check_stubs(plan):
+    """Refuse a row whose Metal2 at a gate bus would join two nets: a via pad or the stub that
+    runs from it to its column."""
+    for side in ("top", "bottom"):
+        pieces = []
+        for bus in plan.buses:
+            if bus.side != side or bus.via_x is None:
+                continue
+            if bus.column is None:
+                half = METAL2_LENGTH / 2
+                pieces.append((bus.via_x - half, bus.via_x + half, bus.net))
+            else:
+                low, high = sorted((bus.via_x, bus.column))
+                pieces.append((low - WIRE / 2, high + WIRE / 2, bus.net))
+        pieces.sort()
+        for number, (x0, x1, net) in enumerate(pieces):
+            for other_x0, _, other in pieces[number + 1:]:
+                if other_x0 >= x1 + rule("Mn_b"):
+                    break
+                if other != net:
+                    raise LayoutError(f"row {plan.name}: the {side} gate buses of {net} and "
+                                      f"{other} meet on Metal2 near x = {other_x0:.3f}")
+
+
 def row_cell_name(plan):
-    key = (plan.segments, sorted(plan.routes.items()))
-    if plan.gaps:
-        key = (*key, plan.width, plan.gaps)
+    key = (plan.segments, sorted(plan.routes.items()), sorted(plan.widths.items()))
+    if plan.cuts:
+        key = (*key, sorted(plan.cuts.items()))
     digest = hashlib.sha1(repr(key).encode())
     return f"row_{plan.name}_{digest.hexdigest()[:8]}"
 
@@ -403,7 +448,7 @@ def device_row(layout, plan):
         segment = plan.segments[number]
         low, high = 0.0, plan.height
         if segment.tied:
-            if segment.side == "top":
+            if segment.side_of(0) == "top":
                 high = plan.top_bus + (contact / 2 + metal_endcap)
             else:
                 low = plan.bottom_bus - (contact / 2 + metal_endcap)
@@ -412,12 +457,16 @@ def device_row(layout, plan):
         if high > segment.width:
             add_box(cell, "Metal1.drawing", x0, segment.width, x1, high)
         if net in plan.tracks:
-            place(cell, strip_via, (x0 + x1) / 2, plan.tracks[net])
+            via = via_stack(layout, "Metal1", "Metal2", 1, plan.cuts[net]) if net in plan.cuts \
+                else strip_via
+            place(cell, via, (x0 + x1) / 2, plan.tracks[net])
 
     # tracks over the strips
-    half = WIRE / 2
     for net, (x0, x1) in plan.spans.items():
-        add_box(cell, "Metal2.drawing", x0 - 0.07, plan.tracks[net] - half, x1 + 0.07,
+        half = plan.widths.get(net, WIRE) / 2
+        x0, x1 = x0 - 0.07, x1 + 0.07
+        grow = max(0.0, METAL2_LENGTH - (x1 - x0)) / 2
+        add_box(cell, "Metal2.drawing", x0 - grow, plan.tracks[net] - half, x1 + grow,
                 plan.tracks[net] + half)
 
     # gate contacts and buses
@@ -444,4 +493,7 @@ def device_row(layout, plan):
         add_box(cell, "Metal1.drawing", bus.x0, bus.y - bus_half, bus.x1, bus.y + bus_half)
         if bus.via_x is not None:
             place(cell, bus_via, bus.via_x, bus.y)
+            if bus.column is None:
+                add_box(cell, "Metal2.drawing", bus.via_x - METAL2_LENGTH / 2, bus.y - WIRE / 2,
+                        bus.via_x + METAL2_LENGTH / 2, bus.y + WIRE / 2)
     return cell
