@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout fingers antenna parasitics parasitic-fit parasitic-check currents characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -15,6 +15,10 @@ netlist:
 
 layout:
 	$(SIKTAFOLD) layout $(CELL)
+
+# The picture of the built layout in doc/layout_$(CELL).rst
+layout-figure: layout
+	$(SIKTAFOLD) plot-layout $(CELL) --out doc/figures/layout/$(CELL).png
 
 # The layout's fingers against the sizes; LVS merges fingers and can't see a regrouping
 fingers: layout

@@ -39,25 +39,32 @@ are read about as they will be after extraction. The cost is the weighted error 
 equations 16 and 17, each error divided by its target, with the worst value over the five
 corners:
 
-    err = 3 |57 - A0| / 57 + 0.5 |57 - A0,swing| / 57 + 0.5 |115 - GBW| / 115
+    err = 3 |61 - A0| / 61 + 0.5 |61 - A0,swing| / 61 + 0.5 |115 - GBW| / 115
           + 0.5 |55 - SR| / 55
 
 A0 is the least DC gain, A0,swing the least gain with the output held at 0.45 V and 0.75 V,
 GBW the least unity-gain frequency, and SR the least slew rate of either edge. The swing
 term is our addition, so that a candidate which spends the headroom at the ends of the
-output range is seen. The targets and weights are in ``designs/fc_ota/design.toml``.
+output range is seen. The gain target of 61 dB is the stretch row's 60 dB with 1 dB to
+spare. The targets and weights are in ``designs/fc_ota/design.toml``.
 
-Every binding row of the specification is a constraint with margin: gain (55.6 dB at
-least), phase margin (61.5 deg at least), supply current (560 uA at most), GBW (108 MHz at
-least) and slew rate (43.5 V/us at least). So are each booster's DC gain (25 at least),
-the settling time (20 ns at most) and each source current at 1.2 ID5 or more by the finger
-counts of the two mirrors (O1). A candidate that misses one costs 1000 plus its relative
-misses, more than any feasible candidate. The margins are stated beside the constraints in
-the design file. Extraction is covered by the fitted wiring capacitance, whose phase margin
-came out 0.32 deg over the extracted layout's at ff, and mismatch by the spread that 40
-samples at tt showed: 0.6 dB of gain and 0.9 deg of phase margin in the plain block's
-sign-off run at a864fa1, and 3.4 V/us of slew rate on the boosted equation-only design's
-schematic. The gain floor also holds the 1 dB asked of the schematic.
+Every binding row of the specification is a constraint with margin: gain (55.8 dB at
+least), gain at the ends of the output range (55 dB at least), phase margin (62.4 deg at
+least), supply current (580 uA at most), GBW (108 MHz at least) and slew rate (43.5 V/us
+at least). So are each booster's DC gain (25 at least), the settling time (20 ns at most)
+and each source current at 1.2 ID5 or more by the finger counts of the two mirrors (O1). A
+candidate that misses one costs 1000 plus its relative misses, more than any feasible
+candidate. The floors are set so that the block keeps 1 dB of gain, 2 deg of phase margin
+and 5 % of slew rate over the specification's limits after extraction, at the five corners
+and over 40 mismatch samples at tt. Extraction is covered by the fitted wiring capacitance
+(see "Wiring capacitance estimate" below), with 0.4 deg of phase margin kept for the fit's
+error. Mismatch is covered by the spread of 40 samples at tt in the signoff run of the
+previous sizes on the present layout (``doc/runs/signoff_fc_ota_previous_sizes.md``):
+0.76 dB of gain, 0.87 deg of phase margin, 3.31 V/us of falling slew rate and 37 uA of
+supply current. The floors apply at the worst corner, while the samples are drawn at tt,
+which stood 0.1 dB, 1.2 deg, 2.2 V/us and 21 uA on the good side of the worst corner in the
+same run, so each floor is the larger of the margin alone and the margin with the spread
+less that lead. The design file states the working beside the constraints.
 
 The settling time is read by ``benches/settle.sp``. The follower steps from 0.45 V to
 0.75 V and back, and the bench prints the time from each input edge to the last moment the
@@ -81,7 +88,7 @@ Loop and record
 
 The loop is pymoo's genetic algorithm on binary variables, with tournament selection,
 two-point crossover, bit-flip mutation and survival of the fittest of parents and offspring
-together, 24 individuals over at most 16 generations, seed 2, and a stop after 5
+together, 24 individuals over at most 10 generations, seed 2, and a stop after 4
 generations without improvement. The first generation holds the planned chromosome. The
 bench runs go through ``siktafold.executor``, one run folder a worker and one thread a
 ngspice run, with a cache under ``build/ga/`` keyed by the netlist, deck, corner, seed,
@@ -138,6 +145,20 @@ settling figure. The plain run judged 880 candidates and its best gave 54.11 dB 
        51.9 dB at ff, below the plan, because a slew rate 10 V/us nearer its target of
        55 V/us outweighed 2 dB of gain. The highest gain of a feasible candidate in the run
        was 53.9 dB at ff. This led to the weights of 0.5 on the swing, GBW and slew terms.
+   * - ``fc_ota_fifth_attempt``
+     - The boosted block on the previous design choices (source gm/ID 10, PMOS cascode
+       gm/ID 12, diode ratio 13), target 57 dB, floors of 55.6 dB, 61.5 deg, 560 uA and
+       43.5 V/us, no floor on the gain at the ends of the output range, 24 individuals over
+       16 generations, with the wiring fit of the previous layout.
+     - Committed and signed off at 8394ec0. Its best missed the gain at 0.75 V (47.75 dB
+       after extraction), which led to the attempts of
+       ``doc/runs/gain_swing_attempts.md`` and the present design choices.
+   * - ``fc_ota_sixth_attempt``
+     - The present design choices and wiring fit, with floors of 62.9 deg, 560 uA and
+       45.3 V/us, which stacked the mismatch spread at tt on the worst corner.
+     - Stopped after 5 generations with no feasible candidate. The best read 62.60 deg at ff
+       and 576.9 uA, and the population had closed in on it (mean distance 6.7). This led
+       to the floors of the committed run, which count tt's lead over the worst corner.
 
 The committed run
 -----------------

@@ -2,120 +2,127 @@ Layout of fc_ota
 ================
 
 The layout is drawn by ``siktafold layout fc_ota`` (``src/siktafold/layout/fc_ota.py``) from
-the kit's SG13_dev PCells. The NMOS devices are placed in rows inside a ptap ring, and the PMOS
-devices in rows inside an ntap ring in one n-well above it. Every signal net leaves its row on
-Metal2 to a Metal3 column on the left or the right of the rings. The nets of the first half
-(``fold1``, ``mir``, ``low1``, booster 1) take the left columns and their partners the right
-ones, so the two halves are routed as mirror images.
+the kit's SG13_dev PCells. The NMOS rows sit in one ptap ring and the PMOS rows in one ntap
+ring inside one n-well above it. A ring has a tap bar across it only where its rows would
+otherwise lie farther from a tap than the latch-up rules LU.a and LU.b allow (20 um, kept
+to 19 um), which splits the PMOS ring of the committed sizes in two. Every signal net has
+one Metal3 column running over the rows, and each row's Metal2 track of a net runs from its
+strips to that column and no further.
 
-Gain boosters
--------------
+.. figure:: figures/layout/fc_ota.png
 
-Each booster is placed beside the cascode that it drives. Its output (``g1``, ``g2``) and
-the cascode's source (``low1``, ``low2``) set the booster's speed, so we keep both wires
-short:
+   The committed layout, drawn by ``make layout-figure``: the NMOS ring below, the PMOS
+   ring with its cross bar above.
 
-- MNC1 and MNC2 are no longer interleaved. MNC1 sits at the left end of the top NMOS rows and
-  MNC2 at the right end. The booster holds ``low1`` and ``low2`` at ``vref`` whatever the
-  cascodes' mismatch, so the common centroid buys nothing there.
-- The booster devices sit at the outer ends of the rows nearest the boundary between the two
-  rings, next to the columns of ``g1``, ``low1``, ``gs1``, ``gr1``, ``gd1`` and ``gt1``, which are the
-  innermost six on the left.
-- Booster 2 is the mirror image of booster 1 in every row. The generator draws it from the
-  partners in ``topology.BOOSTERS`` and refuses partners of unequal size.
+Rows
+----
+
+A row is a sequence of fingers. The generator turns each finger so that neighbours share a
+strip wherever their nets allow (a small dynamic programme over the two directions of every
+finger), then merges each run of fingers of one kind, width and length that share strips
+into one PCell. Fingers of different devices share an active where they share a net, for
+example the input pair's tail strips or the sources' vdd strips. Dummies are separate
+PCells with every terminal on their supply, so LVS drops them.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 10 44 32
 
    * - Row
      - Ring
-     - Booster 1 devices (left end)
-     - Gate bus sides
-   * - ``ncascode_*``
-     - NMOS, top
-     - MNC1, MGC1, MGD1
-     - ``g1`` above, ``vbnc`` below
-   * - ``mirror_0``
+     - Devices, left to right
+     - Pattern
+   * - ``tail_0``
      - NMOS
-     - MGN1, MGM1
-     - ``ibias`` below
-   * - ``booster_pair_*``
-     - PMOS, bottom
-     - MGS1 and MGR1 as unit fingers, ABBA
-     - ``low1`` above, ``vref`` below
+     - dummy, MGN1/MGM1, MB2, MB1, MTAIL, MB4, MB7, MB8, MGM2/MGN2, dummy
+     - the booster sinks interleaved in common centroid, the rest in one active where the
+       vss strips allow
+   * - ``mirror``
+     - NMOS
+     - MGC1/MGD1, MNC1, dummy, MNM1/MNM2, dummy, MNC2, MGD2/MGC2
+     - the mirror in common centroid (ABBA and its mirror image) in one active, the
+       booster cascodes interleaved
+   * - ``pair_0``, ``pair_1``
+     - NMOS
+     - dummy, MIN1 block, MIN2 block, dummy (``pair_1``: MIN2 block first)
+     - cross-coupled over the two rows, one active a row
    * - ``pcascode_0``
      - PMOS
-     - MGL1, MGK1
-     - ``gd1`` below
-   * - ``source_0``
+     - MGL1/MGK1, MB5, dummy, MPC1 block, MPC2 block, dummy, MGK2/MGL2
+     - MPC cross-coupled with ``pcascode_1``, the booster loads interleaved
+   * - ``pcascode_1``
      - PMOS
-     - MGT1
-     - ``vbp`` above, shared with the sources
+     - dummy, MGS1/MGR1, dummy, dummy, MPC2 block, MPC1 block, dummy, dummy, MGR2/MGS2,
+       dummy
+     - each booster's input pair in common centroid between dummies
+   * - ``source_0`` to ``source_3``
+     - PMOS
+     - dummy, MGT1, MB3, MSRC1 block, MSRC2 block, MB6, MGT2, dummy (the other rows:
+       dummy, the two blocks, dummy, the order swapped on odd rows)
+     - cross-coupled, over as many pairs of rows as keep each row near the widest row that
+       can't fold; MB3, MB6 and the sources share actives
 
-MB8 follows MB7 in the first tail row. ``vref`` and ``vbnc`` take right columns.
+The input pair, the sources and the PMOS cascodes are cross-coupled quads: each device has
+one block in each of two rows, on the left in one row and on the right in the other, so both
+centroids fall on the middle. Within a block the strips run tail, fold, tail (or vdd, fold,
+vdd), so every folding strip serves two fingers, and each folding node's strips lie on one
+side of the middle in each row. A device with an odd finger count puts the extra finger in
+the first row, which moves its centroid by less than one row pitch vertically. The mirror
+and each matched pair of the boosters (MGS/MGR, MGL/MGK, MGN/MGM, MGC/MGD) are interleaved
+as ABBA followed by its mirror image, which centres both devices exactly for an even finger
+count and to within half a finger for an odd one.
 
-A row that carries booster devices is spread to the full width of its ring, with equal room
-before and after its middle part. The PMOS rows stop short by the n-well's margin, so the
-n-well ends where the ptap ring does. The cascode rows and the booster pair fold over more
-rows when one row would hold them twice at more than 1.15 times the input pair's width. The
-sinks, loads and tail share out their fingers over the rows that the mirror, pcascode and
-source groups already fold into, and add no row of their own.
+Booster 2 is drawn as the mirror image of booster 1 in every row, from the partners in
+``topology.BOOSTERS``, and the generator refuses partners of unequal size. Each part of a row
+(booster 1, the middle, booster 2) is merged on its own, so that the two ends stay mirror
+images.
 
-Results
+The input pair and the mirror row do not fold, and the widest of them sets the width that
+the tail, the sources and the PMOS cascodes fold to (with 10 % to spare). The pair sits at
+the top of the NMOS ring, and the PMOS cascodes and the sources above it in the PMOS ring,
+so that the folding nodes' columns are short. The PMOS cascodes' second row shares its place
+with the booster input pairs.
+
+Columns
 -------
 
-The table below was first made on the hand sizes of the first boosted trial. On the
-committed sizes, decoded from ``runs/ga/fc_ota.json``, ``make signoff`` passes DRC, LVS, the
-antenna deck, the finger readback and the four faults, and ``fc_ota.area_um2`` is 6666.8 um².
-The wiring capacitance of the committed layout is in ``doc/runs/parasitic_check_fc_ota.toml``
-(9.2 fF on g1, 9.8 fF on g2, 20.1 fF on low1 and 20.2 fF on low2). The figures below are
-those of the hand sizes.
+Every signal net gets one Metal3 column over the rows, on a 0.6 um pitch from the middle
+of the block:
 
-.. list-table::
-   :header-rows: 1
+- fold1 and fold2 take the columns either side of the middle, with a vss column between
+  them and the next column on their outer side left empty, so both folding nodes see the
+  same neighbours. A vss column on the outer side as well added 5 fF to each folding node
+  and cost 0.15 deg of phase margin at ff, so it was left out.
+- The partners mir and out, inp and inn, low1 and low2, g1 and g2 and each booster's inner
+  nets take columns at the same distance from the middle, as near the middle of what they
+  connect as a free pair allows.
+- The bias nets and tail take the free column nearest the middle of what they connect.
 
-   * - Check
-     - Command
-     - Result
-   * - DRC, LVS
-     - ``signoff run signoff/fc_ota.toml --only drc,lvs``
-     - pass, 37 devices and 6 ports match
-   * - Antenna
-     - ``make antenna``
-     - pass, 31 rules of the kit's deck
-   * - Fingers
-     - ``make fingers``
-     - every device matches its sizes
-   * - Area
-     - ``fc_ota.area_um2`` of signoff
-     - 7023.1 um² (97.34 um by 72.15 um)
+A gate bus takes its via where its column crosses it, or else at its nearer end with a
+Metal2 stub along the bus to the column. A row whose stubs or via pads would meet on Metal2
+is refused, as is a row whose plan changes width between its two passes.
 
-Wiring capacitance from ``signoff extract signoff/fc_ota.toml``, summed over every capacitor
-of ``build/extracted/fc_ota.spice`` that touches the net (to ground and to other nets):
+Wire sizing
+-----------
 
-.. list-table::
-   :header-rows: 1
+``siktafold currents fc_ota`` writes each device's largest DC drain current over the five
+process corners at 125 C into ``designs/fc_ota/currents.toml``, from the op bench on the
+committed schematic; ``make layout`` refuses a currents file made from another schematic.
+A finger carries its device's current over its finger count. A row's track on a net is
+sized for the sum over every finger that the net touches in that row, a strip via for the
+fingers on either side of its strip, a supply track's tie to the ring for the whole row at
+each end, and a column for half the sum over all of the net's fingers, which is what enters
+the net and leaves it.
 
-   * - Net
-     - Total (fF)
-     - To vss (fF)
-   * - ``g1``
-     - 10.0
-     - 2.8
-   * - ``g2``
-     - 10.5
-     - 2.7
-   * - ``low1``
-     - 17.9
-     - 4.0
-   * - ``low2``
-     - 17.4
-     - 4.8
+The limits are the kit's maximum DC current densities of "SG13G2 Process Specification",
+section 2.15: 1 mA/um on Metal1 (0.36 mA on any line up to 0.36 um wide), 2 mA/um on
+Metal2 to Metal5 (0.6 mA up to 0.3 um), 0.3 mA a contact and 0.4 mA a via. They are stated
+for 105 C. The kit gives no figure at 125 C and no rule to derate them, so they are used
+unchanged at 125 C, which buys less than the document's stated life.
 
-The largest single term of ``g1`` is 3.1 fF to ``low1``, from their neighbouring columns.
-It sits in parallel with the gate-source capacitance of MNC1.
-
-DRC and LVS were also run on the layouts of ``tests/cases/layout/sizes_other.toml``, whose
-narrow input pair folds the booster pair and the cascodes over two rows each, and of a
-scratch size set with ten cascode fingers and eight booster pair fingers that was not kept.
-Both passed. The specification's benches were not run on the extracted boosted block.
+Every branch of the committed sizes fits the least width and one cut: the largest row
+current is 319 uA on vss in the mirror row, the largest column current 235 uA on each
+folding node, and each ring's Metal1 (0.84 um) carries the whole supply current of about
+557 uA at ff. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
+and cut count. A net that needed a wider column, or more than one Via2 cut, would be
+refused rather than drawn.

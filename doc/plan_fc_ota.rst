@@ -121,21 +121,31 @@ From the design file as committed, the plan gives:
 =========  ==========  ==========  ==============================================
 Group      Fingers     W/L (um)    Bias
 =========  ==========  ==========  ==============================================
-input      36 x 6      216/1       gm/ID 24 at ss, 69.8 uA each
+input      36 x 6      216/1       gm/ID 24 at ss
 tail       14 x 4      56/1        140 uA from the finger ratio
-source     17 x 8      136/1       170 uA from the finger ratio
-pcascode   11 x 6      66/0.5      100 uA, gm/ID 12 at tt
-ncascode   5 x 6       30/0.35     100 uA, gm/ID 16 at tt
-mirror     4 x 3.5     14/1        100 uA, gm/ID 8 at tt
-MGS, MGR   5 x 2       10/0.5      booster input pair, 5 uA each, gm/ID 18 at tt
-MGL, MGK   2 x 2       4/1         booster load, 5 uA each
-MGT        1 x 8       8/1         booster tail, 10 uA, a copy of MB3
-MGN, MGM   1 x 4       4/1         booster sinks, 10 uA each, copies of MB1
+source     32 x 8      256/1       gm/ID 14 at tt, 160 uA from the finger ratio
+pcascode   22 x 6      132/0.5     gm/ID 16 at tt
+ncascode   5 x 6       30/0.35     gm/ID 16 at tt
+mirror     3 x 3.5     10.5/1      gm/ID 8 at tt
+MGS, MGR   5 x 2       10/0.5      booster input pair, gm/ID 18 at tt
+MGL, MGK   2 x 2       4/1         booster load
+MGT        2 x 8       16/1        booster tail, a copy of MB3
+MGN, MGM   1 x 4       4/1         booster sinks, copies of MB1
 MGC, MGD   1 x 2       2/0.5       booster cascodes on vbnc
-MB5        1 x 1.02    1.02/1      PMOS cascode diode
+MB3, MB6   2 x 8       16/1        source reference and its copy
+MB5        1 x 2.1     2.1/1       PMOS cascode diode
 MB7, MB8   2 x 2, 1    4/0.5,      replica of the cascode source, vref 0.27 V at tt
            x 0.77      0.77/2
 =========  ==========  ==========  ==============================================
+
+The source and the PMOS cascode run near weak inversion (gm/ID 14 and 16 at tt), so that
+both keep their saturation margin with the output at 0.75 V, where 0.45 V is left across
+the two. The diode ratio of 14 shares that 0.45 V between them. These choices were the
+second of the attempts on the gain at the ends of the output range, recorded in
+``doc/runs/gain_swing_attempts.md``. Before them the plan held the source at gm/ID 10 and
+the PMOS cascode at 12 with a diode ratio of 13, and the gain at 0.75 V was 47.75 dB to
+48.51 dB after extraction. The design file of that plan is kept as
+``tests/cases/plan/fc_ota_dense_pmos.toml``.
 
 The design was simulated on its schematic at every corner of the limits file by
 ``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing settle --schematic -D
@@ -148,48 +158,50 @@ figures:
 Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA          Ab
          plan / bench    plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
 =======  ==============  ==============  ==============  ==============  ==============  ==========
-tt       58.59 / 59.03   120.1 / 120.0   70.8 / 65.3     61.8 / 48.5     458.7 / 459.5   149 / 148
-ss       58.85 / 59.30   116.1 / 115.9   71.1 / 65.9     59.1 / 46.3     441.2 / 441.4   141 / 138
-ff       58.44 / 58.90   125.0 / 124.9   70.4 / 64.5     64.4 / 50.6     476.9 / 477.9   159 / 158
-sf       58.68 / 59.10   118.1 / 118.1   71.2 / 65.9     60.5 / 47.4     458.2 / 458.9   148 / 146
-fs       58.55 / 59.02   122.5 / 122.2   70.3 / 64.7     63.1 / 49.5     459.4 / 459.9   152 / 151
-ss_hot   39.67 / 41.85   90.4 / 86.1     70.9 / 66.5     62.4 / 43.5     438.6 / 438.7   54 / 58
-ff_cold  63.51 / 63.95   154.7 / 156.6   69.8 / 63.7     62.4 / 49.9     490.0 / 490.8   220 / 220
+tt       62.32 / 62.80   120.6 / 118.0   67.1 / 62.1     61.8 / 48.4     442.5 / 443.5   154 / 153
+ss       62.47 / 62.96   116.5 / 114.0   67.5 / 62.6     59.2 / 46.3     425.8 / 426.3   145 / 142
+ff       62.25 / 62.72   125.4 / 122.8   66.7 / 61.4     64.5 / 50.5     460.0 / 461.1   164 / 163
+sf       62.32 / 62.79   118.6 / 116.2   67.6 / 62.7     60.5 / 47.4     442.0 / 442.9   153 / 151
+fs       62.36 / 62.85   123.0 / 120.1   66.6 / 61.4     63.1 / 49.5     443.2 / 444.1   156 / 155
+ss_hot   53.79 / 54.57   90.6 / 86.7     67.9 / 63.1     62.4 / 45.3     426.3 / 426.4   56 / 61
+ff_cold  65.36 / 66.09   155.4 / 153.6   66.0 / 60.4     62.4 / 49.7     469.9 / 470.9   227 / 226
 =======  ==============  ==============  ==============  ==============  ==============  ==========
 
 The bench's slew rate is the smaller edge, and Ab is booster 2's gain on the ac bench. The
-booster's unity-gain frequency is estimated at 201 MHz to 205 MHz at the five corners, its
-output range keeps 148 mV or more, and the bias branches and boosters draw 84.5 uA at ff.
+booster's unity-gain frequency is estimated at 207 MHz to 211 MHz at the five corners, its
+output range keeps 141 mV or more, and the bias branches and boosters draw 85.8 uA at ff.
 
 On the schematic, the equation-only design meets every binding row of the specification at
-the five corners and over 40 mismatch samples: 58.90 dB least gain (58.24 dB over the
-samples), 64.5 deg at ff (64.19 deg over the samples), 115.9 MHz, 46.3 V/us, 477.9 uA and
-an offset sigma of 0.94 mV. It misses the project row of gain at the ends of the output
-range (48.87 dB at ff with the output at 0.75 V), and the stretch rows of gain (60 dB) and
-of the extremes at ss_hot. The plan's own checks fail on headroom only, which stands as a
+the five corners and over 40 mismatch samples: 62.72 dB least gain (62.16 dB over the
+samples), 61.36 deg at ff (60.74 deg over the samples), 113.9 MHz, 46.3 V/us, 461.1 uA and
+an offset sigma of 1.24 mV. It also meets the project row of gain at the ends of the output
+range (57.69 dB at ff with the output at 0.75 V) and the stretch rows of gain (60 dB) and
+noise (9.34 nV/rtHz at ss), and misses the GBW of the ss_hot extreme (86.7 MHz). Its phase
+margin keeps less than 2 deg over the limit on the schematic, which is what the genetic
+algorithm has to win back. The plan's own checks fail on headroom only, which stands as a
 pending row.
 
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.42 dB to 0.47 dB under the bench, and the supply current
-  within 1 uA. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4),
+- Gain at the five corners is 0.47 dB to 0.49 dB under the bench, and the supply current
+  within 1.1 uA. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4),
   the supply within 6 uA and the booster currents within 1.5 uA at tt and ff (G2), and the
   booster's gain and unity-gain frequency within 25 % of a bench that opens booster 2 at
   its input.
-- The phase margin estimate is 5.3 to 6.1 deg over the bench at the five corners. With an
-  ideal boost of 140 in place of both boosters, the ac bench reads 66.0 deg at tt and
-  65.4 deg at ff, 0.7 deg over the real boosters, so most of the gap lies in the main
-  amplifier's poles at the shorter cascode lengths, which the open-loop model does not
-  follow. That comparison was a scratch run that was not kept. The test of the phase margin
-  against the bench holds the plain topology within 4 deg and lists the boosted one as a
-  miss.
-- The slew estimate is 27 % to 30 % over the bench, because the bench reads the slope
+- The GBW estimate is 2.1 % to 2.4 % over the bench at the five corners.
+- The phase margin estimate is 4.8 to 5.4 deg over the bench at the five corners. On the
+  previous design choices it was 5.3 to 6.1 deg over, and with an ideal boost of 140 in
+  place of both boosters the ac bench read 0.7 deg over the real boosters then, so most of
+  the gap lies in the main amplifier's poles at the shorter cascode lengths, which the
+  open-loop model does not follow. That comparison was a scratch run that was not kept. The
+  test of the phase margin against the bench holds the plain topology within 4 deg and
+  lists the boosted one as a miss.
+- The slew estimate is 27 % to 28 % over the bench, because the bench reads the slope
   between 20 % and 80 % of the step, which holds the start of small-signal settling.
-- At ss_hot the booster's range is 109 mV short and its gain falls to 54, and the gain of
-  the block to 41.85 dB. The extremes bind no row.
-- The headroom check fails at 0.75 V on the PMOS cascode MPC2, 37 mV to 43 mV short at
-  every corner, and at 0.45 V on MNC2, 31 mV to 37 mV short. The boosters hold the gain at
-  0.45 V (62.77 dB least on the schematic) although MNC2 is near the edge of saturation
-  there, but nothing boosts the PMOS cascodes, so the gain at 0.75 V stays at 48.87 dB to
-  49.74 dB.
+- At ss_hot the booster's gain falls to about 60, and the gain of the block to 54.57 dB.
+  The extremes bind no row.
+- The headroom check fails at 0.45 V on MNC2, 33 mV to 38 mV short at every corner. The
+  boosters hold the gain at 0.45 V (65.58 dB least on the schematic) although MNC2 is near
+  the edge of saturation there. At 0.75 V the source keeps 2.5 mV to 6.0 mV and MPC2 44 mV
+  to 48 mV over their margins.

@@ -6,7 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BELOW_THE_COMMAND_LINE = ("siktafold.characterise", "siktafold.plan", "siktafold.headroom",
                           "siktafold.ga.commands", "siktafold.ga.evaluate", "siktafold.tables",
-                          "siktafold.currents", "siktafold.layout.density")
+                          "siktafold.currents", "siktafold.layout.density",
+                          "siktafold.layout.fc_ota", "siktafold.layout.plot")
 
 
 def test_no_module_below_the_command_line_imports_it():

@@ -299,3 +299,23 @@ def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, caps
     capsys.readouterr()
     assert cli.main(["fingers", "fc_ota"]) == 2
     assert "MNC1" in capsys.readouterr().err
+
+
+def test_layout_picture_of_the_built_gds(built, tmp_path):
+    from siktafold.layout import plot
+
+    _, _, path = built
+    picture = plot.save_image(path, tmp_path / "layout.png", 200, 200)
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_layout_picture_refuses_a_missing_or_garbled_gds(tmp_path):
+    from siktafold.layout import plot
+
+    with pytest.raises(LayoutError, match="no such layout"):
+        plot.save_image(tmp_path / "absent.gds", tmp_path / "layout.png")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"this is no layout\n" * 10)
+    with pytest.raises(LayoutError, match="garbled.gds"):
+        plot.save_image(garbled, tmp_path / "layout.png")
+    assert not (tmp_path / "layout.png").exists()

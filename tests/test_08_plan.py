@@ -9,6 +9,9 @@ from siktafold.errors import CharError
 from siktafold.topologies import fc_ota
 
 DESIGN = "designs/fc_ota/design.toml"
+# the design choices before the PMOS stack was taken near weak inversion, whose plan reads
+# MPC2 at the edge of its table at ss_hot
+DENSE_PMOS = "tests/cases/plan/fc_ota_dense_pmos.toml"
 
 
 @pytest.fixture(scope="module")
@@ -158,8 +161,9 @@ def test_phase_margin_and_unity_against_the_ac_bench(planned, plan_netlist, tmp_
 
 
 # TABLE-EDGE NOTES
-def test_table_edge_notes_of_the_solved_circuit(planned):
-    _, _, estimates = planned
+def test_table_edge_notes_of_the_solved_circuit(request, table):
+    chosen = design.load(request.config.rootpath / DENSE_PMOS)
+    estimates = plan.evaluate(chosen, table, plan.plan(chosen, table, fc_ota)[0])
     assert estimates["tt"].notes == []
     assert sorted(set(estimates["ss_hot"].notes)) == [
         "MPC2: VDS 0.000 V read at the table edge, 0.05 V"]

@@ -130,7 +130,7 @@ def judge(figures, source_ratio=1.3):
 def test_error_sum_of_targets():
     judgement = judge({"tt": corner(), "ss": corner()})
     weights = TWO.weights
-    expected = (weights["gain"] * 1 / 57 + weights["swing"] * 0.5 / 57
+    expected = (weights["gain"] * 3 / 61 + weights["swing"] * 3.5 / 61
                 + weights["gbw"] * 5 / 115 + weights["slew"] * 5 / 55)
     assert judgement.feasible
     assert judgement.cost == pytest.approx(expected)
@@ -183,6 +183,9 @@ def test_slowest_settling_over_edges_and_corners(name, other):
     ("settle_rise_ns", "settle_ns", 0.0, True), ("settle_rise_ns", "settle_ns", 0.01, False),
     ("settle_fall_ns", "settle_ns", 0.0, True), ("settle_fall_ns", "settle_ns", 0.01, False),
     ("gain_db", "gain_db", 0.0, True), ("gain_db", "gain_db", -0.01, False),
+    ("gain_low_db", "swing_gain_db", 0.0, True), ("gain_low_db", "swing_gain_db", -0.01, False),
+    ("gain_high_db", "swing_gain_db", 0.0, True),
+    ("gain_high_db", "swing_gain_db", -0.01, False),
     ("booster_gain_1", "booster_gain", 0.0, True), ("booster_gain_1", "booster_gain", -0.01, False),
     ("booster_gain_2", "booster_gain", 0.0, True), ("booster_gain_2", "booster_gain", -0.01, False)])
 def test_constraint_limits(figure, constraint, step, feasible):
@@ -272,13 +275,15 @@ def test_missing_design_file_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, field", [
     ("gbw_mhz = 115\nslew_vus", "slew_vus", "ga.targets.gbw_mhz"),
-    ("supply_ua = 560", "supply_ua = nan", "ga.constraints.supply_ua"),
+    ("supply_ua = 580", "supply_ua = nan", "ga.constraints.supply_ua"),
     ('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "nokit"]', "ga.corners"),
     ("population = 24", "population = 1", "ga.population"),
     ("bits = 6", "bits = 6.0", "ga.bits"),
-    ("stall_generations = 5", "stall_generation = 5", "ga.stall_generation"),
-    ("gain_db = 55.6", "", "ga.constraints.gain_db"),
-    ("gain_db = 55.6", "gain_db = -55.6", "ga.constraints.gain_db"),
+    ("stall_generations = 4", "stall_generation = 4", "ga.stall_generation"),
+    ("gain_db = 55.8", "", "ga.constraints.gain_db"),
+    ("gain_db = 55.8", "gain_db = -55.8", "ga.constraints.gain_db"),
+    ("swing_gain_db = 55", "", "ga.constraints.swing_gain_db"),
+    ("swing_gain_db = 55", "swing_gain_db = 0", "ga.constraints.swing_gain_db"),
     ("booster_gain = 25", "", "ga.constraints.booster_gain"),
     ("booster_gain = 25", "booster_gain = 0", "ga.constraints.booster_gain"),
     ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain"),

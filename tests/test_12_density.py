@@ -165,16 +165,19 @@ def test_garbled_currents_file_fails():
 @pytest.mark.parametrize("old, new, message", [
     ("MB8 = {", "MBX = {", "MBX not in fc_ota"),
     ("\nMB8 = {", "\n# MB8 = {", "no current for MB8"),
-    ("current_ua = 75.9342", "current_ua = -75.9342", "MIN1.current_ua"),
-    ("current_ua = 75.9342", 'current_ua = "75.9342"', "MIN1.current_ua"),
-    ("current_ua = 75.9342", "current_ua = nan", "MIN1.current_ua"),
-    ('75.9342, corner = "ff"', '75.9342, corner = "hot"', "MIN1.corner"),
+    # MIN1's current, the first in the file, is put in for CURRENT
+    ("current_ua = CURRENT", "current_ua = -CURRENT", "MIN1.current_ua"),
+    ("current_ua = CURRENT", 'current_ua = "CURRENT"', "MIN1.current_ua"),
+    ("current_ua = CURRENT", "current_ua = nan", "MIN1.current_ua"),
+    ('CURRENT, corner = "ff"', 'CURRENT, corner = "hot"', "MIN1.corner"),
     ('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt"]', "corners"),
     ("temperature_c = 125", "temperature_c = 27", "temperature_c"),
     ('cell = "fc_ota"', 'cell = "fc_plain"', "cell"),
 ])
 def test_faulty_currents_file_fails(tmp_path, old, new, message):
     text = COMMITTED.read_text()
+    current = re.search(r"^MIN1 = \{ current_ua = ([0-9.]+)", text, re.MULTILINE).group(1)
+    old, new = old.replace("CURRENT", current), new.replace("CURRENT", current)
     assert old in text
     faulty = tmp_path / "currents.toml"
     faulty.write_text(text.replace(old, new, 1))

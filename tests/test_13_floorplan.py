@@ -210,22 +210,20 @@ def planned_with(scale, drop=None):
 
 def test_wires_widen_and_vias_multiply_with_the_current():
     committed = planned_with(1.0)
+    current = committed.flows["source_0"]["vdd"]
     assert committed.plans["source_0"].widths["vdd"] == draw.WIRE
-    assert drawing.ring_cuts(committed.flows["source_0"]["vdd"]) == 1
-    heavy = planned_with(1.45)
-    current = heavy.flows["source_0"]["vdd"]
-    assert current == pytest.approx(1.45 * committed.flows["source_0"]["vdd"])
-    assert drawing.ring_cuts(current) == density.cuts_for("Via1", current) == 2
+    assert drawing.ring_cuts(current) == 1
+    assert drawing.ring_cuts(450.0) == density.cuts_for("Via1", 450.0) == 2
 
     # a track past the narrow-line current of Metal2 takes the width of the density limit
-    heavy.flows["source_0"]["vdd"] = 1500.0
-    widths, _ = drawing.wiring(heavy, "source_0")
+    committed.flows["source_0"]["vdd"] = 1500.0
+    widths, _ = drawing.wiring(committed, "source_0")
     assert widths["vdd"] == density.width_for("Metal2", 1500.0) == pytest.approx(0.75)
-    for number, strip in list(heavy.flows["source_0", "strips"]):
-        if heavy.rows["source_0"][number].strips[strip] == "fold1":
-            heavy.flows["source_0", "strips"][number, strip] = 900.0
+    for number, strip in list(committed.flows["source_0", "strips"]):
+        if committed.rows["source_0"][number].strips[strip] == "fold1":
+            committed.flows["source_0", "strips"][number, strip] = 900.0
             break
-    widths, cuts = drawing.wiring(heavy, "source_0")
+    widths, cuts = drawing.wiring(committed, "source_0")
     assert cuts["fold1"] == 3
     assert widths["fold1"] >= drawing.pad_height(3) - 1e-9
 
@@ -248,5 +246,31 @@ def test_the_wire_record_lists_every_row():
 
 
 def test_a_ring_past_its_current_is_refused():
+    committed = planned_with(1.0)
+    ring = sum(committed.flows[name].get("vss", 0.0) for name in committed.rows
+               if committed.rows[name][0].kind == "nmos")
+    scale = 1.05 * 840.0 / ring
+    # the columns must still take the scaled currents, so that the ring is what is refused
+    assert max(drawing.column_currents(committed).values()) * scale < 400.0
     with pytest.raises(LayoutError, match="vss ring"):
-        planned_with(1.6)
+        planned_with(scale)
+
+
+# RINGS
+def test_rows_split_into_openings_within_the_latch_up_distance():
+    tallest = 2 * (20.0 - drawing.LU_MARGIN)
+    assert drawing.openings([8.0, 8.0, 8.0]) == ([3], [pytest.approx(25.8)])
+    counts, heights = drawing.openings([9.0] * 6)
+    assert counts == [3, 3] and max(heights) <= tallest
+    # unequal rows in both orders split where the taller opening is least
+    for outlines in ([14.0, 6.0, 6.0, 6.0, 14.0], [6.0, 14.0, 14.0, 6.0, 6.0]):
+        counts, heights = drawing.openings(outlines)
+        assert len(counts) == 2 and sum(counts) == 5 and max(heights) <= tallest
+        best = min(max(sum(outlines[:cut]) + 0.6 * (cut - 1), sum(outlines[cut:])
+                       + 0.6 * (len(outlines) - cut - 1)) for cut in range(1, 5)) + 0.6
+        assert max(heights) == pytest.approx(best)
+
+
+def test_a_row_taller_than_the_latch_up_distance_is_refused():
+    with pytest.raises(LayoutError, match="tap bars"):
+        drawing.openings([40.0])

@@ -50,6 +50,16 @@ def command_layout(args):
     print(f"wrote {target.relative_to(root)} and {record.relative_to(root)}")
 
 
+def command_plot_layout(args):
+    from .layout import plot
+
+    root = project_root()
+    topology(args.cell)
+    gds = root / "build" / "gds" / f"{args.cell}.gds"
+    out = plot.save_image(gds, Path(args.out))
+    print(f"wrote {out}")
+
+
 def command_plan(args):
     from . import design, plan, tables
 
@@ -270,6 +280,11 @@ def parser():
     step.add_argument("cell")
     step.add_argument("--sizes", help="a sizes file other than designs/CELL/sizes.toml")
     step.set_defaults(run=command_layout)
+
+    step = commands.add_parser("plot-layout", help="a picture of build/gds/CELL.gds")
+    step.add_argument("cell")
+    step.add_argument("--out", required=True, help="the PNG file to write")
+    step.set_defaults(run=command_plot_layout)
 
     step = commands.add_parser("plan", help="the equation plan, into build/CELL/plan.toml")
     step.add_argument("cell")

@@ -21,8 +21,8 @@ GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "
              "targets", "weights", "constraints", "parasitics"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
 WEIGHTS = ("gain", "swing", "gbw", "slew")
-CONSTRAINTS = ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus",
-               "source_ratio", "booster_gain", "settle_ns")
+CONSTRAINTS = ("gain_db", "swing_gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz",
+               "slew_vus", "source_ratio", "booster_gain", "settle_ns")
 
 
 @dataclass(frozen=True)
@@ -104,7 +104,8 @@ def load_settings(path, cell):
     if not constraints["supply_ua"] > 0:
         raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
                       f"found {constraints['supply_ua']}")
-    for name in ("gain_db", "gbw_mhz", "slew_vus", "source_ratio", "booster_gain", "settle_ns"):
+    for name in ("gain_db", "swing_gain_db", "gbw_mhz", "slew_vus", "source_ratio",
+                 "booster_gain", "settle_ns"):
         if not constraints[name] > 0:
             raise GaError(f"{path}: ga.constraints.{name} must be positive, "
                           f"found {constraints[name]}")
@@ -232,6 +233,8 @@ def judge(settings, figures, source_ratio=None):
     # (constraint, value, "min" or "max", what a miss says, the limit's unit in the reason)
     bounds = (
         ("gain_db", gain, "min", f"gain {gain:.2f} dB at {gain_corner}", ""),
+        ("swing_gain_db", swing, "min",
+         f"gain at the ends of the output range {swing:.2f} dB at {swing_corner}", ""),
         ("booster_gain", boost, "min", f"booster gain {boost:.1f} at {boost_corner}", ""),
         ("phase_margin_deg", margin, "min",
          f"phase margin {margin:.2f} deg at {margin_corner}", ""),

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -34,9 +35,10 @@ RING_GAP = 0.3              # ring bar to the outline of the nearest row
 ROW_GAP = 0.6               # outline to outline between rows
 BUS_REACH = 0.3             # gate bus centre to the row's outline
 BLOCK_GAP = 1.0             # n-well edge to the ptap ring below it
+LU_MARGIN = 1.0             # kept inside the latch-up rules' distance to a tap
 
 MIN_TARGET = 12.0           # narrowest row width that groups fold to
-FOLD_SLACK = 1.1            # a group folds once it is this much wider than the input pair
+FOLD_SLACK = 1.1            # a group folds once it is this much wider than the rows that can't
 
 
 @dataclass(frozen=True)
@@ -266,7 +268,6 @@ def place_input_pair(plan):
         items = quad(sizes, "MIN1", "MIN2", counts, row, ("top", "bottom"))
         plan.rows[f"pair_{row}"] = merge([dummy(sizes, "MIN1"), *orient(items),
                                           dummy(sizes, "MIN1")])
-    plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()))
 
 
 def draw_width(segments):
@@ -308,20 +309,31 @@ def place_mirror(plan):
     add_row(plan, "mirror", cascodes, mirror)
 
 
+def quad_rows(plan, first, extras=()):
+    """Each row's finger counts of a cross-coupled pair, over as many pairs of rows as keep
+    the widest row near the input pair's width: (first's, second's) for every row."""
+    count = plan.sizes[first].fingers
+    even, odd = halves(count)
+    widest = estimate_width([*extras, *[finger(plan.sizes, first)] * (even + odd), *extras])
+    pairs = max(1, math.ceil(widest / (plan.target * FOLD_SLACK)))
+    shares = split(count, 2 * pairs)
+    return [(shares[row], shares[2 * pairs - 1 - row]) for row in range(2 * pairs)]
+
+
 def place_sources(plan):
-    """MSRC1 and MSRC2 cross-coupled over two rows like the input pair, MB3 and MB6 at the
-    ends of the first row and the booster tails beyond them."""
+    """MSRC1 and MSRC2 cross-coupled over two rows or more like the input pair, MB3 and MB6
+    at the ends of the first row and the booster tails beyond them."""
     sizes = plan.sizes
     tails = [dummy(sizes, "MSRC1"), *fingers_of(sizes, roles(1)["tail"])]
-    even, odd = halves(sizes["MSRC1"].fingers)
-    for row, counts in enumerate(((even, odd), (odd, even))):
+    references = [*fingers_of(sizes, "MB3"), *fingers_of(sizes, "MB6")]
+    for row, counts in enumerate(quad_rows(plan, "MSRC1", [*tails, *references])):
         items = quad(sizes, "MSRC1", "MSRC2", counts, row)
         if row == 0:
             add_row(plan, "source_0", tails, [*fingers_of(sizes, "MB3"), *items,
                                                *fingers_of(sizes, "MB6")])
         else:
-            plan.rows["source_1"] = merge([dummy(sizes, "MSRC1"), *orient(items),
-                                           dummy(sizes, "MSRC1")])
+            plan.rows[f"source_{row}"] = merge([dummy(sizes, "MSRC1"), *orient(items),
+                                                dummy(sizes, "MSRC1")])
 
 
 def place_cascodes(plan):
@@ -533,32 +545,66 @@ def plan_rows(plan, layout):
             raise LayoutError(f"row {name} changed width between its two plans")
 
 
+def openings(outlines):
+    """Split rows, given by their outline heights, into the fewest openings of a ring that
+    keep every device within LU.a and LU.b of a tap bar, as evenly as the rows allow.
+
+    Returns the number of rows in each opening and each opening's height."""
+    def height(group):
+        return sum(group) + ROW_GAP * (len(group) - 1) + 2 * RING_GAP
+
+    # the middle of an opening is half its height from the nearest bar
+    tallest = 2 * (min(rule("LU_a"), rule("LU_b")) - LU_MARGIN)
+    if any(height([outline]) > tallest for outline in outlines):
+        raise LayoutError(f"a row of {max(outlines):.2f} um does not fit between two tap bars "
+                          f"within {tallest / 2:.2f} um of each")
+    for count in range(1, len(outlines) + 1):
+        best = None
+        for cuts in itertools.combinations(range(1, len(outlines)), count - 1):
+            edges = (0, *cuts, len(outlines))
+            groups = [outlines[start:end] for start, end in zip(edges, edges[1:])]
+            highest = max(height(group) for group in groups)
+            if highest <= tallest and (best is None or highest < best[0]):
+                best = (highest, groups)
+        if best is not None:
+            return [len(group) for group in best[1]], [height(group) for group in best[1]]
+    raise LayoutError("the rows do not split into openings")
+
+
 def add_guard_rings(plan, layout, top):
-    """The NMOS rows in one ptap ring and the PMOS rows in one ntap ring in an n-well above it."""
+    """The NMOS rows in one ptap ring and the PMOS rows in one ntap ring in an n-well above it.
+
+    A ring taller than the latch-up rules allow gets a tap bar across it between two rows."""
     y = 0.0
     for kind, names in zip(("ptap", "ntap"), stacking(plan)):
         rows = [plan.plans[name] for name in names]
         inner = max(row.width for row in rows) + 2 * ROW_MARGIN_X
         outlines = [row.top_bus - row.bottom_bus + 2 * BUS_REACH for row in rows]
-        height = sum(outlines) + ROW_GAP * (len(rows) - 1) + 2 * RING_GAP
+        counts, heights = openings(outlines)
         if kind == "ntap":
             y += draw.WELL_MARGIN + BLOCK_GAP
-        ring = draw.guard_ring(layout, kind, inner, [height])
+        ring = draw.guard_ring(layout, kind, inner, heights)
         x0 = snap(-inner / 2 - draw.BAR)
         draw.place(top, ring, x0, y)
-        box = (x0, y, snap(x0 + inner + 2 * draw.BAR), snap(y + height + 2 * draw.BAR))
+        total = sum(snap(height) for height in heights) + (len(heights) + 1) * draw.BAR
+        box = (x0, y, snap(x0 + inner + 2 * draw.BAR), snap(y + total))
         if kind == "ntap":
             plan.well = (box[0] - draw.WELL_MARGIN, box[1] - draw.WELL_MARGIN,
                          box[2] + draw.WELL_MARGIN, box[3] + draw.WELL_MARGIN)
         block = "nmos" if kind == "ptap" else "pmos"
         plan.rings[block] = box
-        level = y + draw.BAR + RING_GAP
-        for name, row, outline in zip(names, rows, outlines):
-            origin = (snap(-row.width / 2), snap(level + BUS_REACH - row.bottom_bus))
-            plan.origins[name] = origin
-            plan.blocks[name] = block
-            draw.place(top, draw.device_row(layout, row), *origin)
-            level += outline + ROW_GAP
+        placed = 0
+        for count, edge in zip(counts, draw.ring_openings([snap(h) for h in heights])):
+            level = y + edge + RING_GAP
+            for name, row, outline in zip(names[placed:placed + count],
+                                          rows[placed:placed + count],
+                                          outlines[placed:placed + count]):
+                origin = (snap(-row.width / 2), snap(level + BUS_REACH - row.bottom_bus))
+                plan.origins[name] = origin
+                plan.blocks[name] = block
+                draw.place(top, draw.device_row(layout, row), *origin)
+                level += outline + ROW_GAP
+            placed += count
         y = box[3]
 
 
@@ -667,10 +713,13 @@ def check_sizes(sizes):
 
 
 def floorplan(sizes, currents):
+    """The rows of every group. The input pair and the mirror row do not fold, so the widest
+    of them is the width that the other groups fold to."""
     plan = Floorplan(sizes, dict(currents))
     place_input_pair(plan)
-    place_tail(plan)
     place_mirror(plan)
+    plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()))
+    place_tail(plan)
     place_sources(plan)
     place_cascodes(plan)
     return plan
