@@ -163,12 +163,13 @@ settling figure. The plain run judged 880 candidates and its best gave 54.11 dB 
 The committed run
 -----------------
 
-``runs/ga/fc_ota.json`` ran with the settings above on the boosted block, every candidate
-carrying the fitted wiring capacitance. It ran all 16 generations and stopped with 5 of
-them without improvement. It judged 384 candidates in 2482 s on eight cores, which were
-shared with other work for part of the run: 9840 bench runs, of which 1650 came from the
-cache. The feasible candidates numbered 1, 2, 5 and 11 in the first four generations and
-all 24 from the fifth on. Cost and mean Hamming distance against generation are plotted by
+``runs/ga/fc_ota.json`` ran with the settings above on the present design choices, every
+candidate carrying the wiring fit of ``designs/fc_ota/parasitics.toml``, made on the layout
+of 895f8f6 (shared actives, two rows of sources). It ran all 10 generations, 240
+candidates in 1279 s on eight cores: 5685 bench runs, of which 1515 came from the cache
+that the stopped starts had filled. The feasible candidates numbered 1, 2, 4, 9 and 17 in
+the first five generations and all 24 from the sixth on. Cost and mean Hamming distance
+against generation are plotted by
 ``siktafold plot-run fc_ota --run fc_ota --out doc/figures/ga/fc_ota.png``.
 
 .. figure:: figures/ga/fc_ota.png
@@ -176,61 +177,56 @@ all 24 from the fifth on. Cost and mean Hamming distance against generation are 
    Best cost, mean cost of the feasible candidates and mean Hamming distance of the
    committed run.
 
-Two starts of this run were stopped and their records not kept. The first held the slew
-rate at 45 V/us, and in three generations no candidate was feasible: with the fitted wiring
-the planned candidate read 43.9 V/us on the falling edge at ss. The second, at 42 V/us, was
-stopped within its first generation because the floor had taken the wrong mismatch spread.
-The committed run holds 43.5 V/us as the design file states.
+Two starts were stopped before it. The sixth attempt is in the table above. A second start,
+with a supply ceiling of 575 uA, was stopped after three generations without a feasible
+candidate, and its record was not kept: its best missed the ceiling by 1.9 uA. A start
+after the committed run, with a ceiling of 570 uA to win supply margin over mismatch and a
+wiring fit made on the final layout, found no feasible candidate in three generations
+either and is kept as ``runs/ga/fc_ota_eighth_attempt.json``.
 
-The best chromosome is 000000 000010 001011 000000 110101 011001 110000 000000, cost 0.200.
-It raises the sources from 17 to 20 fingers (200 uA each, 1.43 ID5), narrows the NMOS
-cascode fingers by 33 % (4.03 um) and the booster input fingers by 25 % (1.5 um), widens
-the mirror fingers by 39 % (4.87 um), and leaves the input pair, the tail, the PMOS
-cascodes and the booster loads at the plan. The tail vector's step is under half a finger,
-so the tail keeps 14. With the fitted wiring at the five corners its worst figures were
-57.28 dB at ff, 47.75 dB at the ends of the range (ff, 0.75 V), 115.06 MHz, 43.66 V/us and
-11.69 ns at ss, 62.96 deg at ff, 545.1 uA and a booster gain of 114.8. The error sum
-prefers a gain near its 57 dB target, so the run spent the plan's 1.5 dB of gain above it
-on GBW and slew rate.
+The best chromosome is 101100 000100 010100 011001 111110 010110 000011 111110, cost 0.117.
+It narrows the input fingers by 19 % (4.88 um), raises the tail from 14 to 15 fingers and
+the sources from 32 to 42 fingers (210 uA each, 1.40 ID5 by finger count), widens the PMOS
+cascode fingers by 39 % (8.34 um) and the mirror fingers by 34 % (4.7 um), narrows the NMOS
+cascode fingers by 47 % (3.19 um) and the booster loads by 47 % (1.06 um), and widens the
+booster input fingers by 5 % (2.09 um). The plan's sources stood at 1.14 ID5 by finger
+count, under the 1.2 of O1, and the extra source current also raises the folding node's
+pole, which the phase margin floor needed. With the fitted wiring at the five corners its
+worst figures were 60.99 dB at sf, 56.01 dB at the ends of the range (ff, 0.75 V),
+112.58 MHz and 47.89 V/us at ss, 62.43 deg and 577.75 uA at ff, a booster gain of 123.1 and
+11.0 ns of settling.
 
 On its schematic without the fit, at the five corners and over 40 mismatch samples at tt
-(``doc/runs/schematic_fc_ota_sim.txt``), the committed design gives 57.28 dB least gain
-(56.73 dB over the samples), 65.64 deg least phase margin (65.68 deg over the samples),
-116.67 MHz, 46.13 V/us (45.37 V/us), 545.1 uA (554.3 uA), an offset sigma of 0.90 mV and a
-booster gain of 114.8 or more. Every binding row holds with at least 2.7 dB of gain and
-65.6 deg of phase margin. The gain at 0.75 V misses (47.75 dB), and so do the stretch rows
-of gain (60 dB), noise (10.23 nV/rtHz at ss), area and the ss_hot extreme.
+(``doc/runs/schematic_fc_ota_sim.txt``), the committed design gives 60.99 dB least gain
+(60.39 dB over the samples), 63.91 deg least phase margin (63.38 deg over the samples),
+114.29 MHz, 49.65 V/us (46.75 V/us), 577.7 uA (594.5 uA), an offset sigma of 1.52 mV, a
+booster gain of 123.1 or more and 56.01 dB with the output at 0.75 V.
 
 After extraction
 ----------------
 
 The design was carried through ``make size`` (decode, netlist, layout, finger readback),
-the kit's antenna deck and ``signoff run signoff/fc_ota.toml``. DRC, LVS, extraction, the
-rebuilt sizes and schematic and the four faults passed, and the verdict is SIGNOFF OPEN on
-the rows of ``signoff/pending``. The layout's bounding box is 6666.8 um2. After extraction:
+the kit's antenna deck and ``signoff run signoff/fc_ota.toml``, whose verdict was SIGNOFF
+PASS: DRC, LVS, extraction, the rebuilt sizes and schematic, the lock, every row of the
+specification and the four faults passed (``doc/runs/signoff_fc_ota.md``). The layout's
+bounding box is 5474.2 um2. After extraction:
 
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise       Booster gain
          dB       MHz      deg      V/us       V/us       uA       nV/rtHz     1 / 2
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
-tt       57.40    120.08   63.41    59.62      44.69      523.93   10.00       126.7 / 127.4
-ss       57.63    115.71   63.96    57.53      42.63      503.19   10.23       114.7 / 115.8
-ff       57.28    125.43   62.32    61.28      46.83      545.06   9.74        140.5 / 138.3
-sf       57.42    118.07   64.02    58.69      43.60      523.32   10.18       124.3 / 124.0
-fs       57.43    122.46   62.68    60.47      45.82      524.42   9.80        129.4 / 130.7
-ss_hot   41.52    85.40    64.45    50.86      40.97      499.95 
-ff_cold  62.15    156.65   61.78    63.44      45.90      560.02 
+tt       61.04    117.97   63.37    62.81      49.83      555.50   10.51       141.4 / 141.4
+ss       61.15    113.59   63.86    60.64      47.61      533.71   10.76       122.9 / 123.5
+ff       60.99    123.14   62.70    65.26      52.27      577.76   10.24       161.9 / 156.9
+sf       60.99    116.03   63.91    61.72      48.67      554.84   10.72       136.5 / 135.0
+fs       61.12    120.22   62.76    63.94      51.04      556.06   10.29       146.3 / 147.2
+ss_hot   51.37    86.07    64.16    55.24      46.04      533.25
+ff_cold  64.13    153.60   61.87    67.38      51.32      590.51
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 
-Over 40 mismatch samples at tt, the least gain is 56.66 dB, the least phase margin
-62.37 deg, the least GBW 116.18 MHz, the least slew rate 42.09 V/us (falling) and the most
-supply current 555.4 uA. The offset sigma is 1.22 mV to 1.26 mV at the five corners. Every
-binding row of the specification is met, the least margins being 3.28 dB of gain at ff,
-2.32 deg of phase margin at ff, 15.7 MHz of GBW at ss, 2.09 V/us of falling slew rate over
-mismatch and 44.6 uA of supply current over mismatch. Extraction took 3.3 deg of phase
-margin at ff (65.64 deg to 62.32 deg) and 3.5 V/us of falling slew rate at ss. The gain
-with the output at 0.75 V (47.75 dB to 48.51 dB) stays pending, since the PMOS cascodes are
-not boosted. The settling time is 7.1 ns to 11.8 ns against the 25 ns stretch row.
+With the output held at 0.45 V the gain is 63.40 dB to 63.69 dB, and at 0.75 V 56.01 dB
+(ff) to 56.27 dB. Extraction took 1.21 deg of phase margin at ff (63.91 deg to 62.70 deg),
+against 3.3 deg on the previous layout and sizes, and 2.0 V/us of falling slew rate at ss.
 
 Each binding row's worst figure and margin, on the schematic
 (``doc/runs/schematic_fc_ota_sim.txt``) and after extraction (``doc/runs/signoff_fc_ota.md``):
@@ -238,30 +234,40 @@ Each binding row's worst figure and margin, on the schematic
 =======================  ===============  =========  ======  =========  ======
 Row                      Limit            Schematic  Margin  Extracted  Margin
 =======================  ===============  =========  ======  =========  ======
-dc_gain                  at least 54 dB   57.28      3.28    57.28      3.28
-dc_gain_mismatch         at least 54 dB   56.73      2.73    56.66      2.66
-gbw                      at least 100 MHz 116.67     16.67   115.71     15.71
-gbw_mismatch             at least 100 MHz 116.21     16.21   116.18     16.18
-phase_margin             at least 60 deg  65.64      5.64    62.32      2.32
-phase_margin_mismatch    at least 60 deg  65.68      5.68    62.37      2.37
-slew_rise                at least 40 V/us 56.59      16.59   57.53      17.53
-slew_rise_mismatch       at least 40 V/us 56.39      16.39   56.36      16.36
-slew_fall                at least 40 V/us 46.13      6.13    42.63      2.63
-slew_fall_mismatch       at least 40 V/us 45.37      5.37    42.09      2.09
-supply_current           at most 600 uA   545.06     54.94   545.06     54.94
-supply_current_mismatch  at most 600 uA   554.29     45.71   555.42     44.58
-offset_sigma             at most 3 mV     0.90       2.10    1.26       1.74
+dc_gain                  at least 54 dB   60.99      6.99    60.99      6.99
+dc_gain_mismatch         at least 54 dB   60.39      6.39    60.01      6.01
+dc_gain_swing            at least 54 dB   56.01      2.01    56.01      2.01
+gbw                      at least 100 MHz 114.29     14.29   113.59     13.59
+gbw_mismatch             at least 100 MHz 112.46     12.46   114.20     14.20
+phase_margin             at least 60 deg  63.91      3.91    62.70      2.70
+phase_margin_mismatch    at least 60 deg  63.38      3.38    62.43      2.43
+slew_rise                at least 40 V/us 60.51      20.51   60.64      20.64
+slew_rise_mismatch       at least 40 V/us 59.77      19.77   59.91      19.91
+slew_fall                at least 40 V/us 49.65      9.65    47.61      7.61
+slew_fall_mismatch       at least 40 V/us 46.75      6.75    46.34      6.34
+supply_current           at most 600 uA   577.74     22.26   577.76     22.24
+supply_current_mismatch  at most 600 uA   594.52     5.48    598.95     1.05
+offset_sigma             at most 3 mV     1.52       1.48    1.15       1.85
 =======================  ===============  =========  ======  =========  ======
+
+Every binding row is met after extraction at the five corners and over 40 samples, with at
+least 2.01 dB of gain (at the ends of the output range), 2.43 deg of phase margin (over
+mismatch) and 15.9 % of slew rate (falling, over mismatch) to spare. The supply current over
+mismatch keeps only 1.05 uA, since the samples spread 43 uA above the nominal 555.5 uA at
+tt, more than the 37 uA that the ceiling of the genetic algorithm was set for. The stretch
+rows of noise (10.76 nV/rtHz at ss), area and the ss_hot extreme (51.37 dB, 86.07 MHz) are
+missed, and the stretch gain of 60 dB is met (60.99 dB).
 
 The offset sigma is the one binding row that the genetic algorithm does not hold as a
 constraint, because it needs 40 mismatch samples a candidate. The plan's estimate
-(0.96 mV to 0.99 mV) and the sign-off run hold it instead.
+(0.94 mV to 0.96 mV) and the sign-off run hold it instead.
 
 Wiring capacitance estimate
 ---------------------------
 
 Extraction took 3.6 deg of phase margin at ff from the plain block (61.02 deg to 57.38 deg
-in its record below) and 3.3 deg from the boosted one. We estimate the wiring from the
+in its record below), 3.3 deg from the boosted one on its previous layout, and 1.2 deg
+from the committed design on the present layout. We estimate the wiring from the
 extracted layouts of the block, as a straight-line fit of each net's capacitance against
 device width, so that the optimiser's netlist can carry it. ``parasitics.annotate`` adds one
 capacitor to vss on each fitted net (``CPAR_fold1`` and so on). The annotated netlist is an
@@ -301,11 +307,13 @@ What was run
 ~~~~~~~~~~~~
 
 The boosted fit, ``designs/fc_ota/parasitics.toml``, was made by
-``siktafold parasitics fc_ota`` on the plan of the committed design file, before the
-committed run of the genetic algorithm, which reads it. Its largest residuals are 2.0 fF on
-fold1 and fold2 (about 80 fF), 1.8 fF on vbnc and under 1.6 fF on every other net. The
-booster nets gs1, gs2, gr1 and gr2 have negative slopes, their capacitance ranging over
-14 fF to 19 fF in the points; why it grows as their devices narrow was not analysed. The plain fit
+``siktafold parasitics fc_ota`` on the plan of the present design file and the layout of
+895f8f6, before the committed run of the genetic algorithm, which reads it. Its largest
+residuals are 4.9 fF on vbnc, 4.0 fF on low1 and low2, 2.7 fF on fold1 (about 75 fF) and
+under 3.4 fF on every other net. The booster nets low1, gs1, gt1, gr1 and their partners have
+negative slopes; why their capacitance grows as their devices narrow was not analysed. The
+layout was changed after the run (the sources folded over four rows and the PMOS ring split
+for the latch-up rules), and the check below measures the fit on that final layout. The plain fit
 was made earlier, in a worktree at 51ba047 where fc_ota was still the plain block, with
 ``parasitics.py``, ``cli.py``, ``errors.py`` and the ``Makefile`` of this branch laid over it.
 Its output is committed as ``designs/fc_plain/parasitics.toml``, and its first line names
@@ -370,10 +378,13 @@ pair and the NMOS cascodes are drawn as unit fingers that share no diffusion, un
 schematic's multi-finger devices. The fit does not cover that part, so the annotated
 schematic still reads about 0.8 deg high.
 
-On the committed boosted design, ``doc/runs/parasitic_check_fc_ota.toml`` gives 65.64 deg
-on the schematic, 62.96 deg with the fit's capacitors, 65.16 deg on the extracted devices
-with the capacitors taken out, and 62.32 deg on the extracted layout, so the fit reads
-0.64 deg high. On the hand sizes of the first boosted trial it read 0.32 deg high.
+On the committed boosted design and the final layout, ``doc/runs/parasitic_check_fc_ota.toml``
+gives 63.91 deg on the schematic, 62.43 deg with the fit's capacitors, 64.38 deg on the
+extracted devices with the capacitors taken out, and 62.70 deg on the extracted layout, so
+the fit reads 0.27 deg low. The extracted devices alone now read 0.47 deg over the
+schematic, because the shared actives give the drawn fingers less drain and source area
+than the schematic's devices carry. On the previous sizes and layout the fit read 0.64 deg
+high, and on the hand sizes of the first boosted trial 0.32 deg high.
 
 ``tests/test_11_parasitics.py`` reads both records rather than building the extraction,
 checks the 1 deg bound, checks that each record's hashes match the committed fit and sizes,

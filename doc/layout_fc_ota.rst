@@ -126,3 +126,48 @@ folding node, and each ring's Metal1 (0.84 um) carries the whole supply current 
 557 uA at ff. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
 and cut count. A net that needed a wider column, or more than one Via2 cut, would be
 refused rather than drawn.
+
+Results
+-------
+
+On the committed sizes, ``make size``, ``make antenna`` and ``signoff run
+signoff/fc_ota.toml`` pass DRC (the latch-up rules included), LVS with 37 devices and 6
+ports, the antenna deck's 31 rules, the finger readback and the four faults
+(``doc/runs/signoff_fc_ota.md``). The bounding box is 57.4 um by 95.4 um, 5474.2 um2, over
+the stretch row's 2000 um2. The NMOS ring is as wide as the input pair's rows (54 um), and
+the PMOS ring holds six rows in two openings.
+
+The layout alone was judged first on the previous sizes (8394ec0), drawn by the present
+generator with its single pair of source rows, against the layout that was signed off with
+them (``doc/runs/signoff_fc_ota_previous_sizes.md`` against 8394ec0's
+``doc/runs/signoff_fc_ota.md`` and ``doc/runs/parasitic_check_fc_ota.toml``). Each net's
+capacitance is the sum of every capacitor of the extracted netlist that touches it:
+
+=======  ===============  ==============
+Net      Previous layout  Present layout
+         fF               fF
+=======  ===============  ==============
+fold1    81.8             49.9
+fold2    81.0             50.1
+tail     94.7             51.2
+inp      71.2             50.3
+inn      70.7             48.9
+mir      31.9             25.3
+vbp      92.0             82.3
+vbnc     43.0             20.3
+vref     28.4             19.4
+low1     20.1             16.9
+g1       9.2              11.9
+=======  ===============  ==============
+
+On those sizes the phase margin at ff went from 62.32 deg to 63.46 deg after extraction
+(65.64 deg on the schematic), the falling slew rate over mismatch from 42.09 V/us to
+43.13 V/us, and the bounding box from 6666.8 um2 to 4143.1 um2. The gate of each NMOS
+cascode (g1, g2) gained 2.7 fF, because its column now runs over the rows.
+
+On the committed sizes the sources are a third wider and fold over four rows, so the
+folding nodes carry 77.8 fF and 78.4 fF (``doc/runs/parasitic_check_fc_ota.toml``), and
+extraction takes 1.21 deg of phase margin at ff (63.91 deg to 62.70 deg). The drawn devices
+alone, with every wiring capacitor taken out, read 0.47 deg over the schematic, because
+the shared actives give them less drain and source area than the schematic's devices
+carry.

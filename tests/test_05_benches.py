@@ -426,12 +426,9 @@ def test_cell_output_held_at_level(tmp_path, vout):
 
 
 # A follower that slews until its error is SR tau and then settles with tau = 1/(2 pi GBW).
-# The second pole is left out, so the estimate is loose.
-# A listed miss: on the boosted block the rising edge settles in 8.57 ns at tt against
-# 11.11 ns estimated by slewing then a single pole at the GBW, 23 % under; the cause was not
-# traced. The plain block settled 4 % and 9 % slower than the same estimate.
-@pytest.mark.xfail(strict=True, reason="the boosted block settles 23 % faster than the "
-                   "slew-then-single-pole estimate, past the 20 % tolerance")
+# The second pole is left out, so the estimate is loose. The boosted sizes of 8394ec0 settled
+# their rising edge 23 % faster than this estimate, a miss whose cause was not traced; the
+# present sizes settle within the tolerance.
 def test_cell_settling_against_slew_and_gbw(cell_ac, tmp_path):
     slew = benches.run_bench("tran", CELL, "tt", tmp_path / "tran")
     figures = benches.run_bench("settle", CELL, "tt", tmp_path / "settle")

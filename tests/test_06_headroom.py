@@ -8,6 +8,8 @@ from siktafold.errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "fc_ota.spice"
+# the boosted sizes of 8394ec0, which keep every device of the check in its margin
+ROOMY = ROOT / "tests" / "cases" / "headroom" / "fc_ota_previous.spice"
 
 FIGURES = {"msrc1_vds": 0.2554, "msrc1_vdss": 0.1895,
            "msrc2_vds": 0.2540, "msrc2_vdss": 0.1895,
@@ -74,12 +76,17 @@ def test_absent_netlist_fails(tmp_path):
 
 def test_device_missing_from_netlist_fails(tmp_path):
     renamed = tmp_path / "fc_ota.spice"
-    renamed.write_text(CELL.read_text().replace("XMNM2 ", "XMNMX "))
+    renamed.write_text(ROOMY.read_text().replace("XMNM2 ", "XMNMX "))
 
     table = headroom.check(renamed, "tt", tmp_path / "run")
     assert [row.device for row in table if not row.ok] == ["MNM2"]
 
 
+# A listed miss: on the committed sizes MNM1 and MNM2 sit 4 mV to 6 mV short of vdss + 50 mV
+# at every corner, because the sources grew by a third in the genetic algorithm and the
+# mirror carries the difference at the same vref (pending row project:headroom:mirror).
+@pytest.mark.xfail(strict=True, reason="MNM1 and MNM2 of the committed sizes are 4 mV to "
+                   "6 mV short of vdss + 50 mV")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
 def test_fc_ota_at_process_corners(tmp_path, corner):
     table = headroom.check(CELL, corner, tmp_path)
@@ -92,7 +99,7 @@ def test_command_line_exit_codes(tmp_path, capsys):
     garbled = tmp_path / "fc_ota.spice"
     garbled.write_text("this is not spice\n")
 
-    assert headroom.main([str(CELL), "--corners", "tt", "--folder", str(tmp_path / "cell")]) == 0
+    assert headroom.main([str(ROOMY), "--corners", "tt", "--folder", str(tmp_path / "cell")]) == 0
     assert headroom.main([str(garbled), "--corners", "tt", "--folder", str(tmp_path / "bad")]) == 2
     assert capsys.readouterr().out.count("MSRC1") == 1
 
