@@ -64,7 +64,12 @@ PCells with every terminal on their supply, so LVS drops them.
 
 The input pair, the sources and the PMOS cascodes are cross-coupled quads: each device has
 one block in each of two rows, on the left in one row and on the right in the other, so both
-centroids fall on the middle. Within a block the strips run tail, fold, tail (or vdd, fold,
+centroids fall on the middle. They are not interleaved finger by finger, because then each
+folding node's track runs the whole width of every row it has strips in. A first version of
+this generator interleaved the pair and the sources as ABBA and carried 73 fF on each
+folding node at the previous sizes, against 55 fF for the quads with the same columns, and
+gave 62.9 deg at ff after extraction against 63.4 deg (scratch runs in this checkout, not
+kept). Within a block the strips run tail, fold, tail (or vdd, fold,
 vdd), so every folding strip serves two fingers, and each folding node's strips lie on one
 side of the middle in each row. A device with an odd finger count puts the extra finger in
 the first row, which moves its centroid by less than one row pitch vertically. The mirror
