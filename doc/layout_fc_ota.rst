@@ -126,9 +126,9 @@ for 105 C. The kit gives no figure at 125 C and no rule to derate them, so they 
 unchanged at 125 C, which buys less than the document's stated life.
 
 Every branch of the committed sizes fits the least width and one cut: the largest row
-current is 319 uA on vss in the mirror row, the largest column current 235 uA on each
-folding node, and each ring's Metal1 (0.84 um) carries the whole supply current of about
-557 uA at ff. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
+current is 342 uA on vss in the mirror row, the largest column current 252 uA on each
+folding node, and each ring's Metal1 (0.84 um) carries the whole supply current of
+592 uA at ff and 125 C. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
 and cut count. A net that needed a wider column, or more than one Via2 cut, would be
 refused rather than drawn.
 

@@ -73,6 +73,7 @@ costs about 0.4 dB and 1 deg there.
 |---|---|
 | `siktafold netlist fc_ota` | `build/cells/fc_ota.spice` |
 | `siktafold layout fc_ota` | `build/gds/fc_ota.gds` and `build/fc_ota/wires.txt`, the current, width and cut count of every row's tracks and every column; refuses a `designs/fc_ota/currents.toml` made from another schematic than `cells/fc_ota.spice` |
+| `siktafold plot-layout fc_ota --out FILE` | a PNG of `build/gds/fc_ota.gds` in the kit's layer colours (`make layout-figure` writes `doc/figures/layout/fc_ota.png`) |
 | `siktafold antenna fc_ota` | `build/antenna/fc_ota/`, the kit's antenna deck on the built GDS; exits 1 on any violation and fails when the deck or its report can't be read |
 | `siktafold fingers fc_ota` | nothing; reads each device's finger width and count back from the built GDS and fails when they differ from the sizes |
 | `siktafold characterise [--plots DIR]` | `build/char/*.npz`, operating-point tables of `sg13_lv_nmos` and `sg13_lv_pmos`, and with `--plots` the figures of `doc/characterisation.rst` |
