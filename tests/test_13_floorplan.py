@@ -274,3 +274,54 @@ def test_rows_split_into_openings_within_the_latch_up_distance():
 def test_a_row_taller_than_the_latch_up_distance_is_refused():
     with pytest.raises(LayoutError, match="tap bars"):
         drawing.openings([40.0])
+
+
+# LIMITS OF THE CHECKS
+def bus_plan(second_via):
+    plan = draw.RowPlan("buses", (), {})
+    plan.buses = [draw.Bus("ga", "top", 1.0, -1.0, 1.0, 0.0),
+                  draw.Bus("gb", "top", 1.0, 0.5, 2.0, second_via)]
+    return plan
+
+
+def test_gate_via_pads_just_apart_and_just_too_close():
+    space = draw.rule("Mn_b")
+    apart = draw.METAL2_LENGTH + space
+    draw.check_stubs(bus_plan(apart))
+    with pytest.raises(LayoutError, match="meet on Metal2"):
+        draw.check_stubs(bus_plan(apart - 0.005))
+    # the same pair the other way round
+    plan = bus_plan(apart - 0.005)
+    plan.buses.reverse()
+    with pytest.raises(LayoutError, match="meet on Metal2"):
+        draw.check_stubs(plan)
+
+
+def test_opening_just_within_and_just_past_the_latch_up_distance():
+    tallest = 2 * (20.0 - drawing.LU_MARGIN)
+    fitting = tallest - 2 * drawing.RING_GAP
+    assert drawing.openings([fitting])[0] == [1]
+    with pytest.raises(LayoutError, match="tap bars"):
+        drawing.openings([fitting + 0.01])
+    # two rows that just fit one opening, and just do not
+    half = (fitting - drawing.ROW_GAP) / 2
+    assert drawing.openings([half, half])[0] == [2]
+    assert drawing.openings([half, half + 0.01])[0] == [1, 1]
+
+
+def test_a_ring_just_within_its_current_is_drawn():
+    committed = planned_with(1.0)
+    ring = sum(committed.flows[name].get("vss", 0.0) for name in committed.rows
+               if committed.rows[name][0].kind == "nmos")
+    planned_with(0.99 * 840.0 / ring)
+
+
+def test_strip_vias_take_the_most_current_of_a_net_in_either_order():
+    plan = planned_with(1.0)
+    strips = [key for key in plan.flows["source_1", "strips"]
+              if plan.rows["source_1"][key[0]].strips[key[1]] == "fold1"][:2]
+    for first, second in ((900.0, 100.0), (100.0, 900.0)):
+        plan.flows["source_1", "strips"][strips[0]] = first
+        plan.flows["source_1", "strips"][strips[1]] = second
+        _, cuts = drawing.wiring(plan, "source_1")
+        assert cuts["fold1"] == density.cuts_for("Via1", 900.0) == 3
