@@ -573,6 +573,27 @@ def test_decode_plan_copies_device_tables(project, monkeypatch):
     assert sizes.load(project / "build/fc_ota/sizes.toml", fc_ota) == planned()
 
 
+def test_decode_chromosome_around_the_plan(project, monkeypatch):
+    monkeypatch.chdir(project)
+    with_plan(project)
+    text = "101100 000100 010100 011001 111110 010110 000011 111110"
+    args = parse("decode", "fc_ota", "--chromosome", text)
+    args.run(args)
+    decoded = sizes.load(project / "build/fc_ota/sizes.toml", fc_ota)
+    assert decoded == encoding.decode(encoding.from_text(text), planned(), fc_ota, BITS)
+    assert text in (project / "build/fc_ota/sizes.toml").read_text().splitlines()[0]
+
+
+@pytest.mark.parametrize("text", ["", "0120", "101100 000100"])
+def test_decode_refuses_a_garbled_chromosome(project, monkeypatch, text):
+    monkeypatch.chdir(project)
+    with_plan(project)
+    args = parse("decode", "fc_ota", "--chromosome", text)
+    with pytest.raises(GaError, match="--chromosome"):
+        args.run(args)
+    assert not (project / "build/fc_ota/sizes.toml").exists()
+
+
 def test_decode_refuses_missing_plan(project, monkeypatch):
     monkeypatch.chdir(project)
     args = parse("decode", "fc_ota", "--plan")

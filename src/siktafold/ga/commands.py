@@ -111,6 +111,21 @@ def command_decode(args):
                   f"Plan {_shown(source, root)}, sha256 of its sizes "
                   f"{plan_file.sizes_digest(source, cell)[:16]}",
                   "Lengths, widths and finger widths in um"]
+    elif args.chromosome is not None:
+        source = _plan_source(args, root, args.cell)
+        table = plan_file.load(source, cell)
+        bits = cost.load_settings(root / "designs" / args.cell / "design.toml", args.cell).bits
+        try:
+            chromosome = encoding.from_text(args.chromosome)
+            table = encoding.decode(chromosome, table, cell, bits)
+        except (TypeError, ValueError) as error:
+            raise GaError(f"--chromosome {args.chromosome!r} can't be decoded with {bits} bits "
+                          f"a group ({error})") from None
+        header = [f"Sizes of {args.cell} decoded by 'siktafold decode {args.cell} "
+                  f"--chromosome \"{encoding.to_text(chromosome, bits)}\"'",
+                  f"Plan {_shown(source, root)}, sha256 of its sizes "
+                  f"{plan_file.sizes_digest(source, cell)[:16]}",
+                  "Lengths, widths and finger widths in um"]
     else:
         record_path = _record_path(root, args.record)
         record = loop.read(record_path)
@@ -188,6 +203,9 @@ def add_commands(subparsers):
     choice.add_argument("--run", dest="record", metavar="NAME",
                         help="name of the run record in runs/ga")
     choice.add_argument("--plan", action="store_true", help="the planned sizes unchanged")
+    choice.add_argument("--chromosome", metavar="BITS",
+                        help="a chromosome of the design file's bits a group, decoded around "
+                             "the plan")
     step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml, "
                                           "or than the run's own")
     step.set_defaults(run=command_decode)

@@ -80,7 +80,7 @@ costs about 0.4 dB and 1 deg there.
 | `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold, or when a `project:plan:` row of the list covers no failing check |
 | `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
 | `siktafold optimise fc_ota [--resume]` | `runs/ga/fc_ota.json`, the record of the genetic algorithm around the plan, with its evaluation cache in `build/ga/` |
-| `siktafold decode fc_ota --run NAME` or `--plan` | `build/fc_ota/sizes.toml`, the best of a finished run, or the plan unchanged |
+| `siktafold decode fc_ota --run NAME`, `--plan` or `--chromosome BITS` | `build/fc_ota/sizes.toml`, the best of a finished run, the plan unchanged, or one chromosome decoded around the plan |
 | `siktafold parasitics fc_ota` | `designs/fc_ota/parasitics.toml`, each net's extracted capacitance fitted against device width over layouts of fixed chromosomes around the plan (`make parasitic-fit`) |
 | `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
 | `siktafold currents fc_ota` | `designs/fc_ota/currents.toml`, from the op bench on `cells/fc_ota.spice` at every process corner at 125 C (`make currents`); fails when the devices fed from vdd and the reference differ from the bench's supply current by more than 2 % at a corner |

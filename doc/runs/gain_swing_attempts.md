@@ -18,7 +18,7 @@ OMP_NUM_THREADS=1 and one thread for each ngspice run.
 
 ```
 make -o characterise plan PYTHON=/work/main/.venv/bin/python
-PYTHONPATH=src python decode_around.py
+PYTHONPATH=src python -m siktafold decode fc_ota --chromosome "000000 000010 001011 000000 110101 011001 110000 000000"
 PYTHONPATH=src python -m siktafold netlist fc_ota --sizes build/fc_ota/sizes.toml
 signoff sim signoff/fc_ota.toml ac_swing ac tran op --schematic -D schematics=build/cells \
     --corner tt,ss,ff,sf,fs --samples 0 -j 3
@@ -28,29 +28,17 @@ signoff sim signoff/fc_ota.toml ac_swing ac --corner tt,ss,ff,sf,fs --samples 0 
 
 `-o characterise` keeps make from rewriting `build/char/run.toml`, because the tables are
 shared with the main checkout and are only read here. The layout step is `make layout` on the
-decoded sizes rather than on the committed ones.
+decoded sizes rather than on the committed ones, with the layout generator of 8394ec0, so the
+extracted figures below are those of the previous layout.
 
 `siktafold decode fc_ota --run fc_ota` refuses any plan other than the run's own (the hash
-check on `hashes.plan`), and that check was left in place. The decode was made instead by the
-following script, which calls the same decoder with the run's chromosome and bit count. On
-the unchanged plan it gives exactly the committed `designs/fc_ota/sizes.toml`.
-
-```python
-import json
-from pathlib import Path
-
-from siktafold import sizes
-from siktafold.ga import encoding, plan_file
-from siktafold.project import topology
-
-cell = topology("fc_ota")
-record = json.loads(Path("runs/ga/fc_ota.json").read_text())
-bits = record["settings"]["bits"]
-chromosome = encoding.from_text(record["best"]["chromosome"])
-table = encoding.decode(chromosome, plan_file.load(Path("build/fc_ota/plan.toml"), cell),
-                        cell, bits)
-Path("build/fc_ota/sizes.toml").write_text(sizes.dump(table, cell, ["trial decode"]))
-```
+check on `hashes.plan`), and that check was left in place. The attempts were decoded instead
+by a short script that called the same decoder with the run's chromosome and bit count,
+written out in full in the first version of this record. The command
+`siktafold decode fc_ota --chromosome "000000 000010 001011 000000 110101 011001 110000 000000"`
+does the same and has taken its place in the steps above. On the plan of attempt 2 it gives
+the sizes reported below (MSRC 304 um in 38 fingers, MPC 132 um in 22 fingers, MB5 2.1 um),
+and on the unchanged plan of 8394ec0 the script gave exactly that commit's sizes.
 
 The headroom figures are the plan's `headroom_mv_*` keys at the 0.75 V end, in mV over
 vdss + 50 mV. The plan takes both halves as equal, so MSRC1 stands for MSRC2.
