@@ -159,6 +159,15 @@ The row is met at every corner after extraction, with 1.68 dB to spare at ff. On
 schematic every other binding row keeps the margin asked of this work: gain 60.614 dB, PM
 63.166 deg, slew 46.012 V/us, GBW 114.93 MHz and supply 529.2 uA at their worst corners.
 
+The tran and op benches were also run after extraction, on this layout and on a layout of
+the committed sizes, with `signoff sim signoff/fc_ota.toml tran op --corner tt,ss,ff,sf,fs
+--samples 0 -j 3`. The falling slew rate is least at ss in both.
+
+| extracted, worst corner | SR rise V/us | SR fall V/us | IDD uA |
+|---|---|---|---|
+| committed sizes | 57.53 (ss) | 42.63 (ss) | 545.0629 (ff) |
+| attempt 2 | 56.572 (ss) | 42.541 (ss) | 529.2086 (ff) |
+
 Two side trials were run on the way, with the same steps on the schematic only.
 
 | source gm/ID | pcascode gm/ID | diode ratio | worst swing 0.75 V dB | worst PM deg | worst IDD uA |
@@ -184,8 +193,15 @@ Not run, because attempt 2 meets the row.
   mid-range gain, so the run can trade it away. A floor on the swing gain in
   `[ga.constraints]` (55 dB, the 1 dB of this work over the row) needs a new entry in
   `CONSTRAINTS` of `src/siktafold/ga/cost.py`.
+- The falling slew rate after extraction is 42.541 V/us at ss, as on the committed sizes
+  (42.63 V/us), and it has less margin than the swing gain now has.
 - The mid-range gain is now about 60.6 dB against a `ga.targets.gain_db` of 57, and the
   cost counts the distance in both directions.
-- The plan's headroom check still fails, now on MNC2 alone at the 0.45 V end (31 to 38 mV
-  short, as before). The MPC2 part of the `project:plan:headroom` row of `signoff/pending`
+- The plan's headroom check still fails, now on MNC2 alone at the 0.45 V end (33 to 38 mV
+  short, against 31 to 37 mV before). The MPC2 part of the `project:plan:headroom` row of `signoff/pending`
   no longer applies to these design choices.
+- `make test` on b558297 gives 419 passed and one failure,
+  `tests/test_08_plan.py::test_table_edge_notes_of_the_solved_circuit`. The test expects the
+  plan at ss_hot to read MPC2 at the VDS table edge (0 V), and on these design choices MPC2
+  keeps a VDS inside the table there (headroom -153.9 mV at the 0.75 V end). The test was
+  left unchanged.
