@@ -192,4 +192,5 @@ Not run, because attempt 2 meets the row.
   `tests/test_08_plan.py::test_table_edge_notes_of_the_solved_circuit`. The test expects the
   plan at ss_hot to read MPC2 at the VDS table edge (0 V), and on these design choices MPC2
   keeps a VDS inside the table there (headroom -153.9 mV at the 0.75 V end). The test was
-  left unchanged.
+  left unchanged here; it now plans the previous design file,
+  `tests/cases/plan/fc_ota_dense_pmos.toml`, whose plan still reads that edge.
