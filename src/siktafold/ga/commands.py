@@ -103,26 +103,23 @@ def command_decode(args):
     cell = topology(args.cell)
     target = root / "build" / args.cell / "sizes.toml"
 
-    if args.plan:
+    if args.plan or args.chromosome is not None:
         source = _plan_source(args, root, args.cell)
         table = plan_file.load(source, cell)
-        header = [f"Sizes of {args.cell}, the plan unchanged: "
-                  f"siktafold decode {args.cell} --plan",
-                  f"Plan {_shown(source, root)}, sha256 of its sizes "
-                  f"{plan_file.sizes_digest(source, cell)[:16]}",
-                  "Lengths, widths and finger widths in um"]
-    elif args.chromosome is not None:
-        source = _plan_source(args, root, args.cell)
-        table = plan_file.load(source, cell)
-        bits = cost.load_settings(root / "designs" / args.cell / "design.toml", args.cell).bits
-        try:
-            chromosome = encoding.from_text(args.chromosome)
-            table = encoding.decode(chromosome, table, cell, bits)
-        except (TypeError, ValueError) as error:
-            raise GaError(f"--chromosome {args.chromosome!r} can't be decoded with {bits} bits "
-                          f"a group ({error})") from None
-        header = [f"Sizes of {args.cell} decoded by 'siktafold decode {args.cell} "
-                  f"--chromosome \"{encoding.to_text(chromosome, bits)}\"'",
+        command = f"siktafold decode {args.cell} --plan"
+        if args.chromosome is not None:
+            bits = cost.load_settings(root / "designs" / args.cell / "design.toml",
+                                      args.cell).bits
+            try:
+                chromosome = encoding.from_text(args.chromosome)
+                table = encoding.decode(chromosome, table, cell, bits)
+            except (TypeError, ValueError) as error:
+                raise GaError(f"--chromosome {args.chromosome!r} can't be decoded with {bits} "
+                              f"bits a group ({error})") from None
+            command = (f"siktafold decode {args.cell} "
+                       f"--chromosome \"{encoding.to_text(chromosome, bits)}\"")
+        header = [f"Sizes of {args.cell} decoded by '{command}'" if args.chromosome is not None
+                  else f"Sizes of {args.cell}, the plan unchanged: {command}",
                   f"Plan {_shown(source, root)}, sha256 of its sizes "
                   f"{plan_file.sizes_digest(source, cell)[:16]}",
                   "Lengths, widths and finger widths in um"]
