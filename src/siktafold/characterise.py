@@ -164,16 +164,17 @@ def _per_device(value, where, **limits):
 
 
 def cell_finger_widths(cell, root):
-    """Finger widths that the plan reads: the design file's, or the sizes file's before the
-    design file exists. The genetic algorithm judges its widths by simulation, not tables."""
-    from . import design
+    """Finger widths that the plan reads: the committed design point's, or the sizes file's
+    before the point exists. The genetic algorithm judges its widths by simulation, not
+    tables."""
+    from . import design, specification
     from .project import topology
 
     module = topology(cell)
     kinds = {module.NMOS: "nmos", module.PMOS: "pmos"}
-    design_file = Path(root) / "designs" / cell / "design.toml"
-    if design_file.is_file():
-        chosen = design.load(design_file, cell)
+    point_file = Path(root) / "designs" / cell / "point.toml"
+    if point_file.is_file():
+        chosen = design.load(point_file, cell, specification.for_cell(root, cell))
         return sorted({(kinds[entry.model], chosen.groups[entry.group].finger_width)
                        for entry in module.DEVICES if entry.group in chosen.groups})
     table = sizes.load(Path(root) / "designs" / cell / "sizes.toml", module)

@@ -61,12 +61,14 @@ def command_plot_layout(args):
 
 
 def command_plan(args):
-    from . import design, plan, tables
+    from . import design, plan, specification, tables
 
     root = project_root()
     cell = topology(args.cell)
-    design_file = Path(args.design) if args.design else root / "designs" / args.cell / "design.toml"
-    chosen = design.load(design_file, args.cell)
+    design_file = Path(args.point) if args.point else root / "designs" / args.cell / "point.toml"
+    spec = specification.load(Path(args.specification) if args.specification
+                              else specification.path_of(root, args.cell))
+    chosen = design.load(design_file, args.cell, spec)
     table = tables.Tables(Path(args.tables) if args.tables else root / "build" / "char")
     sized, steps = plan.plan(chosen, table, cell)
     estimates = plan.evaluate(chosen, table, sized)
@@ -288,7 +290,9 @@ def parser():
 
     step = commands.add_parser("plan", help="the equation plan, into build/CELL/plan.toml")
     step.add_argument("cell")
-    step.add_argument("--design", help="a design file other than designs/CELL/design.toml")
+    step.add_argument("--point", help="a design point other than designs/CELL/point.toml")
+    step.add_argument("--specification",
+                      help="a specification other than signoff/CELL.specification.toml")
     step.add_argument("--tables", help="a table folder other than build/char")
     step.add_argument("--pending", help="a pending list whose project:plan:CHECK rows keep "
                                         "those failed checks open rather than failing")
@@ -345,6 +349,8 @@ def parser():
 
     from .ga import commands as ga_commands
     ga_commands.add_commands(commands)
+    from . import sizing_commands
+    sizing_commands.add_commands(commands)
     return top
 
 

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import sizes, spice, tomlfile
@@ -12,11 +12,12 @@ class DesignError(SiktaError):
 
 
 TARGET_FIELDS = ("gbw_mhz", "gbw_corner", "gain_db", "phase_margin_deg", "slew_vus",
-                 "supply_ua", "offset_mv", "load_pf", "output_pf", "output_low_v",
-                 "output_high_v", "common_mode_v", "headroom_mv")
+                 "supply_ua", "offset_mv", "output_pf", "headroom_mv")
+# the operating conditions, which only the specification gives
+SPECIFIED_FIELDS = ("load_pf", "common_mode_v", "output_low_v", "output_high_v")
 # groups whose sizes follow from references alone
 UNPLANNED_GROUPS = ("bias", "booster_tail")
-CURRENT_FIELDS = ("reference_ua", "source_ratio")
+CURRENT_FIELDS = ("source_ratio",)
 
 
 def planned_groups(module):
@@ -71,16 +72,25 @@ def _fields(entry, fields, where):
             raise DesignError(f"{where}.{field} is missing")
 
 
-def load(path, cell="fc_ota"):
-    """Read and check a design file. The plan's sections only; [ga] is read by the optimiser."""
+def load(path, cell, spec):
+    """Read and check a design point, the plan's choices for one topology, and take the
+    operating conditions from the specification."""
     path = Path(path)
-    data = tomlfile.read(path, DesignError, "design file", cell=cell)
+    data = tomlfile.read(path, DesignError, "design point", cell=cell)
+    return from_data(data, path, cell, spec)
+
+
+def from_data(data, path, cell, spec):
     module = topology(cell)
     planned = planned_groups(module)
 
     entry = _table(data, "target", path)
     _fields(entry, TARGET_FIELDS, f"{path}: target")
-    target = {}
+    typed = [field for field in SPECIFIED_FIELDS if field in entry]
+    if typed:
+        raise DesignError(f"{path}: target.{typed[0]} is the specification's "
+                          f"({spec.path}), not the design point's")
+    target = {field: getattr(spec, field) for field in SPECIFIED_FIELDS}
     for field in TARGET_FIELDS:
         if field == "gbw_corner":
             if entry[field] not in spice.CORNERS:
@@ -119,8 +129,10 @@ def load(path, cell="fc_ota"):
 
     entry = _table(data, "current", path)
     _fields(entry, CURRENT_FIELDS, f"{path}: current")
-    current = {"reference_ua": _number(entry["reference_ua"], f"{path}: current.reference_ua",
-                                       low=0.1),
+    if "reference_ua" in entry:
+        raise DesignError(f"{path}: current.reference_ua is the specification's "
+                          f"({spec.path}), not the design point's")
+    current = {"reference_ua": spec.reference_ua,
                "source_ratio": _number(entry["source_ratio"], f"{path}: current.source_ratio",
                                        low=1.2)}
 
@@ -139,3 +151,8 @@ def load(path, cell="fc_ota"):
         booster = {field: _number(entry[field], f"{path}: booster.{field}", low=0.01)
                    for field in module.BOOSTER_FIELDS}
     return Design(path, cell, target, groups, current, bias, data, booster)
+
+
+def with_target(chosen, **changes):
+    """The same design with some plan targets changed."""
+    return replace(chosen, target={**chosen.target, **changes})

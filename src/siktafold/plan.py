@@ -566,8 +566,17 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     point = tables.point("nmos", group.gm_id_corner, 27, group.l, group.finger_width, 0.6, 0.25,
                          gm_id=group.gm_id)
     id_in = gm_in / group.gm_id
+
+    # TAIL FROM THE SLEW RATE ON THE LOAD
+    # Where the slew rate asks more tail than the GBW, the pair carries half of it at the
+    # lower gm/ID that keeps its gm at the GBW's
+    slew_tail = target["slew_vus"] * 1e6 * load
+    if slew_tail > 2 * id_in:
+        id_in = slew_tail / 2
+        point = tables.point("nmos", group.gm_id_corner, 27, group.l, group.finger_width, 0.6,
+                             0.25, gm_id=gm_in / id_in)
     fingers_in = _fingers(id_in / point.id_per_w, group.finger_width, even=True)
-    steps.update(gm_in_ms=gm_in * 1e3, id_in_ua=id_in * 1e6)
+    steps.update(gm_in_ms=gm_in * 1e3, id_in_ua=id_in * 1e6, slew_tail_ua=slew_tail * 1e6)
 
     # TAIL AND SOURCES AS MIRRORS OF THE REFERENCE, AT THEIR OWN CURRENT DENSITY
     tail, source = groups["tail"], groups["source"]

@@ -58,6 +58,7 @@ class Specification:
     rows: tuple           # binding rows that the tool sizes for
     ignored: tuple        # (row name, reason) of the rows it does not size for
     corners: tuple        # the corners that the binding rows name
+    goals: dict           # {quantity: limit} of the stretch rows at those corners
 
     def params(self):
         """Bench parameters: every deck reads the load, the reference current, the common
@@ -199,9 +200,21 @@ def load(path):
             raise SpecificationError(f"{limits_path}: binding corner {corner!r} is at "
                                      f"{entry.get('vdd')} V, not the specification's supply "
                                      f"of {values['supply_v']:g} V")
+    # stretch goals at the binding corners, which the optimiser aims at
+    goals = {}
+    for entry in entries:
+        quantity = QUANTITIES.get(entry.get("figure"))
+        sense = SENSES.get(quantity)
+        if not entry.get("stretch", False) or quantity is None or entry.get("samples") \
+                or sense not in entry or not set(entry.get("corners", named)) <= set(named):
+            continue
+        value = _number(entry[sense], f"{limits_path}: spec {entry.get('name')}.{sense}",
+                        positive=False)
+        tighter = max if sense == "min" else min
+        goals[quantity] = value if quantity not in goals else tighter(goals[quantity], value)
     name = path.name.removesuffix(".toml").removesuffix(".specification")
     return Specification(path, name, limits_path, rows=tuple(rows), ignored=tuple(ignored),
-                         corners=tuple(named), **values)
+                         corners=tuple(named), goals=goals, **values)
 
 
 def path_of(root, cell):

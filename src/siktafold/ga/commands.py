@@ -38,6 +38,16 @@ def _first(*values):
     return next(value for value in values if value is not None)
 
 
+def settings_for(root, cell, design):
+    """Settings of a cell's design file, with the constraints of its specification and the
+    committed margins."""
+    from .. import margins, specification
+
+    spec = specification.for_cell(root, cell)
+    measured = margins.load(Path(root) / "designs" / "margins.toml")
+    return cost.load_settings(design, cell, spec, measured, hasattr(topology(cell), "BOOSTERS"))
+
+
 # OPTIMISE
 def command_optimise(args):
     from . import loop
@@ -47,7 +57,7 @@ def command_optimise(args):
     name = args.name or args.cell
     record_path = _record_path(root, name)
     design = root / "designs" / args.cell / "design.toml"
-    settings = cost.load_settings(design, args.cell)
+    settings = settings_for(root, args.cell, design)
 
     # OVERRIDES, taken from the record on resume unless given again
     earlier = loop.read(record_path)["settings"] if args.resume else {}
@@ -59,8 +69,12 @@ def command_optimise(args):
         raise GaError(f"--population {population}: at least 2 individuals")
     if not generations >= 1:
         raise GaError(f"--generations {generations}: at least 1")
+    corners = cost.check_corners("--corners", corners, "corners")
+    if settings.typical and cost.TYPICAL_CORNER not in corners:
+        raise GaError(f"--corners {','.join(corners)}: the rows over mismatch samples are "
+                      f"judged at {cost.TYPICAL_CORNER}, so it must be among them")
     settings = dataclasses.replace(settings, population=population, generations=generations,
-                                   corners=cost.check_corners("--corners", corners, "corners"))
+                                   corners=corners)
 
     source = _plan_source(args, root, args.cell)
     plan = plan_file.load(source, cell)
@@ -108,8 +122,8 @@ def command_decode(args):
         table = plan_file.load(source, cell)
         command = f"siktafold decode {args.cell} --plan"
         if args.chromosome is not None:
-            bits = cost.load_settings(root / "designs" / args.cell / "design.toml",
-                                      args.cell).bits
+            bits = settings_for(root, args.cell,
+                                root / "designs" / args.cell / "design.toml").bits
             try:
                 chromosome = encoding.from_text(args.chromosome)
                 table = encoding.decode(chromosome, table, cell, bits)

@@ -17,12 +17,19 @@ CORNER_FIGURES = ("gain_db", "gain_low_db", "gain_high_db", "gbw_mhz", "pm_deg",
                   "slew_rise_vus", "slew_fall_vus", "idd_ua", "out_low_v", "out_high_v",
                   "booster_gain_1", "booster_gain_2", "settle_rise_ns", "settle_fall_ns")
 
-GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "corners",
-             "targets", "weights", "constraints", "parasitics"}
+GA_FIELDS = {"bits", "population", "generations", "stall_generations", "seed", "weights",
+             "parasitics"}
 TARGETS = ("gain_db", "gbw_mhz", "slew_vus")
 WEIGHTS = ("gain", "swing", "gbw", "slew")
 CONSTRAINTS = ("gain_db", "swing_gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz",
                "slew_vus", "source_ratio", "booster_gain", "settle_ns")
+# floors and ceilings at the typical corner alone, from the rows over mismatch samples
+TYPICAL_CONSTRAINTS = ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus")
+TYPICAL_CORNER = "tt"
+SOURCE_RATIO_MIN = 1.2   # every source at 1.2 ID5 by its finger count (O1)
+BOOSTER_GAIN_MIN = 20    # each booster's DC gain at every corner
+SETTLE_TOLERANCE = 1e-3  # the settle bench's band, a fraction of the step
+SETTLE_SPARE = 1.25      # the settling time's ceiling over its estimate
 
 
 @dataclass(frozen=True)
@@ -39,6 +46,7 @@ class Settings:
     output_low_v: float
     output_high_v: float
     parasitics: str = ""  # the wiring capacitance fit that each candidate is annotated with
+    typical: dict = field(default_factory=dict)  # constraints at the typical corner alone
 
     def record(self):
         values = asdict(self)
@@ -70,8 +78,62 @@ def failed(reason):
     return Judgement(FAILED, "failed", reason)
 
 
-# DESIGN FILE
-def load_settings(path, cell):
+# DESIGN FILE, SPECIFICATION AND MARGINS
+QUANTITY_CONSTRAINT = {"gain": "gain_db", "gbw": "gbw_mhz", "phase_margin": "phase_margin_deg",
+                       "slew_rise": "slew_vus", "slew_fall": "slew_vus", "supply": "supply_ua"}
+
+
+def settle_ceiling(spec, gbw_mhz, slew_vus):
+    """Settling time of a follower at the floors of GBW and slew rate, with spare: it slews the
+    whole step, and its single pole, slowed by 1/0.87 for a second pole at 60 deg of phase
+    margin, settles to the band."""
+    step = spec.output_high_v - spec.output_low_v
+    slewing = step / slew_vus * 1e3
+    linear = math.log(1 / SETTLE_TOLERANCE) / (2 * math.pi * gbw_mhz * 1e6) / 0.87 * 1e9
+    return SETTLE_SPARE * (slewing + linear)
+
+
+def constraints_of(spec, margins, boosted):
+    """Floors and ceilings of the genetic algorithm: every binding row of the specification
+    with the margins for extraction, and for mismatch on the rows over samples."""
+    constraints = dict.fromkeys(CONSTRAINTS)
+    typical = dict.fromkeys(TYPICAL_CONSTRAINTS)
+    for row in spec.rows:
+        name = QUANTITY_CONSTRAINT.get(row.quantity)
+        if name is None:
+            continue
+        kinds = ("extraction", "mismatch") if row.mismatch else ("extraction",)
+        level = margins.limit(row.quantity, row.limit, kinds)
+        table = typical if row.mismatch and row.corners == (TYPICAL_CORNER,) else constraints
+        tighter = max if row.sense == "min" else min
+        table[name] = level if table[name] is None else tighter(table[name], level)
+    for name in ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus"):
+        if constraints[name] is None:
+            raise GaError(f"{spec.limits_path}: no binding row over the corners gives "
+                          f"{name}")
+    # the gain holds at each end of the output range as at the common mode
+    constraints["swing_gain_db"] = constraints["gain_db"]
+    constraints["source_ratio"] = SOURCE_RATIO_MIN
+    if boosted:
+        constraints["booster_gain"] = BOOSTER_GAIN_MIN
+        # a slow booster's doublet shows in the follower's settling tail
+        constraints["settle_ns"] = settle_ceiling(spec, constraints["gbw_mhz"],
+                                                  constraints["slew_vus"])
+    return constraints, {name: value for name, value in typical.items() if value is not None}
+
+
+def targets_of(spec, margins, constraints):
+    """Targets of the error sum: the floors, and the stretch goal of the gain where there is
+    one, with its margin for extraction."""
+    gain = constraints["gain_db"]
+    goal = spec.goals.get("gain")
+    if goal is not None:
+        gain = max(gain, margins.limit("gain", goal, ("extraction",)))
+    return {"gain_db": gain, "gbw_mhz": constraints["gbw_mhz"],
+            "slew_vus": constraints["slew_vus"]}
+
+
+def load_settings(path, cell, spec, margins, boosted):
     path = Path(path)
     data = tomlfile.read(path, GaError, "design file", cell=cell)
 
@@ -85,43 +147,33 @@ def load_settings(path, cell):
     generations = _whole(path, ga, "ga.generations", 1, 10000)
     stall = _whole(path, ga, "ga.stall_generations", 1, 10000)
     seed = _whole(path, ga, "ga.seed", 0, 2 ** 63 - 1)
-    corners = check_corners(path, ga.get("corners"), "ga.corners")
 
-    targets = _numbers(path, ga, "targets", TARGETS)
-    for name, value in targets.items():
-        if not value > 0:
-            raise GaError(f"{path}: ga.targets.{name} must be positive, found {value}")
     weights = _numbers(path, ga, "weights", WEIGHTS)
     for name, value in weights.items():
         if not value >= 0:
             raise GaError(f"{path}: ga.weights.{name} must not be negative, found {value}")
     if not sum(weights.values()) > 0:
         raise GaError(f"{path}: ga.weights are all zero")
-    constraints = _numbers(path, ga, "constraints", CONSTRAINTS)
-    if not 0 < constraints["phase_margin_deg"] < 180:
-        raise GaError(f"{path}: ga.constraints.phase_margin_deg must lie between 0 and 180, "
-                      f"found {constraints['phase_margin_deg']}")
-    if not constraints["supply_ua"] > 0:
-        raise GaError(f"{path}: ga.constraints.supply_ua must be positive, "
-                      f"found {constraints['supply_ua']}")
-    for name in ("gain_db", "swing_gain_db", "gbw_mhz", "slew_vus", "source_ratio",
-                 "booster_gain", "settle_ns"):
-        if not constraints[name] > 0:
-            raise GaError(f"{path}: ga.constraints.{name} must be positive, "
-                          f"found {constraints[name]}")
-
-    target = _table(path, data, "target")
-    low = _number(path, target, "target.output_low_v")
-    high = _number(path, target, "target.output_high_v")
-    if not 0 < low < high:
-        raise GaError(f"{path}: target.output_low_v ({low}) must be positive and below "
-                      f"target.output_high_v ({high})")
     parasitics = ga.get("parasitics", "")
     if not isinstance(parasitics, str):
         raise GaError(f"{path}: ga.parasitics must be the path of a fit file, found "
                       f"{parasitics!r}")
+    return settings_of(spec, margins, boosted, bits, population, generations, stall, seed,
+                       weights, parasitics)
+
+
+def settings_of(spec, margins, boosted, bits, population, generations, stall, seed, weights,
+                parasitics=""):
+    """Settings for a specification: its binding corners judge, and its rows with the margins
+    are the constraints."""
+    corners = check_corners(spec.limits_path, list(spec.corners), "binding corners")
+    constraints, typical = constraints_of(spec, margins, boosted)
+    if typical and TYPICAL_CORNER not in corners:
+        raise GaError(f"{spec.limits_path}: rows over mismatch samples are judged at "
+                      f"{TYPICAL_CORNER}, which is not a binding corner")
+    targets = targets_of(spec, margins, constraints)
     return Settings(bits, population, generations, stall, seed, corners, targets, weights,
-                    constraints, low, high, parasitics)
+                    constraints, spec.output_low_v, spec.output_high_v, parasitics, typical)
 
 
 def check_corners(path, corners, name):
@@ -182,10 +234,13 @@ def judge(settings, figures, source_ratio=None):
     if isinstance(source_ratio, bool) or not isinstance(source_ratio, (int, float)) \
             or not math.isfinite(source_ratio):
         return failed(f"source ratio {source_ratio!r} is not a number")
+    boosted = settings.constraints.get("booster_gain") is not None
+    needed = [name for name in CORNER_FIGURES
+              if boosted or name not in ("booster_gain_1", "booster_gain_2")]
     for corner in settings.corners:
         if corner not in figures:
             return failed(f"{corner}: no figures")
-        for name in CORNER_FIGURES:
+        for name in needed:
             value = figures[corner].get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 return failed(f"{corner}: figure {name} is missing")
@@ -206,7 +261,8 @@ def judge(settings, figures, source_ratio=None):
     slew, slew_corner = _least(figures, ("slew_rise_vus", "slew_fall_vus"))
     margin, margin_corner = _least(figures, ("pm_deg",))
     supply, supply_corner = _most(figures, ("idd_ua",))
-    boost, boost_corner = _least(figures, ("booster_gain_1", "booster_gain_2"))
+    boost, boost_corner = (_least(figures, ("booster_gain_1", "booster_gain_2")) if boosted
+                           else (math.nan, ""))
     settle, settle_corner = _most(figures, ("settle_rise_ns", "settle_fall_ns"))
     worst = {"source_ratio": source_ratio,
              "booster_gain": boost, "booster_corner": boost_corner,
@@ -250,10 +306,31 @@ def judge(settings, figures, source_ratio=None):
         # margin
         ("settle_ns", settle, "max", f"settling time {settle:.2f} ns at {settle_corner}", ""),
     )
+    # the rows over mismatch samples, at the typical corner alone with their spread
+    typical = figures.get(TYPICAL_CORNER, {})
+    typical_values = {
+        "gain_db": (typical.get("gain_db"), "min", "gain"),
+        "phase_margin_deg": (typical.get("pm_deg"), "min", "phase margin"),
+        "supply_ua": (typical.get("idd_ua"), "max", "supply current"),
+        "gbw_mhz": (typical.get("gbw_mhz"), "min", "GBW"),
+        "slew_vus": (min(typical["slew_rise_vus"], typical["slew_fall_vus"])
+                     if typical else None, "min", "slew rate")}
+    for name in settings.typical:
+        value, sense, words = typical_values[name]
+        if value is None:
+            return failed(f"{TYPICAL_CORNER}: no figures for the rows over mismatch samples")
+        bounds += ((f"typical.{name}", value, sense,
+                    f"{words} {value:.2f} at {TYPICAL_CORNER}", ""),)
     misses = []
     reasons = []
     for name, value, sense, text, unit in bounds:
-        limit = settings.constraints[name]
+        if name.startswith("typical."):
+            limit = settings.typical[name.removeprefix("typical.")]
+            text += " (with the spread of mismatch)"
+        else:
+            limit = settings.constraints[name]
+        if limit is None:
+            continue
         # written so that a NaN misses
         if sense == "min" and not value >= limit:
             misses.append((limit - value) / limit)

@@ -100,7 +100,7 @@ def individual(chromosome, judgement, bits):
     return {"chromosome": encoding.to_text(chromosome, bits), **judgement.record()}
 
 
-def generation_entry(index, individuals, random_state, evaluated, previous):
+def generation_entry(index, individuals, random_state, evaluated, previous, judged=()):
     costs = [entry["cost"] for entry in individuals]
     best = individuals[0]
     improved = previous is None or best["cost"] < previous["best_cost"]
@@ -115,6 +115,8 @@ def generation_entry(index, individuals, random_state, evaluated, previous):
             "evaluated": evaluated,
             "stall": 0 if improved else previous["stall"] + 1,
             "population": individuals,
+            # every candidate of the generation in the order it was judged, survivor or not
+            "judged": list(judged),
             "random_state": random_state}
 
 
@@ -138,7 +140,9 @@ def first_generation(evaluate, settings, length):
     by_text = {encoding.to_text(genes): entry for genes, entry in zip(chromosomes, judgements)}
     individuals = [individual(genes, by_text[encoding.to_text(genes)], settings.bits)
                    for genes in order.get("X")]
-    return individuals, judgement, random_state.bit_generator.state, len(chromosomes)
+    judged = [individual(genes, entry, settings.bits)
+              for genes, entry in zip(chromosomes, judgements)]
+    return individuals, judgement, random_state.bit_generator.state, judged
 
 
 def next_generation(evaluate, settings, length, last):
@@ -171,7 +175,9 @@ def next_generation(evaluate, settings, length, last):
         known[encoding.to_text(genes, settings.bits)] = individual(genes, entry, settings.bits)
     individuals = [known[encoding.to_text(genes, settings.bits)]
                    for genes in algorithm.pop.get("X")]
-    return individuals, algorithm.random_state.bit_generator.state, len(chromosomes)
+    judged = [individual(genes, entry, settings.bits)
+              for genes, entry in zip(chromosomes, judgements)]
+    return individuals, algorithm.random_state.bit_generator.state, judged
 
 
 def optimise(evaluate, settings, path, identity, length, resume=False, stream=None):
@@ -195,9 +201,9 @@ def optimise(evaluate, settings, path, identity, length, resume=False, stream=No
     generations = record["generations"]
     start = time.monotonic()
     if not generations:
-        individuals, planned, state, evaluated = first_generation(evaluate, settings, length)
+        individuals, planned, state, judged = first_generation(evaluate, settings, length)
         record["planned"] = planned.record()
-        generations.append(generation_entry(0, individuals, state, evaluated, None))
+        generations.append(generation_entry(0, individuals, state, len(judged), None, judged))
         write(path, record)
         _show(stream, generations[-1], settings, start)
 
@@ -213,9 +219,9 @@ def optimise(evaluate, settings, path, identity, length, resume=False, stream=No
         if step is None:
             stop = "no new offspring"
             break
-        individuals, state, evaluated = step
+        individuals, state, judged = step
         generations.append(generation_entry(last["generation"] + 1, individuals, state,
-                                            evaluated, last))
+                                            len(judged), last, judged))
         write(path, record)
         _show(stream, generations[-1], settings, start)
 

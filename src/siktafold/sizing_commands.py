@@ -1,0 +1,121 @@
+from pathlib import Path
+
+from .project import root as project_root
+from .project import topology, write
+
+
+def _shown(path, root):
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+# MARGINS
+def command_margins(args):
+    from . import design, margins, plan, sizes, specification, tables
+
+    root = project_root()
+    cell = topology(args.cell)
+    spec = specification.for_cell(root, args.cell)
+    schematic_path = Path(args.schematic) if args.schematic \
+        else root / "doc" / "runs" / f"schematic_{args.cell}_sim.txt"
+    values_path = Path(args.values) if args.values \
+        else root / "doc" / "runs" / f"signoff_{args.cell}_values.csv"
+    sizes_file = root / "designs" / args.cell / "sizes.toml"
+    point_file = root / "designs" / args.cell / "point.toml"
+    schematic, sigmas = margins.read_schematic(schematic_path)
+    values = margins.read_values(values_path)
+    table = sizes.load(sizes_file, cell)
+    chosen = design.load(point_file, args.cell, spec)
+    folder = tables.Tables(Path(args.tables) if args.tables else root / "build" / "char")
+
+    # the output capacitance first, from the gm at tt, which does not depend on it
+    first = plan.Circuit(folder, table, chosen, "tt").run()
+    output_pf = margins.output_capacitance(spec, schematic, first.figures)
+    chosen = design.with_target(chosen, output_pf=output_pf)
+    estimates = {corner: plan.Circuit(folder, table, chosen, corner).run().figures
+                 for corner in plan.PROCESS_CORNERS}
+    result, where = margins.measure(spec, schematic, sigmas, values, estimates)
+    sources = [_shown(path, root) for path in (schematic_path, values_path, sizes_file,
+                                               point_file)]
+    target = Path(args.out) if args.out else root / "designs" / "margins.toml"
+    write(target, margins.render(result, where, output_pf, sources,
+                                 f"siktafold margins {args.cell}") + "\n")
+    for kind, found in result.items():
+        print(f"{kind:<11}" + "  ".join(f"{name} {value:.4g}" for name, value in found.items()))
+    print(f"wrote {_shown(target, root)}")
+
+
+def add_commands(subparsers):
+    step = subparsers.add_parser("margins",
+                                 help="margins for extraction, mismatch and the plan's estimator, "
+                                      "measured on a committed design, into designs/margins.toml")
+    step.add_argument("cell")
+    step.add_argument("--schematic", help="record of the schematic simulation "
+                                          "(default doc/runs/schematic_CELL_sim.txt)")
+    step.add_argument("--values", help="values table of the signoff run "
+                                       "(default doc/runs/signoff_CELL_values.csv)")
+    step.add_argument("--tables", help="a table folder other than build/char")
+    step.add_argument("--out", help="a file other than designs/margins.toml")
+    step.set_defaults(run=command_margins)
+
+    step = subparsers.add_parser("search", help="the design point of each topology for a "
+                                                "specification, by the plan's estimator")
+    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
+    step.add_argument("--topology", help="topologies to search, comma separated "
+                                         "(default fc_plain,fc_ota)")
+    step.add_argument("--budget", type=int, default=1200,
+                      help="points judged for each topology at most (default 1200)")
+    step.add_argument("--jobs", type=int, help="processes at once (default: the core count)")
+    step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
+    step.set_defaults(run=command_search)
+
+
+# SEARCH
+def run_search(root, spec_path, names, budget, jobs, folder, log=print):
+    """The design search for each named topology; returns {topology: (point, verdict)} and the
+    name of the one chosen, the least supply current among those that meet every limit."""
+    import json
+
+    from . import margins, search, specification, tables
+
+    spec = specification.load(spec_path)
+    measured = margins.load(root / "designs" / "margins.toml")
+    table = tables.Tables(root / "build" / "char")
+    found = {}
+    for name in names:
+        problem = search.Problem(topology(name), spec, measured)
+        point, verdict, order, history = search.search(problem, table, budget, jobs)
+        found[name] = (problem, point, verdict)
+        write(folder / f"search_{name}.json",
+              json.dumps(search.record(problem, point, verdict, order, history, budget),
+                         indent=1) + "\n")
+        if verdict.status == "feasible":
+            log(f"search {name}: {verdict.supply_ua:.1f} uA at the worst corner, "
+                f"{len(order)} points")
+        else:
+            log(f"search {name}: no point meets every limit in {len(order)} points; "
+                f"{search.missing_text(verdict)}")
+    feasible = [(verdict.supply_ua, name) for name, (_, _, verdict) in found.items()
+                if verdict.status == "feasible"]
+    if feasible:
+        chosen = min(feasible)[1]
+    else:
+        # the nearest miss still gives the genetic algorithm a start
+        chosen = min(found, key=lambda name: found[name][2].score)
+    problem, point, verdict = found[chosen]
+    command = f"siktafold search {_shown(spec_path, root)}"
+    write(folder / "point.toml", search.render_point(problem, point, command))
+    return found, chosen
+
+
+def command_search(args):
+    root = project_root()
+    spec_path = Path(args.specification).resolve()
+    from . import specification
+    spec = specification.load(spec_path)
+    folder = Path(args.out) if args.out else root / "runs" / "sizing" / spec.name
+    names = args.topology.split(",") if args.topology else ["fc_plain", "fc_ota"]
+    found, chosen = run_search(root, spec_path, names, args.budget, args.jobs, folder)
+    verdict = found[chosen][2]
+    print(f"chose {chosen} ({verdict.status}); wrote {_shown(folder / 'point.toml', root)}")
+    return 0 if verdict.status == "feasible" else 1
