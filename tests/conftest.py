@@ -16,7 +16,7 @@ def root():
 @pytest.fixture
 def project(tmp_path):
     """A scratch copy of the project's inputs, for commands that write build/."""
-    for name in ("pyproject.toml", "designs", "benches"):
+    for name in ("pyproject.toml", "designs", "benches", "signoff"):
         source = ROOT / name
         if source.is_dir():
             shutil.copytree(source, tmp_path / name)

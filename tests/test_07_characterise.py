@@ -273,17 +273,18 @@ def test_per_device_vsb_and_low_vds_errors_name_the_field(root, name, message):
         characterise.load_sweep(root / SWEEP, name, root)
 
 
-def test_committed_sweep_takes_the_design_file_finger_widths(root):
-    from siktafold import design
+def test_committed_sweep_takes_every_finger_width_for_both_devices(root):
+    from siktafold import design, specification
 
     jobs = characterise.load_sweep(root / "designs/characterisation.toml", "full", root)
-    chosen = design.load(root / "designs/fc_ota/design.toml")
+    chosen = design.load(root / "designs/fc_ota/point.toml", "fc_ota",
+                         specification.for_cell(root, "fc_ota"))
     nmos = {job.finger_width for job in jobs if job.device == "nmos"}
     pmos = {job.finger_width for job in jobs if job.device == "pmos"}
-    widths = {name: group.finger_width for name, group in chosen.groups.items()}
-    steps = {0.3, 0.5, 1, 2, 10}
-    assert {widths[name] for name in ("input", "tail", "ncascode", "mirror")} | steps == nmos
-    assert {widths[name] for name in ("source", "pcascode")} | steps == pmos
+    widths = {group.finger_width for group in chosen.groups.values()}
+    steps = {0.3, 0.5, 1, 2, 3.5, 4, 6, 8, 10}
+    assert nmos == pmos == steps
+    assert widths <= steps
     conditions = {(job.corner, job.temp) for job in jobs}
     assert {("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)} <= conditions
     assert {0.13, 0.3, 0.5, 1, 2} <= set(jobs[0].lengths)

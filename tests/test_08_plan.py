@@ -4,11 +4,11 @@ import shutil
 import numpy as np
 import pytest
 
-from siktafold import benches, cli, design, netlist, plan, sizes, tables
+from siktafold import benches, cli, design, netlist, plan, sizes, specification, tables
 from siktafold.errors import CharError
 from siktafold.topologies import fc_ota
 
-DESIGN = "designs/fc_ota/design.toml"
+DESIGN = "designs/fc_ota/point.toml"
 # the design choices before the PMOS stack was taken near weak inversion, whose plan reads
 # MPC2 at the edge of its table at ss_hot
 DENSE_PMOS = "tests/cases/plan/fc_ota_dense_pmos.toml"
@@ -23,8 +23,13 @@ def table(request):
 
 
 @pytest.fixture(scope="module")
-def planned(request, table):
-    chosen = design.load(request.config.rootpath / DESIGN)
+def spec(request):
+    return specification.for_cell(request.config.rootpath, "fc_ota")
+
+
+@pytest.fixture(scope="module")
+def planned(request, table, spec):
+    chosen = design.load(request.config.rootpath / DESIGN, "fc_ota", spec)
     sized, steps = plan.plan(chosen, table, fc_ota)
     estimates = plan.evaluate(chosen, table, sized)
     return chosen, sized, estimates
@@ -114,10 +119,11 @@ UNITY_TOLERANCE = 0.12
 
 
 @pytest.fixture(scope="module")
-def plain(request, table, tmp_path_factory):
+def plain(request, table, spec, tmp_path_factory):
     """The plain topology's equation-only design, its estimates and its netlist."""
     from siktafold.topologies import fc_plain
-    chosen = design.load(request.config.rootpath / "designs/fc_plain/design.toml", "fc_plain")
+    chosen = design.load(request.config.rootpath / "designs/fc_plain/point.toml", "fc_plain",
+                         spec)
     sized, _ = plan.plan(chosen, table, fc_plain)
     estimates = plan.evaluate(chosen, table, sized)
     # the benches instantiate fc_ota, so the plain subcircuit takes that name here
@@ -161,8 +167,8 @@ def test_phase_margin_and_unity_against_the_ac_bench(planned, plan_netlist, tmp_
 
 
 # TABLE-EDGE NOTES
-def test_table_edge_notes_of_the_solved_circuit(request, table):
-    chosen = design.load(request.config.rootpath / DENSE_PMOS)
+def test_table_edge_notes_of_the_solved_circuit(request, table, spec):
+    chosen = design.load(request.config.rootpath / DENSE_PMOS, "fc_ota", spec)
     estimates = plan.evaluate(chosen, table, plan.plan(chosen, table, fc_ota)[0])
     assert estimates["tt"].notes == []
     assert sorted(set(estimates["ss_hot"].notes)) == [
@@ -289,7 +295,7 @@ def run_plan(project, monkeypatch, *extra):
 def test_garbled_design_file_fails_and_writes_nothing(project, monkeypatch, capsys):
     (project / DESIGN).write_text("[target\ngbw_mhz = ")
     assert run_plan(project, monkeypatch) == 2
-    assert "design.toml: not a readable TOML" in capsys.readouterr().err
+    assert "point.toml: not a readable TOML" in capsys.readouterr().err
     assert not (project / "build").exists()
 
 

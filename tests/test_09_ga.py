@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siktafold import benches, netlist, sizes
+from siktafold import benches, margins, netlist, sizes, specification
 from siktafold.ga import GaError, commands, cost, encoding, evaluate, loop, plan_file
 from siktafold.topologies import fc_ota
 
@@ -21,8 +21,13 @@ GROUPS = ("input", "tail", "source", "pcascode", "ncascode", "mirror", "booster_
           "booster_load")
 
 
+SPEC = specification.for_cell(ROOT, "fc_ota")
+MARGINS = margins.load(ROOT / "designs" / "margins.toml")
+
+
 def settings(**changes):
-    return dataclasses.replace(cost.load_settings(DESIGN, "fc_ota"), **changes)
+    return dataclasses.replace(cost.load_settings(DESIGN, "fc_ota", SPEC, MARGINS, True),
+                               **changes)
 
 
 def planned():
@@ -120,7 +125,8 @@ def corner(**changes):
     return {**figures, **changes}
 
 
-TWO = settings(corners=("tt", "ss"))
+# the rows over mismatch samples have tests of their own
+TWO = settings(corners=("tt", "ss"), typical={})
 
 
 def judge(figures, source_ratio=1.3):
@@ -130,8 +136,11 @@ def judge(figures, source_ratio=1.3):
 def test_error_sum_of_targets():
     judgement = judge({"tt": corner(), "ss": corner()})
     weights = TWO.weights
-    expected = (weights["gain"] * 3 / 61 + weights["swing"] * 3.5 / 61
-                + weights["gbw"] * 5 / 115 + weights["slew"] * 5 / 55)
+    targets = TWO.targets
+    expected = (weights["gain"] * abs(targets["gain_db"] - 58) / targets["gain_db"]
+                + weights["swing"] * abs(targets["gain_db"] - 57.5) / targets["gain_db"]
+                + weights["gbw"] * abs(targets["gbw_mhz"] - 120) / targets["gbw_mhz"]
+                + weights["slew"] * abs(targets["slew_vus"] - 60) / targets["slew_vus"])
     assert judgement.feasible
     assert judgement.cost == pytest.approx(expected)
 
@@ -205,7 +214,7 @@ def test_constraint_limits(figure, constraint, step, feasible):
 def test_penalty_grows_with_miss_and_beats_any_feasible_cost():
     near = judge({"tt": corner(pm_deg=60.0), "ss": corner()})
     far = judge({"tt": corner(pm_deg=50.0), "ss": corner()})
-    both = judge({"tt": corner(pm_deg=60.0, idd_ua=600.0), "ss": corner()})
+    both = judge({"tt": corner(pm_deg=60.0, idd_ua=650.0), "ss": corner()})
     absurd = judge({"tt": corner(gbw_mhz=1e9), "ss": corner()})
     assert absurd.feasible and absurd.cost < near.cost < far.cost
     assert near.cost < both.cost
@@ -258,46 +267,85 @@ def test_swing_level_held(held, fails):
 
 # DESIGN FILE
 def test_design_file_loads():
-    loaded = cost.load_settings(DESIGN, "fc_ota")
+    loaded = settings()
     assert loaded.bits == BITS and loaded.corners == ("tt", "ss", "ff", "sf", "fs")
     assert (loaded.output_low_v, loaded.output_high_v) == (0.45, 0.75)
 
 
 def test_garbled_design_file_fails():
     with pytest.raises(GaError, match="design_garbled.toml: not a readable TOML"):
-        cost.load_settings(CASES / "design_garbled.toml", "fc_ota")
+        cost.load_settings(CASES / "design_garbled.toml", "fc_ota", SPEC, MARGINS, True)
 
 
 def test_missing_design_file_fails(tmp_path):
     with pytest.raises(GaError, match="no such design file"):
-        cost.load_settings(tmp_path / "design.toml", "fc_ota")
+        cost.load_settings(tmp_path / "design.toml", "fc_ota", SPEC, MARGINS, True)
 
 
 @pytest.mark.parametrize("old, new, field", [
-    ("gbw_mhz = 115\nslew_vus", "slew_vus", "ga.targets.gbw_mhz"),
-    ("supply_ua = 580", "supply_ua = nan", "ga.constraints.supply_ua"),
-    ('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "nokit"]', "ga.corners"),
     ("population = 24", "population = 1", "ga.population"),
     ("bits = 6", "bits = 6.0", "ga.bits"),
     ("stall_generations = 4", "stall_generation = 4", "ga.stall_generation"),
-    ("gain_db = 55.8", "", "ga.constraints.gain_db"),
-    ("gain_db = 55.8", "gain_db = -55.8", "ga.constraints.gain_db"),
-    ("swing_gain_db = 55", "", "ga.constraints.swing_gain_db"),
-    ("swing_gain_db = 55", "swing_gain_db = 0", "ga.constraints.swing_gain_db"),
-    ("booster_gain = 25", "", "ga.constraints.booster_gain"),
-    ("booster_gain = 25", "booster_gain = 0", "ga.constraints.booster_gain"),
     ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = -3", "ga.weights.gain"),
-    ("settle_ns = 20", "", "ga.constraints.settle_ns"),
-    ("settle_ns = 20", 'settle_ns = "20"', "ga.constraints.settle_ns"),
-    ("settle_ns = 20", "settle_ns = 0", "ga.constraints.settle_ns"),
-    ("settle_ns = 20", "settle_ns = -20", "ga.constraints.settle_ns")])
+    ("[ga.weights]\ngain = 3", "[ga.weights]\ngain = nan", "ga.weights.gain"),
+    ("seed = 2", "seed = -2", "ga.seed"),
+    ("[ga.weights]", "[ga.constraints]\ngain_db = 55\n\n[ga.weights]", "ga.constraints")])
 def test_bad_design_field_is_named(tmp_path, old, new, field):
     text = DESIGN.read_text()
     assert old in text
     path = tmp_path / "design.toml"
     path.write_text(text.replace(old, new))
     with pytest.raises(GaError, match=f"{path}: {field}"):
-        cost.load_settings(path, "fc_ota")
+        cost.load_settings(path, "fc_ota", SPEC, MARGINS, True)
+
+
+# CONSTRAINTS FROM THE SPECIFICATION
+def test_constraints_are_the_limits_with_the_margins():
+    loaded = settings()
+    extraction, mismatch = MARGINS.values["extraction"], MARGINS.values["mismatch"]
+    assert loaded.constraints["gain_db"] == pytest.approx(54 + extraction["gain"])
+    assert loaded.constraints["phase_margin_deg"] == pytest.approx(
+        60 + extraction["phase_margin"])
+    assert loaded.constraints["gbw_mhz"] == pytest.approx(100 * (1 + extraction["gbw"]))
+    assert loaded.constraints["supply_ua"] == pytest.approx(600 / (1 + extraction["supply"]))
+    assert loaded.typical["gain_db"] == pytest.approx(
+        54 + extraction["gain"] + mismatch["gain"])
+    assert loaded.typical["supply_ua"] == pytest.approx(
+        600 / (1 + extraction["supply"]) / (1 + mismatch["supply"]))
+    assert loaded.constraints["swing_gain_db"] == loaded.constraints["gain_db"]
+    # the stretch row's 60 dB is the gain's target
+    assert loaded.targets["gain_db"] == pytest.approx(60 + extraction["gain"])
+
+
+def test_plain_topology_has_no_booster_constraint():
+    loaded = cost.load_settings(DESIGN, "fc_ota", SPEC, MARGINS, False)
+    assert loaded.constraints["booster_gain"] is None
+    assert loaded.constraints["settle_ns"] is None
+    figures = {name: corner() for name in ("tt", "ss")}
+    for values in figures.values():
+        del values["booster_gain_1"], values["booster_gain_2"]
+    judgement = cost.judge(dataclasses.replace(loaded, corners=("tt", "ss")), figures, 1.3)
+    assert judgement.feasible
+
+
+@pytest.mark.parametrize("figure, constraint", [
+    ("gain_db", "gain_db"), ("pm_deg", "phase_margin_deg"), ("gbw_mhz", "gbw_mhz"),
+    ("slew_rise_vus", "slew_vus"), ("slew_fall_vus", "slew_vus"), ("idd_ua", "supply_ua")])
+def test_typical_constraint_holds_at_tt_alone(figure, constraint):
+    both = settings(corners=("tt", "ss"))
+    limit = both.typical[constraint]
+    step = 0.01 if constraint == "supply_ua" else -0.01
+    inside = cost.judge(both, {"tt": corner(**{figure: limit}), "ss": corner()}, 1.3)
+    past = cost.judge(both, {"tt": corner(**{figure: limit + step}), "ss": corner()}, 1.3)
+    elsewhere = cost.judge(both, {"tt": corner(), "ss": corner(**{figure: limit + step})}, 1.3)
+    assert inside.feasible and elsewhere.feasible
+    assert past.status == "infeasible" and "with the spread of mismatch" in past.reason
+
+
+def test_typical_rows_need_the_typical_corner(tmp_path):
+    with pytest.raises(GaError, match="judged at tt"):
+        cost.settings_of(dataclasses.replace(SPEC, corners=("ss", "ff")), MARGINS, True, 6, 4,
+                         2, 2, 1, {"gain": 1, "swing": 0, "gbw": 0, "slew": 0})
 
 
 # EVALUATION WITH NGSPICE

@@ -222,7 +222,7 @@ def render(result, where, output_pf, sources, command):
         lines.append(f"# {titles[kind]}")
         lines.append(f"[{kind}]")
         for quantity in MEASURED[kind]:
-            lines.append(f"{quantity} = {result[kind][quantity]:.4f}   "
+            lines.append(f"{quantity} = {result[kind][quantity]:.6g}   "
                          f"# {where[kind][quantity]}")
         lines.append("")
     return "\n".join(lines)

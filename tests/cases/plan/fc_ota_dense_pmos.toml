@@ -11,11 +11,7 @@ phase_margin_deg = 65  # at the corner of highest GBW
 slew_vus = 55          # at the corner of least current
 supply_ua = 540        # at the corner of most current
 offset_mv = 2.2        # sigma
-load_pf = 2.0
 output_pf = 0.25       # device and wiring capacitance at the output
-output_low_v = 0.45
-output_high_v = 0.75
-common_mode_v = 0.6
 headroom_mv = 50       # over vdss for every stack device
 
 # GROUPS
@@ -91,7 +87,6 @@ bias_cap_ua = 100    # bias branches, reference and both boosters together, at f
 
 # CURRENTS
 [current]
-reference_ua = 10
 source_ratio = 1.25    # each source current over ID5 at the corner of least ratio, at least 1.2 (O1)
 
 # BIAS GENERATOR
