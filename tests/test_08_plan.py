@@ -283,6 +283,7 @@ def project(tmp_path, request):
     root = request.config.rootpath
     shutil.copy(root / "pyproject.toml", tmp_path / "pyproject.toml")
     shutil.copytree(root / "designs", tmp_path / "designs")
+    shutil.copytree(root / "signoff", tmp_path / "signoff")
     return tmp_path
 
 

@@ -302,6 +302,18 @@ class Judge:
             self.pool.terminate()
             self.pool.join()
 
+    def within(self, points, budget):
+        """The points up to the budget, counting only those not judged yet."""
+        kept, fresh = [], set()
+        for point in points:
+            key = key_of(point)
+            if key not in self.seen and key not in fresh:
+                if len(self.seen) + len(fresh) >= budget:
+                    break
+                fresh.add(key)
+            kept.append(point)
+        return kept
+
     def __call__(self, points):
         fresh = []
         for point in points:
@@ -349,6 +361,7 @@ def search(problem, tables, budget, workers=None, log=print):
                 if len(judge.seen) >= budget:
                     break
                 trials = [dict(current, **{name: value}) for value in values]
+                trials = judge.within(trials, budget)
                 verdicts = judge(trials)
                 point, found = best_of([(current, verdict)] + list(zip(trials, verdicts)))
                 if point is not current:
@@ -364,6 +377,20 @@ def search(problem, tables, budget, workers=None, log=print):
             if not changed or len(judge.seen) >= budget:
                 break
         return current, verdict, judge.order, history
+
+
+def choose(verdicts):
+    """The topology of least supply current among those that meet every limit, or else the
+    nearest miss, which still gives the genetic algorithm a start; the first of equals."""
+    feasible = [name for name, verdict in verdicts.items() if verdict.status == "feasible"]
+    names = feasible or list(verdicts)
+    key = (lambda name: verdicts[name].supply_ua) if feasible else \
+        (lambda name: verdicts[name].score)
+    chosen = names[0]
+    for name in names[1:]:
+        if key(name) < key(chosen):
+            chosen = name
+    return chosen
 
 
 # RECORD AND POINT FILE

@@ -1,7 +1,8 @@
+import hashlib
 import math
 
 from .errors import SiktaError
-from .ga import encoding
+from .ga import commands, cost, encoding
 
 # the genetic algorithm of a sizing from the specification alone, a modest budget
 BITS = 6
@@ -97,3 +98,60 @@ def corner_rows(spec, figures, boosted):
         value, corner = min(values)
         rows.append(("booster_gain", "min", 20.0, value, corner, value >= 20.0))
     return rows
+
+
+def ga_settings(spec, margins, boosted, population=None, generations=None):
+    population = population or POPULATION
+    generations = generations or GENERATIONS
+    if not population >= 2 or not generations >= 1:
+        raise SizingError(f"a run needs at least 2 individuals and 1 generation, asked "
+                          f"{population} and {generations}")
+    return cost.settings_of(spec, margins, boosted, BITS, population, generations,
+                            STALL_GENERATIONS, SEED, WEIGHTS)
+
+
+def sizes_digest(table):
+    text = "\n".join(f"{name} {size.w!r} {size.l!r} {size.finger_width!r} {size.fingers}"
+                     for name, size in sorted(table.items()))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+benches_digest = commands.benches_digest
+
+
+def corner_figures(evaluator, chromosome):
+    """Figures of one candidate at each judging corner, from the evaluator's benches."""
+    text = evaluator.netlist_text(chromosome)
+    [result] = evaluator.figures_of_netlists([text])
+    if isinstance(result, str):
+        raise SizingError(f"the best candidate can't be simulated: {result}")
+    return result
+
+
+def report(spec, topology, figures, met, feasible, total, record, boosted):
+    """The corner table of the best candidate on the schematic, with the search's and the
+    genetic algorithm's counts."""
+    lines = [f"# Sizing of {spec.name} from {spec.path.name} by 'siktafold size'; topology "
+             f"{topology.NAME}",
+             f"# Genetic algorithm: {total} candidates simulated in "
+             f"{len(record['generations'])} generations, stopped after {record['stop']}",
+             f"# Every limit first met at the judging corners by candidate "
+             f"{met if met is not None else 'none'}, every constraint with its margins by "
+             f"candidate {feasible if feasible is not None else 'none'}",
+             f"# Best: {record['best']['chromosome']} ({record['best']['status']}"
+             + (f": {record['best']['reason']}" if record['best'].get('reason') else "") + ")",
+             "",
+             f"{'corner':<8}{'gain dB':>9}{'0.45 V':>8}{'0.75 V':>8}{'GBW MHz':>9}"
+             f"{'PM deg':>8}{'SR+ V/us':>9}{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}"]
+    for corner, values in figures.items():
+        lines.append(f"{corner:<8}{values['gain_db']:>9.2f}{values['gain_low_db']:>8.2f}"
+                     f"{values['gain_high_db']:>8.2f}{values['gbw_mhz']:>9.1f}"
+                     f"{values['pm_deg']:>8.1f}{values['slew_rise_vus']:>9.1f}"
+                     f"{values['slew_fall_vus']:>9.1f}{values['idd_ua']:>8.1f}"
+                     f"{max(values['settle_rise_ns'], values['settle_fall_ns']):>10.2f}")
+    lines += ["", f"{'row':<24}{'limit':>12}{'worst':>10}  {'where':<14}state"]
+    for name, sense, limit, value, where, ok in corner_rows(spec, figures, boosted):
+        word = "at least" if sense == "min" else "at most"
+        lines.append(f"{name:<24}{word:>8}{limit:>4g}{value:>10.2f}  {where:<14}"
+                     f"{'met' if ok else 'MISSED'}")
+    return "\n".join(lines) + "\n"

@@ -69,6 +69,26 @@ def add_commands(subparsers):
     step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
     step.set_defaults(run=command_search)
 
+    step = subparsers.add_parser("size", help="size a block from its specification alone: "
+                                              "search, plan, genetic algorithm, five corners")
+    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
+    step.add_argument("--topology", help="topologies to search, comma separated "
+                                         "(default fc_plain,fc_ota)")
+    step.add_argument("--budget", type=int, default=1200,
+                      help="points the search judges for each topology at most (default 1200)")
+    step.add_argument("--reuse-search", action="store_true",
+                      help="start from the search already recorded in the run folder")
+    step.add_argument("--population", type=int, default=None,
+                      help="individuals in a generation (default 16)")
+    step.add_argument("--generations", type=int, default=None,
+                      help="generations in all (default 6)")
+    step.add_argument("--resume", action="store_true",
+                      help="go on from the last generation of the run record")
+    step.add_argument("--jobs", type=int, help="processes or ngspice runs at once "
+                                               "(default: the core count)")
+    step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
+    step.set_defaults(run=command_size)
+
 
 # SEARCH
 def run_search(root, spec_path, names, budget, jobs, folder, log=print):
@@ -95,13 +115,7 @@ def run_search(root, spec_path, names, budget, jobs, folder, log=print):
         else:
             log(f"search {name}: no point meets every limit in {len(order)} points; "
                 f"{search.missing_text(verdict)}")
-    feasible = [(verdict.supply_ua, name) for name, (_, _, verdict) in found.items()
-                if verdict.status == "feasible"]
-    if feasible:
-        chosen = min(feasible)[1]
-    else:
-        # the nearest miss still gives the genetic algorithm a start
-        chosen = min(found, key=lambda name: found[name][2].score)
+    chosen = search.choose({name: verdict for name, (_, _, verdict) in found.items()})
     problem, point, verdict = found[chosen]
     command = f"siktafold search {_shown(spec_path, root)}"
     write(folder / "point.toml", search.render_point(problem, point, command))
@@ -119,3 +133,84 @@ def command_search(args):
     verdict = found[chosen][2]
     print(f"chose {chosen} ({verdict.status}); wrote {_shown(folder / 'point.toml', root)}")
     return 0 if verdict.status == "feasible" else 1
+
+
+# SIZING FROM THE SPECIFICATION ALONE
+def command_size(args):
+    import json
+
+    from . import margins, plan, search, sizes, sizing, specification, tables
+    from .ga import encoding, evaluate, loop
+
+    root = project_root()
+    spec_path = Path(args.specification).resolve()
+    spec = specification.load(spec_path)
+    folder = Path(args.out) if args.out else root / "runs" / "sizing" / spec.name
+    work = root / "build" / "sizing" / spec.name
+    measured = margins.load(root / "designs" / "margins.toml")
+    table = tables.Tables(root / "build" / "char")
+
+    # DESIGN POINT
+    if args.reuse_search:
+        point_file = folder / "point.toml"
+        if not point_file.is_file():
+            raise sizing.SizingError(f"{_shown(point_file, root)}: no search to reuse")
+        from . import tomlfile
+        chosen = tomlfile.read(point_file, sizing.SizingError, "design point").get("cell")
+        if chosen not in ("fc_plain", "fc_ota"):
+            raise sizing.SizingError(f"{_shown(point_file, root)}: cell {chosen!r} is not a "
+                                     f"topology of the tool")
+    else:
+        names = args.topology.split(",") if args.topology else ["fc_plain", "fc_ota"]
+        _, chosen = run_search(root, spec_path, names, args.budget, args.jobs, folder)
+    record_path = folder / f"search_{chosen}.json"
+    point = json.loads(record_path.read_text())["choice"]
+    cell = topology(chosen)
+    problem = search.Problem(cell, spec, measured)
+
+    # PLAN OF THE POINT
+    chosen_design, planned, steps, _ = search.size_point(problem, table, point)
+    estimates = plan.evaluate(chosen_design, table, planned)
+    results = plan.checks(chosen_design, estimates)
+    write(work / "plan.toml", plan.render(chosen_design, planned, steps, estimates, results,
+                                          cell, f"{_shown(folder / 'point.toml', root)}"))
+    print(plan.table_text(estimates))
+
+    # GENETIC ALGORITHM AROUND IT
+    boosted = bool(cell.BOOSTER_FIELDS)
+    settings = sizing.ga_settings(spec, measured, boosted, args.population, args.generations)
+    models, ngspice = evaluate.identity()
+    decks = evaluate.bench_texts(root)
+    identity = {"cell": cell.NAME, "name": spec.name, "specification": _shown(spec_path, root),
+                "plan_file": _shown(work / "plan.toml", root),
+                "groups": list(encoding.gene_groups(cell)),
+                "counted_groups": list(encoding.counted_groups(cell)),
+                "hashes": {"plan": sizing.sizes_digest(planned),
+                           "specification": search.digest(spec_path),
+                           "limits": search.digest(spec.limits_path),
+                           "margins": search.digest(measured.path),
+                           "benches": sizing.benches_digest(decks),
+                           "models": models, "ngspice": ngspice},
+                "settings": settings.record()}
+    evaluator = evaluate.Evaluator(cell, planned, settings, work / "ga", spec.params(),
+                                   workers=args.jobs, decks=decks,
+                                   source=f"{_shown(folder / 'point.toml', root)} and a "
+                                          f"chromosome",
+                                   cache=evaluate.Cache(work / "ga" / "cache", models, ngspice),
+                                   root=root)
+    record = loop.optimise(evaluator, settings, folder / "ga.json", identity,
+                           encoding.chromosome_length(cell, settings.bits), resume=args.resume)
+
+    # THE BEST CANDIDATE AT THE FIVE CORNERS
+    best = record["best"]
+    decoded = sizing.decoded(record, planned, cell)
+    write(folder / "sizes.toml", sizes.dump(decoded, cell, [
+        f"Sizes of {spec.name} decoded from {_shown(folder / 'ga.json', root)}, chromosome "
+        f"{best['chromosome']}, cost {best['cost']:.6g} ({best['status']})",
+        "Lengths, widths and finger widths in um"]))
+    figures = sizing.corner_figures(evaluator, encoding.from_text(best["chromosome"]))
+    met, feasible, total = sizing.first_met(record, spec)
+    text = sizing.report(spec, cell, figures, met, feasible, total, record, boosted)
+    write(folder / "corners.txt", text)
+    print(text)
+    return 0

@@ -1,0 +1,214 @@
+import dataclasses
+import json
+import math
+import shutil
+
+import pytest
+
+from siktafold import cli, margins, plan, search, specification
+from siktafold.specification import SpecificationError
+from siktafold.topologies import fc_ota, fc_plain
+
+CASES = "tests/cases/sizing"
+
+
+@pytest.fixture(scope="module")
+def spec(request):
+    return specification.for_cell(request.config.rootpath, "fc_ota")
+
+
+@pytest.fixture(scope="module")
+def measured(request):
+    return margins.load(request.config.rootpath / "designs" / "margins.toml")
+
+
+def estimates(values, headroom=0.01, booster=None):
+    """Estimates at the five corners that read the given figures everywhere."""
+    figures = {"gain_db": 60.0, "gbw_mhz": 120.0, "phase_margin_deg": 70.0, "slew_vus": 60.0,
+               "supply_ua": 400.0, "offset_mv": 1.0, "source_ratio": 1.3,
+               "booster_gain": 50.0, "booster_range_mv": 20.0, "booster_unity_ratio": 2.0,
+               "booster_pole_ratio": 0.5, **values}
+    return {corner: plan.Estimate(corner, figures=dict(figures),
+                                  headroom={"MNM1_low": headroom, "MSRC1_high": 0.02})
+            for corner in plan.PROCESS_CORNERS}
+
+
+# LEVELS WITH THE MARGINS
+@pytest.mark.parametrize("quantity, figure", [
+    ("gain", "gain_db"), ("gbw", "gbw_mhz"), ("phase_margin", "phase_margin_deg"),
+    ("slew_rise", "slew_vus"), ("supply", "supply_ua"), ("offset", "offset_mv")])
+def test_a_figure_just_past_its_level_misses(spec, measured, quantity, figure):
+    problem = search.Problem(fc_plain, spec, measured)
+    # the plan estimates one slew rate for both edges
+    rows = [row for row in spec.rows if row.quantity == quantity
+            or quantity == "slew_rise" and row.quantity == "slew_fall"]
+    pick = max if rows[0].sense == "min" else min
+    wanted = pick(search.level(problem, row) for row in rows)
+    step = 1e-6 * abs(wanted)
+    inside = wanted + step if rows[0].sense == "min" else wanted - step
+    past = wanted - step if rows[0].sense == "min" else wanted + step
+    assert not [miss for miss in search.misses_of(problem, estimates({figure: inside}))]
+    found = search.misses_of(problem, estimates({figure: past}))
+    assert found and {miss[0] for miss in found} <= {row.name for row in rows}
+
+
+def test_levels_add_the_margins_of_each_kind(spec, measured):
+    problem = search.Problem(fc_ota, spec, measured)
+    [gain] = [row for row in spec.rows if row.name == "dc_gain"]
+    [gain_mismatch] = [row for row in spec.rows if row.name == "dc_gain_mismatch"]
+    values = measured.values
+    assert search.level(problem, gain) == pytest.approx(
+        54 + values["extraction"]["gain"] + values["estimator"]["gain"])
+    assert search.level(problem, gain_mismatch) == pytest.approx(
+        54 + values["extraction"]["gain"] + values["estimator"]["gain"]
+        + values["mismatch"]["gain"])
+    [supply] = [row for row in spec.rows if row.name == "supply_current"]
+    assert search.level(problem, supply) == pytest.approx(
+        600 / (1 + values["extraction"]["supply"]) / (1 + values["estimator"]["supply"]))
+
+
+@pytest.mark.parametrize("headroom, misses", [(0.0, False), (-1e-4, True)])
+def test_headroom_just_short_misses(spec, measured, headroom, misses):
+    problem = search.Problem(fc_plain, spec, measured)
+    found = search.misses_of(problem, estimates({}, headroom=headroom))
+    assert bool(found) == misses
+    if misses:
+        assert found[0][0] == "headroom MNM1_low"
+
+
+def test_booster_checks_only_on_the_boosted_topology(spec, measured):
+    low = estimates({"booster_gain": 19.9})
+    assert not search.misses_of(search.Problem(fc_plain, spec, measured), low)
+    found = search.misses_of(search.Problem(fc_ota, spec, measured), low)
+    assert {miss[0] for miss in found} == {"booster_gain"}
+
+
+def test_a_nan_estimate_misses(spec, measured):
+    problem = search.Problem(fc_plain, spec, measured)
+    found = search.misses_of(problem, estimates({"phase_margin_deg": math.nan}))
+    assert found and all(miss[4] == math.inf for miss in found)
+
+
+# PICKS
+def verdict(score, status="missed", supply=500.0, misses=()):
+    return search.Verdict(score, status, supply, list(misses))
+
+
+def test_best_of_takes_the_least_score_in_both_orders():
+    low, high = ({"a": 1}, verdict(10.0)), ({"a": 2}, verdict(20.0))
+    assert search.best_of([low, high]) is low
+    assert search.best_of([high, low]) is low
+    # equals keep the first, so the present point stays
+    same = ({"a": 3}, verdict(10.0))
+    assert search.best_of([low, same]) is low and search.best_of([same, low]) is same
+
+
+def test_binding_miss_is_the_largest_in_both_orders():
+    small = ("gbw", 99.0, 100.0, "ss", 0.01)
+    large = ("dc_gain", 50.0, 54.0, "ff", 0.074)
+    assert verdict(1e6, misses=[small, large]).binding == large
+    assert verdict(1e6, misses=[large, small]).binding == large
+
+
+def test_choice_of_topology_by_least_supply_in_both_orders():
+    plain = verdict(420.0, "feasible", 420.0)
+    boosted = verdict(480.0, "feasible", 480.0)
+    assert search.choose({"fc_plain": plain, "fc_ota": boosted}) == "fc_plain"
+    assert search.choose({"fc_ota": boosted, "fc_plain": plain}) == "fc_plain"
+    cheaper = verdict(400.0, "feasible", 400.0)
+    assert search.choose({"fc_plain": plain, "fc_ota": cheaper}) == "fc_ota"
+    # a topology that meets every limit wins over one that draws less and misses
+    missing = verdict(1e6 + 0.1, "missed", 300.0)
+    assert search.choose({"fc_plain": missing, "fc_ota": boosted}) == "fc_ota"
+    assert search.choose({"fc_ota": boosted, "fc_plain": missing}) == "fc_ota"
+    # with no design, the nearest miss
+    near, far = verdict(1e6 + 0.1), verdict(1e6 + 0.5)
+    assert search.choose({"fc_plain": far, "fc_ota": near}) == "fc_ota"
+    assert search.choose({"fc_ota": near, "fc_plain": far}) == "fc_ota"
+
+
+# THE SPECIFICATION
+def test_cases_read(request):
+    for name in ("heavy_load", "light_load"):
+        loaded = specification.load(request.config.rootpath / CASES / f"{name}.specification.toml")
+        assert loaded.corners == ("tt", "ss", "ff", "sf", "fs")
+        assert loaded.params()["cload"] == pytest.approx(loaded.load_pf * 1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("load_pf = 2.0", "load_pf = 0", "load_pf must be positive"),
+    ("load_pf = 2.0", "", "load_pf is missing"),
+    ("supply_v = 1.2", "supply_v = 1.08", "not the specification's supply"),
+    ("common_mode_v = 0.6", "common_mode_v = 0.8", "output range must hold the common mode"),
+    ('limits = "fc_ota.limits.toml"', 'limits = "nokit.limits.toml"', "no such limits file"),
+    ("reference_ua = 10 ", "reference = 10 ", "reference is not a field")])
+def test_bad_specification_is_named(request, tmp_path, old, new, message):
+    source = request.config.rootpath / "signoff"
+    shutil.copy(source / "fc_ota.limits.toml", tmp_path)
+    text = (source / "fc_ota.specification.toml").read_text()
+    assert old in text
+    path = tmp_path / "fc_ota.specification.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SpecificationError, match=message):
+        specification.load(path)
+
+
+def test_a_row_the_tool_cannot_size_for_is_named(request, tmp_path):
+    source = request.config.rootpath / "signoff"
+    shutil.copy(source / "fc_ota.specification.toml", tmp_path)
+    text = (source / "fc_ota.limits.toml").read_text()
+    (tmp_path / "fc_ota.limits.toml").write_text(
+        text.replace('figure = "ac.gbw_mhz"\nmin = 100', 'figure = "ac.ugf_hz"\nmin = 100', 1))
+    with pytest.raises(SpecificationError, match="can't size for figure 'ac.ugf_hz'"):
+        specification.load(tmp_path / "fc_ota.specification.toml")
+
+
+@pytest.mark.parametrize("command", ["search", "size"])
+@pytest.mark.parametrize("text", [None, "limits = \"fc_ota.limits.toml\"\nload_pf = [2"])
+def test_missing_or_garbled_specification_fails_and_writes_nothing(project, monkeypatch, capsys,
+                                                                  command, text):
+    path = project / "signoff" / "case.specification.toml"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.chdir(project)
+    assert cli.main([command, str(path), "--budget", "2"]) == 2
+    error = capsys.readouterr().err
+    assert ("no such specification" if text is None else "not a readable TOML") in error
+    assert not (project / "runs").exists() and not (project / "build").exists()
+
+
+def test_unmet_specification_names_the_binding_limit(request, project, monkeypatch, capsys):
+    """A specification past the reach of the plain topology: the search says which limit binds
+    and by how much, and exits 1."""
+    text = (project / "signoff" / "fc_ota.limits.toml").read_text()
+    (project / "signoff" / "far.limits.toml").write_text(
+        text.replace('figure = "op.idd_ua"\nmax = 600', 'figure = "op.idd_ua"\nmax = 50'))
+    spec_text = (project / "signoff" / "fc_ota.specification.toml").read_text()
+    (project / "signoff" / "far.specification.toml").write_text(
+        spec_text.replace("fc_ota.limits.toml", "far.limits.toml"))
+    (project / "build").mkdir(exist_ok=True)
+    (project / "build" / "char").symlink_to(request.config.rootpath / "build" / "char")
+    monkeypatch.chdir(project)
+    status = cli.main(["search", "signoff/far.specification.toml", "--topology", "fc_plain",
+                       "--budget", "12", "--jobs", "2", "--out", str(project / "out")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "no point meets every limit" in captured.out
+    assert "supply_current binds" in captured.out or \
+        "supply_current_mismatch binds" in captured.out
+    record = json.loads((project / "out" / "search_fc_plain.json").read_text())
+    assert record["points"] == 12 and record["status"] == "missed"
+
+
+def test_search_variables_cover_every_planned_group(request):
+    from siktafold import design, tables
+    table = tables.Tables(request.config.rootpath / "build" / "char")
+    for topology in (fc_plain, fc_ota):
+        names = [name for name, _ in search.variables(topology, table)]
+        for group in design.planned_groups(topology):
+            for field in ("l", "finger_width", "gm_id"):
+                assert f"group.{group}.{field}" in names
+        assert "current.source_ratio" in names
+        start = search.start(topology, table)
+        assert set(start) == set(names)
+        assert dataclasses.is_dataclass(search.Problem(topology, None, None))
