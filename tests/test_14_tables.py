@@ -8,7 +8,7 @@ import pytest
 
 from siktafold import characterise
 from siktafold.errors import CharError
-from siktafold.tables import TOLERANCE, OperatingPoint, Tables
+from siktafold.tables import TOLERANCE, OperatingPoint, Tables, _vgs_at_density, _vgs_at_gm_id
 
 ROOT = Path(__file__).resolve().parents[1]
 SEED = 14
@@ -166,6 +166,13 @@ def outcome(function, *args, **kwargs):
         return f"CharError: {error}"
 
 
+def search(function, *args):
+    try:
+        return float(function(*args)).hex()
+    except CharError as error:
+        return f"CharError: {error}"
+
+
 def draw(rng, axis, outside=0.05):
     """An axis value, a value between two axis values, or one a little past either end."""
     low, high = float(axis[0]), float(axis[-1])
@@ -253,6 +260,80 @@ def test_refusals_match_the_reference(tables, arguments, bias, message):
     with pytest.raises(CharError) as found:
         tables.point(*arguments, **bias)
     assert str(found.value) == str(expected.value)
+
+
+# SEARCHES ON MADE-UP CURVES
+# The committed tables rise strictly in ID, so flat and falling stretches are made up here.
+def uneven_curve(rng, points):
+    steps = rng.choice([0.0, 1.0, -0.3], p=[0.2, 0.6, 0.2], size=points) * rng.random(points)
+    return 1e-6 * (1 + np.cumsum(steps))
+
+
+def test_density_search_matches_the_reference():
+    rng = np.random.default_rng(SEED)
+    vgs_axis = np.linspace(0, 1.2, 25)
+    kinds = {"uneven": 0, "rising": 0}
+    for count in range(400):
+        if count % 2:
+            density = uneven_curve(rng, len(vgs_axis))
+        else:
+            density = 1e-6 * np.cumsum(rng.random(len(vgs_axis)) + 1e-3)
+        rising = bool(np.all(np.diff(density) > 0))
+        kinds["rising" if rising else "uneven"] += 1
+        for target in (float(rng.uniform(density.min(), density.max())),
+                       float(rng.choice(density)), float(density[0]), float(density[-1])):
+            expected = search(reference_vgs_at_density, vgs_axis, {"ids": density}, target,
+                              "ID/W")
+            assert search(_vgs_at_density, tuple(vgs_axis), density, target, rising,
+                          lambda: "ID/W") == expected
+            if rising:
+                assert search(_vgs_at_density, tuple(vgs_axis), density, target, False,
+                              lambda: "ID/W") == expected
+    assert min(kinds.values()) >= 20, kinds
+
+
+def test_gm_id_search_matches_the_reference():
+    rng = np.random.default_rng(SEED)
+    vgs_axis = np.linspace(0, 1.2, 25)
+    for _ in range(400):
+        ids = np.cumsum(rng.random(len(vgs_axis))) * 1e-6
+        ids[: rng.integers(3)] = 0
+        gm = uneven_curve(rng, len(vgs_axis)) * rng.uniform(5, 30)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = gm / ids
+        finite = ratio[np.isfinite(ratio)]
+        for target in (float(rng.uniform(finite.min(), finite.max())), float(rng.choice(finite)),
+                       float(finite.max()) * 1.01):
+            expected = search(reference_vgs_at_gm_id, vgs_axis, {"gm": gm, "ids": ids}, target,
+                              "gm/ID")
+            assert search(_vgs_at_gm_id, tuple(vgs_axis), gm, ids, target,
+                          lambda: "gm/ID") == expected
+
+
+FLAT = np.full(5, 1e-6)
+RISING = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-6
+
+
+@pytest.mark.parametrize("gm, ids, target, message", [
+    (RISING, np.zeros(5), 10.0, "no conducting point"),
+    (RISING * np.array([1, 2, 4, 8, 16]), RISING, 16.0, "does not fall monotonically"),
+    (RISING[::-1] * 10, np.array([1, 2, 0, 4, 5]) * 1e-6, 3.0, None),
+    (RISING[::-1] * 10, RISING, 60.0, "outside the table"),
+])
+def test_gm_id_refusals_match_the_reference(gm, ids, target, message):
+    vgs_axis = np.linspace(0, 0.8, 5)
+    expected = search(reference_vgs_at_gm_id, vgs_axis, {"gm": gm, "ids": ids}, target, "gm/ID")
+    if message:
+        assert message in expected
+    assert search(_vgs_at_gm_id, tuple(vgs_axis), gm, ids, target, lambda: "gm/ID") == expected
+
+
+def test_flat_density_is_refused_as_the_reference_refuses_it():
+    vgs_axis = np.linspace(0, 0.8, 5)
+    expected = search(reference_vgs_at_density, vgs_axis, {"ids": FLAT}, 1e-6, "ID/W")
+    assert "does not rise" in expected
+    assert search(_vgs_at_density, tuple(vgs_axis), FLAT, 1e-6, False, lambda: "ID/W") == \
+        expected
 
 
 def test_span_matches_every_table_of_the_condition(tables):

@@ -1,3 +1,4 @@
+import bisect
 import itertools
 import math
 from dataclasses import dataclass
@@ -10,6 +11,9 @@ from .errors import CharError
 
 AXES = ("lengths", "vds", "vsb", "vgs")
 TOLERANCE = 1e-9
+UNSCALED = ("vth", "vdss")     # volts, not divided by the width
+IDS = characterise.QUANTITIES.index("ids")
+GM = characterise.QUANTITIES.index("gm")
 
 
 @dataclass(frozen=True)
@@ -101,6 +105,16 @@ class Table:
             self.data[quantity] = array
         self.width = self.finger_width * int(fields.get("fingers", 1))
 
+        # per-width curves
+        # The axes are also kept as tuples of numpy floats, so that a bracket is found by
+        # bisection and its arithmetic stays that of the arrays.
+        self.grid = {name: tuple(self.axes[name]) for name in AXES}
+        self.per_width = np.stack(
+            [self.data[quantity] if quantity in UNSCALED else self.data[quantity] / self.width
+             for quantity in characterise.QUANTITIES], axis=-1)   # L, VDS, VSB, VGS, quantity
+        rises = np.diff(self.per_width[..., IDS], axis=-1) > 0
+        self.rising = rises.all(axis=-1) & (rises.shape[-1] > 0)   # ID strictly rises in VGS
+
 
 class Tables:
     """The characterisation tables of one folder, checked against the kit's model files."""
@@ -113,17 +127,29 @@ class Tables:
             raise CharError(f"{self.folder}: no tables; run siktafold characterise")
         models = characterise.model_hash(kit)
         self.tables = [Table(path, models) for path in paths]
+        self.groups = {}
+        for key in {(table.device, table.corner, table.temp) for table in self.tables}:
+            found = self._search(*key)
+            self.groups[key] = (found, tuple(table.finger_width for table in found))
 
-    def _tables(self, device, corner, temp):
+    def _search(self, device, corner, temp):
         found = [table for table in self.tables if table.device == device
                  and table.corner == corner and abs(table.temp - temp) < TOLERANCE]
         if not found:
             raise CharError(f"{self.folder}: no table of {device} at {corner}, {temp:g} C")
         return sorted(found, key=lambda table: table.finger_width)
 
+    def _group(self, device, corner, temp):
+        """The tables of a device and condition by finger width, and their finger widths."""
+        group = self.groups.get((device, corner, temp))
+        if group is None:
+            found = self._search(device, corner, temp)
+            group = (found, tuple(table.finger_width for table in found))
+        return group
+
     def span(self, device, corner, temp, axis):
         """The range of one axis that every table of a device and condition covers."""
-        tables = self._tables(device, corner, temp)
+        tables, _ = self._group(device, corner, temp)
         return (max(float(table.axes[axis][0]) for table in tables),
                 min(float(table.axes[axis][-1]) for table in tables))
 
@@ -141,39 +167,48 @@ class Tables:
                             ("id_per_w", id_per_w)):
             if value is not None and not math.isfinite(value):
                 raise CharError(f"{name} = {value} is not finite")
-        tables = self._tables(device, corner, temp)
+        tables, widths = self._group(device, corner, temp)
         where = f"{device} at {corner}, {temp:g} C"
-        width_pairs = _bracket([table.finger_width for table in tables], finger_width,
-                               f"finger width {finger_width:g} um of {where}")
-        sums = dict.fromkeys(("vgs", *characterise.QUANTITIES), 0.0)
+        width_pairs = _bracket(widths, finger_width,
+                               lambda: f"finger width {finger_width:g} um of {where}")
+
+        # interpolation cells
+        # Refusal messages are built only when raised, to keep string formatting out of
+        # every lookup.
+        vgs_sum = 0.0
+        sums = np.zeros(len(characterise.QUANTITIES))
         for wi, width_weight in width_pairs:
             table = tables[wi]
-            axes = table.axes
+            grid = table.grid
             brackets = [
-                _bracket(axes["lengths"], l, f"L = {l:g} um of {where}"),
-                _bracket(axes["vds"], vds, f"VDS = {vds:g} V of {where}"),
-                _bracket(axes["vsb"], vsb, f"VSB = {vsb:g} V of {where}"),
+                _bracket(grid["lengths"], l, lambda: f"L = {l:g} um of {where}"),
+                _bracket(grid["vds"], vds, lambda: f"VDS = {vds:g} V of {where}"),
+                _bracket(grid["vsb"], vsb, lambda: f"VSB = {vsb:g} V of {where}"),
             ]
-            for corner_of_cell in itertools.product(*brackets):
-                (li, lw), (di, dw), (bi, bw) = corner_of_cell
+            for (li, lw), (di, dw), (bi, bw) in itertools.product(*brackets):
                 weight = width_weight * lw * dw * bw
                 if weight == 0:
                     continue
-                curve = {quantity: table.data[quantity][li, di, bi, :] / (
-                    table.width if quantity not in ("vth", "vdss") else 1)
-                    for quantity in characterise.QUANTITIES}
-                label = f"{where}, L = {axes['lengths'][li]:g} um"
+                curve = table.per_width[li, di, bi]
+
+                def label():
+                    return f"{where}, L = {grid['lengths'][li]:g} um"
+
                 if vgs is not None:
                     at = vgs
                 elif gm_id is not None:
-                    at = _vgs_at_gm_id(axes["vgs"], curve, gm_id, f"gm/ID = {gm_id:g} of {label}")
+                    at = _vgs_at_gm_id(grid["vgs"], curve[:, GM], curve[:, IDS], gm_id,
+                                       lambda: f"gm/ID = {gm_id:g} of {label()}")
                 else:
-                    at = _vgs_at_density(axes["vgs"], curve, id_per_w,
-                                         f"ID/W = {id_per_w:.4g} A/um of {label}")
-                values = _along(axes["vgs"], curve, at, f"VGS = {at:g} V of {where}")
-                sums["vgs"] += weight * at
-                for quantity, value in values.items():
-                    sums[quantity] += weight * value
+                    at = _vgs_at_density(grid["vgs"], curve[:, IDS], id_per_w,
+                                         table.rising[li, di, bi],
+                                         lambda: f"ID/W = {id_per_w:.4g} A/um of {label()}")
+                values = _along(grid["vgs"], curve, at, lambda: f"VGS = {at:g} V of {where}")
+                vgs_sum += weight * at
+                sums += weight * values
+
+        # checks
+        sums = {"vgs": vgs_sum, **dict(zip(characterise.QUANTITIES, sums))}
         for quantity, value in sums.items():
             if not math.isfinite(value):
                 raise CharError(f"{where}: {quantity} is not finite at this point")
@@ -192,61 +227,72 @@ class Tables:
 
 
 def _bracket(axis, value, what):
-    """Indices and weights of the two table values around `value`, or one exact value."""
+    """Indices and weights of the two table values around `value`, or one exact value.
+
+    The axis is a rising sequence, and `what` gives the name of the value for a refusal."""
     if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
-        raise CharError(f"{what} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        raise CharError(f"{what()} is outside the table ({axis[0]:g} to {axis[-1]:g})")
     # the axis rises, so only the two values around the search point can match
-    upper = int(np.searchsorted(axis, value, side="right"))
+    upper = bisect.bisect_right(axis, value)
     for index in (upper - 1, upper):
         if 0 <= index < len(axis) and abs(axis[index] - value) <= TOLERANCE * max(1, abs(value)):
-            return [(index, 1.0)]
+            return ((index, 1.0),)
     low, high = axis[upper - 1], axis[upper]
     fraction = (value - low) / (high - low)
-    return [(upper - 1, 1 - fraction), (upper, fraction)]
+    return ((upper - 1, 1 - fraction), (upper, fraction))
 
 
 def _along(vgs_axis, curve, vgs, what):
+    """Every quantity of a curve (VGS by quantity) at one VGS."""
     [(index, weight), *rest] = _bracket(vgs_axis, vgs, what)
-    values = {quantity: weight * array[index] for quantity, array in curve.items()}
+    values = weight * curve[index]
     for index, weight in rest:
-        for quantity, array in curve.items():
-            values[quantity] += weight * array[index]
+        values += weight * curve[index]
     return values
 
 
-def _vgs_at_gm_id(vgs_axis, curve, target, what):
+def _vgs_at_gm_id(vgs_axis, gm, ids, target, what):
     """The VGS above the gm/ID peak where gm/ID falls to the target."""
     with np.errstate(divide="ignore", invalid="ignore"):
-        ratio = curve["gm"] / curve["ids"]
-    valid = np.isfinite(ratio) & (curve["ids"] > 0)
+        ratio = gm / ids
+    valid = np.isfinite(ratio) & (ids > 0)
     if not valid.any():
-        raise CharError(f"{what}: the table has no conducting point")
+        raise CharError(f"{what()}: the table has no conducting point")
     peak = int(np.nanargmax(np.where(valid, ratio, -np.inf)))
     falling = ratio[peak:]
     if not falling[-1] <= target <= falling[0]:
-        raise CharError(f"{what} is outside the table ({falling[-1]:.3g} to {falling[0]:.3g})")
-    for offset in range(len(falling) - 1):
-        high, low = falling[offset], falling[offset + 1]
-        if high >= target >= low:
-            # the fraction at which linearly interpolated gm and ID give the target exactly
-            index = peak + offset
-            gm0, gm1 = curve["gm"][index], curve["gm"][index + 1]
-            id0, id1 = curve["ids"][index], curve["ids"][index + 1]
-            slope = (gm1 - gm0) - target * (id1 - id0)
-            fraction = 0.0 if slope == 0 else (target * id0 - gm0) / slope
-            fraction = min(max(fraction, 0.0), 1.0)
-            return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
-    raise CharError(f"{what}: gm/ID does not fall monotonically past its peak")
+        raise CharError(f"{what()} is outside the table "
+                        f"({falling[-1]:.3g} to {falling[0]:.3g})")
+    inside = (falling[:-1] >= target) & (target >= falling[1:])
+    if not inside.any():
+        raise CharError(f"{what()}: gm/ID does not fall monotonically past its peak")
+
+    # the first interval past the peak, at the fraction where linearly interpolated gm and
+    # ID give the target exactly
+    index = peak + int(inside.argmax())
+    gm0, gm1 = gm[index], gm[index + 1]
+    id0, id1 = ids[index], ids[index + 1]
+    slope = (gm1 - gm0) - target * (id1 - id0)
+    fraction = 0.0 if slope == 0 else (target * id0 - gm0) / slope
+    fraction = min(max(fraction, 0.0), 1.0)
+    return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
 
 
-def _vgs_at_density(vgs_axis, curve, target, what):
-    """The VGS where the current density rises through the target."""
-    density = curve["ids"]
+def _vgs_at_density(vgs_axis, density, target, rising, what):
+    """The VGS where the current density first rises through the target."""
     if not density[0] <= target <= density[-1]:
-        raise CharError(f"{what} is outside the table ({density[0]:.3g} to {density[-1]:.3g})")
-    for index in range(len(density) - 1):
-        low, high = density[index], density[index + 1]
-        if low <= target <= high and high > low:
-            fraction = (target - low) / (high - low)
-            return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
-    raise CharError(f"{what}: the current density does not rise with VGS")
+        raise CharError(f"{what()} is outside the table "
+                        f"({density[0]:.3g} to {density[-1]:.3g})")
+    if rising:
+        # on a strictly rising curve the first interval that holds the target ends at the
+        # first value not below it
+        index = max(int(density.searchsorted(target)) - 1, 0)
+    else:
+        low, high = density[:-1], density[1:]
+        inside = (low <= target) & (target <= high) & (high > low)
+        if not inside.any():
+            raise CharError(f"{what()}: the current density does not rise with VGS")
+        index = int(inside.argmax())
+    low, high = density[index], density[index + 1]
+    fraction = (target - low) / (high - low)
+    return vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])
