@@ -221,6 +221,15 @@ def test_points_match_the_reference_bit_for_bit(tables):
     assert refused >= 30
 
 
+def test_cache_stays_within_its_bound(tables, monkeypatch):
+    monkeypatch.setattr("siktafold.tables.POINTS_KEPT", 8)
+    tables.points.clear()
+    for arguments, bias in itertools.islice(samples(tables), 100):
+        expected = outcome(reference_point, tables, *arguments, **bias)
+        assert outcome(tables.point, *arguments, **bias) == expected
+        assert len(tables.points) <= 8
+
+
 def test_point_between_table_widths_matches_the_reference(tables):
     widths = sorted({table.finger_width for table in tables.tables if table.device == "nmos"
                      and table.corner == "tt" and table.temp == 27})

@@ -1,6 +1,7 @@
 import bisect
 import itertools
 import math
+from collections import OrderedDict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,7 @@ TOLERANCE = 1e-9
 UNSCALED = ("vth", "vdss")     # volts, not divided by the width
 IDS = characterise.QUANTITIES.index("ids")
 GM = characterise.QUANTITIES.index("gm")
+POINTS_KEPT = 16384           # operating points cached by their exact arguments
 
 
 @dataclass(frozen=True)
@@ -131,6 +133,7 @@ class Tables:
         for key in {(table.device, table.corner, table.temp) for table in self.tables}:
             found = self._search(*key)
             self.groups[key] = (found, tuple(table.finger_width for table in found))
+        self.points = OrderedDict()
 
     def _search(self, device, corner, temp):
         found = [table for table in self.tables if table.device == device
@@ -160,6 +163,24 @@ class Tables:
 
         Length, finger width, VDS and VSB are interpolated linearly between table values,
         and a value outside the table is refused."""
+        key = (device, corner, temp, l, finger_width, vds, vsb, vgs, gm_id, id_per_w)
+        if 0 in key:
+            # 0.0 and -0.0 are one key, but the point echoes the sign of its arguments
+            key += tuple(math.copysign(1.0, value) for value in key[2:] if value == 0)
+        point = self.points.get(key)
+        if point is not None:
+            self.points.move_to_end(key)
+            return point
+
+        point = self._interpolate(device, corner, temp, l, finger_width, vds, vsb, vgs, gm_id,
+                                  id_per_w)
+        self.points[key] = point
+        if len(self.points) > POINTS_KEPT:
+            self.points.popitem(last=False)
+        return point
+
+    def _interpolate(self, device, corner, temp, l, finger_width, vds, vsb, vgs, gm_id,
+                     id_per_w):
         if sum(value is not None for value in (vgs, gm_id, id_per_w)) != 1:
             raise CharError("give exactly one of vgs, gm_id and id_per_w")
         for name, value in (("l", l), ("finger_width", finger_width), ("vds", vds),
