@@ -13,6 +13,7 @@ FAILED_MEASURE = re.compile(r"meas\w*\s.*failed|measure.*failed|Error: measure",
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 DROPPED = re.compile(r"ignored|not a valid|unknown (model|subckt|device|parameter)|"
                      r"could not find", re.IGNORECASE)
+UNDEFINED = re.compile(r"undefined parameter", re.IGNORECASE)
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -78,6 +79,11 @@ def run(deck_text, folder, expected=(), timeout=600, ngspice="ngspice"):
 
 
 def parse(log, expected=(), where="run", returncode=0):
+    # a parameter that nobody supplied stops ngspice with status 1; the line naming it is
+    # more use than the status
+    for line in log.splitlines():
+        if UNDEFINED.search(line):
+            raise BenchError(f"{where}: ngspice error: {line.strip()}")
     if returncode != 0:
         raise BenchError(f"{where}: ngspice exited with status {returncode}")
     for line in log.splitlines():
