@@ -5,13 +5,13 @@
 xdut vdd vss inp inn out ibias fc_ota
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd ibias 10u
-vcm cm 0 0.6
+iref vdd ibias {iref}
+vcm cm 0 {vcm}
 vin inp cm dc 0 ac 1
 lfb out fb 1e9
 vfb fb inn 0
 cac inn 0 1e9
-cload out 0 2p
+cload out 0 {cload}
 
 .control
 ac dec 40 1 10g
@@ -22,11 +22,6 @@ meas ac ugf when gain=0
 meas ac phase_ugf find phase when gain=0
 let gbw_mhz = ugf / 1e6
 let pm_deg = 180 + phase_ugf
-* each booster's DC gain, from its output over the cascode source it senses
-let boost1 = mag(v(xdut.g1)) / mag(v(xdut.low1))
-let boost2 = mag(v(xdut.g2)) / mag(v(xdut.low2))
-meas ac booster_gain_1 find boost1 at=10
-meas ac booster_gain_2 find boost2 at=10
 print gain_db
 print gbw_mhz
 print pm_deg

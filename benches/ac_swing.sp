@@ -5,13 +5,13 @@
 xdut vdd vss inp inn out ibias fc_ota
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd ibias 10u
-vcm cm 0 0.6
+iref vdd ibias {iref}
+vcm cm 0 {vcm}
 vin inp cm dc 0 ac 1
 lfb out fb 1e9
-vshift fb inn {vout - 0.6}
+vshift fb inn {vout - vcm}
 cac inn 0 1e9
-cload out 0 2p
+cload out 0 {cload}
 
 .control
 op

@@ -3,9 +3,9 @@
 xdut vdd vss inp out out ibias fc_ota
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd ibias 10u
-vin inp 0 dc 0.6 ac 1
-cload out 0 2p
+iref vdd ibias {iref}
+vin inp 0 dc {vcm} ac 1
+cload out 0 {cload}
 
 .control
 noise v(out) vin lin 1 1meg 1meg

@@ -1,12 +1,17 @@
 * fc_ota unity-gain follower settling bench
-* Settling time to 0.1 % of the 0.45 V to 0.75 V step (0.3 mV), rising and falling edge.
+* Settling time to 0.1 % of the step from vlow to vhigh, rising and falling edge.
 
 xdut vdd vss inp out out ibias fc_ota
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-iref vdd ibias 10u
-vin inp 0 pulse(0.45 0.75 100n 100p 100p 1u 2u)
-cload out 0 2p
+iref vdd ibias {iref}
+vin inp 0 pulse({vlow} {vhigh} 100n 100p 100p 1u 2u)
+cload out 0 {cload}
+
+* The control section can't read .param values, so the step's ends are carried into it
+* on two unloaded sources
+vlevel_low level_low 0 {vlow}
+vlevel_high level_high 0 {vhigh}
 
 .control
 * A 200 ps step holds the figures within 0.06 ns of a 50 ps step at tt, ss and ff, in a
@@ -19,7 +24,7 @@ tran 10p 2.2u 0 200p
 * is still moving there, so the level is read off and the figure short.
 meas tran final_rise find v(out) at=1100n
 meas tran final_fall find v(out) at=2100n
-let band = 0.3e-3
+let band = 1e-3 * (v(level_high)[0] - v(level_low)[0])
 let error_rise = abs(v(out) - final_rise) - band
 let error_fall = abs(v(out) - final_fall) - band
 

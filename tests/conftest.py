@@ -7,10 +7,18 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
+from siktafold import specification  # noqa: E402
+
 
 @pytest.fixture
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def conditions():
+    """The bench conditions of fc_ota's specification, which every bench run takes."""
+    return specification.for_cell(ROOT, "fc_ota").params()
 
 
 @pytest.fixture
@@ -23,3 +31,11 @@ def project(tmp_path):
         else:
             shutil.copy(source, tmp_path / name)
     return tmp_path
+
+
+@pytest.fixture
+def specified_project(project):
+    """The scratch copy with the sign-off folder, whose specification sets the bench
+    conditions."""
+    shutil.copytree(ROOT / "signoff", project / "signoff")
+    return project

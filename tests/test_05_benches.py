@@ -11,8 +11,6 @@ from siktafold.errors import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "fc_ota.spice"
 SETTLE_CASES = ROOT / "tests" / "cases" / "settle"
-CLOAD = 2e-12
-IREF = 10e-6
 # every PMOS whose source is vdd: the sources, the bias diodes and copies, and each booster's
 # tail and load
 SUPPLIED = ("msrc1", "msrc2", "mb3", "mb5", "mb6", "mgt1", "mgt2", "mgl1", "mgk1", "mgl2",
@@ -96,11 +94,6 @@ Note: Simulation executed from .control section
 EXPECTED = ("gain_db", "gbw_mhz", "pm_deg")
 
 
-def plain_ac():
-    """The ac bench without its booster probes, for stand-ins that have no boosters."""
-    return "\n".join(line for line in deck("ac").splitlines() if "boost" not in line) + "\n"
-
-
 def deck(bench):
     return benches.deck_path(bench).read_text()
 
@@ -155,16 +148,16 @@ def test_nonzero_exit_raises():
 
 
 # FAILING RUNS
-def test_garbled_deck_fails(tmp_path):
-    text = swap(deck("ac"), "cload out 0 2p", "cload out 0 2p\n.foo bar")
+def test_garbled_deck_fails(tmp_path, conditions):
+    text = swap(deck("ac"), "cload out 0 {cload}", "cload out 0 {cload}\n.foo bar")
     with pytest.raises(BenchError):
-        benches.run_bench("ac", CELL, "tt", tmp_path, deck_text=text)
+        benches.run_bench("ac", CELL, "tt", tmp_path, conditions, deck_text=text)
 
 
-def test_dropped_element_line_fails(tmp_path):
-    text = swap(deck("ac"), "cload out 0 2p", "cload out 0 2p\nr9 out")
+def test_dropped_element_line_fails(tmp_path, conditions):
+    text = swap(deck("ac"), "cload out 0 {cload}", "cload out 0 {cload}\nr9 out")
     with pytest.raises(BenchError):
-        benches.run_bench("ac", CELL, "tt", tmp_path, deck_text=text)
+        benches.run_bench("ac", CELL, "tt", tmp_path, conditions, deck_text=text)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -191,11 +184,10 @@ def test_every_run_holds_ngspice_to_one_thread(tmp_path, monkeypatch):
     assert figures == {"omp": 1.0, "threads": 1.0}
 
 
-def test_no_unity_crossing_fails(tmp_path):
+def test_no_unity_crossing_fails(tmp_path, conditions):
     cell = model(tmp_path, BELOW_UNITY)
     with pytest.raises(BenchError, match="ugf"):
-        benches.run_bench("ac", cell, "tt", tmp_path / "run", deck_text=plain_ac(),
-                          expected=EXPECTED)
+        benches.run_bench("ac", cell, "tt", tmp_path / "run", conditions, expected=EXPECTED)
 
 
 # IDEAL MODELS AGAINST HAND FIGURES
@@ -203,9 +195,9 @@ def two_poles(frequency):
     return RLOAD * GM / abs((1 + 1j * frequency / FIRST_POLE) * (1 + 1j * frequency / SECOND_POLE))
 
 
-def test_ac_figures_of_two_poles(tmp_path):
+def test_ac_figures_of_two_poles(tmp_path, conditions):
     cell = model(tmp_path, two_poles_cell())
-    figures = benches.run_bench("ac", cell, "tt", tmp_path / "run", deck_text=plain_ac(),
+    figures = benches.run_bench("ac", cell, "tt", tmp_path / "run", conditions,
                                 expected=EXPECTED)
 
     unity = brentq(lambda frequency: two_poles(frequency) - 1, FIRST_POLE, 10 * SECOND_POLE)
@@ -215,33 +207,34 @@ def test_ac_figures_of_two_poles(tmp_path):
     assert figures["pm_deg"] == pytest.approx(margin, abs=1)
 
 
-def test_op_figures_of_two_poles(tmp_path):
+def test_op_figures_of_two_poles(tmp_path, conditions):
     cell = model(tmp_path, two_poles_cell())
-    figures = benches.run_bench("op", cell, "tt", tmp_path / "run")
+    figures = benches.run_bench("op", cell, "tt", tmp_path / "run", conditions)
 
     gain = GM * RLOAD
-    assert figures["idd_ua"] == pytest.approx((DRAW + IREF) * 1e6, rel=1e-4)
-    assert figures["vos_mv"] == pytest.approx(-0.6 / (1 + gain) * 1e3, abs=1e-3)
+    assert figures["idd_ua"] == pytest.approx((DRAW + conditions["iref"]) * 1e6, rel=1e-4)
+    assert figures["vos_mv"] == pytest.approx(-conditions["vcm"] / (1 + gain) * 1e3, abs=1e-3)
 
 
-def test_slew_edges_of_current_limit(tmp_path):
+def test_slew_edges_of_current_limit(tmp_path, conditions):
     cell = model(tmp_path, CURRENT_LIMITED)
-    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run")
+    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run", conditions)
 
-    assert figures["slew_rise_vus"] == pytest.approx(RISE_LIMIT / CLOAD / 1e6, rel=0.01)
-    assert figures["slew_fall_vus"] == pytest.approx(FALL_LIMIT / CLOAD / 1e6, rel=0.01)
+    load = conditions["cload"]
+    assert figures["slew_rise_vus"] == pytest.approx(RISE_LIMIT / load / 1e6, rel=0.01)
+    assert figures["slew_fall_vus"] == pytest.approx(FALL_LIMIT / load / 1e6, rel=0.01)
 
 
-def test_slew_fall_taken_on_falling_edge(tmp_path):
+def test_slew_fall_taken_on_falling_edge(tmp_path, conditions):
     cell = model(tmp_path, two_poles_cell(second_pole=2e6))
-    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run")
+    figures = benches.run_bench("tran", cell, "tt", tmp_path / "run", conditions)
 
     assert figures["t_fall_80"] > 500e-9
 
 
-def test_noise_of_series_resistor(tmp_path):
+def test_noise_of_series_resistor(tmp_path, conditions):
     cell = model(tmp_path, NOISY_FOLLOWER)
-    figures = benches.run_bench("noise", cell, "tt", tmp_path / "run")
+    figures = benches.run_bench("noise", cell, "tt", tmp_path / "run", conditions)
 
     density = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) * RSERIES)
     assert figures["vn_1mhz_nv"] == pytest.approx(density * 1e9, rel=0.01)
@@ -250,11 +243,11 @@ def test_noise_of_series_resistor(tmp_path):
 # The ac linearization is taken one Newton step before the converged op, which at
 # the default reltol puts 0.04 dB on this steep model; tighten reltol to compare at 0.01 dB.
 @pytest.mark.parametrize("vout", [0.3, 0.9])
-def test_swing_gain_follows_output_level(tmp_path, vout):
+def test_swing_gain_follows_output_level(tmp_path, conditions, vout):
     cell = model(tmp_path, EXPONENTIAL)
     text = spice.compose(deck("ac_swing"), ".option reltol=1e-6")
-    figures = benches.run_bench("ac_swing", cell, "tt", tmp_path / "run", deck_text=text,
-                                params={"vout": vout})
+    figures = benches.run_bench("ac_swing", cell, "tt", tmp_path / "run", conditions,
+                                deck_text=text, params={"vout": vout})
 
     out = brentq(lambda level: 0.6 * math.exp(100 * (vout - level) / 0.6) - level, 0.01, 1.2)
     assert figures["gain_swing_db"] == pytest.approx(20 * math.log10(100 * out / 0.6), abs=0.01)
@@ -270,9 +263,13 @@ LAG_SERIES = 1e3
 LAG_SHUNT = 10e3
 LAG_C = 2.9e-12
 
-STEP = 0.3
-BAND = 0.3e-3
 EDGE = 100e-12  # the input's own rise and fall time
+
+
+def step_and_band(conditions):
+    """The follower's step and the settling band of 0.1 % of it."""
+    step = conditions["vhigh"] - conditions["vlow"]
+    return step, 1e-3 * step
 
 
 def follower_error(time, gain, first, pole, zero):
@@ -290,19 +287,20 @@ def follower_error(time, gain, first, pole, zero):
     return total
 
 
-def last_exit(error, window=1e-6, step=0.1e-9):
-    """Last time at which |error| falls through BAND, refined between grid points."""
+def last_exit(error, band, window=1e-6, step=0.1e-9):
+    """Last time at which |error| falls through the band, refined between grid points."""
     points = [index * step for index in range(int(window / step) + 1)]
-    outside = [index for index, time in enumerate(points) if abs(error(time)) > BAND]
+    outside = [index for index, time in enumerate(points) if abs(error(time)) > band]
     index = outside[-1]
-    return brentq(lambda time: abs(error(time)) - BAND, points[index], points[index + 1])
+    return brentq(lambda time: abs(error(time)) - band, points[index], points[index + 1])
 
 
-def settle_bench(tmp_path, name):
-    return benches.run_bench("settle", SETTLE_CASES / f"{name}.spice", "tt", tmp_path / name)
+def settle_bench(tmp_path, name, conditions):
+    return benches.run_bench("settle", SETTLE_CASES / f"{name}.spice", "tt", tmp_path / name,
+                             conditions)
 
 
-def test_settling_of_doublet_against_hand_calculation(tmp_path):
+def test_settling_of_doublet_against_hand_calculation(tmp_path, conditions):
     """The stand-in is a follower around a dominant pole (gm 1 mS into 1 MOhm and 1.6 pF,
     so A0 = 1000 and A0 w1 = 2 pi 99.5 MHz) and a buffered lag-lead section, whose zero
     wz = 1/(Rshunt C) = 2 pi 5.49 MHz lies above its pole wp = 1/((Rseries + Rshunt) C)
@@ -316,43 +314,45 @@ def test_settling_of_doublet_against_hand_calculation(tmp_path):
     1.85 mV of slow tail, which takes ln(1.85 mV/0.3 mV) over the slow pole, 52.5 ns, to fall
     into the band, against 11 ns without the doublet. The 100 ps input edge adds half its
     length."""
-    figures = settle_bench(tmp_path, "doublet")
+    figures = settle_bench(tmp_path, "doublet", conditions)
 
+    step, band = step_and_band(conditions)
     first = 1 / (STAGE_R * STAGE_C)
     zero = 1 / (LAG_SHUNT * LAG_C)
     pole = 1 / ((LAG_SERIES + LAG_SHUNT) * LAG_C)
     gain = STAGE_GM * STAGE_R
-    expected = last_exit(lambda time: STEP * follower_error(time, gain, first, pole, zero))
+    expected = last_exit(lambda time: step * follower_error(time, gain, first, pole, zero), band)
     expected = (expected + EDGE / 2) * 1e9
     assert 50 < expected < 55
     assert figures["settle_rise_ns"] == pytest.approx(expected, abs=0.2)
     assert figures["settle_fall_ns"] == pytest.approx(expected, abs=0.2)
 
 
-def test_settling_of_single_pole_against_hand_calculation(tmp_path):
+def test_settling_of_single_pole_against_hand_calculation(tmp_path, conditions):
     """Without the lag-lead section the loop has its dominant pole alone, so the output
     moves by A0/(1 + A0) of the step with the one closed-loop pole w1 (1 + A0), and leaves
     the band for the last time at ln(step A0/((1 + A0) band))/(w1 (1 + A0)), 11.0 ns."""
-    figures = settle_bench(tmp_path, "single_pole")
+    figures = settle_bench(tmp_path, "single_pole", conditions)
 
+    step, band = step_and_band(conditions)
     gain = STAGE_GM * STAGE_R
     closed = (1 + gain) / (STAGE_R * STAGE_C)
-    expected = (math.log(STEP * gain / (1 + gain) / BAND) / closed + EDGE / 2) * 1e9
+    expected = (math.log(step * gain / (1 + gain) / band) / closed + EDGE / 2) * 1e9
     assert figures["settle_rise_ns"] == pytest.approx(expected, abs=0.2)
     assert figures["settle_fall_ns"] == pytest.approx(expected, abs=0.2)
 
 
 # The run fails on its first edge, so the log is read for the second
-def test_output_that_never_leaves_band_fails(tmp_path):
+def test_output_that_never_leaves_band_fails(tmp_path, conditions):
     with pytest.raises(BenchError, match="t_rise_out"):
-        settle_bench(tmp_path, "stuck")
+        settle_bench(tmp_path, "stuck", conditions)
     log = (tmp_path / "stuck" / "run.log").read_text()
     assert re.search(r"meas tran t_fall_out .* failed", log) and "settle_fall_ns =" not in log
 
 
-def test_output_unsettled_at_window_end_fails(tmp_path):
+def test_output_unsettled_at_window_end_fails(tmp_path, conditions):
     with pytest.raises(BenchError, match="settle_rise_ns is missing"):
-        settle_bench(tmp_path, "slow")
+        settle_bench(tmp_path, "slow", conditions)
     log = (tmp_path / "slow" / "run.log").read_text()
     assert "settle_fall_ns: the output has not settled" in log
     assert "settle_fall_ns =" not in log
@@ -360,7 +360,7 @@ def test_output_unsettled_at_window_end_fails(tmp_path):
 
 # FC_OTA AT TT
 @pytest.fixture(scope="module")
-def cell_op(tmp_path_factory):
+def cell_op(tmp_path_factory, conditions):
     names = {"min1_gm": device("min1", "gm"), "mtail_ids": device("mtail", "ids")}
     for name in SUPPLIED:
         names[f"{name}_ise"] = device(name, "ise", "pmos")
@@ -368,59 +368,62 @@ def cell_op(tmp_path_factory):
         for parameter in ("cdd", "cjd", "cgdol"):
             names[f"{name}_{parameter}"] = device(name, parameter, kind)
     folder = tmp_path_factory.mktemp("op")
-    return benches.run_bench("op", CELL, "tt", folder, deck_text=probe(names),
+    return benches.run_bench("op", CELL, "tt", folder, conditions, deck_text=probe(names),
                              expected=benches.FIGURES["op"] + tuple(names))
 
 
 @pytest.fixture(scope="module")
-def cell_ac(tmp_path_factory):
-    return benches.run_bench("ac", CELL, "tt", tmp_path_factory.mktemp("ac"))
+def cell_ac(tmp_path_factory, conditions):
+    return benches.run_bench("ac", CELL, "tt", tmp_path_factory.mktemp("ac"), conditions)
 
 
-def output_capacitance(op):
-    return CLOAD + sum(op[f"{name}_{parameter}"] for name in ("mpc2", "mnc2")
-                       for parameter in ("cdd", "cjd", "cgdol"))
+def output_capacitance(op, conditions):
+    return conditions["cload"] + sum(op[f"{name}_{parameter}"] for name in ("mpc2", "mnc2")
+                                     for parameter in ("cdd", "cjd", "cgdol"))
 
 
-def test_cell_gbw_against_input_gm(cell_op, cell_ac):
-    estimate = cell_op["min1_gm"] / (2 * math.pi * output_capacitance(cell_op))
+def test_cell_gbw_against_input_gm(cell_op, cell_ac, conditions):
+    estimate = cell_op["min1_gm"] / (2 * math.pi * output_capacitance(cell_op, conditions))
     assert cell_ac["gbw_mhz"] == pytest.approx(estimate / 1e6, rel=0.25)
 
 
 # The edges differ by a few percent: on the rise the stepped input holds the tail
 # node, on the fall the tail node follows the slewing output down towards MTAIL's
 # vdss, so MTAIL carries less and its node capacitance takes part of the current.
-def test_cell_slew_against_tail_current(cell_op, tmp_path):
-    figures = benches.run_bench("tran", CELL, "tt", tmp_path)
+def test_cell_slew_against_tail_current(cell_op, tmp_path, conditions):
+    figures = benches.run_bench("tran", CELL, "tt", tmp_path, conditions)
 
-    estimate = cell_op["mtail_ids"] / output_capacitance(cell_op) / 1e6
+    estimate = cell_op["mtail_ids"] / output_capacitance(cell_op, conditions) / 1e6
     assert figures["slew_rise_vus"] == pytest.approx(estimate, rel=0.35)
     assert figures["slew_fall_vus"] == pytest.approx(estimate, rel=0.35)
 
 
-def test_cell_supply_current_against_branches(cell_op):
-    branches = IREF - sum(cell_op[f"{name}_ise"] for name in SUPPLIED)
+def test_cell_supply_current_against_branches(cell_op, conditions):
+    branches = conditions["iref"] - sum(cell_op[f"{name}_ise"] for name in SUPPLIED)
     assert cell_op["idd_ua"] == pytest.approx(branches * 1e6, rel=0.01)
 
 
-def test_cell_offset_follows_input_source(tmp_path):
+def test_cell_offset_follows_input_source(tmp_path, conditions):
     shifted = swap(deck("op"), "xdut vdd vss inp out out ibias fc_ota",
                    "xdut vdd vss shifted out out ibias fc_ota\nvoffset shifted inp 2m")
-    base = benches.run_bench("op", CELL, "tt", tmp_path / "base")
-    moved = benches.run_bench("op", CELL, "tt", tmp_path / "shifted", deck_text=shifted)
+    base = benches.run_bench("op", CELL, "tt", tmp_path / "base", conditions)
+    moved = benches.run_bench("op", CELL, "tt", tmp_path / "shifted", conditions,
+                              deck_text=shifted)
 
     assert moved["vos_mv"] - base["vos_mv"] == pytest.approx(2.0, abs=0.1)
 
 
-def test_cell_swing_gain_at_mid_rail(cell_ac, tmp_path):
-    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, params={"vout": 0.6})
+def test_cell_swing_gain_at_mid_rail(cell_ac, tmp_path, conditions):
+    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, conditions,
+                                params={"vout": conditions["vcm"]})
 
     assert figures["gain_swing_db"] == pytest.approx(cell_ac["gain_db"], abs=0.1)
 
 
 @pytest.mark.parametrize("vout", [0.45, 0.75])
-def test_cell_output_held_at_level(tmp_path, vout):
-    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, params={"vout": vout})
+def test_cell_output_held_at_level(tmp_path, conditions, vout):
+    figures = benches.run_bench("ac_swing", CELL, "tt", tmp_path, conditions,
+                                params={"vout": vout})
 
     assert figures["out_level_v"] == pytest.approx(vout, abs=5e-3)
 
@@ -429,12 +432,13 @@ def test_cell_output_held_at_level(tmp_path, vout):
 # The second pole is left out, so the estimate is loose. The boosted sizes of 8394ec0 settled
 # their rising edge 23 % faster than this estimate, a miss whose cause was not traced; the
 # present sizes settle within the tolerance.
-def test_cell_settling_against_slew_and_gbw(cell_ac, tmp_path):
-    slew = benches.run_bench("tran", CELL, "tt", tmp_path / "tran")
-    figures = benches.run_bench("settle", CELL, "tt", tmp_path / "settle")
+def test_cell_settling_against_slew_and_gbw(cell_ac, tmp_path, conditions):
+    slew = benches.run_bench("tran", CELL, "tt", tmp_path / "tran", conditions)
+    figures = benches.run_bench("settle", CELL, "tt", tmp_path / "settle", conditions)
 
+    step, band = step_and_band(conditions)
     tau = 1 / (2 * math.pi * cell_ac["gbw_mhz"] * 1e6)
     for edge in ("rise", "fall"):
         rate = slew[f"slew_{edge}_vus"] * 1e6
-        estimate = (STEP - rate * tau) / rate + tau * math.log(rate * tau / BAND)
+        estimate = (step - rate * tau) / rate + tau * math.log(rate * tau / band)
         assert figures[f"settle_{edge}_ns"] == pytest.approx(estimate * 1e9, rel=0.2)

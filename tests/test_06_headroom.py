@@ -61,24 +61,24 @@ def test_models_read_from_netlist():
 
 
 # RUNS
-def test_garbled_netlist_fails(tmp_path):
+def test_garbled_netlist_fails(tmp_path, conditions):
     garbled = tmp_path / "fc_ota.spice"
     garbled.write_text(CELL.read_text().replace("* SOURCE", "this is not spice"))
 
     with pytest.raises(BenchError):
-        headroom.check(garbled, "tt", tmp_path / "run")
+        headroom.check(garbled, "tt", tmp_path / "run", conditions)
 
 
-def test_absent_netlist_fails(tmp_path):
+def test_absent_netlist_fails(tmp_path, conditions):
     with pytest.raises(BenchError, match="not found"):
-        headroom.check(tmp_path / "none.spice", "tt", tmp_path / "run")
+        headroom.check(tmp_path / "none.spice", "tt", tmp_path / "run", conditions)
 
 
-def test_device_missing_from_netlist_fails(tmp_path):
+def test_device_missing_from_netlist_fails(tmp_path, conditions):
     renamed = tmp_path / "fc_ota.spice"
     renamed.write_text(ROOMY.read_text().replace("XMNM2 ", "XMNMX "))
 
-    table = headroom.check(renamed, "tt", tmp_path / "run")
+    table = headroom.check(renamed, "tt", tmp_path / "run", conditions)
     assert [row.device for row in table if not row.ok] == ["MNM2"]
 
 
@@ -88,8 +88,8 @@ def test_device_missing_from_netlist_fails(tmp_path):
 @pytest.mark.xfail(strict=True, reason="MNM1 and MNM2 of the committed sizes are 4 mV to "
                    "6 mV short of vdss + 50 mV")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
-def test_fc_ota_at_process_corners(tmp_path, corner):
-    table = headroom.check(CELL, corner, tmp_path)
+def test_fc_ota_at_process_corners(tmp_path, conditions, corner):
+    table = headroom.check(CELL, corner, tmp_path, conditions)
 
     assert [row.device for row in table] == list(headroom.DEVICES)
     assert all(row.ok for row in table), table
@@ -106,7 +106,16 @@ def test_command_line_exit_codes(tmp_path, capsys):
 
 def test_command_line_exits_on_miss(tmp_path, monkeypatch, capsys):
     short = [headroom.judge("MSRC1", 0.30, 0.2), headroom.judge("MNM1", 0.2499, 0.2)]
-    monkeypatch.setattr(headroom, "check", lambda netlist, corner, folder: short)
+    monkeypatch.setattr(headroom, "check", lambda netlist, corner, folder, conditions: short)
 
     assert headroom.main([str(CELL), "--corners", "tt", "ss", "--folder", str(tmp_path)]) == 1
     assert capsys.readouterr().out.count("MISS") == 2
+
+
+def test_command_line_refuses_cell_without_specification(tmp_path, capsys):
+    status = headroom.main([str(CELL), "--corners", "tt", "--folder", str(tmp_path),
+                            "--cell", "nokit_ota"])
+
+    assert status == 2
+    assert "nokit_ota.specification.toml" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

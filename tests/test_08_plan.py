@@ -47,9 +47,9 @@ def test_slew_current_with_source_below_and_above_the_tail():
 
 # O4
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_gain_estimate_against_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+def test_gain_estimate_against_the_ac_bench(planned, plan_netlist, tmp_path, conditions, corner):
     _, _, estimates = planned
-    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path)
+    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path, conditions)
     estimate = estimates[corner].figures["gain_db"]
     print(f"{corner}: plan {estimate:.2f} dB, ac bench {figures['gain_db']:.2f} dB")
     assert abs(estimate - figures["gain_db"]) <= 1.5
@@ -57,9 +57,10 @@ def test_gain_estimate_against_the_ac_bench(planned, plan_netlist, tmp_path, cor
 
 # B2
 @pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_supply_estimate_against_the_op_bench(planned, plan_netlist, tmp_path, corner):
+def test_supply_estimate_against_the_op_bench(planned, plan_netlist, tmp_path, conditions,
+                                              corner):
     _, _, estimates = planned
-    figures = benches.run_bench("op", plan_netlist, corner, tmp_path)
+    figures = benches.run_bench("op", plan_netlist, corner, tmp_path, conditions)
     estimate = estimates[corner].figures["supply_ua"]
     print(f"{corner}: plan {estimate:.1f} uA, op bench {figures['idd_ua']:.1f} uA")
     assert estimate == pytest.approx(figures["idd_ua"], rel=0.10)
@@ -67,18 +68,19 @@ def test_supply_estimate_against_the_op_bench(planned, plan_netlist, tmp_path, c
 
 # B3
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_extreme_estimates_beside_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+def test_extreme_estimates_beside_the_ac_bench(planned, plan_netlist, tmp_path, conditions,
+                                               corner):
     _, _, estimates = planned
-    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path)
+    figures = benches.run_bench("ac", plan_netlist, corner, tmp_path, conditions)
     estimate = estimates[corner].figures
     print(f"{corner}: gain plan {estimate['gain_db']:.2f} dB, bench {figures['gain_db']:.2f} dB; "
           f"GBW plan {estimate['gbw_mhz']:.1f} MHz, bench {figures['gbw_mhz']:.1f} MHz")
     assert math.isfinite(estimate["gain_db"]) and math.isfinite(estimate["gbw_mhz"])
 
 
-def test_gbw_estimate_against_the_ac_bench_at_ss(planned, plan_netlist, tmp_path):
+def test_gbw_estimate_against_the_ac_bench_at_ss(planned, plan_netlist, tmp_path, conditions):
     _, _, estimates = planned
-    figures = benches.run_bench("ac", plan_netlist, "ss", tmp_path)
+    figures = benches.run_bench("ac", plan_netlist, "ss", tmp_path, conditions)
     assert estimates["ss"].figures["gbw_mhz"] == pytest.approx(figures["gbw_mhz"], rel=0.10)
 
 
@@ -127,13 +129,8 @@ def plain(request, table, tmp_path_factory):
     return chosen, sized, estimates, path
 
 
-def phase_margin_against_the_bench(estimates, netlist_path, tmp_path, corner, boosted=True):
-    deck = benches.deck_path("ac").read_text()
-    if not boosted:
-        # the plain block has no booster nodes to probe
-        deck = "\n".join(line for line in deck.splitlines() if "boost" not in line) + "\n"
-    figures = benches.run_bench("ac", netlist_path, corner, tmp_path, deck_text=deck,
-                                expected=("gain_db", "gbw_mhz", "pm_deg"))
+def phase_margin_against_the_bench(estimates, netlist_path, tmp_path, corner, conditions):
+    figures = benches.run_bench("ac", netlist_path, corner, tmp_path, conditions)
     estimate = estimates[corner].figures
     print(f"{corner}: phase margin plan {estimate['phase_margin_deg']:.2f} deg, "
           f"bench {figures['pm_deg']:.2f} deg; unity plan {estimate['unity_mhz']:.1f} MHz, "
@@ -143,9 +140,9 @@ def phase_margin_against_the_bench(estimates, netlist_path, tmp_path, corner, bo
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_phase_margin_and_unity_against_the_ac_bench_plain(plain, tmp_path, corner):
+def test_phase_margin_and_unity_against_the_ac_bench_plain(plain, tmp_path, conditions, corner):
     _, _, estimates, path = plain
-    phase_margin_against_the_bench(estimates, path, tmp_path, corner, boosted=False)
+    phase_margin_against_the_bench(estimates, path, tmp_path, corner, conditions)
 
 
 # A listed miss: on the boosted equation-only design the plan reads 5.5 to 6 deg over the ac
@@ -155,9 +152,10 @@ def test_phase_margin_and_unity_against_the_ac_bench_plain(plain, tmp_path, corn
 @pytest.mark.xfail(strict=True, reason="the plan's phase margin of the boosted design reads "
                    "5.5 to 6 deg over the ac bench, past the 4 deg tolerance")
 @pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_phase_margin_and_unity_against_the_ac_bench(planned, plan_netlist, tmp_path, corner):
+def test_phase_margin_and_unity_against_the_ac_bench(planned, plan_netlist, tmp_path, conditions,
+                                                     corner):
     _, _, estimates = planned
-    phase_margin_against_the_bench(estimates, plan_netlist, tmp_path, corner)
+    phase_margin_against_the_bench(estimates, plan_netlist, tmp_path, corner, conditions)
 
 
 # TABLE-EDGE NOTES
@@ -473,9 +471,11 @@ def test_booster_range_check_just_inside_and_just_past(planned, table, step, pas
     assert check.passed == passed
 
 
-def test_booster_gain_at_every_corner_on_the_ac_bench(planned, plan_netlist, tmp_path):
+def test_booster_gain_at_every_corner_on_the_booster_bench(planned, plan_netlist, tmp_path,
+                                                           conditions):
     for corner in plan.PROCESS_CORNERS:
-        figures = benches.run_bench("ac", plan_netlist, corner, tmp_path / corner)
+        figures = benches.run_bench("booster", plan_netlist, corner, tmp_path / corner,
+                                    conditions)
         print(f"{corner}: booster gains {figures['booster_gain_1']:.1f}, "
               f"{figures['booster_gain_2']:.1f}")
         assert min(figures["booster_gain_1"], figures["booster_gain_2"]) >= plan.BOOSTER_GAIN_MIN

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from siktafold import benches, netlist, sizes
+from siktafold.errors import BenchError, SiktaError
 from siktafold.ga import GaError, commands, cost, encoding, evaluate, loop, plan_file
-from siktafold.topologies import fc_ota
+from siktafold.topologies import fc_ota, fc_plain
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ga"
@@ -301,7 +302,7 @@ def test_bad_design_field_is_named(tmp_path, old, new, field):
 
 
 # EVALUATION WITH NGSPICE
-def test_tail_current_follows_tail_vector(tmp_path):
+def test_tail_current_follows_tail_vector(tmp_path, conditions):
     deck = (CASES / "op_tail.sp").read_text()
     currents = {}
     widths = {}
@@ -309,8 +310,8 @@ def test_tail_current_follows_tail_vector(tmp_path):
         table = encoding.decode(chromosome(tail=vector), planned(), fc_ota, BITS)
         cell = tmp_path / f"{vector}.spice"
         cell.write_text(netlist.write_subckt(fc_ota, table, "a test"))
-        figures = benches.run_bench("op", cell, "tt", tmp_path / vector, deck_text=deck,
-                                    expected=("tail_ua",))
+        figures = benches.run_bench("op", cell, "tt", tmp_path / vector, conditions,
+                                    deck_text=deck, expected=("tail_ua",))
         currents[vector] = figures["tail_ua"]
         widths[vector] = table["MTAIL"].w
     assert widths["010000"] / widths["110000"] == pytest.approx(25 / 15)
@@ -318,58 +319,96 @@ def test_tail_current_follows_tail_vector(tmp_path):
     assert ratio == pytest.approx(widths["010000"] / widths["110000"], rel=0.03)
 
 
-def test_cache_keeps_mismatch_seeds_apart_and_misses_an_edited_bench(tmp_path):
+def test_cache_keeps_mismatch_seeds_apart_and_misses_an_edited_bench(tmp_path, conditions):
     cache = evaluate.Cache(tmp_path / "cache", *evaluate.identity())
     text = netlist.write_subckt(fc_ota, planned(), "a test")
     deck = benches.deck_path("op").read_text()
-    first = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=1)
-    second = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=2)
+    folder = tmp_path / "run"
+    first = evaluate.run_cached(cache, "op", deck, text, "tt", folder, conditions, seed=1)
+    second = evaluate.run_cached(cache, "op", deck, text, "tt", folder, conditions, seed=2)
     assert len(cache.entries()) == 2
     assert first["vos_mv"] != second["vos_mv"]
 
-    again = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", seed=1)
+    again = evaluate.run_cached(cache, "op", deck, text, "tt", folder, conditions, seed=1)
     assert again == first and cache.hits == 1 and len(cache.entries()) == 2
 
     edited = deck.replace(".control", "* edited\n.control")
-    evaluate.run_cached(cache, "op", edited, text, "tt", tmp_path / "run", seed=1)
+    evaluate.run_cached(cache, "op", edited, text, "tt", folder, conditions, seed=1)
     assert cache.hits == 1 and len(cache.entries()) == 3
 
 
-def test_cache_key_covers_models_version_corner_and_level():
+def test_cache_misses_other_conditions(tmp_path, conditions):
+    cache = evaluate.Cache(tmp_path / "cache", *evaluate.identity())
+    text = netlist.write_subckt(fc_ota, planned(), "a test")
+    deck = benches.deck_path("op").read_text()
+    first = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", conditions)
+    doubled = {**conditions, "iref": 2 * conditions["iref"]}
+    second = evaluate.run_cached(cache, "op", deck, text, "tt", tmp_path / "run", doubled)
+
+    assert cache.hits == 0 and len(cache.entries()) == 2
+    assert second["idd_ua"] > first["idd_ua"]
+
+
+def test_cache_key_covers_models_version_corner_conditions_and_level(conditions):
     one = evaluate.Cache("unused", "models-a", "45")
-    key = one.key("netlist", "deck", "tt", None, {"vout": 0.45})
-    assert key != evaluate.Cache("unused", "models-b", "45").key("netlist", "deck", "tt", None,
-                                                                 {"vout": 0.45})
-    assert key != evaluate.Cache("unused", "models-a", "44").key("netlist", "deck", "tt", None,
-                                                                 {"vout": 0.45})
-    assert key != one.key("netlist", "deck", "ss", None, {"vout": 0.45})
-    assert key != one.key("netlist", "deck", "tt", None, {"vout": 0.75})
-    assert key != one.key("netlist", "deck", "tt", 0, {"vout": 0.45})
-    assert key == one.key("netlist", "deck", "tt", None, {"vout": 0.45})
+    level = {"vout": 0.45}
+    key = one.key("netlist", "deck", "tt", conditions, None, level)
+    assert key != evaluate.Cache("unused", "models-b", "45").key("netlist", "deck", "tt",
+                                                                 conditions, None, level)
+    assert key != evaluate.Cache("unused", "models-a", "44").key("netlist", "deck", "tt",
+                                                                 conditions, None, level)
+    assert key != one.key("netlist", "deck", "ss", conditions, None, level)
+    assert key != one.key("netlist", "deck", "tt", conditions, None, {"vout": 0.75})
+    assert key != one.key("netlist", "deck", "tt", conditions, 0, level)
+    for name in conditions:
+        other = {**conditions, name: 1.5 * conditions[name]}
+        assert key != one.key("netlist", "deck", "tt", other, None, level)
+    assert key == one.key("netlist", "deck", "tt", dict(conditions), None, level)
 
 
-def evaluator(tmp_path, **options):
+def test_cache_key_refuses_a_level_named_as_a_condition(conditions):
+    with pytest.raises(BenchError, match="vcm"):
+        evaluate.Cache("unused", "models-a", "45").key("netlist", "deck", "tt", conditions,
+                                                        None, {"vcm": 0.5})
+
+
+def test_booster_bench_runs_only_for_a_boosted_topology():
+    assert [run.bench for run in evaluate.runs(fc_ota)].count("booster") == 1
+    assert "booster" not in [run.bench for run in evaluate.runs(fc_plain)]
+    boosted = {target for run in evaluate.runs(fc_ota) if run.bench == "booster"
+               for target in run.figures.values()}
+    assert boosted == {"booster_gain_1", "booster_gain_2"}
+    assert list(evaluate.runs(fc_plain)) == [run for run in evaluate.RUNS
+                                             if run.bench != "booster"]
+
+
+def test_evaluator_needs_conditions(tmp_path):
+    with pytest.raises(TypeError, match="conditions"):
+        evaluate.Evaluator(fc_ota, planned(), settings(corners=("tt",)), tmp_path / "run")
+
+
+def evaluator(tmp_path, conditions, **options):
     return evaluate.Evaluator(fc_ota, planned(), settings(corners=("tt",)), tmp_path / "run",
-                              workers=2, **options)
+                              conditions, workers=2, **options)
 
 
-def test_garbled_deck_fails_candidate(tmp_path):
+def test_garbled_deck_fails_candidate(tmp_path, conditions):
     decks = {**evaluate.bench_texts(), "ac": (CASES / "ac_garbled.sp").read_text()}
-    judgement = evaluator(tmp_path, decks=decks)(np.zeros((1, LENGTH), bool))[0]
+    judgement = evaluator(tmp_path, conditions, decks=decks)(np.zeros((1, LENGTH), bool))[0]
     assert judgement.failed and judgement.cost == cost.FAILED
     assert judgement.reason.startswith("tt ac:") and "exited with status" in judgement.reason
 
 
-def test_no_unity_gain_crossing_fails_candidate(tmp_path):
+def test_no_unity_gain_crossing_fails_candidate(tmp_path, conditions):
     cell = (CASES / "below_unity.spice").read_text()
-    judgement = evaluator(tmp_path).evaluate_netlists([cell], [1.3])[0]
+    judgement = evaluator(tmp_path, conditions).evaluate_netlists([cell], [1.3])[0]
     assert judgement.failed
     assert "ugf" in judgement.reason
 
 
-def test_absent_ngspice_fails_candidate_and_stops_run(tmp_path, monkeypatch):
+def test_absent_ngspice_fails_candidate_and_stops_run(tmp_path, monkeypatch, conditions):
     monkeypatch.setenv("PATH", str(tmp_path))
-    check = evaluator(tmp_path)
+    check = evaluator(tmp_path, conditions)
     assert check.cache.ngspice.startswith("unavailable")
     judgement = check(np.zeros((1, LENGTH), bool))[0]
     assert judgement.failed and "not found" in judgement.reason
@@ -530,7 +569,8 @@ def with_plan(project):
     return path
 
 
-def test_optimise_and_decode_commands(project, monkeypatch):
+def test_optimise_and_decode_commands(specified_project, monkeypatch):
+    project = specified_project
     monkeypatch.chdir(project)
     with_plan(project)
     args = parse("optimise", "fc_ota", "--name", "short", "--population", "2", "--generations",
@@ -540,6 +580,7 @@ def test_optimise_and_decode_commands(project, monkeypatch):
     assert record["settings"]["corners"] == ["tt"] and record["finished"]
     assert record["planned"]["worst"]["settle_corner"] == "tt"
     assert record["hashes"]["plan"] == plan_file.sizes_digest(PLAN, fc_ota)
+    assert record["hashes"]["conditions"]
     assert list(project.glob("build/ga/short/cache/*/*.json"))
     committed = (project / "designs/fc_ota/sizes.toml").read_text()
 
@@ -561,6 +602,15 @@ def test_optimise_refuses_garbled_design_file(project, monkeypatch):
     with_plan(project)
     args = parse("optimise", "fc_ota")
     with pytest.raises(GaError, match="designs/fc_ota/design.toml: not a readable TOML"):
+        args.run(args)
+    assert not (project / "runs").exists()
+
+
+def test_optimise_refuses_a_missing_specification(project, monkeypatch):
+    monkeypatch.chdir(project)
+    with_plan(project)
+    args = parse("optimise", "fc_ota")
+    with pytest.raises(SiktaError, match="fc_ota.specification.toml"):
         args.run(args)
     assert not (project / "runs").exists()
 

@@ -483,7 +483,7 @@ def read_record(path):
     return tomllib.loads(path.read_text())
 
 
-def annotated_phase_margin(topology, table, fit, folder):
+def annotated_phase_margin(topology, table, fit, folder, conditions):
     """The ac bench on the annotated schematic, run under the name fc_ota that the bench
     instantiates."""
     text = parasitics.annotate(netlist.write_subckt(topology, table, "test"), table, fit)
@@ -495,15 +495,11 @@ def annotated_phase_margin(topology, table, fit, folder):
     cell = folder / "fc_ota.spice"
     cell.parent.mkdir(parents=True, exist_ok=True)
     cell.write_text(text)
-    deck = benches.deck_path("ac").read_text()
-    if not getattr(topology, "BOOSTERS", None):
-        # the plain block has no booster nodes to probe
-        deck = "\n".join(line for line in deck.splitlines() if "boost" not in line) + "\n"
-    return benches.run_bench("ac", cell, "ff", folder / "bench", deck_text=deck,
+    return benches.run_bench("ac", cell, "ff", folder / "bench", conditions,
                              expected=("pm_deg",))["pm_deg"]
 
 
-def check_record(record, fit_path, topology, table, tmp_path):
+def check_record(record, fit_path, topology, table, tmp_path, conditions):
     assert record["corner"] == "ff"
     assert record["fit_sha256"] == parasitics.digest(fit_path.read_text())
     assert record["sizes_sha256"] == parasitics.sizes_digest(table)
@@ -513,12 +509,13 @@ def check_record(record, fit_path, topology, table, tmp_path):
     assert record["pm_difference_deg"] == pytest.approx(annotated - extracted, abs=1e-3)
     # the same figure again, from the committed fit and sizes
     fit = parasitics.load(fit_path, topology)
-    assert annotated_phase_margin(topology, table, fit, tmp_path / "annotated") \
+    assert annotated_phase_margin(topology, table, fit, tmp_path / "annotated", conditions) \
         == pytest.approx(annotated, abs=0.01)
 
 
-def test_plain_fit_meets_extracted_phase_margin_at_ff(tmp_path):
-    check_record(read_record(PLAIN_RECORD), PLAIN_FIT, fc_plain, plain_sizes(), tmp_path)
+def test_plain_fit_meets_extracted_phase_margin_at_ff(tmp_path, conditions):
+    check_record(read_record(PLAIN_RECORD), PLAIN_FIT, fc_plain, plain_sizes(), tmp_path,
+                 conditions)
 
 
 def test_plain_record_agrees_with_second_simulations():
@@ -532,6 +529,6 @@ def test_plain_record_agrees_with_second_simulations():
     assert bench["pm_schematic_deg"] > bench["pm_devices_only_deg"] > bench["pm_extracted_deg"]
 
 
-def test_boosted_fit_meets_extracted_phase_margin_at_ff(tmp_path):
+def test_boosted_fit_meets_extracted_phase_margin_at_ff(tmp_path, conditions):
     table = sizes.load(ROOT / "designs" / "fc_ota" / "sizes.toml", fc_ota)
-    check_record(read_record(BOOSTED_RECORD), BOOSTED_FIT, fc_ota, table, tmp_path)
+    check_record(read_record(BOOSTED_RECORD), BOOSTED_FIT, fc_ota, table, tmp_path, conditions)

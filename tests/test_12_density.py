@@ -133,13 +133,13 @@ def test_supply_of_no_current_fails(idd_ua):
         currents.check_supply([supply_reading(idd_ua)])
 
 
-def test_supply_current_matches_the_op_bench(tmp_path):
+def test_supply_current_matches_the_op_bench(tmp_path, conditions):
     corner = currents.CORNERS[0]
-    measured = currents.measure(CELL, corner, tmp_path / "currents")
-    bench = benches.run_bench("op", CELL, corner, tmp_path / "op")
+    measured = currents.measure(CELL, corner, tmp_path / "currents", conditions)
+    bench = benches.run_bench("op", CELL, corner, tmp_path / "op", conditions)
 
     assert corner.temp == 125
-    assert measured.reference_ua == pytest.approx(10.0)
+    assert measured.reference_ua == pytest.approx(conditions["iref"] * 1e6)
     assert currents.vdd_side(measured) == pytest.approx(bench["idd_ua"], rel=0.02)
 
 

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -25,7 +26,8 @@ CORNERS = {
 }
 
 FIGURES = {
-    "ac": ("gain_db", "gbw_mhz", "pm_deg", "booster_gain_1", "booster_gain_2"),
+    "ac": ("gain_db", "gbw_mhz", "pm_deg"),
+    "booster": ("booster_gain_1", "booster_gain_2"),
     "tran": ("slew_rise_vus", "slew_fall_vus"),
     "op": ("idd_ua", "vos_mv"),
     "noise": ("vn_1mhz_nv",),
@@ -38,10 +40,28 @@ def deck_path(bench, root=ROOT):
     return Path(root) / "benches" / f"{bench}.sp"
 
 
-def run_bench(bench, netlist, corner, folder, seed=None, deck_text=None, expected=None,
-              params=None):
-    """One bench at one corner on a cell netlist, in its own folder."""
+def parameters(conditions, params=None):
+    """The bench conditions with a run's own parameters, none of them named twice."""
+    if not isinstance(conditions, dict) or not conditions:
+        raise BenchError(f"bench conditions must be a table of parameters, found {conditions!r}")
+    merged = dict(conditions)
+    for name, value in (params or {}).items():
+        if name in merged:
+            raise BenchError(f"parameter {name} is given both as a bench condition "
+                             f"({merged[name]}) and for the run ({value})")
+        merged[name] = value
+    # the header sets vdd from the corner
+    if "vdd" in merged:
+        raise BenchError("parameter vdd comes from the corner, not from the conditions")
+    return merged
+
+
+def run_bench(bench, netlist, corner, folder, conditions, seed=None, deck_text=None,
+              expected=None, params=None):
+    """One bench at one corner on a cell netlist under the bench conditions (the load, the
+    reference current, the common mode and the output range), in its own folder."""
     corner = CORNERS[corner] if isinstance(corner, str) else corner
+    params = parameters(conditions, params)
     text = deck_text if deck_text is not None else deck_path(bench).read_text()
     head = spice.header(corner.process, corner.vdd, corner.temp,
                         mismatch=seed is not None, seed=seed, cells=[netlist], params=params)
@@ -50,6 +70,6 @@ def run_bench(bench, netlist, corner, folder, seed=None, deck_text=None, expecte
     (folder / "conditions.toml").write_text(
         f'bench = "{bench}"\ncorner = "{corner.name}"\nprocess = "{corner.process}"\n'
         f"vdd = {corner.vdd}\ntemp = {corner.temp}\nseed = {seed if seed is not None else -1}\n"
-        + "".join(f"{name} = {value}\n" for name, value in (params or {}).items()))
+        + "".join(f"{name} = {value}\n" for name, value in params.items()))
     wanted = FIGURES.get(bench, ()) if expected is None else expected
     return spice.run(spice.compose(text, head), folder, expected=wanted)

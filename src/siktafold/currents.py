@@ -57,22 +57,22 @@ def models(netlist_path, topology=fc_ota):
 
 
 # RUNS
-def measure(netlist_path, corner, folder, topology=fc_ota):
+def measure(netlist_path, corner, folder, conditions, topology=fc_ota):
     """Drain current of every device in the op bench at one corner."""
     kinds = models(netlist_path, topology)
     expected = [figure(name) for name in kinds] + ["idd_ua", "reference_ua"]
-    figures = benches.run_bench("op", netlist_path, corner, folder, deck_text=deck(kinds),
-                                expected=expected)
+    figures = benches.run_bench("op", netlist_path, corner, folder, conditions,
+                                deck_text=deck(kinds), expected=expected)
     currents = {name: abs(figures[figure(name)]) for name in kinds}
     return Reading(corner.name, currents, figures["idd_ua"], abs(figures["reference_ua"]))
 
 
-def run(netlist_path, folder, topology=fc_ota, corners=CORNERS, workers=None):
+def run(netlist_path, folder, conditions, topology=fc_ota, corners=CORNERS, workers=None):
     netlist_path = Path(netlist_path).resolve()
     models(netlist_path, topology)
 
     def work(corner, path):
-        return measure(netlist_path, corner, path / "bench", topology)
+        return measure(netlist_path, corner, path / "bench", conditions, topology)
 
     return executor.run_all(corners, work, folder, workers=workers, label="currents")
 

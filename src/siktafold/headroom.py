@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from . import benches
+from . import benches, specification
 from .errors import BenchError, SiktaError
 
 LIMIT = 0.05  # volts above vdss
@@ -68,13 +68,15 @@ def rows(figures, devices=DEVICES):
     return table
 
 
-def check(netlist_path, corner, folder, devices=DEVICES):
-    """Headroom of the devices under the cascodes in the unity-gain follower at 0.6 V."""
+def check(netlist_path, corner, folder, conditions, devices=DEVICES):
+    """Headroom of the devices under the cascodes in the unity-gain follower at the common
+    mode."""
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise BenchError(f"{netlist_path}: netlist not found")
     kinds = models(netlist_path.read_text(), devices)
-    figures = benches.run_bench("op", netlist_path, corner, folder, deck_text=deck(kinds))
+    figures = benches.run_bench("op", netlist_path, corner, folder, conditions,
+                                deck_text=deck(kinds))
     return rows(figures, devices)
 
 
@@ -85,13 +87,20 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--corners", nargs="+", default=["tt"], choices=list(benches.CORNERS))
     parser.add_argument("--folder", type=Path, default=Path("build/headroom"))
+    parser.add_argument("--cell", default="fc_ota",
+                        help="the cell whose specification sets the bench conditions")
     args = parser.parse_args(argv)
 
+    try:
+        conditions = specification.for_cell(benches.ROOT, args.cell).params()
+    except SiktaError as error:
+        print(error, file=sys.stderr)
+        return 2
     missed = False
     print(f"{'device':8} {'corner':8} {'vds':>8} {'vdss':>8} {'margin':>8}")
     for corner in args.corners:
         try:
-            table = check(args.netlist, corner, args.folder / corner)
+            table = check(args.netlist, corner, args.folder / corner, conditions)
         except SiktaError as error:
             print(f"{corner}: {error}", file=sys.stderr)
             return 2

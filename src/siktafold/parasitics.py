@@ -528,7 +528,7 @@ def sizes_digest(table):
     return digest(text)
 
 
-def compare(root, topology, table, fit, fit_text, corner, folder, source):
+def compare(root, topology, table, fit, fit_text, corner, folder, source, conditions):
     """Phase margin of the ac bench on the extracted layout and on the schematic with the
     fit's capacitors, with the runs that part the difference, as the lines of a TOML record."""
     cell = topology.NAME
@@ -549,7 +549,7 @@ def compare(root, topology, table, fit, fit_text, corner, folder, source):
     for name, text in texts.items():
         write(folder / name / f"{cell}.spice", text)
         figures[name] = benches.run_bench("ac", folder / name / f"{cell}.spice", corner,
-                                          folder / name / "bench")
+                                          folder / name / "bench", conditions)
     difference = figures["annotated"]["pm_deg"] - by_signoff["pm_deg"]
 
     # RECORD

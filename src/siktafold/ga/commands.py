@@ -1,9 +1,10 @@
 import dataclasses
 import hashlib
+import json
 import re
 from pathlib import Path
 
-from .. import sizes
+from .. import sizes, specification
 from ..errors import SizesError
 from ..project import root as project_root
 from ..project import topology
@@ -65,6 +66,7 @@ def command_optimise(args):
     source = _plan_source(args, root, args.cell)
     plan = plan_file.load(source, cell)
     decks = evaluate.bench_texts(root)
+    conditions = specification.for_cell(root, args.cell).params()
     models, ngspice = evaluate.identity()
     identity = {"cell": args.cell, "name": name,
                 "plan_file": _shown(source, root), "design_file": _shown(design, root),
@@ -73,6 +75,7 @@ def command_optimise(args):
                 "hashes": {"plan": plan_file.sizes_digest(source, cell),
                            "design": plan_file.digest(design),
                            "benches": benches_digest(decks),
+                           "conditions": evaluate.sha(json.dumps(conditions, sort_keys=True)),
                            "models": models,
                            "ngspice": ngspice},
                 "settings": settings.record()}
@@ -84,7 +87,8 @@ def command_optimise(args):
         identity["hashes"]["parasitics"] = plan_file.digest(fit)
 
     folder = root / "build" / "ga" / name
-    evaluator = evaluate.Evaluator(cell, plan, settings, folder, workers=args.jobs, decks=decks,
+    evaluator = evaluate.Evaluator(cell, plan, settings, folder, conditions, workers=args.jobs,
+                                   decks=decks,
                                    source=f"{_shown(source, root)} and a chromosome",
                                    cache=evaluate.Cache(folder / "cache", models, ngspice),
                                    root=root)

@@ -19,8 +19,8 @@ class Run:
 
 
 RUNS = (
-    Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg",
-               "booster_gain_1": "booster_gain_1", "booster_gain_2": "booster_gain_2"}),
+    Run("ac", {"gain_db": "gain_db", "gbw_mhz": "gbw_mhz", "pm_deg": "pm_deg"}),
+    Run("booster", {"booster_gain_1": "booster_gain_1", "booster_gain_2": "booster_gain_2"}),
     Run("tran", {"slew_rise_vus": "slew_rise_vus", "slew_fall_vus": "slew_fall_vus"}),
     Run("op", {"idd_ua": "idd_ua"}),
     Run("settle", {"settle_rise_ns": "settle_rise_ns", "settle_fall_ns": "settle_fall_ns"}),
@@ -31,6 +31,12 @@ RUNS = (
 )
 
 SLOWEST = {"settle": 0, "tran": 1}  # order of the transient benches, longest first
+
+
+def runs(topology):
+    """The runs that judge a topology; the booster bench probes nodes that only a boosted
+    block has."""
+    return tuple(run for run in RUNS if run.bench != "booster" or hasattr(topology, "BOOSTERS"))
 
 
 def source_ratio(topology, table):
@@ -83,13 +89,14 @@ class Cache:
         self.stored = 0
         self.lock = threading.Lock()
 
-    def key(self, netlist_text, deck_text, corner, seed=None, params=None):
+    def key(self, netlist_text, deck_text, corner, conditions, seed=None, params=None):
         corner = CORNERS[corner] if isinstance(corner, str) else corner
+        merged = benches.parameters(conditions, params)
         head = spice.header(corner.process, corner.vdd, corner.temp, mismatch=seed is not None,
-                            seed=seed, params=params)
+                            seed=seed, params=merged)
         material = {"netlist": sha(netlist_text), "deck": sha(deck_text), "header": head,
                     "corner": [corner.name, corner.process, corner.vdd, corner.temp],
-                    "seed": seed, "params": sorted((params or {}).items()),
+                    "seed": seed, "params": sorted(merged.items()),
                     "models": self.models, "ngspice": self.ngspice}
         return sha(json.dumps(material, sort_keys=True))
 
@@ -121,10 +128,10 @@ class Cache:
         return sorted(self.folder.glob("*/*.json"))
 
 
-def run_cached(cache, bench, deck_text, netlist_text, corner, folder, seed=None, params=None,
-               expected=None):
+def run_cached(cache, bench, deck_text, netlist_text, corner, folder, conditions, seed=None,
+               params=None, expected=None):
     """One bench run through the cache. Only a run that succeeds is stored."""
-    key = cache.key(netlist_text, deck_text, corner, seed, params)
+    key = cache.key(netlist_text, deck_text, corner, conditions, seed, params)
     figures = cache.get(key)
     if figures is not None:
         return figures
@@ -132,10 +139,10 @@ def run_cached(cache, bench, deck_text, netlist_text, corner, folder, seed=None,
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "cell.spice"
     cell.write_text(netlist_text)
-    figures = benches.run_bench(bench, cell, corner, folder / "bench", seed=seed,
+    figures = benches.run_bench(bench, cell, corner, folder / "bench", conditions, seed=seed,
                                 deck_text=deck_text, expected=expected, params=params)
     cache.put(key, figures, {"bench": bench, "corner": str(corner), "seed": seed,
-                             "params": params or {}})
+                             "params": benches.parameters(conditions, params)})
     return figures
 
 
@@ -143,9 +150,11 @@ def run_cached(cache, bench, deck_text, netlist_text, corner, folder, seed=None,
 class Evaluator:
     """Judges candidates with ngspice at the judging corners, one worker to a run folder."""
 
-    def __init__(self, topology, plan, settings, folder, workers=None, decks=None, seed=None,
-                 source="the plan", cache=None, root=benches.ROOT):
+    def __init__(self, topology, plan, settings, folder, conditions, workers=None, decks=None,
+                 seed=None, source="the plan", cache=None, root=benches.ROOT):
         self.topology = topology
+        self.runs = runs(topology)
+        self.conditions = benches.parameters(conditions)
         self.plan = plan
         self.settings = settings
         self.folder = Path(folder)
@@ -177,7 +186,7 @@ class Evaluator:
                                       [self.source_ratio(genes) for genes in chromosomes])
 
     def evaluate_netlists(self, texts, ratios):
-        levels = {run.level: getattr(self.settings, run.level) for run in RUNS if run.level}
+        levels = {run.level: getattr(self.settings, run.level) for run in self.runs if run.level}
 
         # JOBS, one for each distinct bench run
         jobs = {}
@@ -185,9 +194,10 @@ class Evaluator:
         for text in texts:
             keys = []
             for corner in self.settings.corners:
-                for run in RUNS:
+                for run in self.runs:
                     params = {"vout": levels[run.level]} if run.level else None
-                    key = self.cache.key(text, self.decks[run.bench], corner, self.seed, params)
+                    key = self.cache.key(text, self.decks[run.bench], corner, self.conditions,
+                                         self.seed, params)
                     keys.append((corner, run, key))
                     jobs.setdefault(key, (run.bench, text, corner, params))
             wanted.append(keys)
@@ -220,7 +230,7 @@ class Evaluator:
         key, (bench, text, corner, params) = job
         try:
             figures = run_cached(self.cache, bench, self.decks[bench], text, corner, folder,
-                                 self.seed, params, benches.FIGURES[bench])
+                                 self.conditions, self.seed, params, benches.FIGURES[bench])
         except (SiktaError, OSError) as error:
             return str(error)
         with self.lock:
