@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -32,6 +32,10 @@ antenna: layout
 currents:
 	$(SIKTAFOLD) currents $(CELL)
 
+# The specification's bench conditions as parameters, which signoff includes in every run
+conditions:
+	$(SIKTAFOLD) conditions $(CELL)
+
 characterise:
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)
 
@@ -54,7 +58,7 @@ test:
 decoder-test:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size antenna
+signoff: size antenna conditions
 	signoff run signoff/$(CELL).toml
 
 # The plan and its tests read the full sweep, so CI runs it too

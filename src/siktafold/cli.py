@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import netlist, sizes
+from . import conditions, netlist, sizes
 from .errors import SiktaError
 from .project import root as project_root
 from .project import topology, write
@@ -341,6 +341,12 @@ def parser():
     step.add_argument("--netlist", help="a schematic other than cells/CELL.spice")
     step.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
     step.set_defaults(run=command_currents)
+
+    step = commands.add_parser("conditions",
+                               help="write build/CELL/conditions.sp, the bench conditions of "
+                                    "the specification as parameters for signoff")
+    step.add_argument("cell")
+    step.set_defaults(run=conditions.command)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")
