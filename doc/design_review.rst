@@ -167,8 +167,8 @@ Findings of the review of gain boosting
        range, with MNC at its quiescent current and at the source current (at least
        1.2 ID5). ``test_booster_range_check_just_inside_and_just_past`` and
        ``test_booster_gate_and_vref_against_the_op_bench`` in ``tests/test_08_plan.py``.
-       The booster's DC gain at the five corners on the ac bench:
-       ``test_booster_gain_at_every_corner_on_the_ac_bench`` (equation-only design) and the
+       The booster's DC gain at the five corners on the booster bench:
+       ``test_booster_gain_at_every_corner_on_the_booster_bench`` (equation-only design) and the
        rows ``booster_gain_1`` and ``booster_gain_2`` (at least 20) in every
        ``signoff run``. The headroom check covers the booster's tail, input, sink, cascode
        and load devices.

@@ -92,12 +92,14 @@ together, 24 individuals over at most 10 generations, seed 2, and a stop after 4
 generations without improvement. The first generation holds the planned chromosome. The
 bench runs go through ``siktafold.executor``, one run folder a worker and one thread a
 ngspice run, with a cache under ``build/ga/`` keyed by the netlist, deck, corner, seed,
-models and ngspice version (L5).
+bench conditions, models and ngspice version (L5). The bench conditions are the parameters
+of ``signoff/fc_ota.specification.toml``, and the booster bench runs only for a topology with
+boosters.
 
 ``runs/ga/fc_ota.json`` keeps each generation's best and mean cost, mean Hamming distance,
 best chromosome, whole population with each candidate's figures and reason, and random
-state, with hashes of the planned sizes, the design file, the benches, the wiring fit and
-the models.
+state, with hashes of the planned sizes, the design file, the benches, the bench
+conditions, the wiring fit and the models.
 ``siktafold optimise fc_ota --resume`` goes on from the last generation and refuses a
 record whose hashes differ. ``siktafold decode fc_ota --run fc_ota`` writes the best
 candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one.

@@ -49,6 +49,17 @@ record `doc/runs/parasitics_fc_ota.txt` of that run gives 54.40 dB, 115.9 MHz an
 with capacitance only, and 54.01 dB, 114.5 MHz and 57.57 deg with resistance, so resistance
 costs about 0.4 dB and 1 deg there.
 
+## Bench conditions
+
+The decks type no load, reference current, common mode or output level. They read the
+parameters `cload`, `iref`, `vcm`, `vlow` and `vhigh`, which come from
+`signoff/fc_ota.specification.toml`. Every run of the tool passes them to `benches.run_bench`,
+which writes them into the deck's header and into `conditions.toml` of the run folder, and a
+run whose deck names a parameter that nobody supplied fails. `signoff` reads the same values
+from `benches/fc_ota_conditions.sp` through `[spice] include`. The slew bench's 20 % and 80 %
+levels and the settling band are taken from `vlow` and `vhigh` inside the control section,
+through two unloaded sources at those levels.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -57,7 +68,7 @@ costs about 0.4 dB and 1 deg there.
 | `designs/fc_ota/sizes.toml` | the committed sizes of every device, the decoded best of `runs/ga/fc_ota.json` |
 | `runs/ga/` | records of the genetic algorithm's runs |
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
-| `benches/` | ngspice decks: ac, tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of a 0.3 V step, rising and falling) |
+| `benches/` | ngspice decks: ac, booster (each booster's DC gain), tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of the step across the output range, rising and falling), and `fc_ota_conditions.sp`, the bench conditions that `signoff` includes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
@@ -84,6 +95,7 @@ costs about 0.4 dB and 1 deg there.
 | `siktafold parasitics fc_ota` | `designs/fc_ota/parasitics.toml`, each net's extracted capacitance fitted against device width over layouts of fixed chromosomes around the plan (`make parasitic-fit`) |
 | `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
 | `siktafold currents fc_ota` | `designs/fc_ota/currents.toml`, from the op bench on `cells/fc_ota.spice` at every process corner at 125 C (`make currents`); fails when the devices fed from vdd and the reference differ from the bench's supply current by more than 2 % at a corner |
+| `siktafold conditions fc_ota` | `build/fc_ota/conditions.sp`, the load, reference current, common mode and output range of `signoff/fc_ota.specification.toml` as `.param` lines, which `make signoff` builds and sign-off compares with the committed `benches/fc_ota_conditions.sp` |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
