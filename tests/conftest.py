@@ -24,18 +24,10 @@ def conditions():
 @pytest.fixture
 def project(tmp_path):
     """A scratch copy of the project's inputs, for commands that write build/."""
-    for name in ("pyproject.toml", "designs", "benches"):
+    for name in ("pyproject.toml", "designs", "benches", "signoff"):
         source = ROOT / name
         if source.is_dir():
             shutil.copytree(source, tmp_path / name)
         else:
             shutil.copy(source, tmp_path / name)
     return tmp_path
-
-
-@pytest.fixture
-def specified_project(project):
-    """The scratch copy with the sign-off folder, whose specification sets the bench
-    conditions."""
-    shutil.copytree(ROOT / "signoff", project / "signoff")
-    return project

@@ -274,8 +274,7 @@ def run_cli(project, *args):
                           capture_output=True, text=True, env=environment)
 
 
-def test_generated_file_equals_the_committed_one(specified_project):
-    project = specified_project
+def test_generated_file_equals_the_committed_one(project):
     result = run_cli(project, "conditions", "fc_ota")
     assert result.returncode == 0, result.stderr
     built = project / "build" / "fc_ota" / "conditions.sp"
@@ -302,8 +301,7 @@ def test_render_names_its_source():
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "range", "field"])
-def test_generator_refuses_a_bad_specification_and_writes_nothing(specified_project, damage):
-    project = specified_project
+def test_generator_refuses_a_bad_specification_and_writes_nothing(project, damage):
     path = project / "signoff" / "fc_ota.specification.toml"
     text = path.read_text()
     if damage == "missing":

@@ -1,0 +1,157 @@
+import hashlib
+import math
+
+from .errors import SiktaError
+from .ga import commands, cost, encoding
+
+# the genetic algorithm of a sizing from the specification alone, a modest budget
+BITS = 6
+POPULATION = 16
+GENERATIONS = 6
+STALL_GENERATIONS = 3
+SEED = 2
+WEIGHTS = {"gain": 3.0, "swing": 0.5, "gbw": 0.5, "slew": 0.5}
+
+# worst figure of a candidate for each quantity of a row over the corners
+WORST = {"gain": ("gain_db",), "gbw": ("gbw_mhz",), "phase_margin": ("pm_deg",),
+         "slew_rise": ("slew_vus",), "slew_fall": ("slew_vus",), "supply": ("idd_ua",)}
+
+
+class SizingError(SiktaError):
+    pass
+
+
+def meets_limits(spec, worst):
+    """Whether a candidate's worst figures over the judging corners meet every limit of the
+    specification's rows over the corners, without margins. The gain holds at the ends of
+    the output range too."""
+    if not worst:
+        return False
+    for row in spec.rows:
+        if row.mismatch or row.quantity not in WORST:
+            continue
+        names = WORST[row.quantity] + (("swing_gain_db",) if row.quantity == "gain" else ())
+        for name in names:
+            value = worst.get(name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                return False
+            if row.sense == "min" and not value >= row.limit:
+                return False
+            if row.sense == "max" and not value <= row.limit:
+                return False
+    return True
+
+
+def first_met(record, spec):
+    """Candidates simulated, counted once a chromosome, until every limit was first met at the
+    judging corners, and until the first that held every constraint with its margins; None
+    where none did. Also the count of all."""
+    seen = set()
+    met = feasible = None
+    for generation in record["generations"]:
+        if "judged" not in generation:
+            raise SizingError(f"generation {generation['generation']} of the run record has "
+                              f"no list of judged candidates")
+        for entry in generation["judged"]:
+            chromosome = entry["chromosome"].replace(" ", "")
+            if chromosome in seen:
+                continue
+            seen.add(chromosome)
+            if met is None and meets_limits(spec, entry.get("worst")):
+                met = len(seen)
+            if feasible is None and entry.get("status") == "feasible":
+                feasible = len(seen)
+    return met, feasible, len(seen)
+
+
+def decoded(record, planned, topology):
+    best = record.get("best") or {}
+    chromosome = encoding.from_text(best["chromosome"])
+    return encoding.decode(chromosome, planned, topology, record["settings"]["bits"])
+
+
+# CORNER TABLE
+def corner_rows(spec, figures, boosted):
+    """(row, limit, worst, corner, met) of every row over the corners, from the figures of each
+    corner of the schematic, without margins."""
+    rows = []
+    for row in spec.rows:
+        if row.mismatch:
+            continue
+        names = {"gain": ("gain_db",), "gbw": ("gbw_mhz",), "phase_margin": ("pm_deg",),
+                 "slew_rise": ("slew_rise_vus",), "slew_fall": ("slew_fall_vus",),
+                 "supply": ("idd_ua",)}[row.quantity]
+        values = [(figures[corner][name], corner) for corner in row.corners for name in names]
+        pick = min if row.sense == "min" else max
+        value, corner = pick(values)
+        met = value >= row.limit if row.sense == "min" else value <= row.limit
+        rows.append((row.name, row.sense, row.limit, value, corner, met))
+    gain = spec.limit("gain")
+    values = [(figures[corner][name], f"{corner} {label}") for corner in spec.corners
+              for name, label in (("gain_low_db", f"{spec.output_low_v:g} V"),
+                                  ("gain_high_db", f"{spec.output_high_v:g} V"))]
+    value, corner = min(values)
+    rows.append(("dc_gain_swing", "min", gain, value, corner, value >= gain))
+    if boosted:
+        values = [(figures[corner][name], corner) for corner in spec.corners
+                  for name in ("booster_gain_1", "booster_gain_2")]
+        value, corner = min(values)
+        rows.append(("booster_gain", "min", 20.0, value, corner, value >= 20.0))
+    return rows
+
+
+def ga_settings(spec, margins, boosted, population=None, generations=None):
+    population = population or POPULATION
+    generations = generations or GENERATIONS
+    if not population >= 2 or not generations >= 1:
+        raise SizingError(f"a run needs at least 2 individuals and 1 generation, asked "
+                          f"{population} and {generations}")
+    return cost.settings_of(spec, margins, boosted, BITS, population, generations,
+                            STALL_GENERATIONS, SEED, WEIGHTS)
+
+
+def sizes_digest(table):
+    text = "\n".join(f"{name} {size.w!r} {size.l!r} {size.finger_width!r} {size.fingers}"
+                     for name, size in sorted(table.items()))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+benches_digest = commands.benches_digest
+
+
+def corner_figures(evaluator, chromosome):
+    """Figures of one candidate at each judging corner, from the evaluator's benches."""
+    text = evaluator.netlist_text(chromosome)
+    [result] = evaluator.figures_of_netlists([text])
+    if isinstance(result, str):
+        raise SizingError(f"the best candidate can't be simulated: {result}")
+    return result
+
+
+def report(spec, topology, figures, met, feasible, total, record, boosted):
+    """The corner table of the best candidate on the schematic, with the search's and the
+    genetic algorithm's counts."""
+    lines = [f"# Sizing of {spec.name} from {spec.path.name} by 'siktafold size'; topology "
+             f"{topology.NAME}",
+             f"# Genetic algorithm: {total} candidates simulated in "
+             f"{len(record['generations'])} generations, stopped after {record['stop']}",
+             f"# Every limit first met at the judging corners by candidate "
+             f"{met if met is not None else 'none'}, every constraint with its margins by "
+             f"candidate {feasible if feasible is not None else 'none'}",
+             f"# Best: {record['best']['chromosome']} ({record['best']['status']}"
+             + (f": {record['best']['reason']}" if record['best'].get('reason') else "") + ")",
+             "",
+             f"{'corner':<8}{'gain dB':>9}{'0.45 V':>8}{'0.75 V':>8}{'GBW MHz':>9}"
+             f"{'PM deg':>8}{'SR+ V/us':>9}{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}"]
+    for corner, values in figures.items():
+        lines.append(f"{corner:<8}{values['gain_db']:>9.2f}{values['gain_low_db']:>8.2f}"
+                     f"{values['gain_high_db']:>8.2f}{values['gbw_mhz']:>9.1f}"
+                     f"{values['pm_deg']:>8.1f}{values['slew_rise_vus']:>9.1f}"
+                     f"{values['slew_fall_vus']:>9.1f}{values['idd_ua']:>8.1f}"
+                     f"{max(values['settle_rise_ns'], values['settle_fall_ns']):>10.2f}")
+    lines += ["", f"{'row':<24}{'limit':>12}{'worst':>10}  {'where':<14}state"]
+    for name, sense, limit, value, where, ok in corner_rows(spec, figures, boosted):
+        word = "at least" if sense == "min" else "at most"
+        lines.append(f"{name:<24}{word:>8}{limit:>4g}{value:>10.2f}  {where:<14}"
+                     f"{'met' if ok else 'MISSED'}")
+    return "\n".join(lines) + "\n"
