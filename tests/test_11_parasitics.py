@@ -472,6 +472,7 @@ def test_check_at_an_unknown_corner_fails(capsys):
 
 def test_fit_without_a_signoff_configuration_fails(project, monkeypatch, capsys):
     monkeypatch.chdir(project)
+    (project / "signoff/fc_ota.toml").unlink()
     assert cli.main(["parasitics", "fc_ota"]) == 2
     assert "signoff/fc_ota.toml: no signoff configuration" in capsys.readouterr().err
 
