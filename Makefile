@@ -4,7 +4,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
@@ -36,6 +36,11 @@ currents:
 conditions:
 	$(SIKTAFOLD) conditions $(CELL)
 
+# Margins for extraction, mismatch and the plan's estimator, measured on the committed fc_ota;
+# signoff run compares designs/margins.toml with this rebuild
+margins: characterise
+	$(SIKTAFOLD) margins fc_ota --out build/margins.toml
+
 characterise:
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)
 
@@ -58,7 +63,7 @@ test:
 decoder-test:
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size antenna conditions
+signoff: size antenna conditions margins
 	signoff run signoff/$(CELL).toml
 
 # The plan and its tests read the full sweep, so CI runs it too

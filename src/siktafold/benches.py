@@ -5,6 +5,7 @@ from . import spice
 from .errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
+BENCH_CELL = "fc_ota"  # the subcircuit name that every deck instantiates
 
 
 @dataclass(frozen=True)

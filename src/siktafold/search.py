@@ -3,6 +3,7 @@ import json
 import math
 import multiprocessing
 import os
+import random
 import sys
 import time
 from dataclasses import dataclass
@@ -24,7 +25,10 @@ UNITY_RATIO = (1.2, 1.5, 2, 3)
 BRANCH_RATIO = (0.5, 1, 2)
 HEADROOM_MV = 50          # over vdss for every stack device at both ends of the output range
 GM_PASSES = 3             # sizings of the input gm to the least GBW over the corners
-SWEEPS = 4
+SWEEPS = 8                # sweeps of one descent at most
+KICK = 4                  # choices moved at random for each new start
+RESTARTS_WITHOUT_GAIN = 4
+SEED = 7
 FAILED = math.inf
 MISSED = 1.0e6            # every point that misses a limit ranks behind every one that meets all
 
@@ -346,37 +350,69 @@ def best_of(candidates):
     return chosen
 
 
-def search(problem, tables, budget, workers=None, log=print):
+def descend(problem, judge, grid, current, verdict, budget, history, began, log, restart):
     """Coordinate descent over the grids: each choice in turn takes the value of least score
     with the others held, until a sweep changes nothing or the budget of points is spent."""
+    for sweep in range(1, SWEEPS + 1):
+        changed = False
+        for name, values in grid:
+            if len(judge.seen) >= budget:
+                break
+            trials = judge.within([dict(current, **{name: value}) for value in values], budget)
+            verdicts = judge(trials)
+            point, found = best_of([(current, verdict)] + list(zip(trials, verdicts)))
+            if point is not current:
+                changed = True
+                history.append({"restart": restart, "sweep": sweep, "choice": name,
+                                "value": point[name], "score": found.score,
+                                "status": found.status})
+            current, verdict = point, found
+            shown = (f"{verdict.supply_ua:.1f} uA, {verdict.status}"
+                     if verdict.status != "failed" else "failed")
+            log(f"search {problem.topology.NAME}: start {restart}, sweep {sweep}, {name} = "
+                f"{current[name]:g}, {len(judge.seen)}/{budget} points, {shown}, "
+                f"{time.monotonic() - began:.0f} s", file=sys.stderr)
+        if not changed or len(judge.seen) >= budget:
+            break
+    return current, verdict
+
+
+def kicked(point, grid, rng):
+    """The point with KICK choices moved to another value of their grids at random."""
+    moved = dict(point)
+    for name, values in rng.sample(grid, KICK):
+        others = [value for value in values if value != point[name]]
+        if others:
+            moved[name] = rng.choice(others)
+    return moved
+
+
+def search(problem, tables, budget, workers=None, log=print):
+    """Coordinate descent from the start, then from random kicks of the best point found,
+    until the budget of points is spent or RESTARTS_WITHOUT_GAIN kicks in a row bring no
+    better point. The kicks are drawn with a fixed seed, so a search repeats exactly."""
     grid = variables(problem.topology, tables)
-    current = start(problem.topology, tables)
+    rng = random.Random(SEED)
     history = []
     began = time.monotonic()
     with Judge(problem, tables, workers) as judge:
+        current = start(problem.topology, tables)
         verdict = judge([current])[0]
-        for sweep in range(1, SWEEPS + 1):
-            changed = False
-            for name, values in grid:
-                if len(judge.seen) >= budget:
-                    break
-                trials = [dict(current, **{name: value}) for value in values]
-                trials = judge.within(trials, budget)
-                verdicts = judge(trials)
-                point, found = best_of([(current, verdict)] + list(zip(trials, verdicts)))
-                if point is not current:
-                    changed = True
-                    history.append({"sweep": sweep, "choice": name, "value": point[name],
-                                    "score": found.score, "status": found.status})
-                current, verdict = point, found
-                shown = (f"{verdict.supply_ua:.1f} uA, {verdict.status}"
-                         if verdict.status != "failed" else "failed")
-                log(f"search {problem.topology.NAME}: sweep {sweep}, {name} = "
-                    f"{current[name]:g}, {len(judge.seen)}/{budget} points, best {shown}, "
-                    f"{time.monotonic() - began:.0f} s", file=sys.stderr)
-            if not changed or len(judge.seen) >= budget:
+        best = descend(problem, judge, grid, current, verdict, budget, history, began, log, 0)
+        restart, idle = 0, 0
+        while len(judge.seen) < budget and idle < RESTARTS_WITHOUT_GAIN:
+            restart += 1
+            current = kicked(best[0], grid, rng)
+            verdict = judge(judge.within([current], budget))
+            if not verdict:
                 break
-        return current, verdict, judge.order, history
+            found = descend(problem, judge, grid, current, verdict[0], budget, history, began,
+                            log, restart)
+            if better(found[1], best[1]):
+                best, idle = found, 0
+            else:
+                idle += 1
+        return best[0], best[1], judge.order, history
 
 
 def choose(verdicts):

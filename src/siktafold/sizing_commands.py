@@ -63,8 +63,8 @@ def add_commands(subparsers):
     step.add_argument("specification", help="a specification file (NAME.specification.toml)")
     step.add_argument("--topology", help="topologies to search, comma separated "
                                          "(default fc_plain,fc_ota)")
-    step.add_argument("--budget", type=int, default=1200,
-                      help="points judged for each topology at most (default 1200)")
+    step.add_argument("--budget", type=int, default=2000,
+                      help="points judged for each topology at most (default 2000)")
     step.add_argument("--jobs", type=int, help="processes at once (default: the core count)")
     step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
     step.set_defaults(run=command_search)
@@ -74,8 +74,8 @@ def add_commands(subparsers):
     step.add_argument("specification", help="a specification file (NAME.specification.toml)")
     step.add_argument("--topology", help="topologies to search, comma separated "
                                          "(default fc_plain,fc_ota)")
-    step.add_argument("--budget", type=int, default=1200,
-                      help="points the search judges for each topology at most (default 1200)")
+    step.add_argument("--budget", type=int, default=2000,
+                      help="points the search judges for each topology at most (default 2000)")
     step.add_argument("--reuse-search", action="store_true",
                       help="start from the search already recorded in the run folder")
     step.add_argument("--population", type=int, default=None,

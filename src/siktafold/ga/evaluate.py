@@ -172,6 +172,10 @@ class Evaluator:
     def netlist_text(self, chromosome):
         table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
         text = netlist.write_subckt(self.topology, table, self.source)
+        if self.topology.NAME != benches.BENCH_CELL:
+            # the decks instantiate the block by the name of the first cell
+            text = text.replace(f".subckt {self.topology.NAME} ", f".subckt {benches.BENCH_CELL} ")
+            text = text.replace(f".ends {self.topology.NAME}", f".ends {benches.BENCH_CELL}")
         if self.fit is None:
             return text
         # the extracted layout's wiring, as the fit gives it for these widths
@@ -186,6 +190,15 @@ class Evaluator:
                                       [self.source_ratio(genes) for genes in chromosomes])
 
     def evaluate_netlists(self, texts, ratios):
+        judgements = []
+        for result, ratio in zip(self.figures_of_netlists(texts), ratios):
+            judgements.append(cost.failed(result) if isinstance(result, str)
+                              else cost.judge(self.settings, result, ratio))
+        return judgements
+
+    def figures_of_netlists(self, texts):
+        """{corner: figures} of each netlist at the judging corners, or the reason that a run
+        of it failed."""
         levels = {run.level: getattr(self.settings, run.level) for run in self.runs if run.level}
 
         # JOBS, one for each distinct bench run
@@ -211,8 +224,8 @@ class Evaluator:
             results.update(dict(zip((key for key, _ in missing), done)))
 
         # FIGURES OF EACH CANDIDATE
-        judgements = []
-        for keys, ratio in zip(wanted, ratios):
+        found = []
+        for keys in wanted:
             figures = {corner: {} for corner in self.settings.corners}
             reason = None
             for corner, run, key in keys:
@@ -222,9 +235,8 @@ class Evaluator:
                     break
                 for name, target in run.figures.items():
                     figures[corner][target] = result.get(name)
-            judgements.append(cost.failed(reason) if reason
-                              else cost.judge(self.settings, figures, ratio))
-        return judgements
+            found.append(reason if reason else figures)
+        return found
 
     def _work(self, job, folder):
         key, (bench, text, corner, params) = job
