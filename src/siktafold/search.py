@@ -21,8 +21,14 @@ NCASCODE_DIODE_RATIO = (4, 6, 8, 10, 12)
 DIODE_L = (0.5, 1, 2)
 VREF_V = (0.2, 0.23, 0.27, 0.3, 0.35)
 REPLICA_L = (1, 2, 3, 4)
-UNITY_RATIO = (1.2, 1.5, 2, 3)
+UNITY_RATIO = (1.5, 2, 3)
 BRANCH_RATIO = (0.5, 1, 2)
+# The estimator's margins were measured on fc_ota, whose groups run from 0.35 um to 2 um in
+# length and from 2 um to 8 um in finger width. The longer characterised lengths and the
+# fingers under 1 um, which the tables hold for the bias diodes, are left out, because the
+# estimator ignores the input pair's gate and the booster's own poles, which grow there.
+LENGTH_MAX_UM = 2
+FINGER_WIDTH_MIN_UM = 1
 HEADROOM_MV = 50          # over vdss for every stack device at both ends of the output range
 GM_PASSES = 3             # sizings of the input gm to the least GBW over the corners
 SWEEPS = 8                # sweeps of one descent at most
@@ -67,15 +73,17 @@ def group_kinds(topology):
 
 
 def characterised(tables, kind=None):
-    """Lengths that every table holds, or the finger widths of one device's tables."""
+    """Lengths that every table holds, or the finger widths of one device's tables, within
+    the range where the estimator's error was measured."""
     found = [table for table in tables.tables if kind is None or table.device == kind]
     if not found:
         raise SearchError(f"{tables.folder}: no tables{' of ' + kind if kind else ''}")
     if kind is None:
         common = set.intersection(*(set(float(value) for value in table.axes["lengths"])
                                     for table in found))
-        return tuple(sorted(common))
-    return tuple(sorted({table.finger_width for table in found}))
+        return tuple(sorted(value for value in common if value <= LENGTH_MAX_UM))
+    return tuple(sorted({table.finger_width for table in found
+                         if table.finger_width >= FINGER_WIDTH_MIN_UM}))
 
 
 def variables(topology, tables):
@@ -399,6 +407,7 @@ def search(problem, tables, budget, workers=None, log=print):
         current = start(problem.topology, tables)
         verdict = judge([current])[0]
         best = descend(problem, judge, grid, current, verdict, budget, history, began, log, 0)
+        finals = [best]
         restart, idle = 0, 0
         while len(judge.seen) < budget and idle < RESTARTS_WITHOUT_GAIN:
             restart += 1
@@ -408,10 +417,13 @@ def search(problem, tables, budget, workers=None, log=print):
                 break
             found = descend(problem, judge, grid, current, verdict[0], budget, history, began,
                             log, restart)
+            finals.append(found)
             if better(found[1], best[1]):
                 best, idle = found, 0
             else:
                 idle += 1
+        history.append({"ends": [{"point": point, "score": found.score,
+                                  "status": found.status} for point, found in finals]})
         return best[0], best[1], judge.order, history
 
 
@@ -475,6 +487,25 @@ def render_point(problem, point, command):
             lines += ["", f"[{section}]"]
             lines += [f"{key} = {value:g}" for key, value in data[section].items()]
     return "\n".join(lines) + "\n"
+
+
+def ranked(record, count):
+    """Up to `count` points of a search record, best first, each once: the end of every
+    descent, which lie apart, then the points of least score."""
+    names = record["variables"]
+    ends = [end for entry in record["history"] for end in entry.get("ends", [])
+            if end["score"] is not None]
+    ends.sort(key=lambda end: end["score"])
+    entries = [entry for entry in record["judged"] if entry["score"] is not None]
+    entries.sort(key=lambda entry: entry["score"])
+    points = []
+    for point in [end["point"] for end in ends] + [dict(zip(names, entry["values"]))
+                                                   for entry in entries]:
+        if point not in points:
+            points.append(point)
+        if len(points) == count:
+            break
+    return points
 
 
 def missing_text(verdict):

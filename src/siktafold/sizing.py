@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import math
 
@@ -11,6 +12,7 @@ GENERATIONS = 6
 STALL_GENERATIONS = 3
 SEED = 2
 WEIGHTS = {"gain": 3.0, "swing": 0.5, "gbw": 0.5, "slew": 0.5}
+CHECKED_POINTS = 8        # the search's best points simulated at tt before the optimiser
 
 # worst figure of a candidate for each quantity of a row over the corners
 WORST = {"gain": ("gain_db",), "gbw": ("gbw_mhz",), "phase_margin": ("pm_deg",),
@@ -155,3 +157,40 @@ def report(spec, topology, figures, met, feasible, total, record, boosted):
         lines.append(f"{name:<24}{word:>8}{limit:>4g}{value:>10.2f}  {where:<14}"
                      f"{'met' if ok else 'MISSED'}")
     return "\n".join(lines) + "\n"
+
+
+# THE SEARCH'S POINTS AT TT
+def check_points(problem, tables, points, settings, spec, folder, decks, models, ngspice,
+                 workers=None):
+    """Each point planned and simulated at tt on the optimiser's benches, judged by its
+    constraints at tt: [{"status", "cost", "reason", "worst"}] in the order of the points."""
+    from . import search
+    from .ga import evaluate
+
+    typical = dataclasses.replace(settings, corners=(cost.TYPICAL_CORNER,))
+    cache = evaluate.Cache(folder / "cache", models, ngspice)
+    found = []
+    for index, point in enumerate(points):
+        try:
+            _, planned, _, _ = search.size_point(problem, tables, point)
+        except SiktaError as error:
+            found.append({"status": "failed", "cost": cost.FAILED, "reason": str(error),
+                          "worst": {}})
+            continue
+        evaluator = evaluate.Evaluator(problem.topology, planned, typical,
+                                       folder / f"point{index}", spec.params(),
+                                       workers=workers, decks=decks, source="a search point",
+                                       cache=cache)
+        length = encoding.chromosome_length(problem.topology, settings.bits)
+        [judgement] = evaluator([[False] * length])
+        found.append({"status": judgement.status, "cost": judgement.cost,
+                      "reason": judgement.reason, "worst": judgement.worst})
+    return found
+
+
+def pick_checked(checks):
+    """The first point that holds every constraint at tt, or else the one of least cost."""
+    for index, check in enumerate(checks):
+        if check["status"] == "feasible":
+            return index
+    return min(range(len(checks)), key=lambda index: checks[index]["cost"])

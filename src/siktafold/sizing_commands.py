@@ -164,9 +164,24 @@ def command_size(args):
         names = args.topology.split(",") if args.topology else ["fc_plain", "fc_ota"]
         _, chosen = run_search(root, spec_path, names, args.budget, args.jobs, folder)
     record_path = folder / f"search_{chosen}.json"
-    point = json.loads(record_path.read_text())["choice"]
     cell = topology(chosen)
     problem = search.Problem(cell, spec, measured)
+    boosted = bool(cell.BOOSTER_FIELDS)
+    settings = sizing.ga_settings(spec, measured, boosted, args.population, args.generations)
+    models, ngspice = evaluate.identity()
+    decks = evaluate.bench_texts(root)
+
+    # THE SEARCH'S BEST POINTS SIMULATED AT TT
+    # The estimator was measured on one design only, so its best points are simulated and the
+    # first that holds the constraints at tt is taken
+    candidates = search.ranked(json.loads(record_path.read_text()), sizing.CHECKED_POINTS)
+    checks = sizing.check_points(problem, table, candidates, settings, spec, work / "check",
+                                 decks, models, ngspice, args.jobs)
+    point = candidates[sizing.pick_checked(checks)]
+    write(folder / "check.json", json.dumps({"points": candidates, "checks": checks},
+                                            indent=1) + "\n")
+    write(folder / "point.toml", search.render_point(problem, point, f"siktafold size "
+                                                    f"{_shown(spec_path, root)}"))
 
     # PLAN OF THE POINT
     chosen_design, planned, steps, _ = search.size_point(problem, table, point)
@@ -177,10 +192,6 @@ def command_size(args):
     print(plan.table_text(estimates))
 
     # GENETIC ALGORITHM AROUND IT
-    boosted = bool(cell.BOOSTER_FIELDS)
-    settings = sizing.ga_settings(spec, measured, boosted, args.population, args.generations)
-    models, ngspice = evaluate.identity()
-    decks = evaluate.bench_texts(root)
     identity = {"cell": cell.NAME, "name": spec.name, "specification": _shown(spec_path, root),
                 "plan_file": _shown(work / "plan.toml", root),
                 "groups": list(encoding.gene_groups(cell)),
