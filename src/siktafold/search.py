@@ -464,9 +464,32 @@ def record(problem, point, verdict, order, history, budget):
         "choice": point,
         "history": history,
         "variables": [name for name in point],
-        "judged": [{"values": [entry[name] for name in point], **result.record()}
-                   for entry, result in order],
+        "judged_fields": list(JUDGED_FIELDS),
+        "judged": [judged_row(entry, result, point) for entry, result in order],
     }
+
+
+JUDGED_FIELDS = ("score", "status", "supply_ua", "binding", "values")
+
+
+def judged_row(point, verdict, order):
+    """One judged point, short: its score, status, supply current, binding miss and values."""
+    binding = verdict.binding
+
+    def short(value):
+        return float(f"{value:.6g}") if math.isfinite(value) else None
+
+    return [short(verdict.score), verdict.status, short(verdict.supply_ua),
+            binding[0] if binding else (verdict.reason[:80] if verdict.reason else ""),
+            [point[name] for name in order]]
+
+
+def write_record(data):
+    """The record as JSON, one judged point a line."""
+    rows = data.pop("judged")
+    text = json.dumps(data, indent=1)
+    lines = ",\n".join("  " + json.dumps(row) for row in rows)
+    return text[:-2] + ',\n "judged": [\n' + lines + "\n ]\n}\n"
 
 
 def render_point(problem, point, command):
@@ -496,7 +519,8 @@ def ranked(record, count):
     ends = [end for entry in record["history"] for end in entry.get("ends", [])
             if end["score"] is not None]
     ends.sort(key=lambda end: end["score"])
-    entries = [entry for entry in record["judged"] if entry["score"] is not None]
+    entries = [dict(zip(record["judged_fields"], row)) for row in record["judged"]]
+    entries = [entry for entry in entries if entry["score"] is not None]
     entries.sort(key=lambda entry: entry["score"])
     points = []
     for point in [end["point"] for end in ends] + [dict(zip(names, entry["values"]))

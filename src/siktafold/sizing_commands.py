@@ -106,9 +106,9 @@ def run_search(root, spec_path, names, budget, jobs, folder, log=print):
         problem = search.Problem(topology(name), spec, measured)
         point, verdict, order, history = search.search(problem, table, budget, jobs)
         found[name] = (problem, point, verdict)
-        write(folder / f"search_{name}.json",
-              json.dumps(search.record(problem, point, verdict, order, history, budget),
-                         indent=1) + "\n")
+        data = search.record(problem, point, verdict, order, history, budget)
+        data["specification"] = _shown(spec_path, root)
+        write(folder / f"search_{name}.json", search.write_record(data))
         if verdict.status == "feasible":
             log(f"search {name}: {verdict.supply_ua:.1f} uA at the worst corner, "
                 f"{len(order)} points")
