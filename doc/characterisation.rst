@@ -29,10 +29,11 @@ The sweeps are set in ``designs/characterisation.toml``. The full sweep covers:
    * - VGS
      - 0 to 1.2 V in 10 mV steps
    * - Finger width
-     - 0.3, 0.5, 1, 2 and 10 um, for the bias diodes that the plan sizes, and every
-       group's finger width of ``designs/fc_ota/design.toml`` for each device type (NMOS
-       3.5, 4 and 6 um, PMOS 6 and 8 um), drawn as 4 fingers. Before a design file exists,
-       the widths of the sizes file are taken instead.
+     - 0.3, 0.5, 1, 2, 3.5, 4, 6, 8 and 10 um for both device types, drawn as 4 fingers,
+       so that the design search can give any group any of them (the two narrowest are
+       there for the bias diodes). Every group's finger width of
+       ``designs/fc_ota/point.toml`` is added where it is not among them; before a design
+       point exists, the widths of the sizes file are taken instead.
    * - Process and temperature
      - tt, ss, ff, sf and fs at 27 C, and ss and ff at -40 C and 125 C
 

@@ -14,8 +14,16 @@ block through both layers: the characterisation of the kit's devices
 algorithm (`doc/ga_fc_ota.rst`), whose best design is the committed sizing. From there the
 schematic netlist, the benches and the layout (`doc/layout_fc_ota.rst`) go to
 `signoff run`. The folded cascode without boosters stays in the tool as the topology
-`fc_plain`, with its own design file and the sizes of its last run. The study and the views
+`fc_plain`, with its own design point and the sizes of its last run. The study and the views
 are not built yet. `signoff/pending` lists them with every specification row that is unmet.
+
+A product team writes two files for a block: its limits (`signoff/NAME.limits.toml`) and a
+short specification of its load, supply, common mode, output range and reference current
+(`signoff/NAME.specification.toml`). `siktafold size SPECIFICATION` does the rest: a search
+of the designer's choices with the plan's estimator for both topologies, a check of the best
+points by simulation, the plan of the point chosen, a genetic algorithm that holds every
+binding limit as a constraint, and the best design's figures at the five corners
+(`doc/sizing_from_specification.rst`).
 
 ## Set-up
 
@@ -24,8 +32,9 @@ are not built yet. `signoff/pending` lists them with every specification row tha
 
 `make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
 packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
-kit's devices (5,107,410 operating points, 221 s with four workers on a shared machine in
-the run recorded in `doc/figures/characterisation/run.toml`).
+kit's devices (6,174,630 operating points since every finger width is swept for both
+devices; the run recorded in `doc/figures/characterisation/run.toml` swept 5,107,410 points
+in 221 s with four workers on a shared machine).
 
 ## Tools
 
@@ -72,10 +81,14 @@ through two unloaded sources at those levels.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
-| `designs/fc_ota/design.toml` | the designer's choices: targets, group geometry and gm/ID, current ratios, bias, settings of the genetic algorithm |
+| `signoff/fc_ota.specification.toml` | the operating conditions of fc_ota beside its limits: load, supply, common mode, output range, reference current |
+| `designs/fc_ota/point.toml` | the design point that the committed sizes were planned from: plan targets, group geometry and gm/ID, current ratios, bias |
+| `designs/fc_ota/design.toml` | the settings of the genetic algorithm; its constraints come from the specification and `designs/margins.toml` |
+| `designs/margins.toml` | the margins for extraction, mismatch and the plan's estimator, measured on the committed fc_ota by `siktafold margins fc_ota` |
+| `runs/sizing/` | the records of `siktafold size`: the searches, the points checked at tt, the chosen point, the genetic algorithm, the sizes and the corner table |
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
 | `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
-| `designs/fc_plain/` | design file and sizes of the folded cascode without boosters |
+| `designs/fc_plain/` | design point, settings and sizes of the folded cascode without boosters |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
 ## Commands
@@ -96,6 +109,9 @@ through two unloaded sources at those levels.
 | `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
 | `siktafold currents fc_ota` | `designs/fc_ota/currents.toml`, from the op bench on `cells/fc_ota.spice` at every process corner at 125 C (`make currents`); fails when the devices fed from vdd and the reference differ from the bench's supply current by more than 2 % at a corner |
 | `siktafold conditions fc_ota` | `build/fc_ota/conditions.sp`, the load, reference current, common mode and output range of `signoff/fc_ota.specification.toml` as `.param` lines, which `make signoff` builds and sign-off compares with the committed `benches/fc_ota_conditions.sp` |
+| `siktafold margins fc_ota [--out FILE]` | `designs/margins.toml`, from `doc/runs/schematic_fc_ota_sim.txt`, `doc/runs/signoff_fc_ota_values.csv` and the plan's estimate of the committed sizes (`make margins` writes `build/margins.toml`, which sign-off compares with the committed file) |
+| `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
+| `siktafold size SPECIFICATION [--reuse-search] [--population N] [--generations N]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/` |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
