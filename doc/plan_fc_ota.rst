@@ -3,8 +3,10 @@ Equation plan of fc_ota
 
 ``siktafold plan fc_ota`` is the first layer of the sizing method of "An Operational
 Transconductance Amplifier Sizing Methodology with Genetic Algorithm-Based Optimization"
-(sections III and IV, equations 1 to 12). It reads the designer's choices from
-``designs/fc_ota/design.toml`` and the process terms from the characterisation tables, and
+(sections III and IV, equations 1 to 12). It reads the design point from
+``designs/fc_ota/point.toml``, the load, common mode, output range and reference current from
+``signoff/fc_ota.specification.toml``, and the process terms from the characterisation
+tables, and
 writes ``build/fc_ota/plan.toml``: the W, L, finger width and finger count of every device,
 each check with its value, and the estimates at every corner. The plan is a sizes file, so
 the equation-only design runs through the netlist, the layout and the benches unchanged.
@@ -13,12 +15,19 @@ This design is also the equation-only design of the later study.
 Sizing
 ------
 
-The design file gives each group its length, finger width and gm/ID with the corner that
-gm/ID is read at (B2). The plan then sizes the block in this order:
+The design point gives each group its length, finger width and gm/ID with the corner that
+gm/ID is read at (B2). The committed point was chosen by hand before the design search
+existed, and is kept because the committed sizes are planned from it. For a new
+specification, ``siktafold search`` chooses the point (``doc/sizing_from_specification.rst``).
+The plan then sizes the block in this order:
 
 - The input gm follows from the GBW target and the load at the GBW corner,
   gm_in = 2 pi GBW (CL + Cout), and the input current from gm/ID of the pair. The finger
   count is rounded up to an even number for the common-centroid layout.
+- The tail carries the larger of twice the input current and the slew rate target times
+  CL + Cout. Where the slew rate asks more, the pair carries half the tail at the lower
+  gm/ID that keeps gm_in, so the GBW stays where it was. On the committed point the GBW
+  asks 140 uA and the slew rate 123.75 uA, so the tail is set by the GBW.
 - The tail is a mirror of MB1, which takes the 10 uA reference at the tail's current density.
   Its finger count sets ID5.
 - Each source is a mirror of MB3 at the sources' current density, sized at
@@ -46,7 +55,7 @@ corner.
 
 The input pair's gm/ID sets the gain more than any length does. The cascode current
 follows the tail, and the output resistance falls with that current, so at a fixed GBW the
-gain rises with gm/ID of the pair. The design file holds the pair at gm/ID 24 at ss, near
+gain rises with gm/ID of the pair. The design point holds the pair at gm/ID 24 at ss, near
 weak inversion. A search with the plan's estimator over the pair's gm/ID (18.2 to 24) and
 length, the NMOS cascode and mirror lengths and gm/ID, the PMOS cascode gm/ID and the GBW
 target found no choice above 54.7 dB at the lowest corner with 62 deg estimated at ff.
@@ -105,7 +114,7 @@ The checks run in the order gbw, gain, phase_margin, slew, source_ratio, supply,
 offset, booster_gain (at least 20), booster_range (at least 0 mV), booster_unity (the
 booster's unity-gain frequency at least the GBW of the corner), booster_pole (at most the
 pole at the cascode's source) and bias_supply (at most ``booster.bias_cap_ua``), against
-the targets of the design file. The gain is judged at the lowest of the
+the targets of the design point. The gain is judged at the lowest of the
 five process corners, the phase margin at the corner of highest GBW, the slew rate and the
 source ratio at the least, the supply current and the offset at the most, and the headroom
 at the least over every stack device, both ends and the five corners. The plan names the
@@ -116,7 +125,7 @@ command is given ``--pending signoff/pending``, as ``make plan`` does.
 Equation-only design
 --------------------
 
-From the design file as committed, the plan gives:
+From the design point as committed, the plan gives:
 
 =========  ==========  ==========  ==============================================
 Group      Fingers     W/L (um)    Bias
@@ -144,7 +153,7 @@ the two. The diode ratio of 14 shares that 0.45 V between them. These choices we
 second of the attempts on the gain at the ends of the output range, recorded in
 ``doc/runs/gain_swing_attempts.md``. Before them the plan held the source at gm/ID 10 and
 the PMOS cascode at 12 with a diode ratio of 13, and the gain at 0.75 V was 47.75 dB to
-48.51 dB after extraction. The design file of that plan is kept as
+48.51 dB after extraction. The design point of that plan is kept as
 ``tests/cases/plan/fc_ota_dense_pmos.toml``.
 
 The design was simulated on its schematic at every corner of the limits file by

@@ -212,3 +212,26 @@ def test_search_variables_cover_every_planned_group(request):
         start = search.start(topology, table)
         assert set(start) == set(names)
         assert dataclasses.is_dataclass(search.Problem(topology, None, None))
+
+
+# THE TAIL FROM THE SLEW RATE
+@pytest.mark.parametrize("slew_vus", [55.0, 90.0])
+def test_tail_takes_the_larger_of_the_gbw_and_the_slew_rate(request, spec, slew_vus):
+    from siktafold import design, tables
+    table = tables.Tables(request.config.rootpath / "build" / "char")
+    chosen = design.load(request.config.rootpath / "designs/fc_ota/point.toml", "fc_ota", spec)
+    chosen = design.with_target(chosen, slew_vus=slew_vus)
+    sized, steps = plan.size(chosen, table, fc_ota)
+    load = (spec.load_pf + chosen.target["output_pf"]) * 1e-12
+    gm_in = 2 * math.pi * chosen.target["gbw_mhz"] * 1e6 * load
+    assert steps["gm_in_ms"] == pytest.approx(gm_in * 1e3)
+    slew_tail = slew_vus * 1e6 * load
+    assert steps["slew_tail_ua"] == pytest.approx(slew_tail * 1e6)
+    # the tail comes in whole reference fingers at or above both needs
+    assert steps["id5_ua"] >= max(2 * steps["id_in_ua"], slew_tail * 1e6) - 1e-9
+    if slew_tail > 2 * gm_in / chosen.groups["input"].gm_id:
+        # the pair carries half the tail, at the gm/ID that keeps gm_in
+        assert steps["id_in_ua"] == pytest.approx(slew_tail / 2 * 1e6)
+        assert steps["id5_ua"] > 180
+    else:
+        assert steps["id_in_ua"] == pytest.approx(gm_in / chosen.groups["input"].gm_id * 1e6)
