@@ -257,3 +257,50 @@ what covers it:
        and the genetic algorithm holds it as a constraint (``swing_gain_db``,
        ``test_constraint_limits``). The third attempt, a booster on the PMOS cascodes, was
        not run because the second met the row.
+
+Sizing from the specification
+-----------------------------
+
+The tool was changed so that a specification and its limits are all that a user writes.
+Each item and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Covered by
+   * - The specification as the one input
+     - ``siktafold.specification`` reads ``signoff/NAME.specification.toml`` and the limits
+       file it names, and refuses a missing field, a supply that differs from the binding
+       corners, a common mode outside the output range and a row it can't size for
+       (``test_bad_specification_is_named``, ``test_a_row_the_tool_cannot_size_for_is_named``
+       and ``test_missing_or_garbled_specification_fails_and_writes_nothing`` in
+       ``tests/test_15_search.py``). The decks read the load, reference current, common
+       mode and output range as parameters (``tests/test_14_conditions.py``, where the ac
+       deck at 2 pF and 4 pF gives GBW in their inverse ratio within 10 %).
+   * - Currents from the targets
+     - The plan takes the tail from the larger of the GBW and the slew rate on the load, and
+       the sources from the tail (O1). ``test_tail_takes_the_larger_of_the_gbw_and_the_slew_rate``.
+   * - Margins derived from measured losses
+     - ``designs/margins.toml``, written by ``siktafold margins fc_ota`` from the committed
+       records of the schematic and of the signoff run, and compared with its rebuild in
+       every ``signoff run`` (``[[rebuilt]]``). ``tests/test_16_margins.py`` holds the
+       extraction's phase margin loss and the mismatch spread of the falling slew rate
+       against a hand calculation from the two records.
+   * - The designer's choices searched
+     - ``siktafold search`` over each group's length, finger width and gm/ID, the source
+       ratio, the bias ratios and the booster ratios, by the plan's estimator with the
+       margins. ``tests/test_15_search.py`` holds each level just inside and just past, the
+       picks with unequal values in both orders, and a specification past reach that the
+       search reports with its binding limit. The records are in ``runs/sizing/``.
+   * - The genetic algorithm's constraints
+     - Every binding row of the specification with the margins for extraction, and for
+       mismatch at tt on the rows over samples (``test_constraints_are_the_limits_with_the_margins``,
+       ``test_typical_constraint_holds_at_tt_alone`` in ``tests/test_09_ga.py``).
+   * - Two specifications of our own and fc_ota
+     - ``tests/cases/sizing/heavy_load`` and ``light_load``, sized end to end by
+       ``siktafold size``; the figures are in ``doc/sizing_from_specification.rst``.
+   * - Choice of topology
+     - ``test_choice_of_topology_by_least_supply_in_both_orders``; every run searches both
+       topologies.
