@@ -313,7 +313,7 @@ def test_constraints_are_the_limits_with_the_margins():
         54 + extraction["gain"] + mismatch["gain"])
     assert loaded.typical["supply_ua"] == pytest.approx(
         600 / (1 + extraction["supply"]) / (1 + mismatch["supply"]))
-    assert loaded.constraints["swing_gain_db"] == loaded.constraints["gain_db"]
+    assert loaded.constraints["swing_gain_db"] == pytest.approx(54 + extraction["swing"])
     # the stretch row's 60 dB is the gain's target
     assert loaded.targets["gain_db"] == pytest.approx(60 + extraction["gain"])
 

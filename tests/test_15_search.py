@@ -24,7 +24,7 @@ def measured(request):
 
 def estimates(values, headroom=0.01, booster=None):
     """Estimates at the five corners that read the given figures everywhere."""
-    figures = {"gain_db": 60.0, "gbw_mhz": 120.0, "phase_margin_deg": 70.0, "slew_vus": 60.0,
+    figures = {"gain_db": 60.0, "gain_low_db": 60.0, "gain_high_db": 60.0, "gbw_mhz": 120.0, "phase_margin_deg": 70.0, "slew_vus": 60.0,
                "supply_ua": 400.0, "offset_mv": 1.0, "source_ratio": 1.3,
                "booster_gain": 50.0, "booster_range_mv": 20.0, "booster_unity_ratio": 2.0,
                "booster_pole_ratio": 0.5, **values}
@@ -50,6 +50,18 @@ def test_a_figure_just_past_its_level_misses(spec, measured, quantity, figure):
     assert not [miss for miss in search.misses_of(problem, estimates({figure: inside}))]
     found = search.misses_of(problem, estimates({figure: past}))
     assert found and {miss[0] for miss in found} <= {row.name for row in rows}
+
+
+@pytest.mark.parametrize("figure, end", [("gain_low_db", "low"), ("gain_high_db", "high")])
+def test_gain_at_an_end_of_the_output_range_just_past_misses(spec, measured, figure, end):
+    problem = search.Problem(fc_ota, spec, measured)
+    [row] = [row for row in spec.rows if row.name == "dc_gain"]
+    wanted = search.level(problem, row, "swing")
+    assert wanted == pytest.approx(54 + measured.values["extraction"]["swing"]
+                                   + measured.values["estimator"]["swing"])
+    assert not search.misses_of(problem, estimates({figure: wanted + 1e-6}))
+    found = search.misses_of(problem, estimates({figure: wanted - 1e-6}))
+    assert {miss[0] for miss in found} == {f"dc_gain at the {end} end"}
 
 
 def test_levels_add_the_margins_of_each_kind(spec, measured):

@@ -61,7 +61,8 @@ def test_extraction_margin_of_the_phase_margin_by_hand(records, spec):
     extraction, a loss of 1.294 deg, the largest of the five."""
     schematic, sigmas, values = records
     estimates = {corner: {"gain_db": 0, "gbw_mhz": 0, "phase_margin_deg": 0, "slew_vus": 0,
-                          "supply_ua": 1, "offset_mv": 1} for corner in sizing_corners()}
+                          "supply_ua": 1, "offset_mv": 1, "gain_low_db": 0, "gain_high_db": 0}
+                 for corner in sizing_corners()}
     result, where = margins.measure(spec, schematic, sigmas, values, estimates)
     assert result["extraction"]["phase_margin"] == pytest.approx(65.156 - 63.862, abs=2e-3)
     assert where["extraction"]["phase_margin"] == "phase_margin ss"
@@ -69,6 +70,10 @@ def test_extraction_margin_of_the_phase_margin_by_hand(records, spec):
     # least sample, 46.342 V/us, a fraction 0.1184 of the sample
     nominal = values["slew_fall"]["tt"]
     assert result["mismatch"]["slew"] == pytest.approx((nominal - 46.342) / 46.342, rel=1e-3)
+    # the gain at the ends of the output range: at ss with the output at 0.45 V, 63.596 dB on
+    # the schematic's record and 63.59579 dB after extraction, the largest loss
+    assert result["extraction"]["swing"] == pytest.approx(
+        schematic["ac_swing"]["ss vout=0.45"]["gain_swing_db"] - 63.59579, abs=1e-5)
 
 
 def sizing_corners():

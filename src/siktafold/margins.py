@@ -14,13 +14,16 @@ class MarginError(SiktaError):
 
 
 # gain and phase margin shift by an amount, the rest scale
-ABSOLUTE = ("gain", "phase_margin")
-QUANTITIES = ("gain", "gbw", "phase_margin", "slew", "supply", "offset")
+ABSOLUTE = ("gain", "swing", "phase_margin")
+# swing is the gain with the output held at each end of its range
+QUANTITIES = ("gain", "gbw", "phase_margin", "slew", "supply", "offset", "swing")
 KINDS = ("extraction", "mismatch", "estimator")
 SENSES = {"gain": "min", "gbw": "min", "phase_margin": "min", "slew": "min", "supply": "max",
-          "offset": "max"}
+          "offset": "max", "swing": "min"}
 # each kind's quantities; offset is a statistic of its own samples, so only the estimator has one
-MEASURED = {"extraction": QUANTITIES[:5], "mismatch": QUANTITIES[:5], "estimator": QUANTITIES}
+MEASURED = {"extraction": QUANTITIES[:5] + ("swing",), "mismatch": QUANTITIES[:5],
+            "estimator": QUANTITIES}
+SWING_ROW = "dc_gain_swing"  # the project's row of the gain at the ends of the output range
 # a line's corner may carry the parameters of the run, as in "ac_swing tt vout=0.45:"
 RECORD_LINE = re.compile(r"^(\w+) (\w+(?: \w+=[^\s:]+)*)( mismatch)?: (.*)$")
 SUMMARY_LINES = ("#", "row ", "Not a sign-off")
@@ -159,7 +162,7 @@ def measure(spec, schematic, sigmas, values, estimates):
     result = {kind: {} for kind in KINDS}
     where = {kind: {} for kind in KINDS}
 
-    for quantity in MEASURED["extraction"]:
+    for quantity in QUANTITIES[:5]:
         items = []
         for row_name in names.get((quantity, False), []):
             for corner in PROCESS_CORNERS:
@@ -168,6 +171,15 @@ def measure(spec, schematic, sigmas, values, estimates):
                 reference = _get(schematic, (bench, corner, figure), "schematic record")
                 items.append((loss(quantity, reference, extracted), f"{row_name} {corner}"))
         result["extraction"][quantity], where["extraction"][quantity] = worst_loss(items)
+
+    items = []
+    for key, extracted in values.get(SWING_ROW, {}).items():
+        reference = _get(schematic, ("ac_swing", key, "gain_swing_db"), "schematic record")
+        items.append((loss("swing", reference, extracted), f"{SWING_ROW} {key}"))
+    if len(items) != 2 * len(PROCESS_CORNERS):
+        raise MarginError(f"extracted values: row {SWING_ROW} holds {len(items)} values, not "
+                          f"one at each end of the output range at each process corner")
+    result["extraction"]["swing"], where["extraction"]["swing"] = worst_loss(items)
 
     for quantity in MEASURED["mismatch"]:
         items = []
@@ -185,6 +197,14 @@ def measure(spec, schematic, sigmas, values, estimates):
     for quantity in MEASURED["estimator"]:
         items = []
         for corner in PROCESS_CORNERS:
+            if quantity == "swing":
+                for end, level in (("low", spec.output_low_v), ("high", spec.output_high_v)):
+                    estimate = _get(estimates, (corner, f"gain_{end}_db"), "estimates")
+                    key = f"{corner} vout={level:g}"
+                    simulated = _get(schematic, ("ac_swing", key, "gain_swing_db"),
+                                     "schematic record")
+                    items.append((loss(quantity, estimate, simulated), key))
+                continue
             estimate = _get(estimates, (corner, ESTIMATE[quantity]), "estimates")
             if quantity == "offset":
                 simulated = _get(sigmas, ("op", corner, "vos_mv"), "schematic record mismatch")

@@ -333,6 +333,36 @@ class Circuit:
         nodes["booster_diode"] = vdd - self.diode("pmos", "MGK1", branch)
         currents.update(booster_tail=tail, booster_sink=sink, booster_branch=branch)
 
+    def small_signal(self, vout, nodes, currents):
+        """Operating points, transconductances and output resistance with the output at
+        vout."""
+        vdd = self.corner.vdd
+        id5, source, cascode = currents["tail"], currents["source"], currents["cascode"]
+        fold, tail, low = nodes["fold"], nodes["tail"], nodes["low"]
+        found = {
+            "MIN1": self.point("nmos", "MIN1", fold - tail, tail, id_a=id5 / 2),
+            "MSRC1": self.point("pmos", "MSRC1", vdd - fold, id_a=source),
+            "MPC1": self.point("pmos", "MPC1", max(fold - vout, 0.0), vdd - fold, id_a=cascode),
+            "MNC1": self.point("nmos", "MNC1", max(vout - low, 0.0), low, id_a=cascode),
+            "MNM1": self.point("nmos", "MNM1", low, id_a=cascode)}
+        w = {name: self.sizes[name].w for name in found}
+        inp, src, pc, nc, mirror = (found[name] for name in ("MIN1", "MSRC1", "MPC1", "MNC1",
+                                                             "MNM1"))
+        gm_in = inp.gm_per_w * w["MIN1"]
+        gds = {name: point.gds_per_w * w[name] for name, point in found.items()}
+        # a cascode's source moves with the signal, so its body transconductance adds
+        gm_pc = (pc.gm_per_w + pc.gmb_per_w) * w["MPC1"]
+        gm_nc = (nc.gm_per_w + nc.gmb_per_w) * w["MNC1"]
+        # corrected equation 6 (O4): the input device sits in parallel with the source
+        upper = gm_pc / gds["MPC1"] / (gds["MSRC1"] + gds["MIN1"])
+        lower = gm_nc / gds["MNC1"] / gds["MNM1"]
+        boost = self.booster_small_signal(nodes, currents) if self.design.boosted else {}
+        lower *= 1 + boost.get("booster_gain", 0.0)
+        found.update(w=w, gds=gds, boost=boost, gm_in=gm_in, gm_pc=gm_pc, gm_nc=gm_nc,
+                     gm_m=mirror.gm_per_w * w["MNM1"], gm_src=src.gm_per_w * w["MSRC1"],
+                     rout=upper * lower / (upper + lower))
+        return found
+
     def run(self):
         target = self.design.target
         vdd = self.corner.vdd
@@ -363,34 +393,25 @@ class Circuit:
                 point = self.point(kind, name, max(vds, 0.0), vsb, id_a=current)
                 estimate.headroom[f"{name}_{end}"] = vds - point.vdss - margin
 
+        # GAIN AT BOTH ENDS OF THE OUTPUT RANGE, as the swing bench holds the output there
+        swing = {}
+        for end, vout in (("low", target["output_low_v"]), ("high", target["output_high_v"])):
+            nodes, currents = self.solve(vout)
+            found = self.small_signal(vout, nodes, currents)
+            swing[f"gain_{end}_db"] = 20 * math.log10(found["gm_in"] * found["rout"])
+
         # SMALL SIGNAL AT THE COMMON MODE
         vout = target["common_mode_v"]
         nodes, currents = self.solve(vout)
         estimate.nodes = nodes
         estimate.currents = currents
         id5, source, cascode = currents["tail"], currents["source"], currents["cascode"]
-        fold, tail, low = nodes["fold"], nodes["tail"], nodes["low"]
-        inp = self.point("nmos", "MIN1", fold - tail, tail, id_a=id5 / 2)
-        src = self.point("pmos", "MSRC1", vdd - fold, id_a=source)
-        pc = self.point("pmos", "MPC1", fold - vout, vdd - fold, id_a=cascode)
-        nc = self.point("nmos", "MNC1", vout - low, low, id_a=cascode)
-        mirror = self.point("nmos", "MNM1", low, id_a=cascode)
-        w = {name: self.sizes[name].w for name in ("MIN1", "MSRC1", "MPC1", "MNC1", "MNM1")}
-
-        gm_in = inp.gm_per_w * w["MIN1"]
-        gds = {name: point.gds_per_w * w[name] for name, point in
-               (("MIN1", inp), ("MSRC1", src), ("MPC1", pc), ("MNC1", nc), ("MNM1", mirror))}
-        # a cascode's source moves with the signal, so its body transconductance adds
-        gm_pc = (pc.gm_per_w + pc.gmb_per_w) * w["MPC1"]
-        gm_nc = (nc.gm_per_w + nc.gmb_per_w) * w["MNC1"]
-        gm_m = mirror.gm_per_w * w["MNM1"]
-        gm_src = src.gm_per_w * w["MSRC1"]
-        # corrected equation 6 (O4): the input device sits in parallel with the source
-        upper = gm_pc / gds["MPC1"] / (gds["MSRC1"] + gds["MIN1"])
-        lower = gm_nc / gds["MNC1"] / gds["MNM1"]
-        boost = self.booster_small_signal(nodes, currents) if self.design.boosted else {}
-        lower *= 1 + boost.get("booster_gain", 0.0)
-        rout = upper * lower / (upper + lower)
+        found = self.small_signal(vout, nodes, currents)
+        inp, src, pc, nc, mirror = (found[name] for name in ("MIN1", "MSRC1", "MPC1", "MNC1",
+                                                             "MNM1"))
+        w, gds, boost = found["w"], found["gds"], found["boost"]
+        gm_in, gm_pc, gm_nc, gm_m, gm_src, rout = (
+            found[name] for name in ("gm_in", "gm_pc", "gm_nc", "gm_m", "gm_src", "rout"))
         load = (target["load_pf"] + target["output_pf"]) * 1e-12
         gbw = gm_in / (2 * math.pi * load)
 
@@ -443,6 +464,7 @@ class Circuit:
             "mirror_pole_mhz": f_mirror / 1e6,
             "low_pole_mhz": f_low / 1e6,
             "bias_supply_ua": (bias_supply + booster_supply) * 1e6,
+            **swing,
         }
         if self.design.boosted:
             estimate.figures.update(

@@ -36,6 +36,7 @@ KICK = 4                  # choices moved at random for each new start
 RESTARTS_WITHOUT_GAIN = 4
 SEED = 7
 FAILED = math.inf
+NO_LIMIT = 1.0e6
 MISSED = 1.0e6            # every point that misses a limit ranks behind every one that meets all
 
 # the search starts every group from here
@@ -150,12 +151,13 @@ def targets(problem):
         return max(values) if sense == "min" else min(values)
 
     supply = strictest("supply", "max")
+    # a specification without an offset row asks none, and the plan's check needs a number
     offset = strictest("offset", "max")
     return {"gbw_mhz": strictest("gbw", "min"), "gbw_corner": "tt",
             "gain_db": strictest("gain", "min"),
             "phase_margin_deg": strictest("phase_margin", "min"),
             "slew_vus": strictest("slew", "min") or 0.0,
-            "supply_ua": supply, "offset_mv": offset if offset is not None else math.inf,
+            "supply_ua": supply, "offset_mv": offset if offset is not None else NO_LIMIT,
             "output_pf": problem.margins.output_pf, "headroom_mv": HEADROOM_MV}
 
 
@@ -186,12 +188,6 @@ class Verdict:
     misses: list = None   # (what, value, level, corner, fraction)
     reason: str = ""
     figures: dict = None  # {corner: figures of the estimate}
-
-    def record(self):
-        return {"score": self.score if math.isfinite(self.score) else None,
-                "status": self.status, "supply_ua": self.supply_ua if math.isfinite(
-                    self.supply_ua) else None,
-                "misses": self.misses or [], "reason": self.reason}
 
     @property
     def binding(self):
@@ -225,6 +221,13 @@ def misses_of(problem, estimates):
         for corner in row.corners:
             judge(row.name, estimates[corner].figures[ESTIMATED[row.quantity]], wanted,
                   row.sense, corner)
+        if row.quantity == "gain" and not row.mismatch:
+            # the gain holds with the output at each end of its range too
+            wanted = level(problem, row, "swing")
+            for corner in row.corners:
+                for end in ("low", "high"):
+                    judge(f"{row.name} at the {end} end", estimates[corner].figures[
+                        f"gain_{end}_db"], wanted, row.sense, corner)
     for corner in plan.PROCESS_CORNERS:
         estimate = estimates[corner]
         judge("source_ratio", estimate.figures["source_ratio"], plan.SOURCE_RATIO_MIN, "min",

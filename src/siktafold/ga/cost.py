@@ -112,7 +112,8 @@ def constraints_of(spec, margins, boosted):
             raise GaError(f"{spec.limits_path}: no binding row over the corners gives "
                           f"{name}")
     # the gain holds at each end of the output range as at the common mode
-    constraints["swing_gain_db"] = constraints["gain_db"]
+    gains = [row.limit for row in spec.rows if row.quantity == "gain" and not row.mismatch]
+    constraints["swing_gain_db"] = margins.limit("swing", max(gains), ("extraction",))
     constraints["source_ratio"] = SOURCE_RATIO_MIN
     if boosted:
         constraints["booster_gain"] = BOOSTER_GAIN_MIN
