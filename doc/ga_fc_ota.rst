@@ -46,7 +46,10 @@ A0 is the least DC gain, A0,swing the least gain with the output held at 0.45 V 
 GBW the least unity-gain frequency, and SR the least slew rate of either edge. The swing
 term is our addition, so that a candidate which spends the headroom at the ends of the
 output range is seen. The gain target of 61 dB is the stretch row's 60 dB with 1 dB to
-spare. The targets and weights are in ``designs/fc_ota/design.toml``.
+spare. These targets, the weights and the constraints below were typed in the design file
+of the committed run, and its record keeps them under ``settings``. A new run takes its
+targets and constraints from the specification and ``designs/margins.toml`` instead
+(``doc/sizing_from_specification.rst``), and the design file keeps the weights.
 
 Every binding row of the specification is a constraint with margin: gain (55.8 dB at
 least), gain at the ends of the output range (55 dB at least), phase margin (62.4 deg at
@@ -64,7 +67,7 @@ previous sizes on the present layout (``doc/runs/signoff_fc_ota_previous_sizes.m
 supply current. The floors apply at the worst corner, while the samples are drawn at tt,
 which stood 0.1 dB, 1.2 deg, 2.2 V/us and 21 uA on the good side of the worst corner in the
 same run, so each floor is the larger of the margin alone and the margin with the spread
-less that lead. The design file states the working beside the constraints.
+less that lead.
 
 The settling time is read by ``benches/settle.sp``. The follower steps from 0.45 V to
 0.75 V and back, and the bench prints the time from each input edge to the last moment the
