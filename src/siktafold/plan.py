@@ -342,8 +342,9 @@ class Circuit:
         found = {
             "MIN1": self.point("nmos", "MIN1", fold - tail, tail, id_a=id5 / 2),
             "MSRC1": self.point("pmos", "MSRC1", vdd - fold, id_a=source),
-            "MPC1": self.point("pmos", "MPC1", max(fold - vout, 0.0), vdd - fold, id_a=cascode),
-            "MNC1": self.point("nmos", "MNC1", max(vout - low, 0.0), low, id_a=cascode),
+            # the output side's devices, matched to MPC1 and MNC1
+            "MPC1": self.point("pmos", "MPC2", max(fold - vout, 0.0), vdd - fold, id_a=cascode),
+            "MNC1": self.point("nmos", "MNC2", max(vout - low, 0.0), low, id_a=cascode),
             "MNM1": self.point("nmos", "MNM1", low, id_a=cascode)}
         w = {name: self.sizes[name].w for name in found}
         inp, src, pc, nc, mirror = (found[name] for name in ("MIN1", "MSRC1", "MPC1", "MNC1",
