@@ -31,3 +31,17 @@ def project(tmp_path):
         else:
             shutil.copy(source, tmp_path / name)
     return tmp_path
+
+
+@pytest.fixture(scope="module")
+def spec(request):
+    """The committed specification of fc_ota."""
+    from siktafold import specification
+    return specification.for_cell(request.config.rootpath, "fc_ota")
+
+
+@pytest.fixture(scope="module")
+def measured(request):
+    """The committed margins."""
+    from siktafold import margins
+    return margins.load(request.config.rootpath / "designs" / "margins.toml")

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from siktafold import benches, cli, design, netlist, plan, sizes, specification, tables
+from siktafold import benches, cli, design, netlist, plan, sizes, tables
 from siktafold.errors import CharError
 from siktafold.topologies import fc_ota
 
@@ -20,11 +20,6 @@ def table(request):
     if not folder.is_dir():
         pytest.fail("build/char holds no tables; run make characterise first")
     return tables.Tables(folder)
-
-
-@pytest.fixture(scope="module")
-def spec(request):
-    return specification.for_cell(request.config.rootpath, "fc_ota")
 
 
 @pytest.fixture(scope="module")

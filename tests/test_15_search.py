@@ -5,21 +5,11 @@ import shutil
 
 import pytest
 
-from siktafold import cli, margins, plan, search, specification
+from siktafold import cli, plan, search, specification
 from siktafold.specification import SpecificationError
 from siktafold.topologies import fc_ota, fc_plain
 
 CASES = "tests/cases/sizing"
-
-
-@pytest.fixture(scope="module")
-def spec(request):
-    return specification.for_cell(request.config.rootpath, "fc_ota")
-
-
-@pytest.fixture(scope="module")
-def measured(request):
-    return margins.load(request.config.rootpath / "designs" / "margins.toml")
 
 
 def estimates(values, headroom=0.01, booster=None):

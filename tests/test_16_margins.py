@@ -2,17 +2,12 @@ import math
 
 import pytest
 
-from siktafold import margins, sizing, specification
+from siktafold import margins, sizing
 from siktafold.ga import cost
 from siktafold.margins import MarginError
 
 SCHEMATIC = "doc/runs/schematic_fc_ota_sim.txt"
 VALUES = "doc/runs/signoff_fc_ota_values.csv"
-
-
-@pytest.fixture(scope="module")
-def spec(request):
-    return specification.for_cell(request.config.rootpath, "fc_ota")
 
 
 @pytest.fixture(scope="module")

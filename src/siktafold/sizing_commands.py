@@ -1,12 +1,10 @@
 from pathlib import Path
 
+from .ga.commands import _shown
 from .project import root as project_root
 from .project import topology, write
 
 
-def _shown(path, root):
-    path = Path(path).resolve()
-    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
 
 
 # MARGINS
@@ -60,22 +58,12 @@ def add_commands(subparsers):
 
     step = subparsers.add_parser("search", help="the design point of each topology for a "
                                                 "specification, by the plan's estimator")
-    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
-    step.add_argument("--topology", help="topologies to search, comma separated "
-                                         "(default fc_plain,fc_ota)")
-    step.add_argument("--budget", type=int, default=2000,
-                      help="points judged for each topology at most (default 2000)")
-    step.add_argument("--jobs", type=int, help="processes at once (default: the core count)")
-    step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
+    search_arguments(step)
     step.set_defaults(run=command_search)
 
     step = subparsers.add_parser("size", help="size a block from its specification alone: "
                                               "search, plan, genetic algorithm, five corners")
-    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
-    step.add_argument("--topology", help="topologies to search, comma separated "
-                                         "(default fc_plain,fc_ota)")
-    step.add_argument("--budget", type=int, default=2000,
-                      help="points the search judges for each topology at most (default 2000)")
+    search_arguments(step)
     step.add_argument("--reuse-search", action="store_true",
                       help="start from the search already recorded in the run folder")
     step.add_argument("--population", type=int, default=None,
@@ -84,10 +72,18 @@ def add_commands(subparsers):
                       help="generations in all (default 6)")
     step.add_argument("--resume", action="store_true",
                       help="go on from the last generation of the run record")
+    step.set_defaults(run=command_size)
+
+
+def search_arguments(step):
+    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
+    step.add_argument("--topology", help="topologies to search, comma separated "
+                                         "(default fc_plain,fc_ota)")
+    step.add_argument("--budget", type=int, default=2000,
+                      help="points the search judges for each topology at most (default 2000)")
     step.add_argument("--jobs", type=int, help="processes or ngspice runs at once "
                                                "(default: the core count)")
     step.add_argument("--out", help="folder of the records (default runs/sizing/NAME)")
-    step.set_defaults(run=command_size)
 
 
 # SEARCH
