@@ -58,7 +58,22 @@ after extraction (``doc/runs/signoff_fc_ota_values.csv``, copied from that run's
 five process corners, or over the 40 samples at tt. Gain and phase margin move by an
 amount, the others by a fraction.
 
-MARGINS_TABLE
+=====================  ============  ============  ============
+Quantity               Extraction    Mismatch      Estimator
+=====================  ============  ============  ============
+Gain                   0.0002 dB     1.04 dB       0 dB
+Gain at the ends       0.0002 dB     (none)        0 dB
+GBW                    0.62 %        3.31 %        0.11 %
+Phase margin           1.29 deg      0.94 deg      5.14 deg
+Slew rate              4.30 %        7.54 %        24.8 %
+Supply current         0.003 %       7.82 %        0.22 %
+Offset sigma           (none)        (none)        32.8 %
+=====================  ============  ============  ============
+
+A margin of zero means that the second figure was as good as the first or better at every
+corner: the estimator reads the gain of the committed sizes low, for example. The
+estimator's margins are those of the committed sizes. On other sizes the estimator errs by
+other amounts, which the check by simulation below shows.
 
 The genetic algorithm holds each row over the corners with the extraction margin, and each
 row over mismatch samples at tt with the extraction margin and the mismatch spread. The
@@ -73,4 +88,97 @@ held to lengths up to 2 um and finger widths of 1 um and more, the range over wh
 was measured. Points of the search simulated at tt still read lower slew rates than their
 estimates by more than the measured 25 % (``check.json`` of each run).
 
-RESULTS
+Cases
+-----
+
+Three specifications were sized, each by ``siktafold size SPECIFICATION --jobs 8`` on the
+commit named in its records, with nothing else written for it:
+
+==========  =======  ========  =========  =========  =========  =======  =========
+Case        Load pF  Gain dB   GBW MHz    PM deg     SR V/us    IDD uA   Offset mV
+==========  =======  ========  =========  =========  =========  =======  =========
+fc_ota      2        54        100        60         40         600      3
+heavy_load  5        54        50         60         25         600      3
+light_load  1        54        200        60         60         700      3
+==========  =======  ========  =========  =========  =========  =======  =========
+
+Each is a limits file with every binding row of ``signoff/fc_ota.limits.toml`` over the five
+process corners and over 40 mismatch samples, at 1.2 V, with a common mode of 0.6 V, an
+output range of 0.45 V to 0.75 V and a 10 uA reference. fc_ota's is the committed one;
+the other two are ``tests/cases/sizing/heavy_load`` and ``light_load``, each a limits file
+and a specification of eight lines.
+
+The search, the check and the genetic algorithm of each case:
+
+===========  ===================  ===================  ==========  ============  ============
+Case         fc_plain search      fc_ota search        Point       First met     First with
+                                                       checked     (of 96)       margins
+===========  ===================  ===================  ==========  ============  ============
+fc_ota       missed, MNC1 30 mV   444.6 uA, met        2nd of 8    1             41
+             short at 0.75 V
+heavy_load   missed, MNM1 21 mV   570.6 uA, missed,    1st of 8    32            none
+             short at 0.45 V      MNC2 3.8 mV short
+             at 0.45 V
+LIGHT_SEARCH_ROW
+===========  ===================  ===================  ==========  ============  ============
+
+"First met" counts the candidates that the genetic algorithm simulated, once a chromosome,
+until every limit of the rows over the corners was met at the five corners on the
+schematic, without margins. "First with margins" counts them until one held every
+constraint of the genetic algorithm. The plain folded cascode met no case: with 50 mV over
+vdss at both ends of the output range, its estimator finds no point with 54 dB, because
+the NMOS cascode needs a booster to keep its gain at 0.45 V. Every case chose ``fc_ota``.
+No point of the eight checked held every constraint at tt in any case, so each run took the
+one of least cost (``check.json``).
+
+Figures of the best candidate on the schematic, worst of the five process corners
+(``corners.txt`` of each run):
+
+============  =======  =======  =======  =======  =======  =======  =======
+Case          Gain dB  Swing    GBW MHz  PM deg   SR+ / SR-         IDD uA
+                       gain dB                    V/us
+============  =======  =======  =======  =======  ================  =======
+fc_ota        57.87    54.31    126.4    67.4     62.4 / 47.1       579.0
+heavy_load    61.24    54.72    50.93    64.8     31.0 / 27.9       567.1
+LIGHT_FIGURE_ROW
+============  =======  =======  =======  =======  ================  =======
+
+fc_ota and heavy_load meet every binding row on the schematic at the five corners. The
+heavy case's best candidate misses one constraint of the tool's own: its sources stand at
+1.143 ID5 by finger count, under the 1.2 of O1. Its GBW keeps 1.9 % over the limit at ss
+and 4.6 % at tt, against the 0.6 % that extraction and the 3.3 % that mismatch took from
+fc_ota, so it would stand within 0.6 % of the GBW limit over mismatch after extraction if
+it lost what fc_ota lost. LIGHT_TEXT
+
+fc_ota against its committed design
+-----------------------------------
+
+The committed fc_ota was sized from the hand-chosen point of ``designs/fc_ota/point.toml``
+and its genetic algorithm ran with the fitted wiring of its layout. On the schematic at the
+five corners (``doc/runs/schematic_fc_ota_sim.txt`` and ``runs/sizing/fc_ota/corners.txt``):
+
+==================  =================  ====================
+Figure, worst       Committed          From the specification
+==================  =================  ====================
+Gain dB             60.99 (sf)         57.87 (sf)
+Swing gain dB       56.01 (ff 0.75 V)  54.31 (sf 0.75 V)
+GBW MHz             114.29 (ss)        126.44 (ss)
+PM deg              63.91 (ff)         67.39 (ff)
+SR rise V/us        60.51 (ss)         62.43 (ss)
+SR fall V/us        49.65 (ss)         47.05 (ss)
+IDD uA              577.74 (ff)        578.98 (ff)
+Sum of W L um2      1437.2             1340.7
+==================  =================  ====================
+
+The sizing from the specification draws the same current, with more GBW and phase margin
+and 3.1 dB less gain; at the 0.75 V end it keeps 0.31 dB over the limit, where the
+committed design keeps 2.01 dB. Its search point takes the NMOS cascodes at the least
+length (0.13 um, held by the boosters) and an input pair of 174 fingers of 1.42 um, which
+the layout generator was not built for. It was not drawn or signed off. The estimator put
+the point at 444.6 uA, and the genetic algorithm raised the tail and sources to meet the
+slew rate with the mismatch spread at tt, because the estimator reads the slew rate high.
+
+A first run, before the estimator gave the gain at the ends of the output range, chose a
+point whose best candidate missed that gain by 2.24 dB (51.76 dB at fs with the output at
+0.75 V); its records are kept in ``runs/sizing_attempts/fc_ota_first/``.
+
