@@ -119,7 +119,9 @@ fc_ota       missed, MNC1 30 mV   444.6 uA, met        2nd of 8    1            
 heavy_load   missed, MNM1 21 mV   570.6 uA, missed,    1st of 8    32            none
              short at 0.45 V      MNC2 3.8 mV short
              at 0.45 V
-LIGHT_SEARCH_ROW
+light_load   missed, MNC1 36 mV   549.6 uA, missed,    1st of 8    none          none
+             short at 0.75 V      MNC2 0.9 mV short
+                                  at 0.45 V
 ===========  ===================  ===================  ==========  ============  ============
 
 "First met" counts the candidates that the genetic algorithm simulated, once a chromosome,
@@ -140,7 +142,7 @@ Case          Gain dB  Swing    GBW MHz  PM deg   SR+ / SR-         IDD uA
 ============  =======  =======  =======  =======  ================  =======
 fc_ota        57.87    54.31    126.4    67.4     62.4 / 47.1       579.0
 heavy_load    61.24    54.72    50.93    64.8     31.0 / 27.9       567.1
-LIGHT_FIGURE_ROW
+light_load    57.36    52.84    215.9    62.0     100.2 / 88.0      637.8
 ============  =======  =======  =======  =======  ================  =======
 
 fc_ota and heavy_load meet every binding row on the schematic at the five corners. The
