@@ -150,7 +150,15 @@ heavy case's best candidate misses one constraint of the tool's own: its sources
 1.143 ID5 by finger count, under the 1.2 of O1. Its GBW keeps 1.9 % over the limit at ss
 and 4.6 % at tt, against the 0.6 % that extraction and the 3.3 % that mismatch took from
 fc_ota, so it would stand within 0.6 % of the GBW limit over mismatch after extraction if
-it lost what fc_ota lost. LIGHT_TEXT
+it lost what fc_ota lost.
+
+The light case misses the gain with the output at 0.75 V: 52.84 dB at fs against 54 dB,
+with every other row met, and no candidate of its run met every limit. The estimator put
+that gain at 54 dB or more for the chosen point, with its measured margin of 0 dB, so it
+reads the PMOS stack at the top of the output range high at these sizes (a PMOS cascode of
+0.3 um on 1 um fingers). Six of the eight points checked at tt failed a transient bench
+outright (the follower rang past its window), and the two that ran stood 1 deg to 1.5 deg
+under the phase margin floor. The case stays in as a listed miss, with its pending row.
 
 fc_ota against its committed design
 -----------------------------------
