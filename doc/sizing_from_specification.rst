@@ -52,9 +52,9 @@ Margins
 -------
 
 The margins are measured on the committed fc_ota by ``siktafold margins fc_ota``, from the
-schematic's record (``doc/runs/schematic_fc_ota_sim.txt``), the values of its signoff run
-after extraction (``doc/runs/signoff_fc_ota_values.csv``, copied from that run's
-``spec/values.csv``) and the plan's estimate of the same sizes. Each is the worst over the
+schematic's record (``doc/runs/schematic_fc_ota_sim.txt``), the values after extraction of
+the signoff run whose table is ``doc/runs/signoff_fc_ota.md`` (``doc/runs/signoff_fc_ota_values.csv``,
+copied from that run's ``spec/values.csv``) and the plan's estimate of the same sizes. Each is the worst over the
 five process corners, or over the 40 samples at tt. Gain and phase margin move by an
 amount, the others by a fraction.
 
@@ -91,8 +91,9 @@ estimates by more than the measured 25 % (``check.json`` of each run).
 Cases
 -----
 
-Three specifications were sized, each by ``siktafold size SPECIFICATION --jobs 8`` on the
-commit named in its records, with nothing else written for it:
+Three specifications were sized, each by ``siktafold size SPECIFICATION --jobs 8`` at
+commit 1d28c06, with nothing else written for it. The later commits change no figure that these
+runs read (names in the estimator's notes, the commands' arguments, the notes):
 
 ==========  =======  ========  =========  =========  =========  =======  =========
 Case        Load pF  Gain dB   GBW MHz    PM deg     SR V/us    IDD uA   Offset mV
@@ -157,8 +158,9 @@ with every other row met, and no candidate of its run met every limit. The estim
 that gain at 54 dB or more for the chosen point, with its measured margin of 0 dB, so it
 reads the PMOS stack at the top of the output range high at these sizes (a PMOS cascode of
 0.3 um on 1 um fingers). Six of the eight points checked at tt failed a transient bench
-outright (the follower rang past its window), and the two that ran stood 1 deg to 1.5 deg
-under the phase margin floor. The case stays in as a listed miss, with its pending row.
+outright (a settling or slew measure found no crossing), and the two that ran stood
+2.4 deg and 2.5 deg under the phase margin floor at tt. The case stays in as a listed miss,
+with its pending row.
 
 fc_ota against its committed design
 -----------------------------------
@@ -190,5 +192,6 @@ slew rate with the mismatch spread at tt, because the estimator reads the slew r
 
 A first run, before the estimator gave the gain at the ends of the output range, chose a
 point whose best candidate missed that gain by 2.24 dB (51.76 dB at fs with the output at
-0.75 V); its records are kept in ``runs/sizing_attempts/fc_ota_first/``.
+0.75 V). It ran at commit 61597b3, and its records are kept in
+``runs/sizing_attempts/fc_ota_first/``.
 
