@@ -85,8 +85,9 @@ shows with the gm that the plan estimates there.
 The estimator's margins hold near fc_ota only. It leaves out the input pair's gate
 capacitance, which the follower benches see, and the booster's own poles, so the search is
 held to lengths up to 2 um and finger widths of 1 um and more, the range over which fc_ota
-was measured. Points of the search simulated at tt still read lower slew rates than their
-estimates by more than the measured 25 % (``check.json`` of each run).
+was measured. Even so, six of the eight points checked at tt on fc_ota's specification
+read slew rates about 36 % under their estimates, more than the measured 25 %
+(``runs/sizing/fc_ota/check.json``).
 
 Cases
 -----
@@ -128,9 +129,11 @@ light_load   missed, MNC1 36 mV   549.6 uA, missed,    1st of 8    none         
 "First met" counts the candidates that the genetic algorithm simulated, once a chromosome,
 until every limit of the rows over the corners was met at the five corners on the
 schematic, without margins. "First with margins" counts them until one held every
-constraint of the genetic algorithm. The plain folded cascode met no case: with 50 mV over
-vdss at both ends of the output range, its estimator finds no point with 54 dB, because
-the NMOS cascode needs a booster to keep its gain at 0.45 V. Every case chose ``fc_ota``.
+constraint of the genetic algorithm. The plain folded cascode met no case. The best point
+of each of its searches left a stack device 21 mV to 36 mV short of its headroom at one
+end of the output range, and on fc_ota's specification it also read 53.5 dB to 53.9 dB of
+gain against the 54 dB level and 2.9 deg to 3.7 deg under the phase margin level. Every
+case chose ``fc_ota``.
 No point of the eight checked held every constraint at tt in any case, so each run took the
 one of least cost (``check.json``).
 
