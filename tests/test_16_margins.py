@@ -178,3 +178,39 @@ def test_meets_limits_just_inside_and_just_past(spec, name, inside, past):
 def test_a_record_without_judged_candidates_fails(spec):
     with pytest.raises(sizing.SizingError, match="no list of judged candidates"):
         sizing.first_met({"generations": [{"generation": 0, "population": []}]}, spec)
+
+
+# THE CANDIDATE HANDED OVER
+def run_record(best, *judged):
+    return {"best": best, "generations": [{"generation": 0, "judged": list(judged)}]}
+
+
+def costed(chromosome, status, cost_value, **worst):
+    found = entry(chromosome, status, **worst)
+    found["cost"] = cost_value
+    return found
+
+
+def test_a_feasible_best_is_handed_over(spec):
+    best = costed("11", "feasible", 0.3)
+    chosen, why = sizing.deliverable(run_record(best, costed("00", "infeasible", 1000.2),
+                                                best), spec)
+    assert chosen is best and "held every constraint" in why
+
+
+def test_least_cost_that_meets_the_limits_in_both_orders(spec):
+    best = costed("00", "infeasible", 1000.01, swing_gain_db=53.5)
+    low = costed("01", "infeasible", 1000.02)
+    high = costed("10", "infeasible", 1000.05)
+    for order in ((low, high), (high, low)):
+        chosen, why = sizing.deliverable(run_record(best, best, *order), spec)
+        assert chosen is low and "met every limit" in why
+
+
+def test_best_is_handed_over_when_no_candidate_meets_the_limits(spec):
+    best = costed("00", "infeasible", 1000.01, swing_gain_db=53.5)
+    other = costed("01", "infeasible", 1000.02, gbw_mhz=99.0)
+    chosen, why = sizing.deliverable(run_record(best, best, other), spec)
+    assert chosen is best and "no candidate met every limit" in why
+    with pytest.raises(sizing.SizingError, match="no best candidate"):
+        sizing.deliverable({"best": None, "generations": []}, spec)

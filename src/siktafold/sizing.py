@@ -66,10 +66,33 @@ def first_met(record, spec):
     return met, feasible, len(seen)
 
 
-def decoded(record, planned, topology):
-    best = record.get("best") or {}
-    chromosome = encoding.from_text(best["chromosome"])
-    return encoding.decode(chromosome, planned, topology, record["settings"]["bits"])
+def deliverable(record, spec):
+    """The candidate that the sizing hands over, and why: the run's best where it held every
+    constraint, or else the one of least cost among those that met every limit at the
+    judging corners, or else the run's best. The first of equal costs is taken."""
+    best = record.get("best")
+    if not best or "chromosome" not in best:
+        raise SizingError("the run record has no best candidate")
+    if best.get("status") == "feasible":
+        return best, "the run's best, which held every constraint"
+    chosen = None
+    for generation in record["generations"]:
+        if "judged" not in generation:
+            raise SizingError(f"generation {generation['generation']} of the run record has "
+                              f"no list of judged candidates")
+        for entry in generation["judged"]:
+            if meets_limits(spec, entry.get("worst")) and (
+                    chosen is None or entry["cost"] < chosen["cost"]):
+                chosen = entry
+    if chosen is not None:
+        return chosen, ("no candidate held every constraint; the one of least cost that met "
+                        "every limit at the judging corners")
+    return best, "no candidate met every limit; the run's best"
+
+
+def decoded(entry, planned, topology, bits):
+    chromosome = encoding.from_text(entry["chromosome"])
+    return encoding.decode(chromosome, planned, topology, bits)
 
 
 # CORNER TABLE
@@ -130,9 +153,9 @@ def corner_figures(evaluator, chromosome):
     return result
 
 
-def report(spec, topology, figures, met, feasible, total, record, boosted):
-    """The corner table of the best candidate on the schematic, with the search's and the
-    genetic algorithm's counts."""
+def report(spec, topology, figures, met, feasible, total, best, why, record, boosted):
+    """The corner table of the candidate handed over, on the schematic, with the genetic
+    algorithm's counts."""
     lines = [f"# Sizing of {spec.name} from {spec.path.name} by 'siktafold size'; topology "
              f"{topology.NAME}",
              f"# Genetic algorithm: {total} candidates simulated in "
@@ -140,8 +163,9 @@ def report(spec, topology, figures, met, feasible, total, record, boosted):
              f"# Every limit first met at the judging corners by candidate "
              f"{met if met is not None else 'none'}, every constraint with its margins by "
              f"candidate {feasible if feasible is not None else 'none'}",
-             f"# Best: {record['best']['chromosome']} ({record['best']['status']}"
-             + (f": {record['best']['reason']}" if record['best'].get('reason') else "") + ")",
+             f"# Handed over: {best['chromosome']} ({best['status']}"
+             + (f": {best['reason']}" if best.get('reason') else "") + ")",
+             f"# Chosen as {why}",
              "",
              f"{'corner':<8}{'gain dB':>9}{'0.45 V':>8}{'0.75 V':>8}{'GBW MHz':>9}"
              f"{'PM deg':>8}{'SR+ V/us':>9}{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}"]

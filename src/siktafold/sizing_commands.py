@@ -208,16 +208,17 @@ def command_size(args):
     record = loop.optimise(evaluator, settings, folder / "ga.json", identity,
                            encoding.chromosome_length(cell, settings.bits), resume=args.resume)
 
-    # THE BEST CANDIDATE AT THE FIVE CORNERS
-    best = record["best"]
-    decoded = sizing.decoded(record, planned, cell)
+    # THE DESIGN AT THE FIVE CORNERS
+    best, why = sizing.deliverable(record, spec)
+    decoded = sizing.decoded(best, planned, cell, record["settings"]["bits"])
     write(folder / "sizes.toml", sizes.dump(decoded, cell, [
         f"Sizes of {spec.name} decoded from {_shown(folder / 'ga.json', root)}, chromosome "
-        f"{best['chromosome']}, cost {best['cost']:.6g} ({best['status']})",
+        f"{best['chromosome']}, cost {best['cost']:.6g} ({best['status']}), {why}",
         "Lengths, widths and finger widths in um"]))
     figures = sizing.corner_figures(evaluator, encoding.from_text(best["chromosome"]))
     met, feasible, total = sizing.first_met(record, spec)
-    text = sizing.report(spec, cell, figures, met, feasible, total, record, boosted)
+    text = sizing.report(spec, cell, figures, met, feasible, total, best, why, record,
+                         boosted)
     write(folder / "corners.txt", text)
     print(text)
     return 0
