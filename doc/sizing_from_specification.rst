@@ -45,8 +45,12 @@ The command runs these steps in order:
    five process corners, on the schematic without a wiring fit, because a new case has no
    layout. Its cost is the paper's weighted error sum (equations 16 and 17) and its
    constraints are every binding row with the margins.
-#. The best candidate is decoded (``sizes.toml``) and its figures at the five corners are
-   written beside the limits (``corners.txt``).
+#. The candidate handed over is decoded (``sizes.toml``) and its figures at the five
+   corners are written beside the limits (``corners.txt``). It is the run's best where that
+   held every constraint. Otherwise it is the candidate of least cost among those that met
+   every limit at the five corners without margins, and the run's best only where none
+   did, because the penalty sum can rank a candidate that misses a limit by a little ahead
+   of one that meets every limit and misses a margin by more.
 
 Margins
 -------
@@ -137,7 +141,7 @@ case chose ``fc_ota``.
 No point of the eight checked held every constraint at tt in any case, so each run took the
 one of least cost (``check.json``).
 
-Figures of the best candidate on the schematic, worst of the five process corners
+Figures of the candidate handed over, on the schematic, worst of the five process corners
 (``corners.txt`` of each run):
 
 ============  =======  =======  =======  =======  =======  =======  =======
@@ -147,6 +151,8 @@ Case          Gain dB  Swing    GBW MHz  PM deg   SR+ / SR-         IDD uA
 fc_ota        57.87    54.31    126.4    67.4     62.4 / 47.1       579.0
 heavy_load    61.24    54.72    50.93    64.8     31.0 / 27.9       567.1
 light_load    57.36    52.84    215.9    62.0     100.2 / 88.0      637.8
+light_load,   58.78    54.23    207.7    61.2     95.0 / 84.3       550.9
+24 x 10
 ============  =======  =======  =======  =======  ================  =======
 
 fc_ota and heavy_load meet every binding row on the schematic at the five corners. The
@@ -164,6 +170,13 @@ reads the PMOS stack at the top of the output range high at these sizes (a PMOS 
 outright (a settling or slew measure found no crossing), and the two that ran stood
 2.4 deg and 2.5 deg under the phase margin floor at tt. The case stays in as a listed miss,
 with its pending row.
+
+A second run of the light case from the same search, with a genetic algorithm of 24
+individuals over 10 generations (``siktafold size ... --reuse-search --population 24
+--generations 10``, records in ``runs/sizing_attempts/light_load_larger_budget/``), met
+every limit on the schematic at the five corners, first with candidate 78 of 240. No
+candidate held every constraint with its margins: the one handed over stands 0.06 deg
+under the phase margin floor at ff and 0.50 deg under it at tt with the mismatch spread.
 
 fc_ota against its committed design
 -----------------------------------
