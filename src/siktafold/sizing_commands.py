@@ -88,8 +88,9 @@ def search_arguments(step):
 
 # SEARCH
 def run_search(root, spec_path, names, budget, jobs, folder, log=print):
-    """The design search for each named topology; returns {topology: (point, verdict)} and the
-    name of the one chosen, the least supply current among those that meet every limit."""
+    """The design search for each named topology; returns {topology: (problem, point,
+    verdict)} and the name of the one chosen, the least supply current among those that meet
+    every limit."""
     import json
 
     from . import margins, search, specification, tables
