@@ -150,6 +150,8 @@ Case          Gain dB  Swing    GBW MHz  PM deg   SR+ / SR-         IDD uA
 ============  =======  =======  =======  =======  ================  =======
 fc_ota        57.87    54.31    126.4    67.4     62.4 / 47.1       579.0
 heavy_load    61.24    54.72    50.93    64.8     31.0 / 27.9       567.1
+heavy_load,   62.63    55.83    51.96    61.8     29.8 / 27.1       572.1
+24 x 10
 light_load    57.36    52.84    215.9    62.0     100.2 / 88.0      637.8
 light_load,   58.78    54.23    207.7    61.2     95.0 / 84.3       550.9
 24 x 10
@@ -160,7 +162,12 @@ heavy case's best candidate misses one constraint of the tool's own: its sources
 1.143 ID5 by finger count, under the 1.2 of O1. Its GBW keeps 1.9 % over the limit at ss
 and 4.6 % at tt, against the 0.6 % that extraction and the 3.3 % that mismatch took from
 fc_ota, so it would stand within 0.6 % of the GBW limit over mismatch after extraction if
-it lost what fc_ota lost.
+it lost what fc_ota lost. A second run from the same search with 24 individuals over 10
+generations (``runs/sizing_attempts/heavy_load_larger_budget/``) met every limit first
+with candidate 42 of 240 and kept its sources at 1.2 ID5 or more, but no candidate held
+every constraint either: the one handed over draws 556.90 uA at tt against the 556.46 uA
+that leaves room for the mismatch spread, and its slew rate at tt is 27.77 V/us against
+28.04 V/us.
 
 The light case misses the gain with the output at 0.75 V: 52.84 dB at fs against 54 dB,
 with every other row met, and no candidate of its run met every limit. The estimator put
