@@ -16,7 +16,7 @@ Sizing
 ------
 
 The design point gives each group its length, finger width and gm/ID with the corner that
-gm/ID is read at (B2). The committed point was chosen by hand before the design search
+gm/ID is read at (B2). The committed point was chosen before the design search
 existed, and is kept because the committed sizes are planned from it. For a new
 specification, ``siktafold search`` chooses the point (``doc/sizing_from_specification.rst``).
 The plan then sizes the block in this order:

@@ -188,9 +188,9 @@ under the phase margin floor at ff and 0.50 deg under it at tt with the mismatch
 fc_ota against its committed design
 -----------------------------------
 
-The committed fc_ota was sized from the hand-chosen point of ``designs/fc_ota/point.toml``
-and its genetic algorithm ran with the fitted wiring of its layout. On the schematic at the
-five corners (``doc/runs/schematic_fc_ota_sim.txt`` and ``runs/sizing/fc_ota/corners.txt``):
+The committed fc_ota was sized from the point of ``designs/fc_ota/point.toml``, chosen
+before the search existed, and its genetic algorithm ran with the fitted wiring of its
+layout. On the schematic at the five corners (``doc/runs/schematic_fc_ota_sim.txt`` and ``runs/sizing/fc_ota/corners.txt``):
 
 ==================  =================  ====================
 Figure, worst       Committed          From the specification

@@ -51,8 +51,8 @@ def test_missing_records_fail(tmp_path):
 
 # MEASURES
 def test_extraction_margin_of_the_phase_margin_by_hand(records, spec):
-    """The phase margin lost to extraction, worst of the five corners, worked out by hand
-    from the two committed records: at ss 65.156 deg on the schematic and 63.862 deg after
+    """The phase margin lost to extraction, worst of the five corners, against a hand
+    calculation from the two committed records: at ss 65.156 deg on the schematic and 63.862 deg after
     extraction, a loss of 1.294 deg, the largest of the five."""
     schematic, sigmas, values = records
     estimates = {corner: {"gain_db": 0, "gbw_mhz": 0, "phase_margin_deg": 0, "slew_vus": 0,

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design, plan
-from .errors import CharError, SiktaError
+from .errors import SiktaError
 
 # GRIDS
 # gm/ID of every group, read at tt; the lengths and finger widths are the characterised ones
@@ -163,8 +163,9 @@ def targets(problem):
 
 def point_data(problem, point):
     """The design point as the plan reads it."""
-    data = {"cell": problem.topology.NAME, "target": targets(problem), "group": {},
-            "current": {}, "bias": {}}
+    target = targets(problem)
+    data = {"cell": problem.topology.NAME, "target": target, "group": {}, "current": {},
+            "bias": {}}
     for name, value in point.items():
         section, *rest = name.split(".")
         if section == "group":
@@ -175,7 +176,7 @@ def point_data(problem, point):
             data.setdefault(section, {})[rest[0]] = value
     if problem.boosted:
         # the boosters' bias is judged with the rest of the supply current
-        data["booster"]["bias_cap_ua"] = targets(problem)["supply_ua"]
+        data["booster"]["bias_cap_ua"] = target["supply_ua"]
     return data
 
 
@@ -187,7 +188,6 @@ class Verdict:
     supply_ua: float = math.nan
     misses: list = None   # (what, value, level, corner, fraction)
     reason: str = ""
-    figures: dict = None  # {corner: figures of the estimate}
 
     @property
     def binding(self):
@@ -271,15 +271,14 @@ def size_point(problem, tables, point):
 def judge_point(problem, tables, point):
     try:
         _, _, _, estimates = size_point(problem, tables, point)
-    except (SiktaError, CharError, ValueError, ZeroDivisionError) as error:
+    except (SiktaError, ValueError, ZeroDivisionError) as error:
         return Verdict(FAILED, "failed", reason=str(error))
     supply = max(estimate.figures["supply_ua"] for estimate in estimates.values())
-    figures = {corner: estimate.figures for corner, estimate in estimates.items()}
     misses = misses_of(problem, estimates)
     if misses:
         return Verdict(MISSED + sum(min(miss[4], 1e3) for miss in misses), "missed", supply,
-                       misses, figures=figures)
-    return Verdict(supply, "feasible", supply, [], figures=figures)
+                       misses)
+    return Verdict(supply, "feasible", supply, [])
 
 
 # WORKERS
@@ -425,7 +424,7 @@ def search(problem, tables, budget, workers=None, log=print):
                 best, idle = found, 0
             else:
                 idle += 1
-        history.append({"ends": [{"point": point, "score": found.score,
+        history.append({"ends": [{"point": point, "score": finite(found.score),
                                   "status": found.status} for point, found in finals]})
         return best[0], best[1], judge.order, history
 
@@ -475,14 +474,17 @@ def record(problem, point, verdict, order, history, budget):
 JUDGED_FIELDS = ("score", "status", "supply_ua", "binding", "values")
 
 
+def finite(value):
+    """A figure for the record to six digits, or None where it is not finite, which JSON
+    can't hold."""
+    return float(f"{value:.6g}") if math.isfinite(value) else None
+
+
 def judged_row(point, verdict, order):
     """One judged point, short: its score, status, supply current, binding miss and values."""
     binding = verdict.binding
 
-    def short(value):
-        return float(f"{value:.6g}") if math.isfinite(value) else None
-
-    return [short(verdict.score), verdict.status, short(verdict.supply_ua),
+    return [finite(verdict.score), verdict.status, finite(verdict.supply_ua),
             binding[0] if binding else (verdict.reason[:80] if verdict.reason else ""),
             [point[name] for name in order]]
 

@@ -1,5 +1,4 @@
 import dataclasses
-import hashlib
 import math
 
 from .errors import SiktaError
@@ -50,20 +49,25 @@ def first_met(record, spec):
     where none did. Also the count of all."""
     seen = set()
     met = feasible = None
+    for entry in judged(record):
+        chromosome = entry["chromosome"].replace(" ", "")
+        if chromosome in seen:
+            continue
+        seen.add(chromosome)
+        if met is None and meets_limits(spec, entry.get("worst")):
+            met = len(seen)
+        if feasible is None and entry.get("status") == "feasible":
+            feasible = len(seen)
+    return met, feasible, len(seen)
+
+
+def judged(record):
+    """Every candidate of a run record in the order it was judged."""
     for generation in record["generations"]:
         if "judged" not in generation:
             raise SizingError(f"generation {generation['generation']} of the run record has "
                               f"no list of judged candidates")
-        for entry in generation["judged"]:
-            chromosome = entry["chromosome"].replace(" ", "")
-            if chromosome in seen:
-                continue
-            seen.add(chromosome)
-            if met is None and meets_limits(spec, entry.get("worst")):
-                met = len(seen)
-            if feasible is None and entry.get("status") == "feasible":
-                feasible = len(seen)
-    return met, feasible, len(seen)
+        yield from generation["judged"]
 
 
 def deliverable(record, spec):
@@ -76,14 +80,10 @@ def deliverable(record, spec):
     if best.get("status") == "feasible":
         return best, "the run's best, which held every constraint"
     chosen = None
-    for generation in record["generations"]:
-        if "judged" not in generation:
-            raise SizingError(f"generation {generation['generation']} of the run record has "
-                              f"no list of judged candidates")
-        for entry in generation["judged"]:
-            if meets_limits(spec, entry.get("worst")) and (
-                    chosen is None or entry["cost"] < chosen["cost"]):
-                chosen = entry
+    for entry in judged(record):
+        if meets_limits(spec, entry.get("worst")) and (
+                chosen is None or entry["cost"] < chosen["cost"]):
+            chosen = entry
     if chosen is not None:
         return chosen, ("no candidate held every constraint; the one of least cost that met "
                         "every limit at the judging corners")
@@ -133,12 +133,6 @@ def ga_settings(spec, margins, boosted, population=None, generations=None):
                           f"{population} and {generations}")
     return cost.settings_of(spec, margins, boosted, BITS, population, generations,
                             STALL_GENERATIONS, SEED, WEIGHTS)
-
-
-def sizes_digest(table):
-    text = "\n".join(f"{name} {size.w!r} {size.l!r} {size.finger_width!r} {size.fingers}"
-                     for name, size in sorted(table.items()))
-    return hashlib.sha256(text.encode()).hexdigest()
 
 
 benches_digest = commands.benches_digest

@@ -136,7 +136,7 @@ def command_search(args):
 def command_size(args):
     import json
 
-    from . import margins, plan, search, sizes, sizing, specification, tables
+    from . import margins, parasitics, plan, search, sizes, sizing, specification, tables
     from .ga import encoding, evaluate, loop
 
     root = project_root()
@@ -193,7 +193,7 @@ def command_size(args):
                 "plan_file": _shown(work / "plan.toml", root),
                 "groups": list(encoding.gene_groups(cell)),
                 "counted_groups": list(encoding.counted_groups(cell)),
-                "hashes": {"plan": sizing.sizes_digest(planned),
+                "hashes": {"plan": parasitics.sizes_digest(planned),
                            "specification": search.digest(spec_path),
                            "limits": search.digest(spec.limits_path),
                            "margins": search.digest(measured.path),
