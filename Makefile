@@ -6,8 +6,9 @@ SWEEP ?= full
 
 .PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
-# The committed sizes are the decoded best of runs/ga/$(CELL).json; decode rebuilds them for
-# the rebuilt check, and the netlist and layout are drawn from the committed copy
+# The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
+# whose bias references were resized after that run; decode rebuilds them for the rebuilt
+# check, and the netlist and layout are drawn from the committed copy
 size: decode netlist layout fingers
 
 netlist:
@@ -49,7 +50,7 @@ plan: characterise
 	$(SIKTAFOLD) plan $(CELL) --pending signoff/pending
 
 decode: plan
-	$(SIKTAFOLD) decode $(CELL) --run $(CELL)
+	$(SIKTAFOLD) decode $(CELL) --run $(CELL) --replan
 
 # A smoke run of the genetic algorithm at tt, 8 individuals over 2 generations; not a design
 ga-smoke: plan

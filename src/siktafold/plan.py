@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -12,6 +13,10 @@ EXTREMES = ("ss_hot", "ff_cold")
 ITERATIONS = 6
 SOURCE_RATIO_MIN = 1.2  # every source current over ID5 (O1)
 BOOSTER_GAIN_MIN = 20   # DC gain of each booster at every process corner
+# The bias mirrors' share of the supply current's mismatch sigma. Forty samples reach about
+# 2.5 sigma, so the worst of them stays within 4 % of the nominal supply.
+SUPPLY_SIGMA_MAX = 0.016
+BIAS_SCALE_STEP = 0.25  # grid of the NMOS reference family's length and width scale
 MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
 
@@ -76,6 +81,47 @@ def kit_mismatch(kit=spice.KIT):
         except (KeyError, ValueError):
             raise PlanError(f"{path}: no delvto and factuo mismatch of lv_{device}") from None
     return result
+
+
+# SUPPLY CURRENT OVER MISMATCH
+NMOS_SETTERS = ("MB1", "MB2", "MB4", "MGN1", "MGM1", "MGN2", "MGM2")
+
+
+def supply_setters(currents, boosted):
+    """The supply current that each mirror device sets, {device: A}.
+
+    A reference's threshold shift moves every copy of it together, so MB1 sets all that its
+    copies set, MB2 the MB3 branch with what MB3 sets, and MB3 its copies MB6 and the sources.
+    MTAIL sets none, because the tail is drawn from the sources, and neither does a booster
+    tail, because each booster draws its two sinks' current from the supply whatever its tail
+    carries."""
+    source, reference = currents["source"], currents["MB2"]
+    copies_of_mb3 = currents["MB6"] + 2 * source
+    setters = {"MB2": reference + copies_of_mb3, "MB4": currents["MB4"], "MB3": copies_of_mb3,
+               "MB6": currents["MB6"], "MSRC1": source, "MSRC2": source}
+    if boosted:
+        for name in ("MGN1", "MGM1", "MGN2", "MGM2"):
+            setters[name] = currents["booster_sink"]
+    setters["MB1"] = sum(setters[name] for name in setters
+                         if name not in ("MB3", "MB6", "MSRC1", "MSRC2"))
+    return setters
+
+
+def supply_sigma(sized, currents, gm_over_id, boosted):
+    """Sigma of the supply current over mismatch from the bias mirrors, in A, and each
+    device's share of its variance.
+
+    Each device adds the current it sets times its threshold sigma from the kit's mismatch
+    library times its gm/ID, with the current-factor sigma beside it."""
+    mismatch = kit_mismatch()
+    variances = {}
+    for name, current in supply_setters(currents, boosted).items():
+        size = sized[name]
+        kind = "nmos" if name in NMOS_SETTERS else "pmos"
+        sigma_vt, sigma_beta = (value / math.sqrt(size.w * size.l) for value in mismatch[kind])
+        variances[name] = current ** 2 * ((gm_over_id[name] * sigma_vt) ** 2 + sigma_beta ** 2)
+    total = sum(variances.values())
+    return math.sqrt(total), {name: value / total for name, value in variances.items()}
 
 
 # OPEN LOOP
@@ -170,10 +216,12 @@ class Circuit:
         at_reference = self.point(kind, reference, vds_reference, vgs=vgs).id_per_w
         return current * ratio * at_output / at_reference
 
-    def solve(self, vout):
+    def solve(self, vout, vin=None):
+        """Nodes and currents with the output at vout and both inputs at vin, the common mode
+        unless given."""
         target = self.design.target
         vdd = self.corner.vdd
-        vcm = target["common_mode_v"]
+        vcm = target["common_mode_v"] if vin is None else vin
         iref = self.design.current["reference_ua"] * 1e-6
         nodes = {"vbp": vdd - 0.45, "vbpc": vdd - 0.6, "vbnc": 0.6, "fold": vdd - 0.3,
                  "tail": 0.25, "low": 0.25, "mir": 0.5}
@@ -370,9 +418,13 @@ class Circuit:
         estimate = self.estimate
         margin = target["headroom_mv"] * 1e-3
 
-        # HEADROOM AT BOTH ENDS OF THE OUTPUT RANGE
+        # HEADROOM AT BOTH ENDS OF THE FOLLOWER'S STEP
+        # The inputs follow the output there, so at the low end the tail node sits one VGS
+        # under vlow, where MTAIL can leave saturation (M4)
+        ends = {}
         for end, vout in (("low", target["output_low_v"]), ("high", target["output_high_v"])):
-            nodes, currents = self.solve(vout)
+            nodes, currents = self.solve(vout, vin=vout)
+            ends[end] = nodes, currents
             cascode = currents["cascode"]
             stacks = {
                 "MSRC1": ("pmos", vdd - nodes["fold"], 0.0, currents["source"]),
@@ -451,13 +503,22 @@ class Circuit:
             boost["booster_unity_ratio"] = boost["booster_unity_hz"] / gbw
             boost["booster_pole_ratio"] = boost["booster_unity_hz"] / f_low
         supply = bias_supply + booster_supply + 2 * source
+        sigma, _ = planned_sigma(self.design, self.sizes, currents)
+
+        # SLEW WITH THE TAIL AT THE STEP'S LOW END, where the falling edge ends and the rising
+        # one starts
+        low_nodes, low_currents = ends["low"]
+        id5_low = low_currents["tail"]
         estimate.figures = {
             "gain_db": 20 * math.log10(gm_in * rout),
             "gbw_mhz": gbw / 1e6,
             "unity_mhz": unity / 1e6,
             "phase_margin_deg": margin,
-            "slew_vus": slew_current(id5, source) / load / 1e6,
+            "slew_vus": slew_current(id5_low, low_currents["source"]) / load / 1e6,
+            "tail_low_v": low_nodes["tail"],
+            "tail_low_ua": id5_low * 1e6,
             "supply_ua": supply * 1e6,
+            "supply_sigma_pct": 100 * sigma / supply,
             "offset_mv": math.sqrt(variance) * 1e3,
             "source_ratio": source / id5,
             "gm_in_ms": gm_in * 1e3,
@@ -503,7 +564,7 @@ def _width_at(tables, kind, corner, l, current, finger_width, **bias):
     return _fingers(current / point.id_per_w, finger_width)
 
 
-def size_boosters(design, tables, sized, fingers_reference, fingers_source_reference):
+def size_boosters(design, tables, sized, fingers_reference, fingers_source_reference, tail):
     """Boosters and the vref replica, into `sized`; returns the planned booster currents.
 
     Each booster's unity-gain frequency into its cascode's gate sets its input gm. Its tail
@@ -542,7 +603,7 @@ def size_boosters(design, tables, sized, fingers_reference, fingers_source_refer
                   (tables.point("nmos", inner.gm_id_corner, 27, inner.l, inner.finger_width,
                                 0.3, vref, gm_id=inner.gm_id), sized["MGC1"])]
         c_out = sum(point.cdd_per_w * size.w for point, size in drains)
-    source, tail = groups["source"], groups["tail"]
+    source = groups["source"]
     for index in (1, 2):
         sized[f"MGS{index}"] = sized[f"MGR{index}"] = sized["MGS1"]
         sized[f"MGL{index}"] = sized[f"MGK{index}"] = sized["MGL1"]
@@ -577,7 +638,33 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     """The equation plan: W, L, finger width and finger count of every device.
 
     gm_scale raises the input gm over its first value, and fingers_source sets the source
-    finger count in place of the ratio's, for the later passes of plan()."""
+    finger count in place of the ratio's, for the later passes of plan(). The NMOS reference
+    MB1 and every device it sets take the least length and width scale on the grid that
+    holds the bias mirrors' supply sigma to SUPPLY_SIGMA_MAX, at the same W/L."""
+    tail = design.groups["tail"]
+    longest = tables.span("nmos", tail.gm_id_corner, 27, "lengths")[1]
+    most = min(sizes.FINGER_WIDTH_MAX_UM / tail.finger_width, longest / tail.l)
+    scale = 1.0
+    while True:
+        sized, steps = _size_at(design, tables, topology, gm_scale, fingers_source, scale)
+        if steps["bias_sigma_pct"] <= SUPPLY_SIGMA_MAX * 100:
+            break
+        if scale + BIAS_SCALE_STEP > most + 1e-9:
+            break
+        scale += BIAS_SCALE_STEP
+    return sized, steps
+
+
+def planned_sigma(design, sized, currents):
+    """The bias mirrors' supply sigma at each group's planned gm/ID, in A."""
+    groups = design.groups
+    gm_over_id = {name: groups["tail"].gm_id for name in NMOS_SETTERS}
+    gm_over_id.update({name: groups["source"].gm_id for name in ("MB3", "MB6", "MSRC1",
+                                                                   "MSRC2")})
+    return supply_sigma(sized, currents, gm_over_id, design.boosted)
+
+
+def _size_at(design, tables, topology, gm_scale, fingers_source, bias_scale):
     target, groups = design.target, design.groups
     iref = design.current["reference_ua"] * 1e-6
     load = (target["load_pf"] + target["output_pf"]) * 1e-12
@@ -602,10 +689,11 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     steps.update(gm_in_ms=gm_in * 1e3, id_in_ua=id_in * 1e6, slew_tail_ua=slew_tail * 1e6)
 
     # TAIL AND SOURCES AS MIRRORS OF THE REFERENCE, AT THEIR OWN CURRENT DENSITY
-    tail, source = groups["tail"], groups["source"]
+    source = groups["source"]
+    tail = dataclasses.replace(groups["tail"], l=round(groups["tail"].l * bias_scale, 2),
+                               finger_width=round(groups["tail"].finger_width * bias_scale, 2))
     density = {}
-    for name, kind in (("tail", "nmos"), ("source", "pmos")):
-        chosen = groups[name]
+    for name, kind, chosen in (("tail", "nmos", tail), ("source", "pmos", source)):
         density[name] = tables.point(kind, chosen.gm_id_corner, 27, chosen.l,
                                      chosen.finger_width, 0.25, 0.0, gm_id=chosen.gm_id).id_per_w
     fingers_reference = max(1, round(iref / (density["tail"] * tail.finger_width)))
@@ -640,7 +728,7 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     diodes = [("MB5", "MPC1", design.bias["pcascode_diode_ratio"])]
     if design.boosted:
         steps.update(size_boosters(design, tables, sized, fingers_reference,
-                                   fingers_source_reference))
+                                   fingers_source_reference, tail))
     else:
         diodes.append(("MB7", "MNC1", design.bias["ncascode_diode_ratio"]))
     diode_l = design.bias["diode_l"]
@@ -657,6 +745,16 @@ def size(design, tables, topology, gm_scale=1.0, fingers_source=None):
     missing = {entry.name for entry in topology.DEVICES} - set(sized)
     if missing:
         raise PlanError(f"the plan sized no {sorted(missing)[0]}")
+
+    # SUPPLY SIGMA OF THE BIAS MIRRORS, every mirror at its reference's current
+    currents = {"source": isource, "MB2": iref, "MB4": iref, "MB6": iref}
+    if design.boosted:
+        currents["booster_sink"] = (steps["booster_branch_ua"]
+                                    + steps["booster_tail_ua"] / 2) * 1e-6
+    sigma, _ = planned_sigma(design, sized, currents)
+    supply = 3 * iref + 2 * isource + 4 * currents.get("booster_sink", 0.0)
+    steps.update(bias_scale=bias_scale, bias_sigma_ua=sigma * 1e6,
+                 bias_sigma_pct=100 * sigma / supply)
     return sized, steps
 
 
@@ -726,6 +824,8 @@ def checks(design, estimates):
     where, value = worst(margins, "min")
     result.append(Check("headroom", value * 1e3, 0.0, "min", where))
     result.append(row("offset", "offset_mv", "max", target["offset_mv"]))
+    result.append(row("supply_sigma", "supply_sigma_pct", "max", SUPPLY_SIGMA_MAX * 100,
+                      {"tt": binding["tt"]}))
     if design.boosted:
         result.append(row("booster_gain", "booster_gain", "min", BOOSTER_GAIN_MIN))
         result.append(row("booster_range", "booster_range_mv", "min", 0.0))

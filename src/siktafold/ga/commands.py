@@ -157,9 +157,12 @@ def command_decode(args):
                           f"nothing to decode")
         source = Path(args.plan_file) if args.plan_file else root / record["plan_file"]
         table = plan_file.load(source, cell)
-        if plan_file.sizes_digest(source, cell) != record["hashes"].get("plan"):
+        planned = plan_file.sizes_digest(source, cell)
+        replanned = planned != record["hashes"].get("plan")
+        if replanned and not args.replan:
             raise GaError(f"{_shown(source, root)}: the plan differs from the one that run "
-                          f"{args.record} used (hashes.plan of {_shown(record_path, root)})")
+                          f"{args.record} used (hashes.plan of {_shown(record_path, root)}); "
+                          f"pass --replan to decode its best chromosome around this plan")
         bits = record["settings"].get("bits")
         chromosome = encoding.from_text(best["chromosome"])
         try:
@@ -168,10 +171,15 @@ def command_decode(args):
             raise GaError(f"{record_path}: the best chromosome can't be decoded "
                           f"({error})") from None
         header = [f"Sizes of {args.cell} decoded by 'siktafold decode {args.cell} "
-                  f"--run {args.record}'",
+                  f"--run {args.record}{' --replan' if args.replan else ''}'",
                   f"Plan {_shown(source, root)}, chromosome "
                   f"{encoding.to_text(chromosome, bits)}, cost {best['cost']:.6g}",
                   "Lengths, widths and finger widths in um"]
+        if replanned:
+            header.insert(2, f"The chromosome decoded around a later plan than the run's (sha256 "
+                             f"of its sizes {planned[:16]}, the run's "
+                             f"{str(record['hashes'].get('plan'))[:16]}), so the cost is the "
+                             f"run's and not this design's")
 
     # checked as a whole file before it takes the place of the old one
     temporary = target.with_name(f"{target.name}.part")
@@ -223,6 +231,9 @@ def add_commands(subparsers):
                              "the plan")
     step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml, "
                                           "or than the run's own")
+    step.add_argument("--replan", action="store_true",
+                      help="with --run, decode the best chromosome around a plan other than "
+                           "the run's, for a plan whose fixed devices changed after the run")
     step.set_defaults(run=command_decode)
 
     step = subparsers.add_parser("plot-run", help="cost and distance against generation of a "

@@ -276,23 +276,27 @@ def draw_width(segments):
 
 
 def place_tail(plan):
-    """MTAIL between the NMOS references and the replica, the booster sinks at the ends."""
+    """MB1 in the middle of MTAIL with MB2 and MB4 beside it, so that the reference sits at
+    the centroid of what it sets, the replica at the row's inner ends and the booster sinks at
+    its outer ends."""
     sizes = plan.sizes
     sinks = [dummy(sizes, "MTAIL"),
              *interleave(sizes, roles(1)["sink"], roles(1)["sink_reference"],
                          sizes[roles(1)["sink"]].fingers)]
-    references = [*fingers_of(sizes, "MB2"), *fingers_of(sizes, "MB1")]
-    after = [*fingers_of(sizes, "MB4"), *fingers_of(sizes, "MB7", side="bottom"),
-             *fingers_of(sizes, "MB8", side="bottom")]
+    references = [*fingers_of(sizes, "MB2"), *fingers_of(sizes, "MB1"), *fingers_of(sizes, "MB4")]
+    replica = (fingers_of(sizes, "MB7", side="bottom"), fingers_of(sizes, "MB8", side="bottom"))
     tail = fingers_of(sizes, "MTAIL")
-    everything = [*sinks, *references, *tail, *after, *sinks]
+    everything = [*sinks, *replica[0], *tail, *references, *replica[1], *sinks]
     parts = parts_for(plan, everything)
     for part, count in enumerate(split(sizes["MTAIL"].fingers, parts)):
-        share = fingers_of(sizes, "MTAIL", count)
         if part == 0:
-            add_row(plan, "tail_0", sinks, [*references, *share, *after])
+            before, after = split(count, 2)
+            middle = [*replica[0], *fingers_of(sizes, "MTAIL", before), *references,
+                      *fingers_of(sizes, "MTAIL", after), *replica[1]]
+            add_row(plan, "tail_0", sinks, middle)
         elif count:
-            plan.rows[f"tail_{part}"] = merge([dummy(sizes, "MTAIL"), *orient(share),
+            plan.rows[f"tail_{part}"] = merge([dummy(sizes, "MTAIL"),
+                                               *orient(fingers_of(sizes, "MTAIL", count)),
                                                dummy(sizes, "MTAIL")])
 
 
@@ -322,16 +326,18 @@ def quad_rows(plan, first, extras=()):
 
 def place_sources(plan):
     """MSRC1 and MSRC2 cross-coupled over two rows or more like the input pair, MB3 and MB6
-    at the ends of the first row and the booster tails beyond them."""
+    interleaved between the two blocks of the first row, at the centroid of the sources, and
+    the booster tails at its ends."""
     sizes = plan.sizes
     tails = [dummy(sizes, "MSRC1"), *fingers_of(sizes, roles(1)["tail"])]
-    references = [*fingers_of(sizes, "MB3"), *fingers_of(sizes, "MB6")]
+    references = interleave(sizes, "MB3", "MB6", sizes["MB3"].fingers)
     for row, counts in enumerate(quad_rows(plan, "MSRC1", [*tails, *references])):
-        items = quad(sizes, "MSRC1", "MSRC2", counts, row)
         if row == 0:
-            add_row(plan, "source_0", tails, [*fingers_of(sizes, "MB3"), *items,
-                                               *fingers_of(sizes, "MB6")])
+            middle = [*[finger(sizes, "MSRC1")] * counts[0], *references,
+                      *[finger(sizes, "MSRC2")] * counts[1]]
+            add_row(plan, "source_0", tails, middle)
         else:
+            items = quad(sizes, "MSRC1", "MSRC2", counts, row)
             plan.rows[f"source_{row}"] = merge([dummy(sizes, "MSRC1"), *orient(items),
                                                 dummy(sizes, "MSRC1")])
 
