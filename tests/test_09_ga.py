@@ -259,6 +259,78 @@ def test_settling_miss_names_figure_corner_and_limit():
     assert judgement.cost == pytest.approx(cost.PENALTY + 2.5 / limit)
 
 
+# The committed run records were written with this level, so the tests below hold the
+# number itself and not cost.PENALTY, which would move with a change of the level
+RECORD_PENALTY = 1000.0
+
+
+def test_infeasible_cost_is_1000_plus_relative_misses():
+    margin = TWO.constraints["phase_margin_deg"]
+    supply = TWO.constraints["supply_ua"]
+    judgement = judge({"tt": corner(pm_deg=margin - 3.0), "ss": corner(idd_ua=supply + 20.0)})
+    assert judgement.status == "infeasible"
+    assert judgement.cost == pytest.approx(RECORD_PENALTY + 3.0 / margin + 20.0 / supply,
+                                           rel=1e-12)
+
+
+# RUN RECORDS REJUDGED
+# worst figure: the corner figures that it is the least or greatest of, its corner's key,
+# and whether the greatest is the worst
+WORST_FIGURES = {
+    "gain_db": (("gain_db",), "gain_corner", False),
+    "swing_gain_db": (("gain_low_db", "gain_high_db"), "swing_corner", False),
+    "gbw_mhz": (("gbw_mhz",), "gbw_corner", False),
+    "slew_vus": (("slew_rise_vus", "slew_fall_vus"), "slew_corner", False),
+    "pm_deg": (("pm_deg",), "pm_corner", False),
+    "idd_ua": (("idd_ua",), "idd_corner", True),
+    "booster_gain": (("booster_gain_1", "booster_gain_2"), "booster_corner", False),
+    "settle_ns": (("settle_rise_ns", "settle_fall_ns"), "settle_corner", True)}
+RECORDS = ("runs/ga/fc_ota.json", "runs/sizing/fc_ota/ga.json",
+           "runs/sizing/heavy_load/ga.json", "runs/sizing/light_load/ga.json")
+
+
+def recorded_settings(record):
+    """The settings of a run record without the rows over mismatch samples, whose figures at
+    tt the record does not keep."""
+    values = {**record["settings"], "corners": tuple(record["settings"]["corners"]),
+              "typical": {}}
+    return cost.Settings(**values)
+
+
+def figures_of_worst(settings, worst):
+    """Figures at every judging corner with each worst value at its own corner and a
+    better one at the others."""
+    figures = {}
+    for name in settings.corners:
+        table = {"out_low_v": settings.output_low_v, "out_high_v": settings.output_high_v}
+        for figure, (names, corner_key, greatest) in WORST_FIGURES.items():
+            value = worst[figure]
+            if name != worst[corner_key]:
+                value = value - 1.0 if greatest else value + 1.0
+            table.update(dict.fromkeys(names, value))
+        figures[name] = table
+    return figures
+
+
+@pytest.mark.parametrize("name", RECORDS)
+def test_committed_infeasible_costs_rejudge_to_the_same_cost(name):
+    record = loop.read(ROOT / name)
+    settings = recorded_settings(record)
+    rejudged = 0
+    for generation in record["generations"]:
+        for entry in generation["population"] + generation.get("judged", []):
+            # a miss at tt over mismatch samples needs figures that the record lacks
+            if entry["status"] != "infeasible" or "spread of mismatch" in entry["reason"]:
+                continue
+            worst = entry["worst"]
+            judgement = cost.judge(settings, figures_of_worst(settings, worst),
+                                   worst["source_ratio"])
+            assert judgement.reason == entry["reason"]
+            assert judgement.cost == pytest.approx(entry["cost"], abs=1e-9)
+            rejudged += 1
+    assert rejudged >= 5
+
+
 @pytest.mark.parametrize("held, fails", [(0.469, False), (0.471, True), (0.431, False),
                                          (0.429, True)])
 def test_swing_level_held(held, fails):
