@@ -86,6 +86,40 @@ def test_table_matches_the_technology_lef():
     assert {name: float(value) for name, value in found.items()} == table
 
 
+# SG13G2 Process Specification Rev. 1.2, section 2.15 "Maximum Current Densities", whose
+# limits hold for 11 years at 105 C. A wire is (density rule, mA/um, narrow-line rule, mA,
+# least width in um, widest narrow line in um), a cut is (rule, mA).
+SPECIFICATION_TEMPERATURE_C = 105
+SPECIFICATION_WIRES = {
+    "Metal1": ("JMAXM1", 1.0, "IMAXM1", 0.36, 0.16, 0.36),
+    "Metal2": ("JMAXM2", 2.0, "IMAXM2", 0.6, 0.2, 0.3),
+    "Metal3": ("JMAXM3", 2.0, "IMAXM3", 0.6, 0.2, 0.3),
+    "Metal4": ("JMAXM4", 2.0, "IMAXM4", 0.6, 0.2, 0.3),
+    "Metal5": ("JMAXM5", 2.0, "IMAXM5", 0.6, 0.2, 0.3),
+    "TopMetal1": ("JMAXM6", 15.0, None, 0.0, None, 0.0),
+    "TopMetal2": ("JMAXM7", 16.0, None, 0.0, None, 0.0),
+}
+SPECIFICATION_CUTS = {
+    "Cont": ("JMAXCNT", 0.3), "Via1": ("JMAXVIA1", 0.4), "Via2": ("JMAXVIA2", 0.4),
+    "Via3": ("JMAXVIA3", 0.4), "Via4": ("JMAXVIA4", 0.4), "TopVia1": ("JMAXTVIA1", 1.4),
+    "TopVia2": ("JMAXTVIA2", 10.0),
+}
+
+
+def test_limits_are_the_process_specification_at_105_c():
+    assert density.TEMPERATURE_C == SPECIFICATION_TEMPERATURE_C
+    assert list(density.WIRES) == list(SPECIFICATION_WIRES)
+    for metal, wire in density.WIRES.items():
+        rule, limit, narrow_rule, narrow_ma, least, narrow_width = SPECIFICATION_WIRES[metal]
+        assert (wire.rule, wire.limit_ma_per_um) == (rule, limit), metal
+        assert (wire.narrow_rule, wire.narrow_ma, wire.narrow_width_um) == \
+            (narrow_rule, narrow_ma, narrow_width), metal
+        if least is not None:
+            assert rules.rule(wire.minimum) == least, metal
+    assert {name: (cut.rule, cut.limit_ma) for name, cut in density.CUTS.items()} == \
+        SPECIFICATION_CUTS
+
+
 # BRANCH CURRENTS
 CELL = ROOT / "cells" / "fc_ota.spice"
 COMMITTED = ROOT / "designs" / "fc_ota" / "currents.toml"

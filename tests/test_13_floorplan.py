@@ -1,10 +1,11 @@
 import itertools
 import random
+import shutil
 from pathlib import Path
 
 import pytest
 
-from siktafold import currents, sizes
+from siktafold import cli, currents, sizes
 from siktafold.errors import LayoutError
 from siktafold.layout import density
 from siktafold.layout import fc_ota as drawing
@@ -17,6 +18,7 @@ SIZES = {
     "other": ROOT / "tests" / "cases" / "layout" / "sizes_other.toml",
 }
 CURRENTS = ROOT / "designs" / "fc_ota" / "currents.toml"
+WIRE_RECORD = ROOT / "doc" / "runs" / "wires_fc_ota.txt"
 
 
 @pytest.fixture(scope="module", params=sorted(SIZES))
@@ -243,6 +245,22 @@ def test_the_wire_record_lists_every_row():
     record = drawing.wire_table(plan)
     rows = {line.split()[0] for line in record.splitlines() if not line.startswith("#")}
     assert rows == set(plan.rows) | {"column"}
+
+
+def test_the_wire_record_names_the_temperature_of_its_limits():
+    header = [line for line in drawing.wire_table(planned_with(1.0)).splitlines()
+              if line.startswith("#")]
+    # the process specification gives its limits at 105 C, and the currents are read at 125 C
+    assert header[-1] == "# current-density limits at 105 C, used at 125 C"
+    assert currents.TEMPERATURE_C == 125
+
+
+def test_built_wire_record_equals_the_committed_one(project, monkeypatch):
+    shutil.copytree(ROOT / "cells", project / "cells")
+    monkeypatch.chdir(project)
+    assert cli.main(["layout", "fc_ota"]) == 0
+    built = (project / "build" / "fc_ota" / "wires.txt").read_text().splitlines()
+    assert built == WIRE_RECORD.read_text().splitlines()
 
 
 def test_a_ring_past_its_current_is_refused():
