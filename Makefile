@@ -1,4 +1,6 @@
-PYTHON ?= python3
+PYTHON_BASE ?= python3
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 SIKTAFOLD = PYTHONPATH=$(CURDIR)/src $(PYTHON) -m siktafold
 CELL ?= fc_ota
 
@@ -10,57 +12,66 @@ SWEEP ?= full
 # the rebuilt check, and the netlist and layout are drawn from the committed copy
 size: decode netlist layout fingers
 
-netlist:
+# The project's own Python, made with PYTHON_BASE on first use and brought up to date when the
+# requirements or the package's metadata change. The marker is written last, so that a failed
+# install is tried again.
+$(VENV)/ok: requirements.txt requirements.lock pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt -c requirements.lock
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps -e .
+	touch $@
+
+netlist: $(VENV)/ok
 	$(SIKTAFOLD) netlist $(CELL)
 
-layout:
+layout: $(VENV)/ok
 	$(SIKTAFOLD) layout $(CELL)
 
 # The picture of the built layout in doc/layout_$(CELL).rst
-layout-figure: layout
+layout-figure: layout $(VENV)/ok
 	$(SIKTAFOLD) plot-layout $(CELL) --out doc/figures/layout/$(CELL).png
 
 # The layout's fingers against the sizes; LVS merges fingers and can't see a regrouping
-fingers: layout
+fingers: layout $(VENV)/ok
 	$(SIKTAFOLD) fingers $(CELL)
 
 # signoff run does not judge antenna rules, so the kit's own deck runs here
-antenna: layout
+antenna: layout $(VENV)/ok
 	$(SIKTAFOLD) antenna $(CELL)
 
 # Each device's largest drain current over the five corners at 125 C, for the layout's wires
-currents:
+currents: $(VENV)/ok
 	$(SIKTAFOLD) currents $(CELL)
 
 # The specification's bench conditions as parameters, which signoff includes in every run
-conditions:
+conditions: $(VENV)/ok
 	$(SIKTAFOLD) conditions $(CELL)
 
 # Margins for extraction, mismatch and the plan's estimator, measured on the committed fc_ota;
 # signoff run compares designs/margins.toml with this rebuild
-margins: characterise
+margins: characterise $(VENV)/ok
 	$(SIKTAFOLD) margins fc_ota --out build/margins.toml
 
-characterise:
+characterise: $(VENV)/ok
 	$(SIKTAFOLD) characterise --sweep $(SWEEP)
 
 # Failed checks of the plan stay open only while signoff/pending lists them
-plan: characterise
+plan: characterise $(VENV)/ok
 	$(SIKTAFOLD) plan $(CELL) --pending signoff/pending
 
-decode: plan
+decode: plan $(VENV)/ok
 	$(SIKTAFOLD) decode $(CELL) --run $(CELL)
 
 # A smoke run of the genetic algorithm at tt, 8 individuals over 2 generations; not a design
-ga-smoke: plan
+ga-smoke: plan $(VENV)/ok
 	rm -f runs/ga/$(CELL)_smoke.json
 	$(SIKTAFOLD) optimise $(CELL) --name $(CELL)_smoke --population 8 --generations 2 --corners tt
 
-test:
+test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
 
 # The decoder's own test on its fixed vectors, run alone by the decoder_sign_cases fault
-decoder-test:
+decoder-test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
 signoff: size antenna conditions margins
@@ -87,12 +98,12 @@ parasitics: layout
 
 # Each net's extracted capacitance against device width, over layouts of fixed chromosomes
 # around the plan. build/gds/$(CELL).gds is put back afterwards.
-parasitic-fit: plan
+parasitic-fit: plan $(VENV)/ok
 	$(SIKTAFOLD) parasitics $(CELL)
 
 # The fit's phase margin at ff against the extracted layout's. Its record is
 # doc/runs/parasitic_check_$(CELL).toml, copied even when the check fails so that a miss is kept.
-parasitic-check:
+parasitic-check: $(VENV)/ok
 	rm -f build/$(CELL)/parasitic_check.toml
 	$(SIKTAFOLD) parasitic-check $(CELL) --corner ff; status=$$?; \
 	  if [ -f build/$(CELL)/parasitic_check.toml ]; then \

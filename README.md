@@ -30,11 +30,16 @@ binding limit as a constraint, and the best design's figures at the five corners
     make size     # characterisation, plan, decode, then netlist and layout of fc_ota, into build/
     make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, then signoff run signoff/fc_ota.toml
 
-`make check` is the test command that CI (`.ci/run`) calls after it has installed the Python
-packages of `requirements.txt` into `.venv`. `make characterise` runs the sweep of the
-kit's devices (6,174,630 operating points since every finger width is swept for both
-devices; the run recorded in `doc/figures/characterisation/run.toml` swept 5,107,410 points
-in 221 s with four workers on a shared machine).
+Every target that runs Python uses `.venv/bin/python`, which make sets up on first use with
+`python3` (or `PYTHON_BASE`) from `requirements.txt` and `requirements.lock`, and brings up to
+date when either of them or `pyproject.toml` changes. Apart from the tools below, the two
+commands need nothing installed beforehand, and `make check` is the test command that CI
+(`.ci/run`) calls.
+
+`make characterise` runs the sweep of the kit's devices (6,174,630 operating points since
+every finger width is swept for both devices; the run recorded in
+`doc/figures/characterisation/run.toml` swept 5,107,410 points in 221 s with four workers on
+a shared machine).
 
 ## Tools
 
