@@ -32,9 +32,8 @@ binding limit as a constraint, and the best design's figures at the five corners
 
 Every target that runs Python uses `.venv/bin/python`, which make sets up on first use with
 `python3` (or `PYTHON_BASE`) from `requirements.txt` and `requirements.lock`, and brings up to
-date when either of them or `pyproject.toml` changes. Apart from the tools below, the two
-commands need nothing installed beforehand, and `make check` is the test command that CI
-(`.ci/run`) calls.
+date when either of them or `pyproject.toml` changes, so neither command needs a Python
+package installed beforehand. `make check` is the test command that CI (`.ci/run`) calls.
 
 `make characterise` runs the sweep of the kit's devices (6,174,630 operating points since
 every finger width is swept for both devices; the run recorded in
