@@ -497,3 +497,113 @@ def test_the_plain_topology_keeps_its_own_plan(plain):
     assert set(sized) == {entry.name for entry in fc_plain.DEVICES}
     names = {check.name for check in plan.checks(chosen, estimates)}
     assert "booster_gain" not in names and "gain" in names
+
+
+# SUPPLY CURRENT OVER MISMATCH
+def test_supply_sigma_against_hand_calculation():
+    sized = {name: sizes.Size(4, 1, 4, 1) for name in
+             ("MB1", "MB2", "MB3", "MB4", "MB6", "MSRC1", "MSRC2", "MGN1", "MGM1", "MGN2",
+              "MGM2")}
+    currents = {"source": 200e-6, "MB2": 10e-6, "MB4": 10e-6, "MB6": 10e-6,
+                "booster_sink": 10e-6}
+    gm_over_id = dict.fromkeys(sized, 10.0)
+    sigma, shares = plan.supply_sigma(sized, currents, gm_over_id, boosted=True)
+
+    # MB1 sets 470 uA, MB2 420, MB3 410, the sources 200 each, the rest 10 each; one 4 um2
+    # NMOS adds (10 x 1.95 mV)^2 + 0.25 %^2 per uA^2, one PMOS (10 x 1.1 mV)^2 + 0.165 %^2
+    nmos = (470 ** 2 + 420 ** 2 + 10 ** 2 + 4 * 10 ** 2) * (0.0195 ** 2 + 0.0025 ** 2)
+    pmos = (410 ** 2 + 10 ** 2 + 2 * 200 ** 2) * (0.011 ** 2 + 0.00165 ** 2)
+    assert sigma * 1e6 == pytest.approx(math.sqrt(nmos + pmos), rel=1e-6)
+    assert sigma * 1e6 == pytest.approx(13.58, abs=0.01)
+    assert sum(shares.values()) == pytest.approx(1.0)
+    assert max(shares, key=shares.get) == "MB1"
+
+
+def test_tail_and_booster_tails_set_no_supply_current():
+    currents = {"source": 200e-6, "MB2": 10e-6, "MB4": 10e-6, "MB6": 10e-6,
+                "booster_sink": 12e-6}
+    setters = plan.supply_setters(currents, boosted=True)
+    assert "MTAIL" not in setters and "MGT1" not in setters
+    assert setters["MB1"] == pytest.approx((10 + 10 + 400 + 10 + 4 * 12) * 1e-6)
+    assert setters["MB3"] == pytest.approx(410e-6)
+    plain = plan.supply_setters(currents, boosted=False)
+    assert "MGN1" not in plain and plain["MB1"] == pytest.approx(430e-6)
+
+
+@pytest.mark.parametrize("order", [("MB2", "MB3"), ("MB3", "MB2")])
+def test_larger_reference_takes_the_smaller_share(order):
+    sized = {name: sizes.Size(4, 1, 4, 1) for name in
+             ("MB1", "MB2", "MB3", "MB4", "MB6", "MSRC1", "MSRC2")}
+    sized[order[0]] = sizes.Size(16, 4, 4, 4)
+    currents = {"source": 200e-6, "MB2": 10e-6, "MB4": 10e-6, "MB6": 10e-6}
+    gm_over_id = dict.fromkeys(sized, 10.0)
+    _, shares = plan.supply_sigma(sized, currents, gm_over_id, boosted=False)
+    assert shares[order[0]] < shares[order[1]]
+
+
+def test_bias_scale_is_the_least_that_holds_the_supply_sigma(planned, table, spec):
+    chosen, sized, _ = planned
+    scale = sized["MB1"].l / chosen.groups["tail"].l
+    assert scale > 1
+    for name in ("MB2", "MB4", "MTAIL", "MGN1", "MGM1", "MGN2", "MGM2"):
+        assert (sized[name].l, sized[name].finger_width) == (sized["MB1"].l,
+                                                             sized["MB1"].finger_width)
+    _, below = plan._size_at(chosen, table, fc_ota, 1.0, None, scale - plan.BIAS_SCALE_STEP)
+    _, at = plan._size_at(chosen, table, fc_ota, 1.0, None, scale)
+    assert below["bias_sigma_pct"] > plan.SUPPLY_SIGMA_MAX * 100 >= at["bias_sigma_pct"]
+
+
+@pytest.mark.parametrize("offset, chosen_step", [(-1e-4, 0), (1e-4, -1)])
+def test_bias_scale_just_past_and_just_inside(planned, table, monkeypatch, offset, chosen_step):
+    chosen, sized, _ = planned
+    scale = sized["MB1"].l / chosen.groups["tail"].l
+    lower = scale - plan.BIAS_SCALE_STEP
+    _, steps = plan._size_at(chosen, table, fc_ota, 1.0, None, lower)
+    # a budget just under the lower scale's sigma keeps the scale, just over it takes the lower
+    monkeypatch.setattr(plan, "SUPPLY_SIGMA_MAX", steps["bias_sigma_pct"] / 100 + offset / 100)
+    found, _ = plan.size(chosen, table, fc_ota)
+    expected = scale + chosen_step * plan.BIAS_SCALE_STEP
+    assert found["MB1"].l == pytest.approx(round(chosen.groups["tail"].l * expected, 2))
+
+
+def test_supply_sigma_check_fails_when_no_scale_reaches_it(planned, table, monkeypatch):
+    chosen, _, _ = planned
+    monkeypatch.setattr(plan, "SUPPLY_SIGMA_MAX", 0.001)
+    sized, steps = plan.size(chosen, table, fc_ota)
+    assert sized["MB1"].finger_width == pytest.approx(sizes.FINGER_WIDTH_MAX_UM)
+    estimates = plan.evaluate(chosen, table, sized)
+    check = next(item for item in plan.checks(chosen, estimates) if item.name == "supply_sigma")
+    assert not check.passed and check.where == "tt"
+
+
+def test_supply_sigma_estimate_against_40_samples(planned, plan_netlist, tmp_path, conditions):
+    _, _, estimates = planned
+    figures = estimates["tt"].figures
+    supplies = [benches.run_bench("op", plan_netlist, "tt", tmp_path / f"seed_{seed}",
+                                  conditions, seed=seed)["idd_ua"] for seed in range(1, 41)]
+    simulated = float(np.std(supplies, ddof=1))
+    estimate = figures["supply_sigma_pct"] / 100 * figures["supply_ua"]
+    print(f"supply sigma: plan {estimate:.2f} uA, 40 samples {simulated:.2f} uA")
+    assert 0.75 <= estimate / simulated <= 1.33
+
+
+# M4
+def test_tail_at_the_low_end_of_the_step_against_an_op_run_at_ss(request, planned, plan_netlist,
+                                                                 tmp_path, conditions):
+    _, _, estimates = planned
+    deck = (request.config.rootpath / "tests" / "cases" / "plan" / "op_tail_low.sp").read_text()
+    figures = benches.run_bench("op", plan_netlist, "ss", tmp_path, conditions, deck_text=deck,
+                                expected=("tail_v", "tail_ua"))
+    estimate = estimates["ss"].figures
+    print(f"ss, input at vlow: tail {estimate['tail_low_v']:.3f} / {figures['tail_v']:.3f} V, "
+          f"{estimate['tail_low_ua']:.1f} / {figures['tail_ua']:.1f} uA")
+    assert estimate["tail_low_v"] == pytest.approx(figures["tail_v"], abs=0.02)
+    assert estimate["tail_low_ua"] == pytest.approx(figures["tail_ua"], rel=0.05)
+
+
+def test_headroom_of_the_tail_is_judged_at_the_low_end_of_the_step(planned):
+    _, _, estimates = planned
+    for estimate in estimates.values():
+        low, high = estimate.headroom["MTAIL_low"], estimate.headroom["MTAIL_high"]
+        # the inputs follow the output, so the tail node sits 0.3 V lower at the low end
+        assert high - low == pytest.approx(0.3, abs=0.05)
