@@ -477,6 +477,25 @@ def test_fit_without_a_signoff_configuration_fails(project, monkeypatch, capsys)
     assert "signoff/fc_ota.toml: no signoff configuration" in capsys.readouterr().err
 
 
+class Reached(Exception):
+    pass
+
+
+def test_fit_loads_the_committed_settings_before_it_draws(project, monkeypatch):
+    calls = []
+
+    def stop(root, topology, plan, bits, folder, source):
+        calls.append((topology.NAME, sorted(plan), bits, folder))
+        raise Reached
+    monkeypatch.setattr(parasitics, "collect", stop)
+    monkeypatch.chdir(project)
+    design = tomllib.loads((project / "designs/fc_ota/design.toml").read_text())
+    with pytest.raises(Reached):
+        cli.main(["parasitics", "fc_ota", "--plan-file", "designs/fc_ota/sizes.toml"])
+    assert calls == [("fc_ota", sorted(device.name for device in fc_ota.DEVICES), design["ga"]["bits"],
+                      project / "build" / "parasitics" / "fc_ota")]
+
+
 # PHASE MARGIN AGAINST THE EXTRACTED LAYOUT
 def read_record(path):
     first = path.read_text().splitlines()[0]

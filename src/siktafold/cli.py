@@ -135,7 +135,8 @@ def command_antenna(args):
 
 def command_parasitics(args):
     from . import parasitics
-    from .ga import cost, plan_file
+    from .ga import commands as ga_commands
+    from .ga import plan_file
 
     root = project_root()
     cell = topology(args.cell)
@@ -144,7 +145,8 @@ def command_parasitics(args):
         raise SiktaError(f"signoff/{args.cell}.toml: no signoff configuration to extract with")
     source = Path(args.plan_file) if args.plan_file else plan_file.path(root, args.cell)
     plan = plan_file.load(source, cell)
-    bits = cost.load_settings(root / "designs" / args.cell / "design.toml", args.cell).bits
+    bits = ga_commands.settings_for(root, args.cell,
+                                    root / "designs" / args.cell / "design.toml").bits
     shown = parasitics.shown(source, root)
 
     points = parasitics.collect(root, cell, plan, bits, root / "build" / "parasitics" / args.cell,
