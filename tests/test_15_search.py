@@ -216,6 +216,112 @@ def test_search_variables_cover_every_planned_group(request):
         assert dataclasses.is_dataclass(search.Problem(topology, None, None))
 
 
+# THE RUN FOLDER
+def committed_run(request, project, name="light_load"):
+    """A copy of a committed run folder where size writes a specification of that name, with
+    the tables, and its files as they were."""
+    folder = project / "runs" / "sizing" / name
+    shutil.copytree(request.config.rootpath / "runs" / "sizing" / name, folder)
+    (project / "build").mkdir(exist_ok=True)
+    (project / "build" / "char").symlink_to(request.config.rootpath / "build" / "char")
+    return folder, contents(folder)
+
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def specification_copy(request, target, file="specification", old=None, new=None):
+    """The committed light_load specification and limits in another folder, one of them
+    changed."""
+    target.mkdir(parents=True, exist_ok=True)
+    for kind in ("specification", "limits"):
+        text = (request.config.rootpath / CASES / f"light_load.{kind}.toml").read_text()
+        if kind == file and old is not None:
+            assert old in text
+            text = text.replace(old, new, 1)
+        (target / f"light_load.{kind}.toml").write_text(text)
+    return target / "light_load.specification.toml"
+
+
+SIZE = ["--topology", "fc_plain", "--budget", "2", "--jobs", "1"]
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("specification", "load_pf = 1", "load_pf = 1.5"),
+    ("limits", "max = 700", "max = 650")])
+@pytest.mark.parametrize("options", [[], ["--reuse-search"], ["--resume"],
+                                     ["--reuse-search", "--resume"]])
+def test_size_refuses_the_run_folder_of_another_specification(request, project, monkeypatch,
+                                                              capsys, file, old, new, options):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine", file, old, new)
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, *options]) == 2
+    error = capsys.readouterr().err
+    assert "a record of another specification" in error
+    assert "nothing was written" in error and "--out" in error
+    assert contents(folder) == before
+    assert not (project / "build" / "sizing").exists()
+
+
+def test_search_refuses_the_run_folder_of_another_specification(request, project, monkeypatch,
+                                                               capsys):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine", "specification", "load_pf = 1",
+                              "load_pf = 1.5")
+    monkeypatch.chdir(project)
+    assert cli.main(["search", str(path), *SIZE]) == 2
+    assert "a record of another specification" in capsys.readouterr().err
+    assert contents(folder) == before
+
+
+@pytest.mark.parametrize("options", [[], ["--reuse-search"]])
+def test_size_of_the_same_specification_without_resume_is_refused(request, project,
+                                                                  monkeypatch, capsys, options):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, *options]) == 2
+    error = capsys.readouterr().err
+    assert "a sizing of this specification has run here; nothing was written" in error
+    assert "--resume" in error and "--out" in error
+    assert contents(folder) == before
+    assert not (project / "build" / "sizing").exists()
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda folder: (folder / "ga.json").write_text("{"), "not a readable record"),
+    (lambda folder: (folder / "search_fc_plain.json").write_text("[]"),
+     "not a readable record"),
+    (lambda folder: (folder / "search_fc_ota.json").write_text('{"budget": 2}'),
+     "the record holds no hashes"),
+    (lambda folder: [(folder / name).unlink() for name in
+                     ("ga.json", "search_fc_ota.json", "search_fc_plain.json")],
+     "holds files of a sizing but no record")])
+def test_size_refuses_a_run_folder_it_can_not_place(request, project, monkeypatch, capsys,
+                                                    garble, message):
+    folder, _ = committed_run(request, project)
+    garble(folder)
+    before = contents(folder)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, "--resume"]) == 2
+    assert message in capsys.readouterr().err
+    assert contents(folder) == before
+
+
+def test_size_resume_without_a_run_record_is_refused(request, project, monkeypatch, capsys):
+    folder, _ = committed_run(request, project)
+    (folder / "ga.json").unlink()
+    before = contents(folder)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, "--reuse-search", "--resume"]) == 2
+    assert "ga.json: no run record to resume" in capsys.readouterr().err
+    assert contents(folder) == before
+
+
 # THE TAIL FROM THE SLEW RATE
 @pytest.mark.parametrize("slew_vus", [55.0, 90.0])
 def test_tail_takes_the_larger_of_the_gbw_and_the_slew_rate(request, spec, slew_vus):

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 
 from .errors import SiktaError
@@ -93,6 +94,56 @@ def deliverable(record, spec):
 def decoded(entry, planned, topology, bits):
     chromosome = encoding.from_text(entry["chromosome"])
     return encoding.decode(chromosome, planned, topology, bits)
+
+
+# RUN FOLDER
+# files that size writes into a run folder beside its search records
+WRITTEN = ("check.json", "point.toml", "ga.json", "sizes.toml", "corners.txt")
+ELSEWHERE = "--out for another folder"
+
+
+def check_records(folder, spec, shown):
+    """Refuse a run folder that holds records of another specification, or files of a sizing
+    without a record that names its specification, before anything is written to it."""
+    from . import search
+
+    sources = {"specification": spec.path, "limits": spec.limits_path}
+    records = [path for path in sorted(folder.glob("search_*.json")) + [folder / "ga.json"]
+               if path.is_file()]
+    for path in records:
+        try:
+            hashes = json.loads(path.read_text()).get("hashes")
+        except (ValueError, UnicodeDecodeError, AttributeError) as error:
+            raise SizingError(f"{shown(path)}: not a readable record ({error}), so the "
+                              f"specification of the folder is unknown; nothing was written. "
+                              f"Remove the folder's records, or pass {ELSEWHERE}") from None
+        if not isinstance(hashes, dict):
+            raise SizingError(f"{shown(path)}: the record holds no hashes, so the "
+                              f"specification of the folder is unknown; nothing was written. "
+                              f"Remove the folder's records, or pass {ELSEWHERE}")
+        for name, source in sources.items():
+            if hashes.get(name) != search.digest(source):
+                raise SizingError(f"{shown(path)}: a record of another specification (its "
+                                  f"hashes.{name} is not that of {shown(source)}); nothing "
+                                  f"was written. Give the specification another name, "
+                                  f"or pass {ELSEWHERE}")
+    if not records and any((folder / name).is_file() for name in WRITTEN):
+        raise SizingError(f"{shown(folder)}: holds files of a sizing but no record that names "
+                          f"their specification; nothing was written. Remove them, "
+                          f"or pass {ELSEWHERE}")
+
+
+def check_run_folder(folder, spec, resume, shown):
+    """check_records, and a run record that --resume must go on from, or that a new run
+    would overwrite."""
+    check_records(folder, spec, shown)
+    record = folder / "ga.json"
+    if record.is_file() and not resume:
+        raise SizingError(f"{shown(record)}: a sizing of this specification has run here; "
+                          f"nothing was written. Pass --resume to go on from its record "
+                          f"(with --reuse-search to keep its search), or pass {ELSEWHERE}")
+    if resume and not record.is_file():
+        raise SizingError(f"{shown(record)}: no run record to resume")
 
 
 # CORNER TABLE

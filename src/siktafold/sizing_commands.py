@@ -65,13 +65,15 @@ def add_commands(subparsers):
                                               "search, plan, genetic algorithm, five corners")
     search_arguments(step)
     step.add_argument("--reuse-search", action="store_true",
-                      help="start from the search already recorded in the run folder")
+                      help="start from the search already recorded in the run folder, "
+                           "rather than search again")
     step.add_argument("--population", type=int, default=None,
                       help="individuals in a generation (default 16)")
     step.add_argument("--generations", type=int, default=None,
                       help="generations in all (default 6)")
     step.add_argument("--resume", action="store_true",
-                      help="go on from the last generation of the run record")
+                      help="go on from the last generation of the run record; without it, "
+                           "a folder that holds one is refused")
     step.set_defaults(run=command_size)
 
 
@@ -122,9 +124,10 @@ def run_search(root, spec_path, names, budget, jobs, folder, log=print):
 def command_search(args):
     root = project_root()
     spec_path = Path(args.specification).resolve()
-    from . import specification
+    from . import sizing, specification
     spec = specification.load(spec_path)
     folder = Path(args.out) if args.out else root / "runs" / "sizing" / spec.name
+    sizing.check_records(folder, spec, lambda path: _shown(path, root))
     names = args.topology.split(",") if args.topology else ["fc_plain", "fc_ota"]
     found, chosen = run_search(root, spec_path, names, args.budget, args.jobs, folder)
     verdict = found[chosen][2]
@@ -143,6 +146,7 @@ def command_size(args):
     spec_path = Path(args.specification).resolve()
     spec = specification.load(spec_path)
     folder = Path(args.out) if args.out else root / "runs" / "sizing" / spec.name
+    sizing.check_run_folder(folder, spec, args.resume, lambda path: _shown(path, root))
     work = root / "build" / "sizing" / spec.name
     measured = margins.load(root / "designs" / "margins.toml")
     table = tables.Tables(root / "build" / "char")
@@ -207,7 +211,8 @@ def command_size(args):
                                    cache=evaluate.Cache(work / "ga" / "cache", models, ngspice),
                                    root=root)
     record = loop.optimise(evaluator, settings, folder / "ga.json", identity,
-                           encoding.chromosome_length(cell, settings.bits), resume=args.resume)
+                           encoding.chromosome_length(cell, settings.bits), resume=args.resume,
+                           elsewhere=sizing.ELSEWHERE)
 
     # THE DESIGN AT THE FIVE CORNERS
     best, why = sizing.deliverable(record, spec)

@@ -180,10 +180,12 @@ def next_generation(evaluate, settings, length, last):
     return individuals, algorithm.random_state.bit_generator.state, judged
 
 
-def optimise(evaluate, settings, path, identity, length, resume=False, stream=None):
+def optimise(evaluate, settings, path, identity, length, resume=False, stream=None,
+             elsewhere="another --name"):
     """Run or resume the genetic algorithm, writing the record after every generation.
 
-    evaluate(chromosomes) returns one cost.Judgement a chromosome."""
+    evaluate(chromosomes) returns one cost.Judgement a chromosome. elsewhere names the
+    caller's option for a record at another path."""
     stream = stream or sys.stderr
     path = Path(path)
     if resume:
@@ -194,7 +196,7 @@ def optimise(evaluate, settings, path, identity, length, resume=False, stream=No
             return record
     else:
         if path.exists():
-            raise GaError(f"{path}: a run of this name exists; pass --resume or another --name")
+            raise GaError(f"{path}: a run of this name exists; pass --resume or {elsewhere}")
         record = {"version": RECORD_VERSION, **identity, "planned": None, "generations": [],
                   "finished": False, "stop": None, "best": None}
 

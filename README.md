@@ -111,7 +111,7 @@ through two unloaded sources at those levels.
 | `siktafold conditions fc_ota` | `build/fc_ota/conditions.sp`, the load, reference current, common mode and output range of `signoff/fc_ota.specification.toml` as `.param` lines, which `make signoff` builds and sign-off compares with the committed `benches/fc_ota_conditions.sp` |
 | `siktafold margins fc_ota [--out FILE]` | `designs/margins.toml`, from `doc/runs/schematic_fc_ota_sim.txt`, `doc/runs/signoff_fc_ota_values.csv` and the plan's estimate of the committed sizes (`make margins` writes `build/margins.toml`, which sign-off compares with the committed file) |
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
-| `siktafold size SPECIFICATION [--reuse-search] [--population N] [--generations N]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/` |
+| `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
