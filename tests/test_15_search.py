@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import random
 import shutil
 
 import pytest
@@ -127,6 +128,52 @@ def test_choice_of_topology_by_least_supply_in_both_orders():
     near, far = verdict(1e6 + 0.1), verdict(1e6 + 0.5)
     assert search.choose({"fc_plain": far, "fc_ota": near}) == "fc_ota"
     assert search.choose({"fc_ota": near, "fc_plain": far}) == "fc_ota"
+
+
+# DESCENT AND RESTARTS
+BOWL = [(name, (0, 1, 2, 3, 4)) for name in ("a", "b", "c", "d", "e", "f")]
+
+
+def test_a_kick_moves_that_many_choices_to_other_values_of_their_grids():
+    point = {name: 2 for name, _ in BOWL}
+    for seed in range(20):
+        moved = search.kicked(point, BOWL, random.Random(seed))
+        changed = [name for name in point if moved[name] != point[name]]
+        assert len(changed) == search.KICK
+        assert all(moved[name] in values for name, values in BOWL)
+    assert point == {name: 2 for name, _ in BOWL}
+
+
+def test_a_kick_leaves_a_choice_of_one_value_where_it_is():
+    grid = [(name, (1,)) for name in ("a", "b", "c", "d", "e")]
+    point = {name: 1 for name, _ in grid}
+    assert search.kicked(point, grid, random.Random(0)) == point
+
+
+def test_search_descends_again_from_kicks_of_its_best_point(monkeypatch):
+    """A bowl of six choices, which the first descent ends at its floor: every later
+    descent starts from a kick of that floor and must climb back down."""
+    def judge(problem, tables, point):
+        score = sum((value - 2) ** 2 for value in point.values())
+        return search.Verdict(float(score), "feasible", float(score), [])
+    monkeypatch.setattr(search, "variables", lambda topology, tables: BOWL)
+    monkeypatch.setattr(search, "start", lambda topology, tables: {name: 0 for name, _ in BOWL})
+    monkeypatch.setattr(search, "judge_point", judge)
+    problem = search.Problem(fc_plain, None, None)
+    point, verdict, order, history = search.search(problem, None, 1000, workers=1,
+                                                   log=lambda *args, **keywords: None)
+    assert point == {name: 2 for name, _ in BOWL} and verdict.score == 0
+    first = [entry for entry in history if entry.get("restart") == 0]
+    again = [entry for entry in history if entry.get("restart", 0) > 0]
+    assert len(first) == len(BOWL)
+    # each restart ends back on the floor, so the search stops after that many in a row
+    ends = history[-1]["ends"]
+    assert len(ends) == 1 + search.RESTARTS_WITHOUT_GAIN
+    assert all(end["point"] == point and end["score"] == 0 for end in ends)
+    restarts = range(1, 1 + search.RESTARTS_WITHOUT_GAIN)
+    assert {entry["restart"] for entry in again} == set(restarts)
+    assert len(again) == search.KICK * search.RESTARTS_WITHOUT_GAIN
+    assert len(order) > 1 + 2 * len(BOWL) * 4
 
 
 # THE SPECIFICATION
