@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import math
 import random
@@ -260,7 +259,23 @@ def test_search_variables_cover_every_planned_group(request):
         assert "current.source_ratio" in names
         start = search.start(topology, table)
         assert set(start) == set(names)
-        assert dataclasses.is_dataclass(search.Problem(topology, None, None))
+
+
+def test_a_problem_sizes_its_own_topology_to_its_specification(request, spec, measured):
+    from siktafold import tables
+    table = tables.Tables(request.config.rootpath / "build" / "char")
+    for topology, boosted in ((fc_plain, False), (fc_ota, True)):
+        problem = search.Problem(topology, spec, measured)
+        assert problem.boosted == boosted
+        data = search.point_data(problem, search.start(topology, table))
+        assert data["cell"] == topology.NAME
+        assert data["target"]["output_pf"] == measured.output_pf
+        assert data["target"]["gain_db"] == max(search.level(problem, row)
+                                                for row in spec.quantity_rows("gain"))
+        # only a boosted problem gives its boosters a bias, capped at the supply target
+        assert ("booster" in data) == boosted
+        if boosted:
+            assert data["booster"]["bias_cap_ua"] == data["target"]["supply_ua"]
 
 
 # THE RUN FOLDER
