@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from siktafold import margins, sizing
+from siktafold import margins, plan, sizing, specification
 from siktafold.ga import cost
 from siktafold.margins import MarginError
 
@@ -214,3 +214,52 @@ def test_best_is_handed_over_when_no_candidate_meets_the_limits(spec):
     assert chosen is best and "no candidate met every limit" in why
     with pytest.raises(sizing.SizingError, match="no best candidate"):
         sizing.deliverable({"best": None, "generations": []}, spec)
+
+
+# CORNER TABLE
+def corner_figures(booster_gain=40.0, **changed):
+    figures = {"gain_db": 60.0, "gain_low_db": 58.0, "gain_high_db": 57.0, "gbw_mhz": 210.0,
+               "pm_deg": 65.0, "slew_rise_vus": 70.0, "slew_fall_vus": 65.0, "idd_ua": 650.0,
+               "settle_rise_ns": 9.0, "settle_fall_ns": 10.0, "booster_gain_1": booster_gain,
+               "booster_gain_2": booster_gain + 1, **changed}
+    return {corner: dict(figures) for corner in ("tt", "ss", "ff", "sf", "fs")}
+
+
+def corner_table(spec, figures, boosted=True):
+    from siktafold.topologies import fc_ota
+    best = costed("01", "feasible", 0.2)
+    run = {"stop": "6 generations", "generations": [{"generation": 0, "judged": [best]}]}
+    return sizing.report(spec, fc_ota, figures, 1, 1, 1, best, "a test", run, boosted)
+
+
+@pytest.mark.parametrize("name, low, high", [("wide_swing", "0.35 V", "0.85 V"),
+                                             ("light_load", "0.45 V", "0.75 V")])
+def test_corner_table_titles_the_specification_output_levels(request, name, low, high):
+    case = specification.load(request.config.rootpath / "tests/cases/sizing"
+                              / f"{name}.specification.toml")
+    text = corner_table(case, corner_figures(gain_low_db=56.5))
+    [header] = [line for line in text.splitlines() if line.startswith("corner")]
+    assert header.split()[3:7] == [*low.split(), *high.split()]
+    [row] = [line for line in text.splitlines() if line.startswith("dc_gain_swing")]
+    assert row.split()[6:8] == low.split()
+
+
+@pytest.mark.parametrize("gain, state", [(plan.BOOSTER_GAIN_MIN, "met"),
+                                         (plan.BOOSTER_GAIN_MIN - 0.01, "MISSED")])
+def test_booster_row_of_the_corner_table_just_inside_and_just_past(request, gain, state):
+    case = specification.load(request.config.rootpath / "tests/cases/sizing"
+                              / "light_load.specification.toml")
+    [row] = [line for line in corner_table(case, corner_figures(gain)).splitlines()
+             if line.startswith("booster_gain")]
+    assert row.split()[-1] == state
+    assert row.split()[3] == f"{plan.BOOSTER_GAIN_MIN:g}"
+
+
+def test_the_optimiser_and_the_corner_table_hold_the_plan_limits(spec, measured, monkeypatch):
+    monkeypatch.setattr(plan, "SOURCE_RATIO_MIN", 1.37)
+    monkeypatch.setattr(plan, "BOOSTER_GAIN_MIN", 27)
+    constraints, _ = cost.constraints_of(spec, measured, True)
+    assert constraints["source_ratio"] == 1.37 and constraints["booster_gain"] == 27
+    [row] = [line for line in corner_table(spec, corner_figures(26.99)).splitlines()
+             if line.startswith("booster_gain")]
+    assert row.split()[3] == "27" and row.split()[-1] == "MISSED"

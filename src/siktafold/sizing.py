@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 
+from . import plan
 from .errors import SiktaError
 from .ga import commands, cost, encoding
 
@@ -172,7 +173,8 @@ def corner_rows(spec, figures, boosted):
         values = [(figures[corner][name], corner) for corner in spec.corners
                   for name in ("booster_gain_1", "booster_gain_2")]
         value, corner = min(values)
-        rows.append(("booster_gain", "min", 20.0, value, corner, value >= 20.0))
+        rows.append(("booster_gain", "min", plan.BOOSTER_GAIN_MIN, value, corner,
+                     value >= plan.BOOSTER_GAIN_MIN))
     return rows
 
 
@@ -201,6 +203,7 @@ def corner_figures(evaluator, chromosome):
 def report(spec, topology, figures, met, feasible, total, best, why, record, boosted):
     """The corner table of the candidate handed over, on the schematic, with the genetic
     algorithm's counts."""
+    low, high = (f"{level:g} V" for level in (spec.output_low_v, spec.output_high_v))
     lines = [f"# Sizing of {spec.name} from {spec.path.name} by 'siktafold size'; topology "
              f"{topology.NAME}",
              f"# Genetic algorithm: {total} candidates simulated in "
@@ -212,7 +215,7 @@ def report(spec, topology, figures, met, feasible, total, best, why, record, boo
              + (f": {best['reason']}" if best.get('reason') else "") + ")",
              f"# Chosen as {why}",
              "",
-             f"{'corner':<8}{'gain dB':>9}{'0.45 V':>8}{'0.75 V':>8}{'GBW MHz':>9}"
+             f"{'corner':<8}{'gain dB':>9}{low:>8}{high:>8}{'GBW MHz':>9}"
              f"{'PM deg':>8}{'SR+ V/us':>9}{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}"]
     for corner, values in figures.items():
         lines.append(f"{corner:<8}{values['gain_db']:>9.2f}{values['gain_low_db']:>8.2f}"

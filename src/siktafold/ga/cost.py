@@ -2,7 +2,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from .. import tomlfile
+from .. import plan, tomlfile
 from ..benches import CORNERS
 from . import GaError
 
@@ -26,8 +26,6 @@ CONSTRAINTS = ("gain_db", "swing_gain_db", "phase_margin_deg", "supply_ua", "gbw
 # floors and ceilings at the typical corner alone, from the rows over mismatch samples
 TYPICAL_CONSTRAINTS = ("gain_db", "phase_margin_deg", "supply_ua", "gbw_mhz", "slew_vus")
 TYPICAL_CORNER = "tt"
-SOURCE_RATIO_MIN = 1.2   # every source at 1.2 ID5 by its finger count (O1)
-BOOSTER_GAIN_MIN = 20    # each booster's DC gain at every corner
 SETTLE_TOLERANCE = 1e-3  # the settle bench's band, a fraction of the step
 SETTLE_SPARE = 1.25      # the settling time's ceiling over its estimate
 
@@ -114,9 +112,9 @@ def constraints_of(spec, margins, boosted):
     # the gain holds at each end of the output range as at the common mode
     gains = [row.limit for row in spec.rows if row.quantity == "gain" and not row.mismatch]
     constraints["swing_gain_db"] = margins.limit("swing", max(gains), ("extraction",))
-    constraints["source_ratio"] = SOURCE_RATIO_MIN
+    constraints["source_ratio"] = plan.SOURCE_RATIO_MIN
     if boosted:
-        constraints["booster_gain"] = BOOSTER_GAIN_MIN
+        constraints["booster_gain"] = plan.BOOSTER_GAIN_MIN
         # a slow booster's doublet shows in the follower's settling tail
         constraints["settle_ns"] = settle_ceiling(spec, constraints["gbw_mhz"],
                                                   constraints["slew_vus"])
