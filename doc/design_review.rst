@@ -1,22 +1,24 @@
 Design review table
 ===================
 
-Each finding of the design review of the sizing flow is listed with what covers it in this
-repository: a test, a sign-off item, a run, or the pending row of the part that is not built
-yet. The findings are described in the design review of the plan. Rows of ``signoff/pending``
-are named by their key.
+Each finding of the design review of the sizing flow is listed with the case that failed,
+the fix carried and what covers it in this repository: a test, a sign-off item, a run, or the
+pending row of the part that is not built yet. The findings are described in the design
+review of the plan. Rows of ``signoff/pending`` are named by their key.
 
 Findings of the first round
 ---------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 62
+   :widths: 8 24 24 44
 
    * - Finding
+     - Failing case
      - Fix carried
      - Covered by
    * - O1
+     - SR = min(ID5, Isource)/CL starves the folding node, 12 V/us at ss_hot
      - SR = min(ID5, 2 Isource - ID5)/CL, every source at 1.2 ID5 or more
      - The plan sizes every source at ``current.source_ratio`` times ID5 or more and checks
        the ratio at the five corners (check ``source_ratio``). The genetic algorithm holds
@@ -26,6 +28,7 @@ Findings of the first round
        ``tests/test_08_plan.py``. The tran bench at every corner and over 40 mismatch samples
        in every ``signoff run`` (rows slew_rise, slew_fall and their mismatch rows).
    * - O2
+     - Carrying the bias over froze every branch current
      - Bias devices keep their planned sizes in the genetic algorithm
      - The decoder leaves every bias device at its planned size. In
        ``tests/test_09_ga.py``, ``test_tail_current_follows_tail_vector`` decodes two
@@ -35,6 +38,7 @@ Findings of the first round
        ``tests/test_09_ga.py`` stand for the decoder, the cost, the loop and its record
        (``test_feasible_count_of_each_generation`` for the count of feasible candidates).
    * - O3
+     - The rebuilt check could not fail
      - Stages write under ``build/``, committed copies change only through ``siktafold update``
      - ``siktafold netlist`` writes ``build/cells/fc_ota.spice`` and ``siktafold update``
        copies it (``tests/test_02_netlist.py``); the ``[[rebuilt]]`` pair of
@@ -50,11 +54,13 @@ Findings of the first round
        and unity crossing against the benches, ``open_loop`` against two hand
        calculations, every check just past and just inside, and the table-edge notes.
    * - O4
+     - Equation 6 left out the input device and read 3 dB to 4 dB high
      - Corrected equation 6 with the input device at the folding node
      - The plan's gain estimate uses it, with table values of gm, gmb and gds at each
        device's own VDS. ``test_gain_estimate_against_the_ac_bench`` in
        ``tests/test_08_plan.py`` holds it within 1.5 dB of the ac bench at tt and ss.
    * - O5
+     - Cascode bias at the group's density left no headroom (mirror VDS 16 mV)
      - Cascode bias diodes at reduced W/L, sized for vdss plus 50 mV under each cascode
      - The plan sizes the two cascode diodes at ``bias.pcascode_diode_ratio`` and
        ``bias.ncascode_diode_ratio`` of the cascodes' W/L per microampere, and its headroom
@@ -66,6 +72,7 @@ Findings of the first round
        fails the plan's check: pending row ``project:plan:headroom``. The crossings wait for the crossing report: pending row
        ``project:crossing_report``.
    * - O6
+     - Characterisation at the wrong finger width gave a 30 % current error
      - Each group has a finger width, kept between 0.3 um and 10 um
      - ``tests/test_01_sizes.py`` (both width bounds, the 10 nm grid). The characterisation
        sweeps every finger width of the sizes file, and
@@ -76,6 +83,7 @@ Findings of the first round
        bounds. The tail and source groups deviate by finger count instead, so that each
        stays at the finger width of its reference (``siktafold.ga.encoding``).
    * - L2
+     - A failure inside the genetic algorithm could pass (an empty figure from a failed meas)
      - A failed measure, an error exit or a missing or non-finite figure voids a run
      - ``siktafold.spice.parse`` and ``tests/test_05_benches.py`` (a garbled deck, ngspice
        absent, a deck with no unity-gain crossing). In ``tests/test_09_ga.py`` the same three
@@ -84,12 +92,14 @@ Findings of the first round
        and decode refuses an infeasible best. These paths live in ``siktafold.ga`` and
        ``siktafold.spice``, which ``signoff run`` never calls, so only these tests hold them.
    * - L3
+     - The slew benches ran outside the checked headroom
      - Headroom over the whole output range, extremes as stretch rows, crossings run
      - The project rows ``dc_gain_swing`` at 0.45 V and 0.75 V output, the stretch rows at
        ss_hot and ff_cold in every ``signoff run``. The plan's headroom check at 0.45 V and
        0.75 V, and the genetic algorithm's swing term, the least ac_swing gain at both ends. The crossing report: pending row
        ``project:crossing_report``.
    * - L4
+     - Square-law K blew up at the chosen bias
      - K from the operating point, non-finite table values refused
      - ``siktafold.tables`` gives K as gm^2/(2 ID W/L) and the overdrive form only as a
        diagnostic. In ``tests/test_07_characterise.py``,
@@ -98,6 +108,7 @@ Findings of the first round
        case: at ss, 125 C, L = 0.5 um and gm/ID 17 the overdrive is -7 mV. The plan reads
        gm/ID and ID/W directly and uses no K.
    * - L5
+     - Stale figures came from the cache and from a resumed run
      - Cache key and run record hash every input
      - The cache key hashes the netlist, the deck, the corner with its seed and parameters,
        the model files and the ngspice version. In ``tests/test_09_ga.py``:
@@ -105,11 +116,13 @@ Findings of the first round
        ``test_killed_run_resumes_to_unbroken_record`` and
        ``test_resume_refuses_other_hashes``.
    * - B2
+     - The current budget depended on where gm/ID was read
      - Every gm/ID stated with its corner, currents sized at the limiting corner
      - Every gm/ID of the design file names its corner. The plan's supply estimate is held
        within 10 % of the op bench at tt and ff by
        ``test_supply_estimate_against_the_op_bench`` in ``tests/test_08_plan.py``.
    * - B3
+     - Gain, phase margin and supply did not close at the extremes
      - Binding rows at the five process corners, extremes as stretch rows
      - The stretch rows at ss_hot and ff_cold in every ``signoff run``. The plan prints its
        estimates there, and ``test_extreme_estimates_beside_the_ac_bench`` prints them beside
@@ -155,12 +168,14 @@ Findings of the review of gain boosting
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 62
+   :widths: 8 24 24 44
 
    * - Finding
+     - Failing case
      - Fix carried
      - Covered by
    * - G1
+     - A 5-transistor PMOS-input booster cannot reach the NMOS cascode gate
      - Each NMOS cascode has a PMOS-input folded-cascode booster whose output sits on its
        PMOS load side; the plan checks the booster's output range
      - The plan's check ``booster_range`` at the five corners, at both ends of the output
@@ -173,18 +188,21 @@ Findings of the review of gain boosting
        ``signoff run``. The headroom check covers the booster's tail, input, sink, cascode
        and load devices.
    * - G2
+     - The supply estimate and the bias cap left the boosters out
      - The boosters and the replica have their own line of the supply estimate; bias plus
        boosters are capped at ``booster.bias_cap_ua``
      - The plan's check ``bias_supply``. ``test_booster_currents_against_the_op_bench`` at
        tt and ff compares the booster tail, sink and branch currents within 1.5 uA and the
        supply within 6 uA.
    * - G3
+     - The tables did not reach the booster's operating point
      - The source-bulk sweep reaches 0.6 V for sg13_lv_pmos and 0.45 V for sg13_lv_nmos, and
        VDS starts at 0.05 V
      - The lookups against operating-point runs at the boosters' source-bulk voltages and at
        VDS = 0.05 V in ``tests/test_07_characterise.py``, and the plan's table-edge notes
        in ``tests/test_08_plan.py``.
    * - G4
+     - No bench read the booster's speed
      - The settle bench prints the time to 0.1 % of the follower's step; the genetic
        algorithm holds it as a constraint and sign-off prints it as a stretch row
      - ``benches/settle.sp``, the stretch rows ``settling_rise`` and ``settling_fall``, the
