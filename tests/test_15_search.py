@@ -1,6 +1,6 @@
-import dataclasses
 import json
 import math
+import random
 import shutil
 
 import pytest
@@ -129,6 +129,52 @@ def test_choice_of_topology_by_least_supply_in_both_orders():
     assert search.choose({"fc_ota": near, "fc_plain": far}) == "fc_ota"
 
 
+# DESCENT AND RESTARTS
+BOWL = [(name, (0, 1, 2, 3, 4)) for name in ("a", "b", "c", "d", "e", "f")]
+
+
+def test_a_kick_moves_that_many_choices_to_other_values_of_their_grids():
+    point = {name: 2 for name, _ in BOWL}
+    for seed in range(20):
+        moved = search.kicked(point, BOWL, random.Random(seed))
+        changed = [name for name in point if moved[name] != point[name]]
+        assert len(changed) == search.KICK
+        assert all(moved[name] in values for name, values in BOWL)
+    assert point == {name: 2 for name, _ in BOWL}
+
+
+def test_a_kick_leaves_a_choice_of_one_value_where_it_is():
+    grid = [(name, (1,)) for name in ("a", "b", "c", "d", "e")]
+    point = {name: 1 for name, _ in grid}
+    assert search.kicked(point, grid, random.Random(0)) == point
+
+
+def test_search_descends_again_from_kicks_of_its_best_point(monkeypatch):
+    """A bowl of six choices, which the first descent ends at its floor: every later
+    descent starts from a kick of that floor and must climb back down."""
+    def judge(problem, tables, point):
+        score = sum((value - 2) ** 2 for value in point.values())
+        return search.Verdict(float(score), "feasible", float(score), [])
+    monkeypatch.setattr(search, "variables", lambda topology, tables: BOWL)
+    monkeypatch.setattr(search, "start", lambda topology, tables: {name: 0 for name, _ in BOWL})
+    monkeypatch.setattr(search, "judge_point", judge)
+    problem = search.Problem(fc_plain, None, None)
+    point, verdict, order, history = search.search(problem, None, 1000, workers=1,
+                                                   log=lambda *args, **keywords: None)
+    assert point == {name: 2 for name, _ in BOWL} and verdict.score == 0
+    first = [entry for entry in history if entry.get("restart") == 0]
+    again = [entry for entry in history if entry.get("restart", 0) > 0]
+    assert len(first) == len(BOWL)
+    # each restart ends back on the floor, so the search stops after that many in a row
+    ends = history[-1]["ends"]
+    assert len(ends) == 1 + search.RESTARTS_WITHOUT_GAIN
+    assert all(end["point"] == point and end["score"] == 0 for end in ends)
+    restarts = range(1, 1 + search.RESTARTS_WITHOUT_GAIN)
+    assert {entry["restart"] for entry in again} == set(restarts)
+    assert len(again) == search.KICK * search.RESTARTS_WITHOUT_GAIN
+    assert len(order) > 1 + 2 * len(BOWL) * 4
+
+
 # THE SPECIFICATION
 def test_cases_read(request):
     for name in ("heavy_load", "light_load"):
@@ -213,7 +259,129 @@ def test_search_variables_cover_every_planned_group(request):
         assert "current.source_ratio" in names
         start = search.start(topology, table)
         assert set(start) == set(names)
-        assert dataclasses.is_dataclass(search.Problem(topology, None, None))
+
+
+def test_a_problem_sizes_its_own_topology_to_its_specification(request, spec, measured):
+    from siktafold import tables
+    table = tables.Tables(request.config.rootpath / "build" / "char")
+    for topology, boosted in ((fc_plain, False), (fc_ota, True)):
+        problem = search.Problem(topology, spec, measured)
+        assert problem.boosted == boosted
+        data = search.point_data(problem, search.start(topology, table))
+        assert data["cell"] == topology.NAME
+        assert data["target"]["output_pf"] == measured.output_pf
+        assert data["target"]["gain_db"] == max(search.level(problem, row)
+                                                for row in spec.quantity_rows("gain"))
+        # only a boosted problem gives its boosters a bias, capped at the supply target
+        assert ("booster" in data) == boosted
+        if boosted:
+            assert data["booster"]["bias_cap_ua"] == data["target"]["supply_ua"]
+
+
+# THE RUN FOLDER
+def committed_run(request, project, name="light_load"):
+    """A copy of a committed run folder where size writes a specification of that name, with
+    the tables, and its files as they were."""
+    folder = project / "runs" / "sizing" / name
+    shutil.copytree(request.config.rootpath / "runs" / "sizing" / name, folder)
+    (project / "build").mkdir(exist_ok=True)
+    (project / "build" / "char").symlink_to(request.config.rootpath / "build" / "char")
+    return folder, contents(folder)
+
+
+def contents(folder):
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def specification_copy(request, target, file="specification", old=None, new=None):
+    """The committed light_load specification and limits in another folder, one of them
+    changed."""
+    target.mkdir(parents=True, exist_ok=True)
+    for kind in ("specification", "limits"):
+        text = (request.config.rootpath / CASES / f"light_load.{kind}.toml").read_text()
+        if kind == file and old is not None:
+            assert old in text
+            text = text.replace(old, new, 1)
+        (target / f"light_load.{kind}.toml").write_text(text)
+    return target / "light_load.specification.toml"
+
+
+SIZE = ["--topology", "fc_plain", "--budget", "2", "--jobs", "1"]
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("specification", "load_pf = 1", "load_pf = 1.5"),
+    ("limits", "max = 700", "max = 650")])
+@pytest.mark.parametrize("options", [[], ["--reuse-search"], ["--resume"],
+                                     ["--reuse-search", "--resume"]])
+def test_size_refuses_the_run_folder_of_another_specification(request, project, monkeypatch,
+                                                              capsys, file, old, new, options):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine", file, old, new)
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, *options]) == 2
+    error = capsys.readouterr().err
+    assert "a record of another specification" in error
+    assert "nothing was written" in error and "--out" in error
+    assert contents(folder) == before
+    assert not (project / "build" / "sizing").exists()
+
+
+def test_search_refuses_the_run_folder_of_another_specification(request, project, monkeypatch,
+                                                               capsys):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine", "specification", "load_pf = 1",
+                              "load_pf = 1.5")
+    monkeypatch.chdir(project)
+    assert cli.main(["search", str(path), *SIZE]) == 2
+    assert "a record of another specification" in capsys.readouterr().err
+    assert contents(folder) == before
+
+
+@pytest.mark.parametrize("options", [[], ["--reuse-search"]])
+def test_size_of_the_same_specification_without_resume_is_refused(request, project,
+                                                                  monkeypatch, capsys, options):
+    folder, before = committed_run(request, project)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, *options]) == 2
+    error = capsys.readouterr().err
+    assert "a sizing of this specification has run here; nothing was written" in error
+    assert "--resume" in error and "--out" in error
+    assert contents(folder) == before
+    assert not (project / "build" / "sizing").exists()
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda folder: (folder / "ga.json").write_text("{"), "not a readable record"),
+    (lambda folder: (folder / "search_fc_plain.json").write_text("[]"),
+     "not a readable record"),
+    (lambda folder: (folder / "search_fc_ota.json").write_text('{"budget": 2}'),
+     "the record holds no hashes"),
+    (lambda folder: [(folder / name).unlink() for name in
+                     ("ga.json", "search_fc_ota.json", "search_fc_plain.json")],
+     "holds files of a sizing but no record")])
+def test_size_refuses_a_run_folder_it_can_not_place(request, project, monkeypatch, capsys,
+                                                    garble, message):
+    folder, _ = committed_run(request, project)
+    garble(folder)
+    before = contents(folder)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, "--resume"]) == 2
+    assert message in capsys.readouterr().err
+    assert contents(folder) == before
+
+
+def test_size_resume_without_a_run_record_is_refused(request, project, monkeypatch, capsys):
+    folder, _ = committed_run(request, project)
+    (folder / "ga.json").unlink()
+    before = contents(folder)
+    path = specification_copy(request, project / "mine")
+    monkeypatch.chdir(project)
+    assert cli.main(["size", str(path), *SIZE, "--reuse-search", "--resume"]) == 2
+    assert "ga.json: no run record to resume" in capsys.readouterr().err
+    assert contents(folder) == before
 
 
 # THE TAIL FROM THE SLEW RATE

@@ -1,6 +1,8 @@
 import dataclasses
+import json
 import math
 
+from . import plan
 from .errors import SiktaError
 from .ga import commands, cost, encoding
 
@@ -95,6 +97,56 @@ def decoded(entry, planned, topology, bits):
     return encoding.decode(chromosome, planned, topology, bits)
 
 
+# RUN FOLDER
+# files that size writes into a run folder beside its search records
+WRITTEN = ("check.json", "point.toml", "ga.json", "sizes.toml", "corners.txt")
+ELSEWHERE = "--out for another folder"
+
+
+def check_records(folder, spec, shown):
+    """Refuse a run folder that holds records of another specification, or files of a sizing
+    without a record that names its specification, before anything is written to it."""
+    from . import search
+
+    sources = {"specification": spec.path, "limits": spec.limits_path}
+    records = [path for path in sorted(folder.glob("search_*.json")) + [folder / "ga.json"]
+               if path.is_file()]
+    for path in records:
+        try:
+            hashes = json.loads(path.read_text()).get("hashes")
+        except (ValueError, UnicodeDecodeError, AttributeError) as error:
+            raise SizingError(f"{shown(path)}: not a readable record ({error}), so the "
+                              f"specification of the folder is unknown; nothing was written. "
+                              f"Remove the folder's records, or pass {ELSEWHERE}") from None
+        if not isinstance(hashes, dict):
+            raise SizingError(f"{shown(path)}: the record holds no hashes, so the "
+                              f"specification of the folder is unknown; nothing was written. "
+                              f"Remove the folder's records, or pass {ELSEWHERE}")
+        for name, source in sources.items():
+            if hashes.get(name) != search.digest(source):
+                raise SizingError(f"{shown(path)}: a record of another specification (its "
+                                  f"hashes.{name} is not that of {shown(source)}); nothing "
+                                  f"was written. Give the specification another name, "
+                                  f"or pass {ELSEWHERE}")
+    if not records and any((folder / name).is_file() for name in WRITTEN):
+        raise SizingError(f"{shown(folder)}: holds files of a sizing but no record that names "
+                          f"their specification; nothing was written. Remove them, "
+                          f"or pass {ELSEWHERE}")
+
+
+def check_run_folder(folder, spec, resume, shown):
+    """check_records, and a run record that --resume must go on from, or that a new run
+    would overwrite."""
+    check_records(folder, spec, shown)
+    record = folder / "ga.json"
+    if record.is_file() and not resume:
+        raise SizingError(f"{shown(record)}: a sizing of this specification has run here; "
+                          f"nothing was written. Pass --resume to go on from its record "
+                          f"(with --reuse-search to keep its search), or pass {ELSEWHERE}")
+    if resume and not record.is_file():
+        raise SizingError(f"{shown(record)}: no run record to resume")
+
+
 # CORNER TABLE
 def corner_rows(spec, figures, boosted):
     """(row, limit, worst, corner, met) of every row over the corners, from the figures of each
@@ -121,7 +173,8 @@ def corner_rows(spec, figures, boosted):
         values = [(figures[corner][name], corner) for corner in spec.corners
                   for name in ("booster_gain_1", "booster_gain_2")]
         value, corner = min(values)
-        rows.append(("booster_gain", "min", 20.0, value, corner, value >= 20.0))
+        rows.append(("booster_gain", "min", plan.BOOSTER_GAIN_MIN, value, corner,
+                     value >= plan.BOOSTER_GAIN_MIN))
     return rows
 
 
@@ -150,6 +203,7 @@ def corner_figures(evaluator, chromosome):
 def report(spec, topology, figures, met, feasible, total, best, why, record, boosted):
     """The corner table of the candidate handed over, on the schematic, with the genetic
     algorithm's counts."""
+    low, high = (f"{level:g} V" for level in (spec.output_low_v, spec.output_high_v))
     lines = [f"# Sizing of {spec.name} from {spec.path.name} by 'siktafold size'; topology "
              f"{topology.NAME}",
              f"# Genetic algorithm: {total} candidates simulated in "
@@ -161,7 +215,7 @@ def report(spec, topology, figures, met, feasible, total, best, why, record, boo
              + (f": {best['reason']}" if best.get('reason') else "") + ")",
              f"# Chosen as {why}",
              "",
-             f"{'corner':<8}{'gain dB':>9}{'0.45 V':>8}{'0.75 V':>8}{'GBW MHz':>9}"
+             f"{'corner':<8}{'gain dB':>9}{low:>8}{high:>8}{'GBW MHz':>9}"
              f"{'PM deg':>8}{'SR+ V/us':>9}{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}"]
     for corner, values in figures.items():
         lines.append(f"{corner:<8}{values['gain_db']:>9.2f}{values['gain_low_db']:>8.2f}"
