@@ -217,6 +217,50 @@ simulation in ``test_booster_gain_and_unity_against_the_opened_booster`` and
 genetic algorithm reads with the fitted wiring capacitance is compared with the extracted
 layout at ff by ``make parasitic-check`` (record ``doc/runs/parasitic_check_fc_ota.toml``).
 
+Findings of the review of the later blocks
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 24 44
+
+   * - Finding
+     - Failing case
+     - Fix carried
+     - Covered by
+   * - M1
+     - The Miller second pole left out the driver's gate capacitance
+     - RZ places the zero on p2, phase margin from the small-signal model with RZ
+     - Not built yet, pending row ``project:miller_ota``.
+   * - M2
+     - Under RZ = 1/gm6 the Miller gain could not reach 54 dB with margin
+     - The compensation of M1, and the search ranges over driver length and Cc
+     - Not built yet, pending row ``project:miller_ota``.
+   * - M3
+     - Thick-oxide tables over the whole supply would outgrow the sweep and CI
+     - Thick-oxide axes follow the 3.3 V plan's bias, CI's log gives each stage's time
+     - Not built yet, pending row ``project:fc_ota_3v3``.
+   * - M4
+     - At the follower's 0.45 V end the NMOS pair's tail falls under its saturation voltage
+     - The plan takes the tail at the low end of the step for headroom and slew
+     - The plan solves the circuit with the inputs at vlow for the low end of its headroom
+       check and for its slew estimate (``tail_low_v``, ``tail_low_ua``).
+       ``test_tail_at_the_low_end_of_the_step_against_an_op_run_at_ss`` in
+       ``tests/test_08_plan.py`` holds the tail voltage within 20 mV and its current within
+       5 % of an op run of the planned schematic at ss with the input at vlow (0.170 V
+       against 0.169 V), and ``test_headroom_of_the_tail_is_judged_at_the_low_end_of_the_step``
+       the drop of the tail node there. MTAIL is 34 mV short of its headroom at ss and
+       15 mV at sf, which the pending row ``project:plan:headroom`` carries. The plan has no
+       settling estimate, so the settle bench alone reads what the tail's triode costs.
+   * - M5
+     - Passive genes moved by the square and were not clamped
+     - The capacitor's vector deviates its area, every passive is clamped
+     - Not built yet, pending row ``project:miller_ota``.
+   * - M6
+     - The Miller was not judged at its own limiting corners
+     - Judging corners come from the limits file, ff_passives and ss_passives among them
+     - Not built yet, pending row ``project:miller_ota``.
+
 Layout closure
 --------------
 
@@ -322,3 +366,65 @@ Each item and what covers it:
    * - Choice of topology
      - ``test_choice_of_topology_by_least_supply_in_both_orders``; every run searches both
        topologies.
+
+Repairs after the review of the signed-off fc_ota
+--------------------------------------------------
+
+The signed-off fc_ota was read again as a circuit designer and a new user would. Each repair
+and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Covered by
+   * - Supply current over mismatch
+     - The plan sizes MB1 and every device it sets (MB2, MB4, MTAIL and the booster sinks) at
+       the least length and width scale on a grid of 0.25 that holds the bias mirrors' share
+       of the supply sigma to 1.6 %, each device adding the supply current it sets times its
+       gm/ID times its threshold sigma from the kit's mismatch library
+       (``siktafold.plan.supply_sigma``). ``test_supply_sigma_against_hand_calculation``,
+       ``test_larger_reference_takes_the_smaller_share`` in both orders,
+       ``test_bias_scale_just_past_and_just_inside``,
+       ``test_supply_sigma_check_fails_when_no_scale_reaches_it`` and
+       ``test_supply_sigma_estimate_against_40_samples`` (the estimate within a third of the
+       sigma of 40 op runs of the planned schematic) in ``tests/test_08_plan.py``. MB1 is
+       drawn at the centroid of MTAIL with MB2 and MB4 beside it, and MB3 and MB6 are
+       interleaved between the two blocks of the sources' first row. The row
+       ``supply_current_mismatch`` in every ``signoff run``.
+   * - Tail at the low end of the step
+     - M4 above.
+   * - ``siktafold parasitics``
+     - ``test_fit_loads_the_committed_settings_before_it_draws`` in
+       ``tests/test_11_parasitics.py``.
+   * - ``siktafold size`` in the folder of another specification
+     - ``test_size_refuses_the_run_folder_of_another_specification`` and the tests beside it
+       in ``tests/test_15_search.py``, each comparing every file byte for byte.
+   * - Mutants that survived
+     - ``test_infeasible_cost_is_1000_plus_relative_misses`` and
+       ``test_committed_infeasible_costs_rejudge_to_the_same_cost`` fail under a doubled
+       ``ga.cost.PENALTY``; ``test_search_descends_again_from_kicks_of_its_best_point`` and
+       ``test_a_kick_moves_that_many_choices_to_other_values_of_their_grids`` under a
+       ``search.kicked`` that returns its input;
+       ``test_limits_are_the_process_specification_at_105_c``,
+       ``test_the_wire_record_names_the_temperature_of_its_limits`` and
+       ``test_built_wire_record_equals_the_committed_one`` under another
+       ``layout.density.TEMPERATURE_C``.
+   * - Tests that pinned nothing
+     - ``test_a_problem_sizes_its_own_topology_to_its_specification`` replaces the test that
+       ``search.Problem`` is a dataclass. At ff,
+       ``test_phase_margin_and_unity_against_the_ac_bench_plain`` fails a sign error in the
+       folding node's voltage by only 0.22 deg past its 4 deg tolerance in the review's run, because the plan
+       already reads 3.1 deg over the ac bench there, so a slightly smaller error of the
+       same kind would pass. Four of eight sign errors planted in ``plan.Circuit`` passed
+       it (MIN1's VDS, MPC1's VDS and VSB, and the folding node's first guess, which
+       changes nothing).
+   * - One definition for each rule
+     - ``test_the_optimiser_and_the_corner_table_hold_the_plan_limits`` and
+       ``test_corner_table_titles_the_specification_output_levels`` in
+       ``tests/test_16_margins.py``, and ``tests/test_18_review.py``, which finds every
+       identifier cited in the code in this table with its failing case.
+   * - Set-up on a fresh machine
+     - ``make`` makes ``.venv`` from ``requirements.txt`` and ``requirements.lock`` on first
+       use, and ``.ci/run`` goes through ``make check``.

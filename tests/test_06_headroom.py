@@ -82,11 +82,6 @@ def test_device_missing_from_netlist_fails(tmp_path, conditions):
     assert [row.device for row in table if not row.ok] == ["MNM2"]
 
 
-# A listed miss: on the committed sizes MNM1 and MNM2 sit 4 mV to 6 mV short of vdss + 50 mV
-# at every corner, because the sources grew by a third in the genetic algorithm and the
-# mirror carries the difference at the same vref (pending row project:headroom:mirror).
-@pytest.mark.xfail(strict=True, reason="MNM1 and MNM2 of the committed sizes are 4 mV to "
-                   "6 mV short of vdss + 50 mV")
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs"])
 def test_fc_ota_at_process_corners(tmp_path, conditions, corner):
     table = headroom.check(CELL, corner, tmp_path, conditions)

@@ -602,8 +602,11 @@ def test_tail_at_the_low_end_of_the_step_against_an_op_run_at_ss(request, planne
 
 
 def test_headroom_of_the_tail_is_judged_at_the_low_end_of_the_step(planned):
-    _, _, estimates = planned
+    chosen, _, estimates = planned
+    drop = chosen.target["common_mode_v"] - chosen.target["output_low_v"]
     for estimate in estimates.values():
         low, high = estimate.headroom["MTAIL_low"], estimate.headroom["MTAIL_high"]
-        # the inputs follow the output, so the tail node sits 0.3 V lower at the low end
-        assert high - low == pytest.approx(0.3, abs=0.05)
+        # the inputs sit at vlow at the low end and at the common mode at the high end
+        assert high - low == pytest.approx(drop, abs=0.03)
+        assert estimate.figures["tail_low_v"] == pytest.approx(estimate.nodes["tail"] - drop,
+                                                               abs=0.03)

@@ -222,7 +222,11 @@ def test_faulty_currents_file_fails(tmp_path, old, new, message):
 
 def test_file_of_another_schematic_fails(tmp_path):
     other = tmp_path / "fc_ota.spice"
-    other.write_text(CELL.read_text().replace("w=4u l=1u ng=1", "w=4.5u l=1u ng=1", 1))
+    text = CELL.read_text()
+    changed = re.sub(r"^(XMB1 .* w=)([0-9.]+)u", lambda found: f"{found[1]}{float(found[2]) + 0.5:g}u",
+                     text, count=1, flags=re.MULTILINE)
+    assert changed != text
+    other.write_text(changed)
 
     with pytest.raises(BenchError, match="another schematic"):
         currents.load(COMMITTED, netlist_path=other)

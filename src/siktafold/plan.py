@@ -418,12 +418,13 @@ class Circuit:
         estimate = self.estimate
         margin = target["headroom_mv"] * 1e-3
 
-        # HEADROOM AT BOTH ENDS OF THE FOLLOWER'S STEP
-        # The inputs follow the output there, so at the low end the tail node sits one VGS
-        # under vlow, where MTAIL can leave saturation (M4)
+        # HEADROOM AT BOTH ENDS OF THE OUTPUT RANGE
+        # At the low end the inputs are taken where the follower's step leaves them, so the
+        # tail node sits one VGS under vlow, where MTAIL can leave saturation (M4). At the high
+        # end they stay at the common mode, as the swing bench holds them.
         ends = {}
         for end, vout in (("low", target["output_low_v"]), ("high", target["output_high_v"])):
-            nodes, currents = self.solve(vout, vin=vout)
+            nodes, currents = self.solve(vout, vin=vout if end == "low" else None)
             ends[end] = nodes, currents
             cascode = currents["cascode"]
             stacks = {

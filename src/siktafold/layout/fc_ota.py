@@ -330,7 +330,12 @@ def place_sources(plan):
     the booster tails at its ends."""
     sizes = plan.sizes
     tails = [dummy(sizes, "MSRC1"), *fingers_of(sizes, roles(1)["tail"])]
-    references = interleave(sizes, "MB3", "MB6", sizes["MB3"].fingers)
+    if sizes["MB3"].fingers == sizes["MB6"].fingers:
+        references = interleave(sizes, "MB3", "MB6", sizes["MB3"].fingers)
+    else:
+        before, after = split(sizes["MB6"].fingers, 2)
+        references = [*fingers_of(sizes, "MB6", before), *fingers_of(sizes, "MB3"),
+                      *fingers_of(sizes, "MB6", after)]
     for row, counts in enumerate(quad_rows(plan, "MSRC1", [*tails, *references])):
         if row == 0:
             middle = [*[finger(sizes, "MSRC1")] * counts[0], *references,
