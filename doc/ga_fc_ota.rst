@@ -105,7 +105,17 @@ state, with hashes of the planned sizes, the design file, the benches, the bench
 conditions, the wiring fit and the models.
 ``siktafold optimise fc_ota --resume`` goes on from the last generation and refuses a
 record whose hashes differ. ``siktafold decode fc_ota --run fc_ota`` writes the best
-candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one.
+candidate into ``build/fc_ota/sizes.toml`` and refuses an infeasible one, and a plan other
+than the run's unless ``--replan`` is given.
+
+The committed run was made before the plan sized the NMOS reference family from its share
+of the supply's mismatch sigma (``doc/plan_fc_ota.rst``). The genetic algorithm does not
+move the bias devices, so the committed sizes are its best chromosome decoded around the
+present plan by ``siktafold decode fc_ota --run fc_ota --replan``, and the run's cost is
+that of the chromosome around the earlier plan. The new plan also gives the pair, the
+sources, the PMOS cascodes and the mirror one finger more or less than before, so the
+decoded design differs there too, and it was judged afresh on the schematic and after
+extraction below.
 
 Runs of the plain block
 -----------------------

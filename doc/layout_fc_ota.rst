@@ -32,11 +32,12 @@ PCells with every terminal on their supply, so LVS drops them.
      - Ring
      - Devices, left to right
      - Pattern
-   * - ``tail_0``
+   * - ``tail_0``, ``tail_1``
      - NMOS
-     - dummy, MGN1/MGM1, MB2, MB1, MTAIL, MB4, MB7, MB8, MGM2/MGN2, dummy
-     - the booster sinks interleaved in common centroid, the rest in one active where the
-       vss strips allow
+     - dummy, MGN1/MGM1, MB7, MTAIL, MB2, MB1, MB4, MTAIL, MB8, MGM2/MGN2, dummy
+       (``tail_1``: dummy, MTAIL, dummy)
+     - MB1 in the middle of MTAIL with MB2 and MB4 beside it, the booster sinks interleaved
+       in common centroid, the rest in one active where the vss strips allow
    * - ``mirror``
      - NMOS
      - MGC1/MGD1, MNC1, dummy, MNM1/MNM2, dummy, MNC2, MGD2/MGC2
@@ -57,10 +58,11 @@ PCells with every terminal on their supply, so LVS drops them.
      - each booster's input pair in common centroid between dummies
    * - ``source_0`` to ``source_3``
      - PMOS
-     - dummy, MGT1, MB3, MSRC1 block, MSRC2 block, MB6, MGT2, dummy (the other rows:
+     - dummy, MGT1, MSRC1 block, MB3/MB6, MSRC2 block, MGT2, dummy (the other rows:
        dummy, the two blocks, dummy, the order swapped on odd rows)
      - cross-coupled, over as many pairs of rows as keep each row near the widest row that
-       can't fold; MB3, MB6 and the sources share actives
+       can't fold; MB3 and MB6 interleaved (ABBA) between the two blocks, where the
+       sources' centroid is, and sharing their actives
 
 The input pair, the sources and the PMOS cascodes are cross-coupled quads: each device has
 one block in each of two rows, on the left in one row and on the right in the other, so both
@@ -126,11 +128,17 @@ for 105 C. The kit gives no figure at 125 C and no rule to derate them, so they 
 unchanged at 125 C, which buys less than the document's stated life.
 
 Every branch of the committed sizes fits the least width and one cut: the largest row
-current is 342 uA on vss in the mirror row, the largest column current 252 uA on each
+current is 339 uA on vss in the mirror row, the largest column current 250 uA on each
 folding node, and each ring's Metal1 (0.84 um) carries the whole supply current of
-592 uA at ff and 125 C. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
+587 uA at ff and 125 C. The record ``doc/runs/wires_fc_ota.txt`` lists every row, net, current, width
 and cut count. A net that needed a wider column, or more than one Via2 cut, would be
 refused rather than drawn.
+
+Each reference sits in the row of the devices it sets. A mismatch between MB1 and MB2
+moves both sources and so most of the supply current, which is why MB1 is drawn at the
+centroid of MTAIL with MB2 beside it, and MB3 at the centroid of the sources. Before this
+floorplan MB3 sat about 22 um from the sources' centroid and MB1 about 12 um from MTAIL's,
+and the supply current spanned 523 uA to 599 uA over the 40 samples after extraction.
 
 Results
 -------
@@ -138,9 +146,11 @@ Results
 On the committed sizes, ``make size``, ``make antenna`` and ``signoff run
 signoff/fc_ota.toml`` pass DRC (the latch-up rules included), LVS with 37 devices and 6
 ports, the antenna deck's 31 rules, the finger readback and the four faults
-(``doc/runs/signoff_fc_ota.md``). The bounding box is 57.4 um by 95.4 um, 5474.2 um2, over
-the stretch row's 2000 um2. The NMOS ring is as wide as the input pair's rows (54 um), and
-the PMOS ring holds six rows in two openings.
+(``doc/runs/signoff_fc_ota.md``). The bounding box is 62.3 um by 114.3 um, 7118.2 um2, over
+the stretch row's 2000 um2. The NMOS reference family at 2.5 um and 10 um fingers added two
+tail rows of 10 um fingers and widened the NMOS ring, and with the sources a finger wider
+the box grew from 5474.2 um2 (57.4 um by 95.4 um) before the bias was resized. The PMOS ring
+holds six rows in two openings.
 
 The layout alone was judged first on the previous sizes (8394ec0), drawn by the present
 generator with its single pair of source rows, against the layout that was signed off with
@@ -171,8 +181,10 @@ On those sizes the phase margin at ff went from 62.32 deg to 63.46 deg after ext
 cascode (g1, g2) gained 2.7 fF, because its column now runs over the rows.
 
 On the committed sizes the sources are a third wider and fold over four rows, so the
-folding nodes carry 77.8 fF and 78.4 fF (``doc/runs/parasitic_check_fc_ota.toml``), and
-extraction takes 1.21 deg of phase margin at ff (63.91 deg to 62.70 deg). The drawn devices
+folding nodes carry 82.0 fF and 83.0 fF (``doc/runs/parasitic_check_fc_ota.toml``), and
+extraction takes 1.19 deg of phase margin at ff (63.61 deg to 62.42 deg). Before the bias
+was resized they carried 77.8 fF and 78.4 fF. MB3 and MB6 now sit between the two source
+blocks, so each folding node's track crosses them. The drawn devices
 alone, with every wiring capacitor taken out, read 0.47 deg over the schematic, because
 the shared actives give them less drain and source area than the schematic's devices
 carry.

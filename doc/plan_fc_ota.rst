@@ -36,6 +36,18 @@ The plan then sizes the block in this order:
 - MB2 and MB4 copy MB1, MB6 copies MB3, and every reference has the length and finger
   width of the device it biases. The PMOS cascode gate voltage comes from the diode MB5 at
   ``bias.pcascode_diode_ratio`` of the cascodes' W/L per microampere (O5).
+- MB1 and every device it sets (MB2, MB4, MTAIL and the booster sinks) take one scale on
+  their length and finger width, the least on a grid of 0.25 that holds the bias mirrors'
+  share of the supply current's mismatch sigma to 1.6 % (``SUPPLY_SIGMA_MAX``). Forty
+  samples reach about 2.5 sigma, so the worst of them stays within 4 % of the nominal
+  supply. Each mirror device adds the supply current that it sets times its gm/ID times its
+  threshold sigma from the kit's mismatch library, with its current-factor sigma beside it.
+  A reference sets all that its copies set, so MB1 sets everything but MB3's branch and MB2
+  sets MB3 with its copies. MTAIL sets none, because the tail is drawn from the sources. The
+  W/L stays as planned, so the currents do not change. MB3's family keeps its size, because
+  its copies are the sources on the folding nodes, whose pole sets the phase margin. The
+  scale stops at the finger width bound of 10 um, and where the budget is still missed there
+  the check ``supply_sigma`` fails.
 - Each NMOS cascode's gate is driven by its booster. The booster's input gm is set by its
   unity-gain frequency, ``booster.unity_ratio`` times the GBW target, into the cascode's gate
   capacitance and the booster's own output drains. Its tail copies MB3 and its two sinks
@@ -90,10 +102,15 @@ agree with an operating point at tt within 2 mV. From these points:
   mirror node and the mirror cascode's source. A low mirror pole thus halves the gain above
   it as well as turning its phase. The crossing is reported beside the GBW as
   ``unity_mhz``.
-- Slew rate is min(ID5, 2 Isource - ID5)/(CL + Cout) (O1).
+- Slew rate is min(ID5, 2 Isource - ID5)/(CL + Cout) (O1), with ID5 and Isource solved
+  with both inputs at the low end of the follower's step (M4). The falling edge ends there
+  and the rising one starts there, and the tail node sits one VGS under vlow, where MTAIL
+  can leave saturation. The tail voltage and current there are reported as ``tail_low_v``
+  and ``tail_low_ua``.
 - Supply current is the reference, the three bias branches, the two sources and the two
   boosters, each of which draws its tail and both branches (G2). The bias branches and the
-  boosters are also reported alone (``bias_supply_ua``).
+  boosters are also reported alone (``bias_supply_ua``). The bias mirrors' share of its
+  sigma over mismatch is reported as ``supply_sigma_pct``.
 - Offset sigma takes the threshold and current-factor mismatch of the kit's own mismatch
   library (3.9 mV um and 0.5 % um for sg13_lv_nmos, 2.2 mV um and 0.33 % um for
   sg13_lv_pmos, over the square root of the gate area) for the pair, the mirror and the
@@ -101,7 +118,9 @@ agree with an operating point at tt within 2 mV. From these points:
   (its input pair and load) moves the mirror's drain, and reaches the input times
   gds4/gm_in.
 - Headroom is VDS - vdss - 50 mV for every stack device at both ends of the output range,
-  0.45 V and 0.75 V, the booster's tail, input, sink, cascode and load included. MNC1 is
+  0.45 V and 0.75 V, the booster's tail, input, sink, cascode and load included. At 0.45 V
+  the inputs are taken at 0.45 V as the follower leaves them, and at 0.75 V at the common
+  mode as the swing bench holds them. MNC1 is
   left out, because booster 1 holds low1 at vref whether MNC1 saturates or not, and its
   drain is the mirror's low-impedance input.
 - The booster's output range (G1) is the room between the cascode's gate voltage and the
@@ -111,7 +130,7 @@ agree with an operating point at tt within 2 mV. From these points:
   which MNC carries when its input device is off during a step.
 
 The checks run in the order gbw, gain, phase_margin, slew, source_ratio, supply, headroom,
-offset, booster_gain (at least 20), booster_range (at least 0 mV), booster_unity (the
+offset, supply_sigma (at most 1.6 % at tt), booster_gain (at least 20), booster_range (at least 0 mV), booster_unity (the
 booster's unity-gain frequency at least the GBW of the corner), booster_pole (at most the
 pole at the cascode's source) and bias_supply (at most ``booster.bias_cap_ua``), against
 the targets of the design point. The gain is judged at the lowest of the
@@ -130,22 +149,32 @@ From the design point as committed, the plan gives:
 =========  ==========  ==========  ==============================================
 Group      Fingers     W/L (um)    Bias
 =========  ==========  ==========  ==============================================
-input      36 x 6      216/1       gm/ID 24 at ss
-tail       14 x 4      56/1        140 uA from the finger ratio
-source     32 x 8      256/1       gm/ID 14 at tt, 160 uA from the finger ratio
-pcascode   22 x 6      132/0.5     gm/ID 16 at tt
+input      34 x 6      204/1       gm/ID 24 at ss
+tail       14 x 10     140/2.5     140 uA from the finger ratio
+source     33 x 8      264/1       gm/ID 14 at tt, 165 uA from the finger ratio
+pcascode   23 x 6      138/0.5     gm/ID 16 at tt
 ncascode   5 x 6       30/0.35     gm/ID 16 at tt
-mirror     3 x 3.5     10.5/1      gm/ID 8 at tt
+mirror     4 x 3.5     14/1        gm/ID 8 at tt
 MGS, MGR   5 x 2       10/0.5      booster input pair, gm/ID 18 at tt
 MGL, MGK   2 x 2       4/1         booster load
 MGT        2 x 8       16/1        booster tail, a copy of MB3
-MGN, MGM   1 x 4       4/1         booster sinks, copies of MB1
+MGN, MGM   1 x 10      10/2.5      booster sinks, copies of MB1
 MGC, MGD   1 x 2       2/0.5       booster cascodes on vbnc
+MB1, MB2,  1 x 10      10/2.5      NMOS reference and its copies, scale 2.5
+MB4
 MB3, MB6   2 x 8       16/1        source reference and its copy
-MB5        1 x 2.1     2.1/1       PMOS cascode diode
+MB5        1 x 2.08    2.08/1      PMOS cascode diode
 MB7, MB8   2 x 2, 1    4/0.5,      replica of the cascode source, vref 0.27 V at tt
            x 0.77      0.77/2
 =========  ==========  ==========  ==============================================
+
+At the tail's own geometry (1 um, 4 um fingers) the bias mirrors' supply sigma is 3.5 % of
+the plan's supply, 2.4 % at a scale of 1.5, 1.8 % at 2 and 1.65 % at 2.25. The grid ends at
+2.5, where the finger width reaches 10 um, with 1.51 % at the plan's first sizing and
+1.49 % at the solved currents. MB1 and MB2 take 45 % and 35 % of that variance and MB3
+19 %. The longer tail moves ID5 closer to its finger ratio, so the GBW pass and the source
+ratio pass give the pair 34 fingers and the sources 33, where the tail of 1 um gave 36 and
+32.
 
 The source and the PMOS cascode run near weak inversion (gm/ID 14 and 16 at tt), so that
 both keep their saturation margin with the output at 0.75 V, where 0.45 V is left across
@@ -158,59 +187,67 @@ the PMOS cascode at 12 with a diode ratio of 13, and the gain at 0.75 V was 47.7
 
 The design was simulated on its schematic at every corner of the limits file by
 ``signoff sim signoff/fc_ota.toml ac tran op noise ac_swing settle --schematic -D
-schematics=build/plan``, whose output is kept in ``doc/runs/plan_fc_ota_sim.txt``. The
-plan's estimates are those of ``make plan`` on the tables of the characterisation run
-recorded in ``doc/figures/characterisation/run.toml``. The estimates and the benches'
-figures:
+schematics=build/plan`` and the booster bench, whose output is kept in
+``doc/runs/plan_fc_ota_sim.txt``. The plan's estimates are those of ``make plan`` on the
+tables of the characterisation run recorded in ``doc/figures/characterisation/run.toml``.
+The estimates and the benches' figures:
 
 =======  ==============  ==============  ==============  ==============  ==============  ==========
 Corner   Gain dB         GBW MHz         PM deg          SR V/us         IDD uA          Ab
          plan / bench    plan / bench    plan / bench    plan / bench    plan / bench    plan / bench
 =======  ==============  ==============  ==============  ==============  ==============  ==========
-tt       62.32 / 62.80   120.6 / 118.0   67.1 / 62.1     61.8 / 48.4     442.5 / 443.5   154 / 153
-ss       62.47 / 62.96   116.5 / 114.0   67.5 / 62.6     59.2 / 46.3     425.8 / 426.3   145 / 142
-ff       62.25 / 62.72   125.4 / 122.8   66.7 / 61.4     64.5 / 50.5     460.0 / 461.1   164 / 163
-sf       62.32 / 62.79   118.6 / 116.2   67.6 / 62.7     60.5 / 47.4     442.0 / 442.9   153 / 151
-fs       62.36 / 62.85   123.0 / 120.1   66.6 / 61.4     63.1 / 49.5     443.2 / 444.1   156 / 155
-ss_hot   53.79 / 54.57   90.6 / 86.7     67.9 / 63.1     62.4 / 45.3     426.3 / 426.4   56 / 61
-ff_cold  65.36 / 66.09   155.4 / 153.6   66.0 / 60.4     62.4 / 49.7     469.9 / 470.9   227 / 226
+tt       62.42 / 62.95   121.1 / 118.6   66.9 / 61.9     59.4 / 50.3     449.4 / 449.0   160 / 160
+ss       62.51 / 63.07   117.8 / 115.5   67.2 / 62.3     57.0 / 48.6     436.4 / 435.9   149 / 147
+ff       62.39 / 62.90   124.9 / 122.4   66.5 / 61.1     61.5 / 51.9     463.1 / 462.3   172 / 172
+sf       62.42 / 62.96   119.4 / 117.2   67.2 / 62.4     58.3 / 49.4     449.5 / 449.0   157 / 156
+fs       62.44 / 62.97   123.0 / 120.2   66.5 / 61.3     60.4 / 51.1     449.5 / 448.9   163 / 164
+ss_hot   53.48 / 54.32   90.6 / 86.8     67.9 / 62.8     60.4 / 46.7     436.7 / 435.8   55
+ff_cold  65.63 / 66.33   155.8 / 154.1   65.6 / 60.0     59.3 / 51.5     472.2 / 471.0   232
 =======  ==============  ==============  ==============  ==============  ==============  ==========
 
-The bench's slew rate is the smaller edge, and Ab is booster 2's gain on the ac bench. The
-booster's unity-gain frequency is estimated at 207 MHz to 211 MHz at the five corners, its
-output range keeps 141 mV or more, and the bias branches and boosters draw 85.8 uA at ff.
+The bench's slew rate is the smaller edge, and Ab is booster 2's gain on the booster bench,
+which runs at the five process corners only. The booster's unity-gain frequency is
+estimated at 204 MHz to 209 MHz at the five corners, its output range keeps 144 mV or more,
+and the bias branches and boosters draw 85.7 uA at ff. Over 40 samples at tt the supply
+current of the schematic has a sigma of 6.05 uA against the plan's 6.67 uA (1.49 % of
+449.4 uA).
 
 On the schematic, the equation-only design meets every binding row of the specification at
-the five corners and over 40 mismatch samples: 62.72 dB least gain (62.16 dB over the
-samples), 61.36 deg at ff (60.74 deg over the samples), 113.9 MHz, 46.3 V/us, 461.1 uA and
-an offset sigma of 1.24 mV. It also meets the project row of gain at the ends of the output
-range (57.69 dB at ff with the output at 0.75 V) and the stretch rows of gain (60 dB) and
-noise (9.34 nV/rtHz at ss), and misses the GBW of the ss_hot extreme (86.7 MHz). Its phase
-margin keeps less than 2 deg over the limit on the schematic, which is what the genetic
-algorithm has to win back. The plan's own checks fail on headroom only, which stands as a
-pending row.
+the five corners and over 40 mismatch samples: 62.90 dB least gain (62.60 dB over the
+samples), 61.12 deg at ff (61.11 deg over the samples), 115.5 MHz, 48.6 V/us, 462.3 uA and
+an offset sigma of 0.87 mV. It also meets the project row of gain at the ends of the output
+range (57.86 dB at ff with the output at 0.75 V) and the stretch rows of gain (60 dB) and
+noise (9.34 nV/rtHz at ss), and misses the GBW of the ss_hot extreme (86.8 MHz) and the
+phase margin of the ff_cold extreme (59.96 deg). Its phase margin keeps 1.1 deg over the
+limit on the schematic, which is what the genetic algorithm has to win back. The plan's own
+checks fail on headroom only, which stands as a pending row.
 
 Where the estimates and the benches part
 ----------------------------------------
 
-- Gain at the five corners is 0.47 dB to 0.49 dB under the bench, and the supply current
-  within 1.1 uA. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4),
+- Gain at the five corners is 0.51 dB to 0.56 dB under the bench, and the supply current
+  within 0.8 uA. ``tests/test_08_plan.py`` holds the gain within 1.5 dB at tt and ss (O4),
   the supply within 6 uA and the booster currents within 1.5 uA at tt and ff (G2), and the
   booster's gain and unity-gain frequency within 25 % of a bench that opens booster 2 at
   its input.
-- The GBW estimate is 2.1 % to 2.4 % over the bench at the five corners.
-- The phase margin estimate is 4.8 to 5.4 deg over the bench at the five corners. On the
+- The GBW estimate is 1.9 % to 2.3 % over the bench at the five corners.
+- The phase margin estimate is 4.9 to 5.4 deg over the bench at the five corners. On the
   previous design choices it was 5.3 to 6.1 deg over, and with an ideal boost of 140 in
   place of both boosters the ac bench read 0.7 deg over the real boosters then, so most of
   the gap lies in the main amplifier's poles at the shorter cascode lengths, which the
   open-loop model does not follow. That comparison was a scratch run that was not kept. The
   test of the phase margin against the bench holds the plain topology within 4 deg and
   lists the boosted one as a miss.
-- The slew estimate is 27 % to 28 % over the bench, because the bench reads the slope
-  between 20 % and 80 % of the step, which holds the start of small-signal settling.
-- At ss_hot the booster's gain falls to about 60, and the gain of the block to 54.57 dB.
+- The slew estimate is 17 % to 19 % over the bench. With the tail at the common mode it was
+  27 % to 28 % over. The rest lies in the bench's window between 20 % and 80 % of the step,
+  which holds the start of small-signal settling.
+- The tail at the step's low end is 0.170 V at ss against 0.169 V in an op run of the
+  planned schematic with its input at 0.45 V, and its current 128.3 uA against 128.8 uA
+  (``test_tail_at_the_low_end_of_the_step_against_an_op_run_at_ss``). MTAIL is then 34 mV
+  short of its headroom at ss and 15 mV at sf. The plan has no settling estimate, so what
+  the tail's triode costs is read by the settle bench alone.
+- At ss_hot the booster's gain falls to about 55, and the gain of the block to 54.32 dB.
   The extremes bind no row.
-- The headroom check fails at 0.45 V on MNC2, 33 mV to 38 mV short at every corner. The
-  boosters hold the gain at 0.45 V (65.58 dB least on the schematic) although MNC2 is near
-  the edge of saturation there. At 0.75 V the source keeps 2.5 mV to 6.0 mV and MPC2 44 mV
-  to 48 mV over their margins.
+- The headroom check fails at 0.45 V on MNC2, 33 mV to 38 mV short at every corner, and on
+  MTAIL as above. The boosters hold the gain at 0.45 V (65.77 dB least on the schematic)
+  although MNC2 is near the edge of saturation there.

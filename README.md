@@ -78,7 +78,7 @@ through two unloaded sources at those levels.
 | Path | Contents |
 |---|---|
 | `src/siktafold/` | the package and its command `siktafold` |
-| `designs/fc_ota/sizes.toml` | the committed sizes of every device, the decoded best of `runs/ga/fc_ota.json` |
+| `designs/fc_ota/sizes.toml` | the committed sizes of every device, the best of `runs/ga/fc_ota.json` decoded around the current plan, whose bias references were resized after that run |
 | `runs/ga/` | records of the genetic algorithm's runs |
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
 | `benches/` | ngspice decks: ac, booster (each booster's DC gain), tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of the step across the output range, rising and falling), and `fc_ota_conditions.sp`, the bench conditions that `signoff` includes |
@@ -108,7 +108,7 @@ through two unloaded sources at those levels.
 | `siktafold plan fc_ota [--pending signoff/pending]` | `build/fc_ota/plan.toml`, the equation plan with its estimates at every corner; exits non-zero when a check fails that the pending list does not hold, or when a `project:plan:` row of the list covers no failing check |
 | `siktafold netlist fc_ota --sizes build/fc_ota/plan.toml --out build/plan` | the equation-only schematic, for `signoff sim ... -D schematics=build/plan` |
 | `siktafold optimise fc_ota [--resume]` | `runs/ga/fc_ota.json`, the record of the genetic algorithm around the plan, with its evaluation cache in `build/ga/` |
-| `siktafold decode fc_ota --run NAME`, `--plan` or `--chromosome BITS` | `build/fc_ota/sizes.toml`, the best of a finished run, the plan unchanged, or one chromosome decoded around the plan |
+| `siktafold decode fc_ota --run NAME [--replan]`, `--plan` or `--chromosome BITS` | `build/fc_ota/sizes.toml`, the best of a finished run, the plan unchanged, or one chromosome decoded around the plan; `--run` refuses a plan other than the run's unless `--replan` is given, and the sizes file then says so |
 | `siktafold parasitics fc_ota` | `designs/fc_ota/parasitics.toml`, each net's extracted capacitance fitted against device width over layouts of fixed chromosomes around the plan (`make parasitic-fit`) |
 | `siktafold parasitic-check fc_ota [--corner ff]` | `build/fc_ota/parasitic_check.toml`, the ac bench's phase margin on the schematic with the fit's capacitors against the extracted layout's; exits 1 when they are more than 1 deg apart (`make parasitic-check` copies the record to `doc/runs/`) |
 | `siktafold currents fc_ota` | `designs/fc_ota/currents.toml`, from the op bench on `cells/fc_ota.spice` at every process corner at 125 C (`make currents`); fails when the devices fed from vdd and the reference differ from the bench's supply current by more than 2 % at a corner |
