@@ -212,36 +212,39 @@ worst figures were 60.99 dB at sf, 56.01 dB at the ends of the range (ff, 0.75 V
 11.0 ns of settling.
 
 On its schematic without the fit, at the five corners and over 40 mismatch samples at tt
-(``doc/runs/schematic_fc_ota_sim.txt``), the committed design gives 60.99 dB least gain
-(60.39 dB over the samples), 63.91 deg least phase margin (63.38 deg over the samples),
-114.29 MHz, 49.65 V/us (46.75 V/us), 577.7 uA (594.5 uA), an offset sigma of 1.52 mV, a
-booster gain of 123.1 or more and 56.01 dB with the output at 0.75 V.
+(``doc/runs/schematic_fc_ota_sim.txt``), the committed design decoded around the present
+plan gives 61.28 dB least gain (60.99 dB over the samples), 63.61 deg least phase margin
+(63.67 deg over the samples), 115.47 MHz, 52.12 V/us (51.95 V/us), 575.96 uA (576.67 uA),
+an offset sigma of 1.06 mV and 56.29 dB with the output at 0.75 V. Around the earlier plan
+the same chromosome gave 60.99 dB, 63.91 deg, 114.29 MHz, 49.65 V/us (46.75 V/us),
+577.7 uA (594.5 uA) and an offset sigma of 1.52 mV.
 
 After extraction
 ----------------
 
 The design was carried through ``make size`` (decode, netlist, layout, finger readback),
-the kit's antenna deck and ``signoff run signoff/fc_ota.toml``, whose verdict was SIGNOFF
-PASS: DRC, LVS, extraction, the rebuilt sizes and schematic, the lock, every row of the
-specification and the four faults passed (``doc/runs/signoff_fc_ota.md``). The layout's
-bounding box is 5474.2 um2. After extraction:
+the kit's antenna deck and ``signoff run signoff/fc_ota.toml`` in ``.ci/run`` on a clean
+clone of b4b6869, whose verdict was SIGNOFF PASS: DRC, LVS, extraction, the four rebuilt
+pairs, the lock, every row of the specification and the four faults passed
+(``doc/runs/signoff_fc_ota.md``). The layout's bounding box is 7118.2 um2. After
+extraction:
 
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise       Booster gain
          dB       MHz      deg      V/us       V/us       uA       nV/rtHz     1 / 2
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
-tt       61.04    117.97   63.37    62.81      49.83      555.50   10.51       141.4 / 141.4
-ss       61.15    113.59   63.86    60.64      47.61      533.71   10.76       122.9 / 123.5
-ff       60.99    123.14   62.70    65.26      52.27      577.76   10.24       161.9 / 156.9
-sf       60.99    116.03   63.91    61.72      48.67      554.84   10.72       136.5 / 135.0
-fs       61.12    120.22   62.76    63.94      51.04      556.06   10.29       146.3 / 147.2
-ss_hot   51.37    86.07    64.16    55.24      46.04      533.25
-ff_cold  64.13    153.60   61.87    67.38      51.32      590.51
+tt       61.30    118.18   63.16    62.07      52.09      559.17   10.52       143.8 / 145.2
+ss       61.38    114.77   63.58    60.59      50.20      542.72   10.72       121.9 / 123.9
+ff       61.28    122.51   62.42    63.65      53.83      575.97   10.30       167.8 / 163.7
+sf       61.28    116.70   63.64    61.30      51.14      559.31   10.69       137.1 / 136.9
+fs       61.36    120.00   62.60    62.83      52.96      558.99   10.35       150.3 / 152.9
+ss_hot   51.22    85.99    63.87    54.56      47.81      542.26
+ff_cold  64.47    153.29   61.58    66.11      53.37      587.18
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 
-With the output held at 0.45 V the gain is 63.40 dB to 63.69 dB, and at 0.75 V 56.01 dB
-(ff) to 56.27 dB. Extraction took 1.21 deg of phase margin at ff (63.91 deg to 62.70 deg),
-against 3.3 deg on the previous layout and sizes, and 2.0 V/us of falling slew rate at ss.
+With the output held at 0.45 V the gain is 63.73 dB to 63.97 dB, and at 0.75 V 56.29 dB
+(ff) to 56.41 dB. Extraction took 1.19 deg of phase margin at ff (63.61 deg to 62.42 deg)
+and 1.9 V/us of falling slew rate at ss.
 
 Each binding row's worst figure and margin, on the schematic
 (``doc/runs/schematic_fc_ota_sim.txt``) and after extraction (``doc/runs/signoff_fc_ota.md``):
@@ -249,33 +252,34 @@ Each binding row's worst figure and margin, on the schematic
 =======================  ===============  =========  ======  =========  ======
 Row                      Limit            Schematic  Margin  Extracted  Margin
 =======================  ===============  =========  ======  =========  ======
-dc_gain                  at least 54 dB   60.99      6.99    60.99      6.99
-dc_gain_mismatch         at least 54 dB   60.39      6.39    60.01      6.01
-dc_gain_swing            at least 54 dB   56.01      2.01    56.01      2.01
-gbw                      at least 100 MHz 114.29     14.29   113.59     13.59
-gbw_mismatch             at least 100 MHz 112.46     12.46   114.20     14.20
-phase_margin             at least 60 deg  63.91      3.91    62.70      2.70
-phase_margin_mismatch    at least 60 deg  63.38      3.38    62.43      2.43
-slew_rise                at least 40 V/us 60.51      20.51   60.64      20.64
-slew_rise_mismatch       at least 40 V/us 59.77      19.77   59.91      19.91
-slew_fall                at least 40 V/us 49.65      9.65    47.61      7.61
-slew_fall_mismatch       at least 40 V/us 46.75      6.75    46.34      6.34
-supply_current           at most 600 uA   577.74     22.26   577.76     22.24
-supply_current_mismatch  at most 600 uA   594.52     5.48    598.95     1.05
-offset_sigma             at most 3 mV     1.52       1.48    1.15       1.85
+dc_gain                  at least 54 dB   61.28      7.28    61.28      7.28
+dc_gain_mismatch         at least 54 dB   60.99      6.99    60.97      6.97
+dc_gain_swing            at least 54 dB   56.29      2.29    56.29      2.29
+gbw                      at least 100 MHz 115.47     15.47   114.77     14.77
+gbw_mismatch             at least 100 MHz 116.43     16.43   116.18     16.18
+phase_margin             at least 60 deg  63.61      3.61    62.42      2.42
+phase_margin_mismatch    at least 60 deg  63.67      3.67    62.81      2.81
+slew_rise                at least 40 V/us 60.58      20.58   60.59      20.59
+slew_rise_mismatch       at least 40 V/us 59.94      19.94   60.75      20.75
+slew_fall                at least 40 V/us 52.12      12.12   50.20      10.20
+slew_fall_mismatch       at least 40 V/us 51.95      11.95   49.15      9.15
+supply_current           at most 600 uA   575.96     24.04   575.97     24.03
+supply_current_mismatch  at most 600 uA   576.67     23.33   579.01     20.99
+offset_sigma             at most 3 mV     1.06       1.94    1.12       1.88
 =======================  ===============  =========  ======  =========  ======
 
 Every binding row is met after extraction at the five corners and over 40 samples, with at
-least 2.01 dB of gain (at the ends of the output range), 2.43 deg of phase margin (over
-mismatch) and 15.9 % of slew rate (falling, over mismatch) to spare. The supply current over
-mismatch keeps only 1.05 uA, since the samples spread 43 uA above the nominal 555.5 uA at
-tt, more than the 37 uA that the ceiling of the genetic algorithm was set for. The stretch
-rows of noise (10.76 nV/rtHz at ss), area and the ss_hot extreme (51.37 dB, 86.07 MHz) are
-missed, and the stretch gain of 60 dB is met (60.99 dB).
+least 2.29 dB of gain (at the ends of the output range), 2.42 deg of phase margin (at ff)
+and 22.9 % of slew rate (falling, over mismatch) to spare. The supply current over
+mismatch keeps 20.99 uA (3.5 %), where it kept 1.05 uA around the earlier plan: the samples
+spread from 538.0 uA to 579.0 uA with a sigma of 7.8 uA, against 523.1 uA to 598.9 uA and
+16.9 uA before the NMOS references were resized. The stretch rows of noise (10.72 nV/rtHz
+at ss), area and the ss_hot extreme (51.22 dB, 85.99 MHz) are missed, and the stretch gain
+of 60 dB is met (61.28 dB).
 
 The offset sigma is the one binding row that the genetic algorithm does not hold as a
 constraint, because it needs 40 mismatch samples a candidate. The plan's estimate
-(0.94 mV to 0.96 mV) and the sign-off run hold it instead.
+(0.93 mV to 0.95 mV) and the sign-off run hold it instead.
 
 Wiring capacitance estimate
 ---------------------------

@@ -1,31 +1,31 @@
-Specification table of `signoff run signoff/fc_ota.toml` on the committed sizes (runs/ga/fc_ota.json) and layout, copied from build/signoff/fc_ota/spec/table.md. The run's verdict was SIGNOFF PASS: DRC, LVS, extraction, the rebuilt sizes and schematic, the lock and the four faults passed.
+Specification table of `signoff run signoff/fc_ota.toml` on the committed sizes (the best of runs/ga/fc_ota.json decoded around the plan with the resized bias references) and layout, in CI's run of `.ci/run` on a clean clone of b4b6869, copied from build/signoff/fc_ota/spec/table.md. The run's verdict was SIGNOFF PASS: DRC, LVS, extraction, the four rebuilt pairs, the lock, every row of the specification and the four faults passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC gain | at least 54 | 60.988 | dB | sf | 60.988 | 61.149 | met |
-| Gain-bandwidth product | at least 100 | 113.59 | MHz | ss | 113.59 | 123.14 | met |
-| Phase margin | at least 60 | 62.696 | deg | ff | 62.696 | 63.914 | met |
-| Slew rate, rising output | at least 40 | 60.637 | V/us | ss | 60.637 | 65.26 | met |
-| Slew rate, falling output | at least 40 | 47.608 | V/us | ss | 47.608 | 52.266 | met |
-| Supply current, reference current included | at most 600 | 577.76 | uA | ff | 533.71 | 577.76 | met |
-| DC gain, 40 mismatch samples | at least 54 | 60.005 | dB | tt sample 35 | 60.005 | 61.922 | met |
-| Gain-bandwidth product, 40 mismatch samples | at least 100 | 114.2 | MHz | tt sample 13 | 114.2 | 123.58 | met |
-| Phase margin, 40 mismatch samples | at least 60 | 62.43 | deg | tt sample 4 | 62.43 | 64.75 | met |
-| Slew rate rising, 40 mismatch samples | at least 40 | 59.906 | V/us | tt sample 13 | 59.906 | 65.445 | met |
-| Slew rate falling, 40 mismatch samples | at least 40 | 46.342 | V/us | tt sample 35 | 46.342 | 54.13 | met |
-| Supply current, 40 mismatch samples | at most 600 | 598.95 | uA | tt sample 18 | 523.06 | 598.95 | met |
-| Input offset sigma, 40 mismatch samples at each corner | at most 3 | 1.1495 | mV | sf, sigma of 40 samples | 1.1141 | 1.1495 | met |
-| DC gain, stretch | at least 60 | 60.988 | dB | sf | 60.988 | 61.149 | met (stretch) |
-| Input-referred noise density at 1 MHz, stretch | at most 10 | 10.759 | nV/rtHz | ss | 10.237 | 10.759 | missed (stretch) |
-| Layout bounding box, stretch | at most 2000 | 5474.2 | um2 | the bounding box of fc_ota | 5474.2 | 5474.2 | missed (stretch) |
-| DC gain at the supply and temperature extremes | at least 54 | 51.373 | dB | ss_hot | 51.373 | 64.13 | missed (stretch) |
-| Gain-bandwidth product at the supply and temperature extremes | at least 100 | 86.069 | MHz | ss_hot | 86.069 | 153.6 | missed (stretch) |
-| Phase margin at the supply and temperature extremes | at least 60 | 61.874 | deg | ff_cold | 61.874 | 64.159 | met (stretch) |
-| Slew rate rising at the supply and temperature extremes | at least 40 | 55.24 | V/us | ss_hot | 55.24 | 67.38 | met (stretch) |
-| Slew rate falling at the supply and temperature extremes | at least 40 | 46.041 | V/us | ss_hot | 46.041 | 51.324 | met (stretch) |
-| Supply current at the supply and temperature extremes | at most 600 | 590.51 | uA | ff_cold | 533.25 | 590.51 | met (stretch) |
-| DC gain with the output at 0.45 V and 0.75 V | at least 54 | 56.011 | dB | ff vout=0.75 | 56.011 | 63.691 | met |
-| Settling time to 0.1 % of the follower's rising 0.3 V step, stretch | at most 25 | 11.109 | ns | ss | 10.856 | 11.109 | met (stretch) |
-| Settling time to 0.1 % of the follower's falling 0.3 V step, stretch | at most 25 | 10.457 | ns | ss | 9.367 | 10.457 | met (stretch) |
-| DC gain of the booster on MNC1 | at least 20 | 122.89 |  | ss | 122.89 | 161.86 | met |
-| DC gain of the booster on MNC2 | at least 20 | 123.54 |  | ss | 123.54 | 156.94 | met |
+| DC gain | at least 54 | 61.278 | dB | sf | 61.278 | 61.375 | met |
+| Gain-bandwidth product | at least 100 | 114.77 | MHz | ss | 114.77 | 122.51 | met |
+| Phase margin | at least 60 | 62.42 | deg | ff | 62.42 | 63.635 | met |
+| Slew rate, rising output | at least 40 | 60.588 | V/us | ss | 60.588 | 63.647 | met |
+| Slew rate, falling output | at least 40 | 50.198 | V/us | ss | 50.198 | 53.834 | met |
+| Supply current, reference current included | at most 600 | 575.97 | uA | ff | 542.72 | 575.97 | met |
+| DC gain, 40 mismatch samples | at least 54 | 60.969 | dB | tt sample 21 | 60.969 | 61.73 | met |
+| Gain-bandwidth product, 40 mismatch samples | at least 100 | 116.18 | MHz | tt sample 20 | 116.18 | 119.89 | met |
+| Phase margin, 40 mismatch samples | at least 60 | 62.812 | deg | tt sample 1 | 62.812 | 63.654 | met |
+| Slew rate rising, 40 mismatch samples | at least 40 | 60.749 | V/us | tt sample 12 | 60.749 | 64.263 | met |
+| Slew rate falling, 40 mismatch samples | at least 40 | 49.147 | V/us | tt sample 31 | 49.147 | 54.14 | met |
+| Supply current, 40 mismatch samples | at most 600 | 579.01 | uA | tt sample 21 | 538.03 | 579.01 | met |
+| Input offset sigma, 40 mismatch samples at each corner | at most 3 | 1.1233 | mV | sf, sigma of 40 samples | 1.1033 | 1.1233 | met |
+| DC gain, stretch | at least 60 | 61.278 | dB | sf | 61.278 | 61.375 | met (stretch) |
+| Input-referred noise density at 1 MHz, stretch | at most 10 | 10.725 | nV/rtHz | ss | 10.297 | 10.725 | missed (stretch) |
+| Layout bounding box, stretch | at most 2000 | 7118.2 | um2 | the bounding box of fc_ota | 7118.2 | 7118.2 | missed (stretch) |
+| DC gain at the supply and temperature extremes | at least 54 | 51.224 | dB | ss_hot | 51.224 | 64.472 | missed (stretch) |
+| Gain-bandwidth product at the supply and temperature extremes | at least 100 | 85.989 | MHz | ss_hot | 85.989 | 153.29 | missed (stretch) |
+| Phase margin at the supply and temperature extremes | at least 60 | 61.584 | deg | ff_cold | 61.584 | 63.869 | met (stretch) |
+| Slew rate rising at the supply and temperature extremes | at least 40 | 54.559 | V/us | ss_hot | 54.559 | 66.106 | met (stretch) |
+| Slew rate falling at the supply and temperature extremes | at least 40 | 47.809 | V/us | ss_hot | 47.809 | 53.368 | met (stretch) |
+| Supply current at the supply and temperature extremes | at most 600 | 587.18 | uA | ff_cold | 542.26 | 587.18 | met (stretch) |
+| DC gain with the output at 0.45 V and 0.75 V | at least 54 | 56.286 | dB | ff vout=0.75 | 56.286 | 63.968 | met |
+| Settling time to 0.1 % of the follower's rising 0.3 V step, stretch | at most 25 | 10.781 | ns | ff | 10.396 | 10.781 | met (stretch) |
+| Settling time to 0.1 % of the follower's falling 0.3 V step, stretch | at most 25 | 10.121 | ns | ss | 9.158 | 10.121 | met (stretch) |
+| DC gain of the booster on MNC1 | at least 20 | 121.86 |  | ss | 121.86 | 167.78 | met |
+| DC gain of the booster on MNC2 | at least 20 | 123.85 |  | ss | 123.85 | 163.69 | met |
