@@ -14,8 +14,7 @@ block through both layers: the characterisation of the kit's devices
 algorithm (`doc/ga_fc_ota.rst`), whose best design is the committed sizing. From there the
 schematic netlist, the benches and the layout (`doc/layout_fc_ota.rst`) go to
 `signoff run`. The folded cascode without boosters stays in the tool as the topology
-`fc_plain`, with its own design point and the sizes of its last run. The study and the views
-are not built yet. `signoff/pending` lists them with every specification row that is unmet.
+`fc_plain`, with its own design point and the sizes of its last run. The views are not built yet. `signoff/pending` lists them with every specification row that is unmet.
 
 A product team writes two files for a block: its limits (`signoff/NAME.limits.toml`) and a
 short specification of its load, supply, common mode, output range and reference current
@@ -90,6 +89,7 @@ through two unloaded sources at those levels.
 | `designs/fc_ota/design.toml` | the settings of the genetic algorithm; its constraints come from the specification and `designs/margins.toml` |
 | `designs/margins.toml` | the margins for extraction, mismatch and the plan's estimator, measured on the committed fc_ota by `siktafold margins fc_ota` |
 | `runs/sizing/` | the records of `siktafold size`: the searches, the points checked at tt, the chosen point, the genetic algorithm, the sizes and the corner table |
+| `runs/study/` | the records of `siktafold study` and `siktafold searches`: the over-sizing grid, each design's sign-off table and values, the summary tables, and the nine search runs |
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
 | `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
 | `designs/fc_plain/` | design point, settings and sizes of the folded cascode without boosters |
@@ -116,6 +116,7 @@ through two unloaded sources at those levels.
 | `siktafold margins fc_ota [--out FILE]` | `designs/margins.toml`, from `doc/runs/schematic_fc_ota_sim.txt`, `doc/runs/signoff_fc_ota_values.csv` and the plan's estimate of the committed sizes (`make margins` writes `build/margins.toml`, which sign-off compares with the committed file) |
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
 | `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
+| `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
