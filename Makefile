@@ -6,7 +6,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: datasheet datasheet-figures margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
 # whose bias references were resized after that run; decode rebuilds them for the rebuilt
@@ -71,12 +71,21 @@ ga-smoke: plan $(VENV)/ok
 test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests
 
+# The datasheet from the committed summary of a signoff run. After a passing run,
+# siktafold summary, make datasheet datasheet-figures and siktafold update bring it up to date.
+datasheet: $(VENV)/ok
+	$(SIKTAFOLD) datasheet $(CELL)
+
+datasheet-figures: $(VENV)/ok
+	$(SIKTAFOLD) datasheet $(CELL) --figures
+
 # The decoder's own test on its fixed vectors, run alone by the decoder_sign_cases fault
 decoder-test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size antenna conditions margins
+signoff: size antenna conditions margins datasheet
 	signoff run signoff/$(CELL).toml
+	$(SIKTAFOLD) datasheet $(CELL) --check
 
 # The plan and its tests read the full sweep, so CI runs it too
 check: characterise

@@ -224,6 +224,7 @@ def command_currents(args):
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
+    "doc/{cell}_datasheet.rst": "build/views/{cell}_datasheet.rst",
 }
 
 
@@ -364,6 +365,8 @@ def parser():
     sizing_commands.add_commands(commands)
     from . import study_commands
     study_commands.add_commands(commands)
+    from .views import commands as view_commands
+    view_commands.add_commands(commands)
     return top
 
 

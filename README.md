@@ -52,6 +52,15 @@ a shared machine).
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in
 `signoff/pending`, which is not a sign-off.
 
+The latch-up rule LU.b and the spacing rules beside wide lines on Metal1 to Metal5 and
+TopMetal2 are judged by the kit's DRC deck inside `signoff run`. The project measures them with
+no script of its own, because it writes no check that `signoff` makes.
+
+After `signoff run`, `make signoff` runs `siktafold datasheet fc_ota --check`, which fails
+when a figure of the committed summary `doc/runs/signoff_fc_ota_summary.toml` differs from the
+fresh run's beyond its printed rounding, so the datasheet `doc/fc_ota_datasheet.rst`, which is
+generated from that summary and compared with its rebuild in `signoff run`, can't go stale.
+
 `signoff run` does not judge antenna rules, so `make signoff` first runs the kit's antenna
 deck on the layout (`make antenna`), and any violation stops it. The extraction that
 `signoff run` simulates is capacitance-only (`parasitics = "c"` in `signoff/fc_ota.toml`).
@@ -117,7 +126,9 @@ through two unloaded sources at those levels.
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
 | `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
-| `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
+| `siktafold summary fc_ota [--date D] [--commit C]` | `doc/runs/signoff_fc_ota_summary.toml`, the summary of the last `signoff run` (`build/signoff/fc_ota/report.json` and its specification table) that the datasheet is generated from, with the run's date, commit and verdict |
+| `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |
+| `siktafold update fc_ota` | copies the built sizes, schematic and views over `designs/fc_ota/sizes.toml`, `cells/fc_ota.spice` and the committed views |
 
 Every command refuses a missing or garbled input with a message that names the file and the
 field, and then writes nothing.
