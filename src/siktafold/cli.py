@@ -367,6 +367,8 @@ def parser():
     study_commands.add_commands(commands)
     from .views import commands as view_commands
     view_commands.add_commands(commands)
+    from . import crossings
+    crossings.add_commands(commands)
     return top
 
 
