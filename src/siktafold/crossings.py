@@ -224,8 +224,9 @@ def run(netlist_path, topology, sizes, conditions, folder, crossings=CROSSINGS, 
 
 
 # REPORT
-def table(results, limits):
-    """The figures at each crossing with every miss and every device out of saturation."""
+def table(results, limits, expected=()):
+    """The figures at each crossing with every miss and every device out of saturation; the
+    devices in expected run below saturation by design and are named apart."""
     head = (f"{'crossing':<14}{'gain dB':>9}{'GBW MHz':>9}{'PM deg':>8}{'SR+ V/us':>9}"
             f"{'SR- V/us':>9}{'IDD uA':>8}{'settle ns':>10}")
     lines = [head]
@@ -245,9 +246,13 @@ def table(results, limits):
             notes.append(f"missed {figure} {value:.4g} against {limit:g}")
         triode = sorted((region for region in result.regions.values() if not region.saturated),
                         key=lambda region: region.device)
-        if triode:
+        named = [region for region in triode if region.device not in expected]
+        if named:
             notes.append("out of saturation: " + ", ".join(
-                f"{region.device} ({region.margin * 1e3:+.0f} mV)" for region in triode))
+                f"{region.device} ({region.margin * 1e3:+.0f} mV)" for region in named))
+        designed = [region.device for region in triode if region.device in expected]
+        if designed:
+            notes.append(f"below saturation by design: {', '.join(designed)}")
         lines.append(f"{name}: {'; '.join(notes) if notes else 'every row met, every device saturated'}")
     return "\n".join(lines)
 
@@ -293,7 +298,7 @@ def command_crossings(args):
     for crossing in CROSSINGS:
         lines.append(f"{crossing.name:<14} {crossing.corner.process:<8} {crossing.corner.vdd:<6g} "
                      f"{crossing.corner.temp:<7g} {crossing.reference:<6g} {crossing.why}")
-    lines += ["", table(results, limits), "",
+    lines += ["", table(results, limits, getattr(cell, "BELOW_SATURATION", ())), "",
               "Room of each booster's output devices to saturation, mV (|VDS| - VDSS)"]
     lines += booster_lines(results, cell)
     lines += ["", "Worst of each figure over the crossings"]

@@ -72,6 +72,9 @@ DEVICES = (
     Device("MB8", "bias", NMOS, "vref", "vbnc", "vss", "vss"),
 )
 
+# Devices that run below saturation by design: MB8 sets vref from its triode region
+BELOW_SATURATION = ("MB8",)
+
 # DESIGN FILE FIELDS
 BIAS_FIELDS = ("pcascode_diode_ratio", "diode_l", "vref_v", "replica_l")
 BOOSTER_FIELDS = ("unity_ratio", "branch_ratio", "bias_cap_ua")
