@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from siktafold import cli, sizes, study
+from siktafold.errors import SiktaError
 from siktafold.sizes import Size
 from siktafold.topologies import fc_ota
 
@@ -115,13 +116,13 @@ def write_values(path, rows):
 
 
 def test_values_missing_or_garbled_fail(tmp_path):
-    with pytest.raises(study.StudyError, match="no values table"):
+    with pytest.raises(SiktaError, match="no such values table"):
         study.read_values(tmp_path / "none.csv")
     (tmp_path / "other.csv").write_text("name,value\n")
-    with pytest.raises(study.StudyError, match="not a values table"):
+    with pytest.raises(SiktaError, match="not a values table"):
         study.read_values(tmp_path / "other.csv")
     write_values(tmp_path / "bad.csv", [("gbw", "tt", "fast")])
-    with pytest.raises(study.StudyError, match="bad.csv:2"):
+    with pytest.raises(SiktaError, match="bad.csv:2"):
         study.read_values(tmp_path / "bad.csv")
 
 
@@ -138,7 +139,7 @@ def test_worst_in_both_orders(values, sense, expected):
 def test_worst_takes_a_value_that_is_not_finite():
     where, value = study.worst_of({"tt": 61.0, "ss": math.nan}, "min")
     assert where == "ss" and math.isnan(value)
-    with pytest.raises(study.StudyError):
+    with pytest.raises(SiktaError):
         study.worst_of({}, "min")
 
 

@@ -161,15 +161,12 @@ def misses(figures, limits):
 
 
 def worst(results, name, sense):
-    """(crossing, value) worst over the crossings for one figure; a NaN is worst."""
-    items = [(crossing, figures.get(name, math.nan)) for crossing, figures in results.items()]
-    if not items:
-        raise CrossingError("no crossing to judge")
-    for crossing, value in items:
-        if not math.isfinite(value):
-            return crossing, value
-    pick = min if sense == "min" else max
-    return pick(items, key=lambda item: item[1])
+    """(crossing, value) worst over the crossings for one figure; a missing figure is NaN,
+    which is worst."""
+    from .plan import worst as pick
+
+    return pick({crossing: figures.get(name, math.nan)
+                 for crossing, figures in results.items()}, sense)
 
 
 # RUNS

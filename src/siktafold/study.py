@@ -1,8 +1,8 @@
-import csv
 import math
 from pathlib import Path
 
-from . import netlist, sizing
+from . import netlist, plan, sizing
+from .margins import read_values
 from .errors import SiktaError
 from .ga import encoding
 from .sizes import FINGER_WIDTH_MAX_UM, Size
@@ -105,35 +105,9 @@ def figure_of_merit(gbw_mhz, load_pf, supply_ua):
 
 
 # SIGN-OFF VALUES
-def read_values(path):
-    """{row: {where: value}} of a sign-off values table (values.csv)."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no values table")
-    found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise StudyError(f"{path}: not a values table (columns row, where, value)")
-        for number, line in enumerate(reader, 2):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise StudyError(f"{path}:{number}: value {line['value']!r} is not a "
-                                 f"number") from None
-            found.setdefault(line["row"], {})[line["where"]] = value
-    return found
-
-
 def worst_of(values, sense):
     """(where, value) worst for the sense; a value that is not finite is always worst."""
-    if not values:
-        raise StudyError("no values to judge")
-    for where, value in values.items():
-        if not math.isfinite(value):
-            return where, value
-    pick = min if sense == "min" else max
-    return pick(values.items(), key=lambda item: item[1])
+    return plan.worst(values, sense)
 
 
 def row_margins(values, limits):
