@@ -230,10 +230,13 @@ def draw_figures(netlist_path, folder, conditions, target, cell):
     from .. import benches
 
     folder, target = Path(folder), Path(target)
-    benches.run_bench("bode", netlist_path, "tt", folder / "bode", conditions,
-                      expected=("gain_db",))
-    benches.run_bench("step", netlist_path, "tt", folder / "step", conditions,
-                      expected=("out_final",))
+    decks = benches.ROOT / "benches" / "datasheet"
+    for name, expected in (("bode", ("gain_db",)), ("step", ("out_final",))):
+        deck = decks / f"{name}.sp"
+        if not deck.is_file():
+            raise DatasheetError(f"{deck}: no such deck")
+        benches.run_bench(name, netlist_path, "tt", folder / name, conditions,
+                          deck_text=deck.read_text(), expected=expected)
     frequency, (gain, phase) = read_columns(folder / "bode" / "bode.txt", 2)
     time, (output, step) = read_columns(folder / "step" / "step.txt", 2)
     target.mkdir(parents=True, exist_ok=True)
