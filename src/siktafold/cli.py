@@ -224,6 +224,7 @@ def command_currents(args):
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
+    "views/{cell}.va": "build/views/{cell}.va",
 }
 
 
@@ -364,6 +365,8 @@ def parser():
     sizing_commands.add_commands(commands)
     from . import study_commands
     study_commands.add_commands(commands)
+    from .views import veriloga
+    veriloga.add_command(commands)
     return top
 
 
