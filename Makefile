@@ -6,7 +6,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean veriloga veriloga-check
 
 # The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
 # whose bias references were resized after that run; decode rebuilds them for the rebuilt
@@ -48,6 +48,15 @@ currents: $(VENV)/ok
 conditions: $(VENV)/ok
 	$(SIKTAFOLD) conditions $(CELL)
 
+# The Verilog-A model fitted to the sign-off values at tt; signoff run compares views/$(CELL).va
+# with this rebuild
+veriloga: $(VENV)/ok
+	$(SIKTAFOLD) veriloga $(CELL)
+
+# The committed model compiled with openvaf and run on the ac, tran and op benches at tt
+veriloga-check: $(VENV)/ok
+	$(SIKTAFOLD) veriloga $(CELL) --check
+
 # Margins for extraction, mismatch and the plan's estimator, measured on the committed fc_ota;
 # signoff run compares designs/margins.toml with this rebuild
 margins: characterise $(VENV)/ok
@@ -75,7 +84,7 @@ test: $(VENV)/ok
 decoder-test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size antenna conditions margins
+signoff: size antenna conditions margins veriloga
 	signoff run signoff/$(CELL).toml
 
 # The plan and its tests read the full sweep, so CI runs it too

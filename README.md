@@ -117,6 +117,7 @@ through two unloaded sources at those levels.
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
 | `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
+| `siktafold veriloga fc_ota [--check]` | `build/views/fc_ota.va`, the Verilog-A model fitted to the extracted block's sign-off values at tt (`doc/veriloga_fc_ota.rst`), which `siktafold update fc_ota` copies to `views/fc_ota.va`; `--check` then compiles `views/fc_ota.va` with openvaf, runs the ac, tran and op benches on it at tt in `build/views/veriloga/` and exits 1 when a figure lies outside its tolerance (`make veriloga-check`) |
 | `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
