@@ -224,7 +224,11 @@ def command_currents(args):
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
+}
+# Views that a cell has once it is signed off; a cell with a committed view must rebuild it
+VIEW_UPDATES = {
     "doc/{cell}_datasheet.rst": "build/views/{cell}_datasheet.rst",
+    "views/{cell}.va": "build/views/{cell}.va",
 }
 
 
@@ -232,7 +236,10 @@ def command_update(args):
     root = project_root()
     topology(args.cell)
     pairs = []
-    for committed, built in UPDATES.items():
+    views = {committed: built for committed, built in VIEW_UPDATES.items()
+             if (root / committed.format(cell=args.cell)).is_file()
+             or (root / built.format(cell=args.cell)).is_file()}
+    for committed, built in {**UPDATES, **views}.items():
         source = root / built.format(cell=args.cell)
         if not source.is_file():
             raise SiktaError(f"{source.relative_to(root)} is not built; run the stage that writes it")
@@ -369,6 +376,8 @@ def parser():
     view_commands.add_commands(commands)
     from . import crossings
     crossings.add_commands(commands)
+    from .views import veriloga
+    veriloga.add_command(commands)
     return top
 
 

@@ -128,6 +128,7 @@ through two unloaded sources at those levels.
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
 | `siktafold summary fc_ota [--date D] [--commit C]` | `doc/runs/signoff_fc_ota_summary.toml`, the summary of the last `signoff run` (`build/signoff/fc_ota/report.json` and its specification table) that the datasheet is generated from, with the run's date, commit and verdict |
 | `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |
+| `siktafold veriloga fc_ota [--check]` | `build/views/fc_ota.va`, the Verilog-A model fitted to the extracted block's sign-off values at tt (`doc/veriloga_fc_ota.rst`), which `siktafold update fc_ota` copies to `views/fc_ota.va`; `--check` then compiles `views/fc_ota.va` with openvaf, runs the ac, tran and op benches on it at tt in `build/views/veriloga/` and exits 1 when a figure lies outside its tolerance (`make veriloga-check`) |
 | `siktafold update fc_ota` | copies the built sizes, schematic and views over `designs/fc_ota/sizes.toml`, `cells/fc_ota.spice` and the committed views |
 
 Every command refuses a missing or garbled input with a message that names the file and the
