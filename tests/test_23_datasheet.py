@@ -204,3 +204,24 @@ def test_summary_command_writes_nothing_on_a_garbled_table(project, monkeypatch,
     assert cli.main(["summary", "fc_ota"]) == 2
     assert "status 'maybe'" in capsys.readouterr().err
     assert not (project / "doc" / "runs" / SUMMARY.name).exists()
+
+
+def test_update_takes_the_views_a_cell_has_and_refuses_one_not_built(project, monkeypatch,
+                                                                     capsys):
+    from siktafold import cli
+
+    monkeypatch.chdir(project)
+    for cell in ("fc_ota", "fc_plain"):
+        (project / "build" / cell).mkdir(parents=True)
+        (project / "build" / cell / "sizes.toml").write_text(f"# built {cell}\n")
+        (project / "build" / "cells").mkdir(parents=True, exist_ok=True)
+        (project / "build" / "cells" / f"{cell}.spice").write_text(f"* built {cell}\n")
+    # fc_plain has no views, so its sizes and schematic are all that update copies
+    assert cli.main(["update", "fc_plain"]) == 0
+    assert (project / "cells" / "fc_plain.spice").read_text() == "* built fc_plain\n"
+    # a cell with a committed datasheet must have it rebuilt first
+    (project / "doc").mkdir(exist_ok=True)
+    (project / "doc" / "fc_ota_datasheet.rst").write_text("committed\n")
+    assert cli.main(["update", "fc_ota"]) == 2
+    assert "build/views/fc_ota_datasheet.rst is not built" in capsys.readouterr().err
+    assert (project / "doc" / "fc_ota_datasheet.rst").read_text() == "committed\n"
