@@ -221,9 +221,27 @@ def command_currents(args):
     print(f"wrote {target.relative_to(root)}")
 
 
+def shown_path(path, root):
+    path = Path(path).resolve()
+    return path.relative_to(root) if path.is_relative_to(root) else path
+
+
+def command_symbol(args):
+    from .views import symbol
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.schematic) if args.schematic else root / "cells" / f"{args.cell}.spice"
+    pins = symbol.checked_pins(source, cell)
+    target = root / "build" / "views" / f"{args.cell}.sym"
+    write(target, symbol.render(cell, pins, shown_path(source, root)))
+    print(f"wrote {target.relative_to(root)}")
+
+
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
+    "views/{cell}.sym": "build/views/{cell}.sym",
 }
 
 
@@ -353,6 +371,11 @@ def parser():
                                     "the specification as parameters for signoff")
     step.add_argument("cell")
     step.set_defaults(run=conditions.command)
+
+    step = commands.add_parser("symbol", help="write build/views/CELL.sym, the xschem symbol")
+    step.add_argument("cell")
+    step.add_argument("--schematic", help="a schematic other than cells/CELL.spice")
+    step.set_defaults(run=command_symbol)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")
