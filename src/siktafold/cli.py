@@ -238,10 +238,23 @@ def command_symbol(args):
     print(f"wrote {target.relative_to(root)}")
 
 
+def command_lef(args):
+    from .views import lef
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.gds) if args.gds else root / "build" / "gds" / f"{args.cell}.gds"
+    abstract = lef.read(source, cell)
+    target = root / "build" / "views" / f"{args.cell}.lef"
+    write(target, lef.render(abstract, cell, shown_path(source, root)))
+    print(f"wrote {target.relative_to(root)}")
+
+
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
     "views/{cell}.sym": "build/views/{cell}.sym",
+    "views/{cell}.lef": "build/views/{cell}.lef",
 }
 
 
@@ -376,6 +389,11 @@ def parser():
     step.add_argument("cell")
     step.add_argument("--schematic", help="a schematic other than cells/CELL.spice")
     step.set_defaults(run=command_symbol)
+
+    step = commands.add_parser("lef", help="write build/views/CELL.lef from the built layout")
+    step.add_argument("cell")
+    step.add_argument("--gds", help="a layout other than build/gds/CELL.gds")
+    step.set_defaults(run=command_lef)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")
