@@ -6,7 +6,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
+.PHONY: margins size netlist layout layout-figure fingers antenna symbol lef parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean
 
 # The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
 # whose bias references were resized after that run; decode rebuilds them for the rebuilt
@@ -39,6 +39,14 @@ fingers: layout $(VENV)/ok
 # signoff run does not judge antenna rules, so the kit's own deck runs here
 antenna: layout $(VENV)/ok
 	$(SIKTAFOLD) antenna $(CELL)
+
+# The xschem symbol takes the committed schematic's ports, and the LEF the built layout's
+# labelled pins and metal, never the sizes or the schematic
+symbol: $(VENV)/ok
+	$(SIKTAFOLD) symbol $(CELL)
+
+lef: layout $(VENV)/ok
+	$(SIKTAFOLD) lef $(CELL)
 
 # Each device's largest drain current over the five corners at 125 C, for the layout's wires
 currents: $(VENV)/ok
@@ -75,7 +83,7 @@ test: $(VENV)/ok
 decoder-test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
-signoff: size antenna conditions margins
+signoff: size antenna conditions margins symbol lef
 	signoff run signoff/$(CELL).toml
 
 # The plan and its tests read the full sweep, so CI runs it too

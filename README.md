@@ -117,7 +117,9 @@ through two unloaded sources at those levels.
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
 | `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
-| `siktafold update fc_ota` | copies the built sizes and schematic over `designs/fc_ota/sizes.toml` and `cells/fc_ota.spice` |
+| `siktafold symbol fc_ota [--schematic FILE]` | `build/views/fc_ota.sym`, the xschem symbol with the ports of the `.subckt` line of `cells/fc_ota.spice` in order; refuses a schematic whose ports differ from the topology's pins |
+| `siktafold lef fc_ota [--gds FILE]` | `build/views/fc_ota.lef`, the abstract of `build/gds/fc_ota.gds` with each pin's direction from the topology: the bounding box, each port's labelled pin shapes, and on every metal that the cell uses an obstruction over the metal's bounding box with the pins cut out; refuses a pin that no label names, a label on no metal, and a pin under the obstruction of the metal above |
+| `siktafold update fc_ota` | copies the built sizes, schematic, symbol and LEF over `designs/fc_ota/sizes.toml`, `cells/fc_ota.spice`, `views/fc_ota.sym` and `views/fc_ota.lef` |
 
 Every command refuses a missing or garbled input with a message that names the file and the
 field, and then writes nothing.
