@@ -221,12 +221,43 @@ def command_currents(args):
     print(f"wrote {target.relative_to(root)}")
 
 
+def shown_path(path, root):
+    path = Path(path).resolve()
+    return path.relative_to(root) if path.is_relative_to(root) else path
+
+
+def command_symbol(args):
+    from .views import symbol
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.schematic) if args.schematic else root / "cells" / f"{args.cell}.spice"
+    pins = symbol.checked_pins(source, cell)
+    target = root / "build" / "views" / f"{args.cell}.sym"
+    write(target, symbol.render(cell, pins, shown_path(source, root)))
+    print(f"wrote {target.relative_to(root)}")
+
+
+def command_lef(args):
+    from .views import lef
+
+    root = project_root()
+    cell = topology(args.cell)
+    source = Path(args.gds) if args.gds else root / "build" / "gds" / f"{args.cell}.gds"
+    abstract = lef.read(source, cell)
+    target = root / "build" / "views" / f"{args.cell}.lef"
+    write(target, lef.render(abstract, cell, shown_path(source, root)))
+    print(f"wrote {target.relative_to(root)}")
+
+
 UPDATES = {
     "designs/{cell}/sizes.toml": "build/{cell}/sizes.toml",
     "cells/{cell}.spice": "build/cells/{cell}.spice",
 }
 # Views that a cell has once it is signed off; a cell with a committed view must rebuild it
 VIEW_UPDATES = {
+    "views/{cell}.sym": "build/views/{cell}.sym",
+    "views/{cell}.lef": "build/views/{cell}.lef",
     "doc/{cell}_datasheet.rst": "build/views/{cell}_datasheet.rst",
     "views/{cell}.va": "build/views/{cell}.va",
 }
@@ -361,6 +392,16 @@ def parser():
                                     "the specification as parameters for signoff")
     step.add_argument("cell")
     step.set_defaults(run=conditions.command)
+
+    step = commands.add_parser("symbol", help="write build/views/CELL.sym, the xschem symbol")
+    step.add_argument("cell")
+    step.add_argument("--schematic", help="a schematic other than cells/CELL.spice")
+    step.set_defaults(run=command_symbol)
+
+    step = commands.add_parser("lef", help="write build/views/CELL.lef from the built layout")
+    step.add_argument("cell")
+    step.add_argument("--gds", help="a layout other than build/gds/CELL.gds")
+    step.set_defaults(run=command_lef)
 
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")

@@ -14,7 +14,7 @@ block through both layers: the characterisation of the kit's devices
 algorithm (`doc/ga_fc_ota.rst`), whose best design is the committed sizing. From there the
 schematic netlist, the benches and the layout (`doc/layout_fc_ota.rst`) go to
 `signoff run`. The folded cascode without boosters stays in the tool as the topology
-`fc_plain`, with its own design point and the sizes of its last run. The views are not built yet. `signoff/pending` lists them with every specification row that is unmet.
+`fc_plain`, with its own design point and the sizes of its last run. The views of fc_ota (`views/`: an xschem symbol, a LEF and a Verilog-A model, and the datasheet `doc/fc_ota_datasheet.rst`) are built from source in CI and checked. `signoff/pending` lists every specification row that is unmet and every part that is not built yet.
 
 A product team writes two files for a block: its limits (`signoff/NAME.limits.toml`) and a
 short specification of its load, supply, common mode, output range and reference current
@@ -129,7 +129,9 @@ through two unloaded sources at those levels.
 | `siktafold summary fc_ota [--date D] [--commit C]` | `doc/runs/signoff_fc_ota_summary.toml`, the summary of the last `signoff run` (`build/signoff/fc_ota/report.json` and its specification table) that the datasheet is generated from, with the run's date, commit and verdict |
 | `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |
 | `siktafold veriloga fc_ota [--check]` | `build/views/fc_ota.va`, the Verilog-A model fitted to the extracted block's sign-off values at tt (`doc/veriloga_fc_ota.rst`), which `siktafold update fc_ota` copies to `views/fc_ota.va`; `--check` then compiles `views/fc_ota.va` with openvaf, runs the ac, tran and op benches on it at tt in `build/views/veriloga/` and exits 1 when a figure lies outside its tolerance (`make veriloga-check`) |
-| `siktafold update fc_ota` | copies the built sizes, schematic and views over `designs/fc_ota/sizes.toml`, `cells/fc_ota.spice` and the committed views |
+| `siktafold symbol fc_ota [--schematic FILE]` | `build/views/fc_ota.sym`, the xschem symbol with the ports of the `.subckt` line of `cells/fc_ota.spice` in order; refuses a schematic whose ports differ from the topology's pins |
+| `siktafold lef fc_ota [--gds FILE]` | `build/views/fc_ota.lef`, the abstract of `build/gds/fc_ota.gds` with each pin's direction from the topology: the bounding box, each port's labelled pin shapes, and on every metal that the cell uses an obstruction over the metal's bounding box with the pins cut out; refuses a pin that no label names, a label on no metal, and a pin under the obstruction of the metal above |
+| `siktafold update fc_ota` | copies the built sizes, schematic and views over `designs/fc_ota/sizes.toml`, `cells/fc_ota.spice`, `views/fc_ota.sym`, `views/fc_ota.lef`, `views/fc_ota.va` and `doc/fc_ota_datasheet.rst`, the views only for a cell that has them |
 
 Every command refuses a missing or garbled input with a message that names the file and the
 field, and then writes nothing.
