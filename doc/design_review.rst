@@ -159,9 +159,14 @@ Cases of the second review
    * - 3
      - The LEF waited for a sign-off table that needed the LEF, and a stale table could
        reach the datasheet.
-     - Not built yet. The pending rows ``project:lef`` (the LEF from the layout alone, in a
-       stage of its own) and ``project:datasheet`` (CI fails when the committed table and
-       the fresh run differ beyond rounding) carry the rule.
+     - The case holds. ``siktafold lef fc_ota`` writes the LEF from the built GDS alone, a
+       stage of its own that reads no sign-off table (``tests/test_21_symbol_lef.py`` runs
+       it in a project with no sizes and no schematic), and ``signoff run`` checks it
+       through ``lef`` in ``[library]``. The datasheet is generated from a committed summary
+       of a sign-off run, and ``siktafold datasheet fc_ota --check``, which ``make signoff``
+       runs after ``signoff run``, fails where a figure differs from the fresh run beyond its
+       printed rounding (``test_check_just_inside_and_just_past_the_rounding`` in
+       ``tests/test_23_datasheet.py``).
 
 Findings of the review of gain boosting
 ---------------------------------------
