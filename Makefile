@@ -9,8 +9,10 @@ SWEEP ?= full
 .PHONY: datasheet datasheet-figures margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean veriloga veriloga-check symbol lef
 
 # The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
-# whose bias references were resized after that run; decode rebuilds them for the rebuilt
-# check, and the netlist and layout are drawn from the committed copy
+# whose bias references were resized after that run, with the NMOS cascode and booster load
+# vectors set for the hot low-supply crossings (doc/crossings_fc_ota.rst); decode rebuilds
+# them for the rebuilt check, and the netlist and layout are drawn from the committed copy
+DECODE_SET = $(if $(filter fc_ota,$(CELL)),--set ncascode=010101 --set booster_load=000000)
 size: decode netlist layout fingers
 
 # The project's own Python, made with PYTHON_BASE on first use and brought up to date when the
@@ -78,7 +80,7 @@ plan: characterise $(VENV)/ok
 	$(SIKTAFOLD) plan $(CELL) --pending signoff/pending
 
 decode: plan $(VENV)/ok
-	$(SIKTAFOLD) decode $(CELL) --run $(CELL) --replan
+	$(SIKTAFOLD) decode $(CELL) --run $(CELL) --replan $(DECODE_SET)
 
 # A smoke run of the genetic algorithm at tt, 8 individuals over 2 generations; not a design
 ga-smoke: plan $(VENV)/ok

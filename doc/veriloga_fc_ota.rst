@@ -45,7 +45,7 @@ The generator reads the rows ``dc_gain``, ``gbw``, ``phase_margin``, ``slew_rise
 of the extracted netlist, and the load and reference current from the specification. The
 total capacitance C is the specification's 2 pF load plus cout.
 
-- The DC gain gives A0 = 1162.0, and rout = A0 / gm.
+- The DC gain gives A0 = 1165.4, and rout = A0 / gm.
 - gm and fp2 are solved together so that the two-pole response, with its first pole at
   1 / (rout C), has unit gain at the GBW and the recorded phase margin there. The second
   pole takes what the first leaves of the phase (fp2 = GBW / tan(90 deg - PM) to within
@@ -77,22 +77,22 @@ At tt the fit gives:
      - Value
      - First estimate
    * - gm
-     - 1.7900 mS
-     - 2 pi GBW C = 1.5964 mS
+     - 1.7690 mS
+     - 2 pi GBW C = 1.5661 mS
    * - rout
-     - 649.16 kOhm
+     - 658.77 kOhm
      -
    * - fp2
-     - 232.99 MHz
-     - GBW / tan(26.84 deg) = 233.55 MHz
+     - 220.71 MHz
+     - GBW / tan(27.66 deg) = 221.2 MHz
    * - irise
-     - 135.39 uA
-     - 62.07 V/us x 2.15 pF = 133.45 uA
+     - 132.99 uA
+     - 61.01 V/us x 2.15 pF = 131.18 uA
    * - ifall
-     - 112.93 uA
-     - 52.09 V/us x 2.15 pF = 112.00 uA
+     - 110.72 uA
+     - 51.10 V/us x 2.15 pF = 109.86 uA
    * - iq
-     - 549.17 uA
+     - 549.16 uA
      -
    * - rbias
      - 30 kOhm
@@ -130,12 +130,12 @@ at tt. The tolerances are:
      - 0.1 %
      - the model draws a constant current, so only rounding is left
 
-On the two-pole response of the tt fit, a factor of 2 on gm or rout moves the gain by
+On the two-pole response of the tt fit before the crossing mend, a factor of 2 on gm or rout moves the gain by
 6.02 dB, a factor of 2 or 1/2 on gm moves the GBW by +70 % or -46 %, and one on fp2 moves
 the phase margin by +11.6 deg or -13.8 deg. The two slew rates lie 16 % apart, so a model
 with its edges swapped misses both slew rows by eight times their tolerance or more.
 
-We ran the check in this tree:
+The check on the committed model, run by ``siktafold veriloga fc_ota --check``, gives:
 
 .. list-table::
    :header-rows: 1
@@ -145,34 +145,35 @@ We ran the check in this tree:
      - Extracted
      - Difference
    * - DC gain
-     - 61.3042 dB
-     - 61.3042 dB
+     - 61.3291 dB
+     - 61.3291 dB
      - 0.000 dB
    * - GBW
-     - 118.188 MHz
-     - 118.175 MHz
-     - +0.01 %
+     - 115.965 MHz
+     - 115.931 MHz
+     - +0.03 %
    * - Phase margin
-     - 63.160 deg
-     - 63.161 deg
-     - -0.001 deg
+     - 62.341 deg
+     - 62.344 deg
+     - -0.003 deg
    * - Slew rise
-     - 61.930 V/us
-     - 62.069 V/us
-     - -0.22 %
+     - 60.930 V/us
+     - 61.013 V/us
+     - -0.14 %
    * - Slew fall
-     - 52.112 V/us
-     - 52.091 V/us
-     - +0.04 %
+     - 51.103 V/us
+     - 51.099 V/us
+     - +0.01 %
    * - Supply current
-     - 559.166 uA
-     - 559.166 uA
+     - 559.155 uA
+     - 559.155 uA
      - 0.00 %
 
-The largest difference, slew rise, takes 11 % of its tolerance. With the planted fault
+The largest difference, slew rise, takes 7 % of its tolerance. With the planted fault
 ``tests/faults/veriloga_swapped_slew.patch``, which trades irise and ifall between the
-edges, the model reads 52.10 V/us rising (-16.1 %) and 61.97 V/us falling (+19.0 %), and the
-check fails on both slew rows alone.
+edges, each slew rate moves by the 16 % between the two edges, and the check fails on both
+slew rows alone (``test_swapped_slew_edges_fail_the_comparison``). On the fit before the
+crossing mend it read 52.10 V/us rising (-16.1 %) and 61.97 V/us falling (+19.0 %).
 
 Tests
 -----

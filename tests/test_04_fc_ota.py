@@ -278,18 +278,23 @@ def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, caps
     assert cli.main(["layout", "fc_ota"]) == 0
     assert cli.main(["fingers", "fc_ota"]) == 0
 
-    # the same total width of the NMOS cascodes in more fingers, the fewest whose width stays
-    # on the 10 nm grid
+    # the same total width of a matched pair in more fingers, the fewest whose width stays on
+    # the 10 nm grid: the NMOS cascodes where their width allows, else the next pair that does
     table = sizes.load(SIZES["committed"], topology)
-    cascode = table["MNC1"]
-    steps = round(cascode.w * 100)
-    count = next(count for count in range(cascode.fingers + 1, steps + 1)
-                 if steps % count == 0 and steps // count >= 30)
+    for first, second in (("MNC1", "MNC2"), ("MNM1", "MNM2"), ("MPC1", "MPC2")):
+        device = table[first]
+        steps = round(device.w * 100)
+        count = next((count for count in range(device.fingers + 1, steps + 1)
+                      if steps % count == 0 and steps // count >= 30), None)
+        if count is not None:
+            break
+    assert count is not None, "no matched pair of the committed sizes can be regrouped"
     text = committed
-    for name in ("MNC1", "MNC2"):
-        old = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
-               f"finger_width = {cascode.finger_width:g}\nfingers = {cascode.fingers}")
-        new = (f"[device.{name}]  # ncascode\nw = {cascode.w:g}\nl = {cascode.l:g}\n"
+    for name in (first, second):
+        group = topology.device(name).group
+        old = (f"[device.{name}]  # {group}\nw = {device.w:g}\nl = {device.l:g}\n"
+               f"finger_width = {device.finger_width:g}\nfingers = {device.fingers}")
+        new = (f"[device.{name}]  # {group}\nw = {device.w:g}\nl = {device.l:g}\n"
                f"finger_width = {steps // count / 100:g}\nfingers = {count}")
         assert old in text
         text = text.replace(old, new)
@@ -298,7 +303,7 @@ def test_fingers_command_refuses_a_regrouped_cascode(tmp_path, monkeypatch, caps
     assert cli.main(["layout", "fc_ota", "--sizes", str(regrouped)]) == 0
     capsys.readouterr()
     assert cli.main(["fingers", "fc_ota"]) == 2
-    assert "MNC1" in capsys.readouterr().err
+    assert first in capsys.readouterr().err
 
 
 def test_layout_picture_of_the_built_gds(built, tmp_path):

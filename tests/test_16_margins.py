@@ -20,10 +20,10 @@ def records(request):
 # RECORDS
 def test_records_read(records):
     schematic, sigmas, values = records
-    assert schematic["ac"]["ss"]["pm_deg"] == 64.808
-    assert schematic["ac_swing"]["tt vout=0.45"]["gain_swing_db"] == 63.846
+    assert schematic["ac"]["ss"]["pm_deg"] == 64.227
+    assert schematic["ac_swing"]["tt vout=0.45"]["gain_swing_db"] == 64.162
     assert sigmas["op"]["tt"]["vos_mv"] == 1.05
-    assert values["phase_margin"]["ss"] == pytest.approx(63.578, abs=1e-3)
+    assert values["phase_margin"]["ss"] == pytest.approx(62.835, abs=1e-3)
     assert len([key for key in values["dc_gain_mismatch"] if key.startswith("tt sample")]) == 40
 
 
@@ -52,24 +52,24 @@ def test_missing_records_fail(tmp_path):
 # MEASURES
 def test_extraction_margin_of_the_phase_margin_by_hand(records, spec):
     """The phase margin lost to extraction, worst of the five corners, against a hand
-    calculation from the two committed records: at ss 64.808 deg on the schematic and 63.578 deg
-    after extraction, a loss of 1.230 deg, the largest of the five."""
+    calculation from the two committed records: at ss 64.227 deg on the schematic and 62.835 deg
+    after extraction, a loss of 1.392 deg, the largest of the five."""
     schematic, sigmas, values = records
     estimates = {corner: {"gain_db": 0, "gbw_mhz": 0, "phase_margin_deg": 0, "slew_vus": 0,
                           "supply_ua": 1, "offset_mv": 1, "gain_low_db": 0, "gain_high_db": 0}
                  for corner in sizing_corners()}
     result, where = margins.measure(spec, schematic, sigmas, values, estimates)
-    assert result["extraction"]["phase_margin"] == pytest.approx(64.808 - 63.578, abs=2e-3)
+    assert result["extraction"]["phase_margin"] == pytest.approx(64.227 - 62.835, abs=2e-3)
     assert where["extraction"]["phase_margin"] == "phase_margin ss"
-    # the mismatch spread of the falling slew rate: nominal 52.09 V/us at tt against the
-    # least sample, 49.147 V/us, a fraction 0.0599 of the sample
+    # the mismatch spread of the falling slew rate: nominal 51.10 V/us at tt against the
+    # least sample, 48.491 V/us, a fraction 0.0538 of the sample
     nominal = values["slew_fall"]["tt"]
-    assert result["mismatch"]["slew"] == pytest.approx((nominal - 49.147) / 49.147, rel=1e-3)
-    assert result["mismatch"]["slew"] == pytest.approx(0.0599, abs=5e-4)
-    # the gain at the ends of the output range: at ss with the output at 0.75 V, 56.414 dB on
-    # the schematic's record and 56.4136 dB after extraction, the largest loss
+    assert result["mismatch"]["slew"] == pytest.approx((nominal - 48.491) / 48.491, rel=1e-3)
+    assert result["mismatch"]["slew"] == pytest.approx(0.0538, abs=5e-4)
+    # the gain at the ends of the output range: at fs with the output at 0.75 V, 56.313 dB on
+    # the schematic's record and 56.31273 dB after extraction, the largest loss
     assert result["extraction"]["swing"] == pytest.approx(
-        schematic["ac_swing"]["ss vout=0.75"]["gain_swing_db"] - 56.4136, abs=1e-5)
+        schematic["ac_swing"]["fs vout=0.75"]["gain_swing_db"] - 56.31273, abs=1e-5)
 
 
 def sizing_corners():
@@ -123,12 +123,12 @@ def test_margins_file_rebuilt_and_garbled(request, tmp_path):
 
 
 def test_output_capacitance_by_hand(records, spec):
-    """gm 1.6 mS at tt and the schematic's 118.73 MHz give 1.6e-3 / (2 pi 118.73e6) = 2.145 pF
-    in all, so 0.145 pF beside the 2 pF load."""
+    """gm 1.6 mS at tt and the schematic's 117.22 MHz give 1.6e-3 / (2 pi 117.22e6) = 2.172 pF
+    in all, so 0.172 pF beside the 2 pF load."""
     schematic, _, _ = records
     value = margins.output_capacitance(spec, schematic, {"gm_in_ms": 1.6})
-    assert value == pytest.approx(1.6e-3 / (2 * math.pi * 118.73e6) * 1e12 - 2.0)
-    assert value == pytest.approx(0.145, abs=1e-3)
+    assert value == pytest.approx(1.6e-3 / (2 * math.pi * 117.22e6) * 1e12 - 2.0)
+    assert value == pytest.approx(0.172, abs=1e-3)
     with pytest.raises(MarginError):
         margins.output_capacitance(spec, schematic, {"gm_in_ms": 1.0})
 

@@ -261,9 +261,9 @@ def damaged_copy(source, target, damage):
 @pytest.mark.parametrize("damage, message", [
     ("missing", "no layout"),
     ("garbled", "cannot read the GDS"),
-    ("no_labels", "the Metal1 pin shape at (-1, 112.2; 1, 112.8) carries no label"),
-    ("one_label", "the Metal3 pin shape at (-1.945, 38.67; -1.655, 39.67) carries no label"),
-    ("label_on_no_metal", "the pin inp at (-1.945, -5; -1.655, -4) lies on no Metal3"),
+    ("no_labels", r"the Metal1 pin shape at \(-1, [0-9.]+; 1, [0-9.]+\) carries no label"),
+    ("one_label", r"the Metal3 pin shape at \(-1.945, [0-9.]+; -1.655, [0-9.]+\) carries no label"),
+    ("label_on_no_metal", r"the pin inp at \(-1.945, -5; -1.655, -4\) lies on no Metal3"),
 ])
 def test_lef_refuses_a_bad_layout_and_writes_nothing(drawn, tmp_path, damage, message):
     (tmp_path / "designs").mkdir()
@@ -274,7 +274,7 @@ def test_lef_refuses_a_bad_layout_and_writes_nothing(drawn, tmp_path, damage, me
     result = run_cli(tmp_path, "lef", "fc_ota")
 
     assert result.returncode == 2
-    assert f"build/gds/fc_ota.gds: {message}" in result.stderr
+    assert re.search(f"build/gds/fc_ota.gds: {message}", result.stderr), result.stderr
     assert not (tmp_path / "build" / "views").exists()
     assert list(tmp_path.rglob("*.lef*")) == []
 

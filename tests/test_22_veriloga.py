@@ -53,9 +53,15 @@ def conditions():
 
 # INPUTS
 def test_values_at_tt(extracted):
-    assert extracted == {"gain_db": 61.30421, "gbw_mhz": 118.1754, "pm_deg": 63.161,
-                         "slew_rise_vus": 62.068965517, "slew_fall_vus": 52.090869628,
-                         "idd_ua": 559.16583983}
+    """The model's reader against the margins' reader of the same record."""
+    from siktafold import margins
+
+    rows = margins.read_values(ROOT / "doc" / "runs" / "signoff_fc_ota_values.csv")
+    assert extracted == {"gain_db": rows["dc_gain"]["tt"], "gbw_mhz": rows["gbw"]["tt"],
+                         "pm_deg": rows["phase_margin"]["tt"],
+                         "slew_rise_vus": rows["slew_rise"]["tt"],
+                         "slew_fall_vus": rows["slew_fall"]["tt"],
+                         "idd_ua": rows["supply_current"]["tt"]}
 
 
 def test_missing_values_file_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -93,7 +94,7 @@ def test_summary_needs_the_report_and_the_table_to_agree(tmp_path):
 
 
 def test_summary_with_a_missing_field_fails(tmp_path):
-    text = SUMMARY.read_text().replace('worst = "61.278"', "", 1)
+    text = re.sub(r'^worst = ".*"$', "", SUMMARY.read_text(), count=1, flags=re.MULTILINE)
     (tmp_path / "summary.toml").write_text(text)
     with pytest.raises(DatasheetError, match=r"row\[0\].worst is missing"):
         datasheet.load_summary(tmp_path / "summary.toml")
@@ -113,11 +114,13 @@ def test_committed_summary_agrees_with_itself(committed):
     assert datasheet.compare(committed, fresh(committed)) == []
 
 
-@pytest.mark.parametrize("value, stale", [(61.2784, False), (61.2776, False),
-                                          (61.2786, True), (61.2774, True)])
-def test_check_just_inside_and_just_past_the_rounding(committed, value, stale):
+@pytest.mark.parametrize("steps, stale", [(0.8, False), (-0.8, False), (1.2, True),
+                                          (-1.2, True)])
+def test_check_just_inside_and_just_past_the_rounding(committed, steps, stale):
+    """The fresh gain moved by a fraction of the half digit that the summary printed."""
+    row = next(row for row in committed["row"] if row["name"] == "dc_gain")
     figures = fresh(committed)
-    figures["dc_gain"] = value
+    figures["dc_gain"] = float(row["worst"]) + steps * datasheet.rounding(row["worst"])
     assert bool(datasheet.compare(committed, figures)) == stale
 
 
@@ -133,11 +136,12 @@ def test_check_names_rows_in_one_only_and_a_value_that_is_not_finite(committed):
 
 
 # DATASHEET
-def test_margin_in_both_senses(committed):
-    rows = {row["name"]: row for row in committed["row"]}
-    # 61.278 dB against at least 54, and 575.97 uA against at most 600
-    assert datasheet.margin(rows["dc_gain"]) == pytest.approx(7.278)
-    assert datasheet.margin(rows["supply_current"]) == pytest.approx(24.03)
+def test_margin_in_both_senses():
+    gain = {"worst": "61.301", "sense": "min", "limit_value": 54.0}
+    supply = {"worst": "575.96", "sense": "max", "limit_value": 600.0}
+    # 61.301 dB against at least 54, and 575.96 uA against at most 600
+    assert datasheet.margin(gain) == pytest.approx(7.301)
+    assert datasheet.margin(supply) == pytest.approx(24.04)
 
 
 def test_datasheet_holds_the_pins_in_order_and_every_row(committed):

@@ -166,15 +166,21 @@ def command_decode(args):
         bits = record["settings"].get("bits")
         chromosome = encoding.from_text(best["chromosome"])
         try:
+            chromosome = encoding.with_vectors(chromosome, cell, bits,
+                                               dict(pair.split("=", 1) for pair in args.set))
             table = encoding.decode(chromosome, table, cell, bits)
         except (TypeError, ValueError) as error:
             raise GaError(f"{record_path}: the best chromosome can't be decoded "
                           f"({error})") from None
+        options = "".join(f" --set {pair}" for pair in args.set)
         header = [f"Sizes of {args.cell} decoded by 'siktafold decode {args.cell} "
-                  f"--run {args.record}{' --replan' if args.replan else ''}'",
+                  f"--run {args.record}{' --replan' if args.replan else ''}{options}'",
                   f"Plan {_shown(source, root)}, chromosome "
                   f"{encoding.to_text(chromosome, bits)}, cost {best['cost']:.6g}",
                   "Lengths, widths and finger widths in um"]
+        if args.set:
+            header.insert(2, f"The run's best with {', '.join(args.set)} set after the run, so "
+                             f"the cost is the run's best's and not this design's")
         if replanned:
             header.insert(2, f"The chromosome decoded around a later plan than the run's (sha256 "
                              f"of its sizes {planned[:16]}, the run's "
@@ -231,6 +237,9 @@ def add_commands(subparsers):
                              "the plan")
     step.add_argument("--plan-file", help="planned sizes other than build/CELL/plan.toml, "
                                           "or than the run's own")
+    step.add_argument("--set", action="append", default=[], metavar="GROUP=BITS",
+                      help="with --run, put this vector in place of the best chromosome's for "
+                           "one group; may be given again")
     step.add_argument("--replan", action="store_true",
                       help="with --run, decode the best chromosome around a plan other than "
                            "the run's, for a plan whose fixed devices changed after the run")

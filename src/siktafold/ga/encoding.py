@@ -55,6 +55,21 @@ def split(chromosome, topology, bits):
     return {group: genes[index * bits:(index + 1) * bits] for index, group in enumerate(groups)}
 
 
+def with_vectors(chromosome, topology, bits, vectors):
+    """The chromosome with the vectors of some groups, {group: "010101"}, put in place."""
+    found = split(chromosome, topology, bits)
+    for group, text in vectors.items():
+        if group not in found:
+            raise ValueError(f"no gene group {group!r}; the groups are "
+                             f"{', '.join(found)}")
+        genes = [character for character in text if character in "01"]
+        if len(genes) != bits or len(genes) != len(text):
+            raise ValueError(f"group {group}: a vector of {bits} bits of 0 and 1, found "
+                             f"{text!r}")
+        found[group] = np.array([int(gene) for gene in genes])
+    return np.concatenate([found[group] for group in gene_groups(topology)])
+
+
 def snap(value, grid=GRID_UM):
     """Nearest point of the grid, halves rounded up."""
     return round(math.floor(value / grid + 0.5) * grid, 6)
