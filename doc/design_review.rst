@@ -69,8 +69,9 @@ Findings of the first round
        ``tests/test_06_headroom.py`` check the committed schematic at the five process
        corners. ``signoff run`` does not call ``siktafold.headroom``, so a fault there
        passes it and ``tests/test_06_headroom.py`` alone holds it. The equation-only design
-       fails the plan's check: pending row ``project:plan:headroom``. The crossings wait for the crossing report: pending row
-       ``project:crossing_report``.
+       fails the plan's check: pending row ``project:plan:headroom``. At the crossings,
+       ``siktafold crossings fc_ota`` names every device out of saturation on the extracted
+       block (``doc/crossings_fc_ota.rst``, ``tests/test_24_crossings.py``).
    * - O6
      - Characterisation at the wrong finger width gave a 30 % current error
      - Each group has a finger width, kept between 0.3 um and 10 um
@@ -96,8 +97,9 @@ Findings of the first round
      - Headroom over the whole output range, extremes as stretch rows, crossings run
      - The project rows ``dc_gain_swing`` at 0.45 V and 0.75 V output, the stretch rows at
        ss_hot and ff_cold in every ``signoff run``. The plan's headroom check at 0.45 V and
-       0.75 V, and the genetic algorithm's swing term, the least ac_swing gain at both ends. The crossing report: pending row
-       ``project:crossing_report``.
+       0.75 V, and the genetic algorithm's swing term, the least ac_swing gain at both ends.
+       The crossing report runs op, ac, tran and settle at every crossing
+       (``doc/crossings_fc_ota.rst``, record ``doc/runs/crossings_fc_ota.txt``).
    * - L4
      - Square-law K blew up at the chosen bias
      - K from the operating point, non-finite table values refused
@@ -126,7 +128,8 @@ Findings of the first round
      - Binding rows at the five process corners, extremes as stretch rows
      - The stretch rows at ss_hot and ff_cold in every ``signoff run``. The plan prints its
        estimates there, and ``test_extreme_estimates_beside_the_ac_bench`` prints them beside
-       the ac bench. The crossing report: pending row ``project:crossing_report``.
+       the ac bench. The crossing report (``doc/crossings_fc_ota.rst``) lists the misses
+       at 1.08 V and 125 C, and the pending row ``project:crossings:misses`` keeps them.
 
 Cases of the second review
 --------------------------
@@ -433,3 +436,25 @@ and what covers it:
    * - Set-up on a fresh machine
      - ``make`` makes ``.venv`` from ``requirements.txt`` and ``requirements.lock`` on first
        use, and ``.ci/run`` goes through ``make check``.
+
+Crossing report
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Covered by
+   * - The crossings run once outside CI
+     - ``siktafold crossings fc_ota`` and its record ``doc/runs/crossings_fc_ota.txt``,
+       reported in ``doc/crossings_fc_ota.rst``. ``tests/test_24_crossings.py`` holds a
+       crossing just past each kind of limit as a miss, the worst over crossings and over
+       fingers in both orders, the schematic device of each extracted finger, a missing
+       netlist and garbled bench output, and the nominal crossing against the signoff
+       record and the headroom check.
+   * - The boosters at their rails at 1.08 V and 125 C
+     - Mended by widening the NMOS cascodes and the booster loads
+       (``doc/runs/crossing_mend_attempts.md``). The project rows ``booster_gain_hot_1`` and
+       ``booster_gain_hot_2`` hold each booster's gain at 20 or more at ff, sf and fs at
+       1.08 V and 125 C in every ``signoff run``.
