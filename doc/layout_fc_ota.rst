@@ -146,11 +146,13 @@ Results
 On the committed sizes, ``make size``, ``make antenna`` and ``signoff run
 signoff/fc_ota.toml`` pass DRC (the latch-up rules included), LVS with 37 devices and 6
 ports, the antenna deck's 31 rules, the finger readback and the four faults
-(``doc/runs/signoff_fc_ota.md``). The bounding box is 62.3 um by 114.3 um, 7118.2 um2, over
+(``doc/runs/signoff_fc_ota.md``). The bounding box is 62.3 um by 117.6 um, 7321.8 um2, over
 the stretch row's 2000 um2. The NMOS reference family at 2.5 um and 10 um fingers added two
-tail rows of 10 um fingers and widened the NMOS ring, and with the sources a finger wider
-the box grew from 5474.2 um2 (57.4 um by 95.4 um) before the bias was resized. The PMOS ring
-holds six rows in two openings.
+tail rows of 10 um fingers and widened the NMOS ring, the sources came a finger wider, and
+the NMOS cascodes of 7.97 um fingers, widened for the crossings (``doc/crossings_fc_ota.rst``),
+made the mirror row taller, so the box grew from 5474.2 um2 (57.4 um by 95.4 um) before the
+bias was resized, and from 7118.2 um2 before the crossing mend. The PMOS ring holds six rows
+in two openings.
 
 The layout alone was judged first on the previous sizes (8394ec0), drawn by the present
 generator with its single pair of source rows, against the layout that was signed off with
@@ -182,9 +184,10 @@ cascode (g1, g2) gained 2.7 fF, because its column now runs over the rows.
 
 On the committed sizes the sources are a third wider and fold over four rows, so the
 folding nodes carry 82.0 fF and 83.0 fF (``doc/runs/parasitic_check_fc_ota.toml``), and
-extraction takes 1.19 deg of phase margin at ff (63.61 deg to 62.42 deg). Before the bias
+extraction takes 1.27 deg of phase margin at ff (62.82 deg to 61.56 deg). Before the bias
 was resized they carried 77.8 fF and 78.4 fF. MB3 and MB6 now sit between the two source
-blocks, so each folding node's track crosses them. The drawn devices
+blocks, so each folding node's track crosses them. The wider NMOS cascodes add 6.8 fF to
+mir and 1.3 fF to each cascode gate (g1, g2). The drawn devices
 alone, with every wiring capacitor taken out, read 0.47 deg over the schematic, because
 the shared actives give them less drain and source area than the schematic's devices
 carry.
