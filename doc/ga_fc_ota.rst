@@ -212,39 +212,43 @@ worst figures were 60.99 dB at sf, 56.01 dB at the ends of the range (ff, 0.75 V
 11.0 ns of settling.
 
 On its schematic without the fit, at the five corners and over 40 mismatch samples at tt
-(``doc/runs/schematic_fc_ota_sim.txt``), the committed design decoded around the present
-plan gives 61.28 dB least gain (60.99 dB over the samples), 63.61 deg least phase margin
-(63.67 deg over the samples), 115.47 MHz, 52.12 V/us (51.95 V/us), 575.96 uA (576.67 uA),
-an offset sigma of 1.06 mV and 56.29 dB with the output at 0.75 V. Around the earlier plan
-the same chromosome gave 60.99 dB, 63.91 deg, 114.29 MHz, 49.65 V/us (46.75 V/us),
-577.7 uA (594.5 uA) and an offset sigma of 1.52 mV.
+(``doc/runs/schematic_fc_ota_sim.txt``), the committed design gives 61.30 dB least gain
+(61.02 dB over the samples), 62.82 deg least phase margin (62.99 deg over the samples),
+113.98 MHz, 51.31 V/us (51.37 V/us), 575.95 uA (576.66 uA), an offset sigma of 1.06 mV and
+56.29 dB with the output at 0.75 V. The committed design is the best chromosome decoded
+around the present plan, with two vectors set after the run for the crossings: the NMOS
+cascodes take ncascode 010101 (7.97 um fingers, where the run's 111110 gave 3.19 um) and
+the booster loads booster_load 000000 (2 um, where 111110 gave 1.06 um), so that neither
+booster sits at its rail at 1.08 V and 125 C (``doc/crossings_fc_ota.rst``). The run's best
+chromosome as it stands gave 60.99 dB, 63.91 deg, 114.29 MHz, 49.65 V/us (46.75 V/us),
+577.7 uA (594.5 uA) and an offset sigma of 1.52 mV around the earlier plan.
 
 After extraction
 ----------------
 
 The design was carried through ``make size`` (decode, netlist, layout, finger readback),
 the kit's antenna deck and ``signoff run signoff/fc_ota.toml`` in ``.ci/run`` on a clean
-clone of b4b6869, whose verdict was SIGNOFF PASS: DRC, LVS, extraction, the four rebuilt
-pairs, the lock, every row of the specification and the four faults passed
-(``doc/runs/signoff_fc_ota.md``). The layout's bounding box is 7118.2 um2. After
+clone of 17a4102, whose verdict was SIGNOFF PASS: DRC, LVS, extraction, the LEF, the eight
+rebuilt pairs, the lock, every row of the specification and the four faults passed
+(``doc/runs/signoff_fc_ota.md``). The layout's bounding box is 7321.8 um2. After
 extraction:
 
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 Corner   Gain     GBW      PM       Slew rise  Slew fall  Supply   Noise       Booster gain
          dB       MHz      deg      V/us       V/us       uA       nV/rtHz     1 / 2
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
-tt       61.30    118.18   63.16    62.07      52.09      559.17   10.52       143.8 / 145.2
-ss       61.38    114.77   63.58    60.59      50.20      542.72   10.72       121.9 / 123.9
-ff       61.28    122.51   62.42    63.65      53.83      575.97   10.30       167.8 / 163.7
-sf       61.28    116.70   63.64    61.30      51.14      559.31   10.69       137.1 / 136.9
-fs       61.36    120.00   62.60    62.83      52.96      558.99   10.35       150.3 / 152.9
-ss_hot   51.22    85.99    63.87    54.56      47.81      542.26
-ff_cold  64.47    153.29   61.58    66.11      53.37      587.18
+tt       61.33    115.93   62.34    61.01      51.10      559.16   10.53       164.6 / 162.5
+ss       61.42    112.66   62.83    59.75      49.29      542.71   10.73       149.5 / 149.7
+ff       61.30    119.76   61.56    62.39      52.73      575.96   10.30       186.9 / 174.4
+sf       61.31    114.55   62.83    60.37      50.18      559.30   10.69       163.5 / 158.7
+fs       61.37    117.55   61.78    61.67      51.94      558.98   10.35       166.9 / 166.3
+ss_hot   53.12    84.47    63.51    53.10      46.97      542.29
+ff_cold  64.47    150.14   60.28    65.39      52.61      587.16
 =======  =======  =======  =======  =========  =========  =======  ==========  ===============
 
-With the output held at 0.45 V the gain is 63.73 dB to 63.97 dB, and at 0.75 V 56.29 dB
-(ff) to 56.41 dB. Extraction took 1.19 deg of phase margin at ff (63.61 deg to 62.42 deg)
-and 1.9 V/us of falling slew rate at ss.
+With the output held at 0.45 V the gain is 64.11 dB to 64.24 dB, and at 0.75 V 56.29 dB
+(ff) to 56.43 dB. Extraction took 1.27 deg of phase margin at ff (62.82 deg to 61.56 deg)
+and 2.0 V/us of falling slew rate at ss.
 
 Each binding row's worst figure and margin, on the schematic
 (``doc/runs/schematic_fc_ota_sim.txt``) and after extraction (``doc/runs/signoff_fc_ota.md``):
@@ -252,30 +256,29 @@ Each binding row's worst figure and margin, on the schematic
 =======================  ===============  =========  ======  =========  ======
 Row                      Limit            Schematic  Margin  Extracted  Margin
 =======================  ===============  =========  ======  =========  ======
-dc_gain                  at least 54 dB   61.28      7.28    61.28      7.28
-dc_gain_mismatch         at least 54 dB   60.99      6.99    60.97      6.97
+dc_gain                  at least 54 dB   61.30      7.30    61.30      7.30
+dc_gain_mismatch         at least 54 dB   61.02      7.02    60.84      6.84
 dc_gain_swing            at least 54 dB   56.29      2.29    56.29      2.29
-gbw                      at least 100 MHz 115.47     15.47   114.77     14.77
-gbw_mismatch             at least 100 MHz 116.43     16.43   116.18     16.18
-phase_margin             at least 60 deg  63.61      3.61    62.42      2.42
-phase_margin_mismatch    at least 60 deg  63.67      3.67    62.81      2.81
-slew_rise                at least 40 V/us 60.58      20.58   60.59      20.59
-slew_rise_mismatch       at least 40 V/us 59.94      19.94   60.75      20.75
-slew_fall                at least 40 V/us 52.12      12.12   50.20      10.20
-slew_fall_mismatch       at least 40 V/us 51.95      11.95   49.15      9.15
-supply_current           at most 600 uA   575.96     24.04   575.97     24.03
-supply_current_mismatch  at most 600 uA   576.67     23.33   579.01     20.99
-offset_sigma             at most 3 mV     1.06       1.94    1.12       1.88
+gbw                      at least 100 MHz 113.98     13.98   112.66     12.66
+gbw_mismatch             at least 100 MHz 114.87     14.87   114.18     14.18
+phase_margin             at least 60 deg  62.82      2.82    61.56      1.56
+phase_margin_mismatch    at least 60 deg  62.99      2.99    61.81      1.81
+slew_rise                at least 40 V/us 60.12      20.12   59.75      19.75
+slew_rise_mismatch       at least 40 V/us 59.42      19.42   59.27      19.27
+slew_fall                at least 40 V/us 51.31      11.31   49.29      9.29
+slew_fall_mismatch       at least 40 V/us 51.37      11.37   48.49      8.49
+supply_current           at most 600 uA   575.95     24.05   575.96     24.04
+supply_current_mismatch  at most 600 uA   576.66     23.34   576.12     23.88
+offset_sigma             at most 3 mV     1.06       1.94    1.28       1.72
 =======================  ===============  =========  ======  =========  ======
 
 Every binding row is met after extraction at the five corners and over 40 samples, with at
-least 2.29 dB of gain (at the ends of the output range), 2.42 deg of phase margin (at ff)
-and 22.9 % of slew rate (falling, over mismatch) to spare. The supply current over
-mismatch keeps 20.99 uA (3.5 %), where it kept 1.05 uA around the earlier plan: the samples
-spread from 538.0 uA to 579.0 uA with a sigma of 7.8 uA, against 523.1 uA to 598.9 uA and
-16.9 uA before the NMOS references were resized. The stretch rows of noise (10.72 nV/rtHz
-at ss), area and the ss_hot extreme (51.22 dB, 85.99 MHz) are missed, and the stretch gain
-of 60 dB is met (61.28 dB).
+least 2.29 dB of gain (at the ends of the output range), 1.56 deg of phase margin (at ff)
+and 21.2 % of slew rate (falling, over mismatch) to spare. The supply current over mismatch
+keeps 23.88 uA (4.0 %): the samples spread from 546.5 uA to 576.1 uA with a sigma of
+7.0 uA, against 523.1 uA to 598.9 uA and 16.9 uA before the NMOS references were resized,
+when it kept 1.05 uA. The stretch rows of noise (10.73 nV/rtHz at ss), area and the ss_hot
+extreme (53.12 dB, 84.47 MHz) are missed, and the stretch gain of 60 dB is met (61.30 dB).
 
 The offset sigma is the one binding row that the genetic algorithm does not hold as a
 constraint, because it needs 40 mismatch samples a candidate. The plan's estimate
