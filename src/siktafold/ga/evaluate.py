@@ -169,8 +169,13 @@ class Evaluator:
         if settings.parasitics:
             self.fit = parasitics.load(Path(root) / settings.parasitics, topology)
 
+    def sizes(self, chromosome):
+        """Sizes of every device for one candidate; a search with another encoding replaces
+        this."""
+        return encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
+
     def netlist_text(self, chromosome):
-        table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
+        table = self.sizes(chromosome)
         text = netlist.write_subckt(self.topology, table, self.source)
         if self.topology.NAME != benches.BENCH_CELL:
             # the decks instantiate the block by the name of the first cell
@@ -182,7 +187,7 @@ class Evaluator:
         return parasitics.annotate(text, table, self.fit)
 
     def source_ratio(self, chromosome):
-        table = encoding.decode(chromosome, self.plan, self.topology, self.settings.bits)
+        table = self.sizes(chromosome)
         return source_ratio(self.topology, table)
 
     def __call__(self, chromosomes):

@@ -121,17 +121,26 @@ def generation_entry(index, individuals, random_state, evaluated, previous, judg
 
 
 # GENERATIONS
-def first_generation(evaluate, settings, length):
-    """Generation 0: the planned chromosome (all zeros) and random individuals."""
+def first_generation(evaluate, settings, length, planned=True):
+    """Generation 0: the planned chromosome (all zeros) and random individuals, or random
+    individuals alone when planned is false."""
     random_state = np.random.default_rng(settings.seed)
-    planned = np.zeros(length, dtype=bool)
-    judgement = evaluate(planned[None, :])[0]
-    if judgement.failed:
-        raise GaError(f"the planned chromosome failed, so the run stops: {judgement.reason}")
-
-    others = random_state.random((settings.population - 1, length)) < 0.5
-    judgements = [judgement] + list(evaluate(others)) if len(others) else [judgement]
-    chromosomes = np.vstack([planned[None, :], others])
+    if planned:
+        chromosomes = np.zeros((1, length), dtype=bool)
+        judgement = evaluate(chromosomes)[0]
+        if judgement.failed:
+            raise GaError(f"the planned chromosome failed, so the run stops: "
+                          f"{judgement.reason}")
+        others = random_state.random((settings.population - 1, length)) < 0.5
+        judgements = [judgement] + list(evaluate(others)) if len(others) else [judgement]
+        chromosomes = np.vstack([chromosomes, others])
+    else:
+        judgement = None
+        chromosomes = random_state.random((settings.population, length)) < 0.5
+        judgements = list(evaluate(chromosomes))
+        if all(entry.failed for entry in judgements):
+            raise GaError(f"every candidate of generation 0 failed, so the run stops; the "
+                          f"first: {judgements[0].reason}")
 
     population = Population.new(X=chromosomes,
                                 F=np.array([[entry.cost] for entry in judgements]))
@@ -181,11 +190,13 @@ def next_generation(evaluate, settings, length, last):
 
 
 def optimise(evaluate, settings, path, identity, length, resume=False, stream=None,
-             elsewhere="another --name"):
+             elsewhere="another --name", planned=True, enough=None):
     """Run or resume the genetic algorithm, writing the record after every generation.
 
     evaluate(chromosomes) returns one cost.Judgement a chromosome. elsewhere names the
-    caller's option for a record at another path."""
+    caller's option for a record at another path. With planned false the first generation is
+    all random. enough(record), where given, returns why the run stops before the next
+    generation, or None to go on."""
     stream = stream or sys.stderr
     path = Path(path)
     if resume:
@@ -203,14 +214,18 @@ def optimise(evaluate, settings, path, identity, length, resume=False, stream=No
     generations = record["generations"]
     start = time.monotonic()
     if not generations:
-        individuals, planned, state, judged = first_generation(evaluate, settings, length)
-        record["planned"] = planned.record()
+        individuals, first, state, judged = first_generation(evaluate, settings, length,
+                                                             planned)
+        record["planned"] = first.record() if first is not None else None
         generations.append(generation_entry(0, individuals, state, len(judged), None, judged))
         write(path, record)
         _show(stream, generations[-1], settings, start)
 
     while True:
         last = generations[-1]
+        stop = enough(record) if enough is not None else None
+        if stop:
+            break
         if len(generations) >= settings.generations:
             stop = f"{len(generations)} generations"
             break
