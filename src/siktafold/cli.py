@@ -362,6 +362,8 @@ def parser():
     ga_commands.add_commands(commands)
     from . import sizing_commands
     sizing_commands.add_commands(commands)
+    from . import searches
+    searches.add_command(commands)
     return top
 
 
