@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import io
 import json
@@ -371,3 +372,26 @@ def test_existing_record_is_refused_without_resume(tmp_path):
 def test_wrong_arguments_fail(tmp_path, method, seed, budget, words):
     with pytest.raises(searches.SearchError, match=words):
         searches.run(ROOT, method, seed, budget, folder=tmp_path)
+
+
+def test_summary_command_writes_its_table_and_plot(tmp_path, monkeypatch, capsys):
+    record = read_case("first_met_fourth.json")
+    for method in searches.METHODS:
+        for seed in searches.SEEDS:
+            record["search"].update(method=method, seed=seed)
+            searches.write(searches.record_path(tmp_path, method, seed), record)
+    monkeypatch.chdir(ROOT)
+    args = argparse.Namespace(cell="fc_ota", summary=True, plot=None, out=str(tmp_path),
+                              method=None, seed=None)
+    assert searches.command(args) == 0
+    text = (tmp_path / searches.SUMMARY).read_text()
+    assert "two_layer             4  4 to 4" in text
+    assert (tmp_path / searches.PLOT).read_bytes()[:4] == b"\x89PNG"
+    assert capsys.readouterr().out.startswith("Unique candidates")
+
+
+def test_command_of_another_cell_fails(tmp_path):
+    args = argparse.Namespace(cell="fc_plain", summary=True, plot=None, out=str(tmp_path),
+                              method=None, seed=None)
+    with pytest.raises(searches.SearchError, match="of fc_ota"):
+        searches.command(args)

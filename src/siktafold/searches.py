@@ -1,26 +1,3 @@
-"""Sample efficiency of three searches on fc_ota: the two-layer method of "An Operational
-Transconductance Amplifier Sizing Methodology with Genetic Algorithm-Based Optimization"
-(section IV, the genetic algorithm around the equation plan), a classical genetic algorithm
-over the whole range of each gene group without the plan, and scipy's differential evolution
-over the same variables and bounds.
-
-Every search is judged exactly as 'siktafold optimise fc_ota' judges a candidate: the same
-benches at the specification's judging corners, the same bench conditions, the wiring fit
-that the design file names, the same weighted error cost and constraints, with 16 individuals
-a generation. Each runs until it has judged the budget of unique candidates (chromosomes, or
-points after rounding), and only the first budget of them are counted. The count is the
-number of unique candidates judged until one first met every limit of the specification's
-rows over the corners at the judging corners, without margins (sizing.meets_limits), or None
-where none did within the budget.
-
-The variables of the classical search and of differential evolution are the genetic
-algorithm's own gene groups: the finger width of the input, pcascode, ncascode, mirror,
-booster_pair and booster_load groups (0.3 um to 10 um, the decoder's clamp), and the finger
-count of the tail and source groups (1 to the planned count times the decoder's largest
-factor, rounded). Lengths, the finger counts of the width groups, the boosters' tails, sinks
-and cascodes and the bias devices stay at the plan's values, as in the two-layer method.
-"""
-
 import dataclasses
 import json
 import math
@@ -60,8 +37,13 @@ def largest_factor(bits):
 
 
 def ranges(plan, topology, bits):
-    """{group: (least, most)} over the gene groups: the finger width in um of a width group,
-    the finger count of a counted group."""
+    """{group: (least, most)} of the variables of the searches without the plan, which are the
+    genetic algorithm's own gene groups. A width group (input, pcascode, ncascode, mirror,
+    booster_pair, booster_load) moves its finger width from 0.3 um to 10 um, the decoder's
+    clamp. A counted group (tail, source) moves its finger count from 1 to the planned count
+    times the decoder's largest factor, rounded. Lengths, the finger counts of the width
+    groups, the boosters' tails, sinks and cascodes and the bias devices stay at the plan's
+    values, as in the two-layer method."""
     counted = encoding.counted_groups(topology)
     found = {}
     for group in encoding.gene_groups(topology):
@@ -341,7 +323,12 @@ def counted(record):
 
 
 def outcome(record, spec):
-    """The counts, best cost and best-so-far curve of one search record over its budget."""
+    """The counts, best cost and best-so-far curve of one search record over its budget.
+
+    The count is the number of unique candidates (chromosomes, or points after rounding)
+    judged until one first met every limit of the specification's rows over the corners at
+    the judging corners, without margins (sizing.meets_limits on its worst figures), or None
+    where none did among the first budget of them."""
     from . import sizing
 
     entries = counted(record)
@@ -532,8 +519,24 @@ def _identity(root, method, seed, budget, settings, source, design, decks, condi
 
 
 def run(root, method, seed, budget=BUDGET, jobs=None, resume=False, folder=None, stream=None):
-    """One search of fc_ota at the settings of 'siktafold optimise fc_ota', 16 individuals a
-    generation, written to FOLDER/METHOD_seedN.json."""
+    """One search of fc_ota, written to FOLDER/METHOD_seedN.json.
+
+    Every method judges a candidate as 'siktafold optimise fc_ota' does: the settings of the
+    design file with the specification's constraints and the committed margins, the same
+    benches at the judging corners, the specification's bench conditions, the wiring fit that
+    the design file names, the same cost, and the plan build/fc_ota/plan.toml, with 16
+    individuals a generation and the seed given. Each runs whole generations until it has
+    judged the budget of unique candidates, at most GENERATION_CAP times budget / 16
+    generations, and only the first budget of them are counted.
+
+    two_layer is the project's genetic algorithm around the plan (equation 13), its first
+    generation holding the planned chromosome. classical is the same pymoo algorithm,
+    operators and cost on the same gene groups and bits, each group's vector read as a binary
+    number spread linearly over the group's whole range (ranges), with a first generation
+    that is all random. de is scipy's differential evolution over the same variables and
+    bounds, continuous, each point rounded to the 10 nm grid and to whole fingers before it is
+    judged, a population of 16 (popsize 2 for 8 variables), best1bin, no polish, deferred
+    updating, one generation judged at once."""
     from . import specification
     from .ga import commands, loop, plan_file
     from .project import topology as topology_of
