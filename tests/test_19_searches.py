@@ -253,6 +253,12 @@ def test_plot_writes_a_png(tmp_path):
         searches.plot([], tmp_path / "none.png")
 
 
+def test_plot_takes_a_search_record(tmp_path):
+    record = searches.read(CASES / "first_met_fourth.json")
+    path = searches.plot([record], tmp_path / "plot.png", SPEC)
+    assert path.read_bytes()[:4] == b"\x89PNG"
+
+
 # SEARCHES WITH A STAND-IN EVALUATOR
 class StandIn:
     """Cost is the distance of the input finger width from 5 um and of the tail from 15

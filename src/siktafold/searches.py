@@ -453,18 +453,26 @@ STYLES = {"two_layer": "tab:blue", "classical": "tab:orange", "de": "tab:green"}
 LINES = ("-", "--", ":")
 
 
-def plot(records, path):
+def plot(records, path, spec=None):
     """Least cost so far against unique candidates judged, one line a record, the candidate
-    that first met every limit marked. The cost axis is logarithmic, because a constraint miss
-    costs 1000 and more and a failed candidate 10^6."""
+    that first met every limit marked. records are Outcomes, or search records read by read()
+    and counted against spec (the committed specification of fc_ota by default). The cost
+    axis is logarithmic, because a constraint miss costs 1000 and more and a failed candidate
+    10^6."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     if not records:
         raise SearchError("no search records to plot")
+    if any(isinstance(found, dict) for found in records) and spec is None:
+        from . import specification
+        from .project import root as project_root
+        spec = specification.for_cell(project_root(), CELL)
+    records = [outcome(found, spec) if isinstance(found, dict) else found
+               for found in records]
     figure, axes = plt.subplots(figsize=(7, 4), dpi=100)
-    for index, found in enumerate(records):
+    for found in records:
         line = LINES[(found.seed - 1) % len(LINES)]
         steps = range(1, len(found.best_so_far) + 1)
         axes.step(steps, found.best_so_far, where="post", linestyle=line,
