@@ -430,7 +430,7 @@ def summary_text(table, reference="two_layer"):
                 entry["seeds"], entry["counts"], entry["feasible"], entry["best_costs"],
                 entry["best_status"]):
             lines.append(f"{method:<11}{seed:>5}{_count_text(met, budget):>12}"
-                         f"{_count_text(feasible, budget):>12}{value:>12.5g}  {status}")
+                         f"{_count_text(feasible, budget):>12}{value:>12.6g}  {status}")
     lines += ["", f"{'method':<11}{'median':>12}  {'spread':<26}{'ratio':>8}"]
     for method, entry in table.items():
         least, most = (_count_text(count, budget) for count in entry["spread"])
@@ -653,9 +653,11 @@ def command(args):
         raise SearchError("name a search with --method and --seed, or pass --summary")
     record = run(root, args.method, args.seed, args.budget, args.jobs, args.resume, folder)
     found = outcome(record, specification.for_cell(root, CELL))
-    met = _count_text(found.met, found.budget)
-    print(f"{commands._shown(record_path(folder, args.method, args.seed), root)}: every limit "
-          f"first met by candidate {met} of {found.candidates}, best cost "
+    met = (f"every limit first met by candidate {found.met} of {found.candidates}"
+           if found.met is not None
+           else f"no candidate of {found.candidates} met every limit")
+    print(f"{commands._shown(record_path(folder, args.method, args.seed), root)}: {met}, "
+          f"best cost "
           f"{found.best_cost:.4g} ({found.best_status}), {record['seconds']:.0f} s, "
           f"{record['ngspice_runs']} ngspice runs")
     return 0
