@@ -419,6 +419,8 @@ def parser():
     crossings.add_commands(commands)
     from .views import veriloga
     veriloga.add_command(commands)
+    from . import searches
+    searches.add_command(commands)
     return top
 
 
