@@ -126,6 +126,7 @@ through two unloaded sources at those levels.
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
 | `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
+| `siktafold searches fc_ota --method two_layer\|classical\|de --seed N [--budget 96] [--resume]` or `--summary` | `runs/study/searches/METHOD_seedN.json`, one search of the study's sample-efficiency comparison judged as `optimise` judges; with `--summary`, the count of candidates until every limit is first met for each run, in `runs/study/searches/summary.txt` with the plot `best_cost.png` |
 | `siktafold crossings fc_ota [--netlist FILE] [--jobs N]` | `doc/runs/crossings_fc_ota.txt`, the op, ac, tran and settle benches on `build/extracted/fc_ota.spice` (`signoff extract signoff/fc_ota.toml fc_ota`) at the crossings of supply, temperature, process and reference current of `doc/crossings_fc_ota.rst`, each miss of a row and each device out of saturation named; exits 1 where a run fails |
 | `siktafold summary fc_ota [--date D] [--commit C]` | `doc/runs/signoff_fc_ota_summary.toml`, the summary of the last `signoff run` (`build/signoff/fc_ota/report.json` and its specification table) that the datasheet is generated from, with the run's date, commit and verdict |
 | `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |

@@ -27,3 +27,5 @@
 | Settling time to 0.1 % of the follower's falling 0.3 V step, stretch | at most 25 | 10.132 | ns | ss | 9.42 | 10.132 | met (stretch) |
 | DC gain of the booster on MNC1 | at least 20 | 146.65 |  | ss | 146.65 | 179.74 | met |
 | DC gain of the booster on MNC2 | at least 20 | 147.2 |  | ss | 147.2 | 171.96 | met |
+| DC gain of the booster on MNC1 at 1.08 V and 125 C | at least 20 | 39.644 |  | ff temp=125 vdd=1.08 | 39.644 | 69.85 | met |
+| DC gain of the booster on MNC2 at 1.08 V and 125 C | at least 20 | 74.351 |  | sf temp=125 vdd=1.08 | 74.351 | 102.44 | met |
