@@ -74,6 +74,26 @@ Supply current         0.003 %       7.82 %        0.22 %
 Offset sigma           (none)        (none)        32.8 %
 =====================  ============  ============  ============
 
+These are the margins that the sizing runs below were made with. The committed fc_ota was
+resized since (its NMOS references sized from their share of the supply sigma, the plan's
+slew and headroom taken with the tail at the follower's low end, and the NMOS cascodes and
+booster loads widened for the crossings), and ``designs/margins.toml`` now holds the margins
+measured on it:
+
+=====================  ============  ============  ============
+Quantity               Extraction    Mismatch      Estimator
+=====================  ============  ============  ============
+Gain                   0.0002 dB     0.49 dB       0 dB
+Gain at the ends       0.0003 dB     (none)        0 dB
+GBW                    1.17 %        1.53 %        0.15 %
+Phase margin           1.39 deg      0.54 deg      5.90 deg
+Slew rate              4.11 %        5.38 %        15.8 %
+Supply current         0.002 %       3.03 %        0 %
+Offset sigma           (none)        (none)        0 %
+=====================  ============  ============  ============
+
+The sizing runs were not made again with these margins.
+
 A margin of zero means that the second figure was as good as the first or better at every
 corner: the estimator reads the gain of the committed sizes low, for example. The
 estimator's margins are those of the committed sizes. On other sizes the estimator errs by
@@ -83,8 +103,9 @@ The genetic algorithm holds each row over the corners with the extraction margin
 row over mismatch samples at tt with the extraction margin and the mismatch spread. The
 search adds the estimator's margin to both. The offset sigma is held by the search alone,
 with the estimator's margin, because the genetic algorithm simulates no mismatch. The
-output capacitance beside the load (0.288 pF) is the one that the schematic's GBW at tt
-shows with the gm that the plan estimates there.
+output capacitance beside the load (0.288 pF for the runs below, 0.320 pF on the present
+design) is the one that the schematic's GBW at tt shows with the gm that the plan estimates
+there.
 
 The estimator's margins hold near fc_ota only. It leaves out the input pair's gate
 capacitance, which the follower benches see, and the booster's own poles, so the search is
