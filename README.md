@@ -86,11 +86,12 @@ through two unloaded sources at those levels.
 | Path | Contents |
 |---|---|
 | `src/siktafold/` | the package and its command `siktafold` |
-| `designs/fc_ota/sizes.toml` | the committed sizes of every device, the best of `runs/ga/fc_ota.json` decoded around the current plan, whose bias references were resized after that run |
+| `designs/fc_ota/sizes.toml` | the committed sizes of every device, the best of `runs/ga/fc_ota.json` decoded around the current plan, whose bias references were resized after that run, with the NMOS cascode and booster load vectors set for the crossings (`doc/crossings_fc_ota.rst`) |
 | `runs/ga/` | records of the genetic algorithm's runs |
 | `cells/fc_ota.spice` | the schematic, generated from the sizes, compared with a rebuild in sign-off |
-| `benches/` | ngspice decks: ac, booster (each booster's DC gain), tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of the step across the output range, rising and falling), and `fc_ota_conditions.sp`, the bench conditions that `signoff` includes |
+| `benches/` | ngspice decks: ac, booster (each booster's DC gain), tran, op, noise, ac_swing (gain at the ends of the output range), and settle (the follower's time to settle within 0.1 % of the step across the output range, rising and falling), and `fc_ota_conditions.sp`, the bench conditions that `signoff` includes; `benches/datasheet/` holds the datasheet's Bode and step decks and `benches/veriloga/` the deck that measured the model's output admittance |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `views/` | the views of fc_ota, each generated and compared with its rebuild in `signoff run`: the xschem symbol, the LEF and the Verilog-A model |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, files made by other tools in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `designs/characterisation.toml` | the characterisation sweep |
 | `signoff/fc_ota.specification.toml` | the operating conditions of fc_ota beside its limits: load, supply, common mode, output range, reference current |
@@ -102,7 +103,7 @@ through two unloaded sources at those levels.
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
 | `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
 | `designs/fc_plain/` | design point, settings and sizes of the folded cascode without boosters |
-| `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
+| `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the study, the crossing report, the Verilog-A model, the datasheet, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
 ## Commands
 
