@@ -27,7 +27,7 @@ binding limit as a constraint, and the best design's figures at the five corners
 ## Set-up
 
     make size     # characterisation, plan, decode, then netlist and layout of fc_ota, into build/
-    make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, then signoff run signoff/fc_ota.toml
+    make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, the views, signoff run signoff/fc_ota.toml, then the datasheet check
 
 Every target that runs Python uses `.venv/bin/python`, which make sets up on first use with
 `python3` (or `PYTHON_BASE`) from `requirements.txt` and `requirements.lock`, and brings up to
