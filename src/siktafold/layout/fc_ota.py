@@ -590,7 +590,7 @@ def add_guard_rings(plan, layout, top):
     for kind, names in zip(("ptap", "ntap"), stacking(plan)):
         rows = [plan.plans[name] for name in names]
         inner = max(row.width for row in rows) + 2 * ROW_MARGIN_X
-        outlines = [row.top_bus - row.bottom_bus + 2 * BUS_REACH for row in rows]
+        outlines = [row.upper - row.lower + 2 * BUS_REACH for row in rows]
         counts, heights = openings(outlines)
         if kind == "ntap":
             y += draw.WELL_MARGIN + BLOCK_GAP
@@ -610,7 +610,7 @@ def add_guard_rings(plan, layout, top):
             for name, row, outline in zip(names[placed:placed + count],
                                           rows[placed:placed + count],
                                           outlines[placed:placed + count]):
-                origin = (snap(-row.width / 2), snap(level + BUS_REACH - row.bottom_bus))
+                origin = (snap(-row.width / 2), snap(level + BUS_REACH - row.lower))
                 plan.origins[name] = origin
                 plan.blocks[name] = block
                 draw.place(top, draw.device_row(layout, row), *origin)
@@ -658,8 +658,12 @@ def route_gates(plan, layout, top):
             if bus.column is not None:
                 low, high = sorted((x + bus.via_x, x + bus.column))
                 grow = max(0.15, (draw.METAL2_LENGTH - (high - low)) / 2)
-                metal2(top, low - grow, high + grow, y + bus.y)
-            plan.points.setdefault(bus.net, []).append(y + bus.y)
+                metal2(top, low - grow, high + grow, y + bus.stub_y)
+            if bus.lane:
+                half = draw.WIRE / 2
+                draw.add_box(top, "Metal2.drawing", x + bus.via_x - half, y + bus.y,
+                             x + bus.via_x + half, y + bus.stub_y)
+            plan.points.setdefault(bus.net, []).append(y + bus.stub_y)
 
 
 def route_columns(plan, layout, top):

@@ -16,6 +16,8 @@ CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
 WIRE = 0.29               # Metal2 tracks, Metal3 columns and via pads
 TRACK_PITCH = 0.52
 METAL2_LENGTH = 0.5       # shortest Metal2 piece at WIRE, for the area rule Mn.d
+LANE_PITCH = 0.52         # gate stub lanes beyond a row's gate bus
+MAX_LANES = 4
 COLUMN_PITCH = 0.6
 GATE_GAP = 0.25           # strip end to gate bus
 SEGMENT_GAP = 0.4         # active to active between devices of a row
@@ -221,6 +223,11 @@ class Bus:
     x1: float
     via_x: float = None
     column: float = None                           # column x that a Metal2 stub runs to
+    lane: int = 0                                  # stub lanes out from the bus
+
+    @property
+    def stub_y(self):
+        return self.y + (1 if self.side == "top" else -1) * self.lane * LANE_PITCH
 
 
 @dataclass
@@ -240,6 +247,17 @@ class RowPlan:
     height: float = 0.0                            # strip region
     top_bus: float = 0.0
     bottom_bus: float = 0.0
+
+    def lanes(self, side):
+        return max([bus.lane for bus in self.buses if bus.side == side], default=0)
+
+    @property
+    def upper(self):
+        return self.top_bus + self.lanes("top") * LANE_PITCH
+
+    @property
+    def lower(self):
+        return self.bottom_bus - self.lanes("bottom") * LANE_PITCH
 
 
 def device_cell(layout, kind, width, length, fingers):
@@ -380,27 +398,49 @@ def plan_row(layout, name, segments, routes, widths=None, cuts=None):
 
 
 def check_stubs(plan):
-    """Refuse a row whose Metal2 at a gate bus would join two nets: a via pad or the stub that
-    runs from it to its column."""
+    """Give each gate stub a lane beyond its bus where it would otherwise join two nets on
+    Metal2, and refuse a row whose via pads meet or whose stubs need more than MAX_LANES.
+
+    A stub on lane k runs from its bus via straight out to the lane and along it to the
+    column. It must clear every other net's stub on its own lane, and the lanes that its
+    rise crosses must be clear at its via."""
+    space = rule("Mn_b")
     for side in ("top", "bottom"):
-        pieces = []
-        for bus in plan.buses:
-            if bus.side != side or bus.via_x is None:
-                continue
+        placed = []                                # (x0, x1, net, lane, via_x)
+        buses = [bus for bus in plan.buses if bus.side == side and bus.via_x is not None]
+        for bus in sorted(buses, key=lambda bus: (bus.column is not None, bus.via_x)):
             if bus.column is None:
                 half = METAL2_LENGTH / 2
-                pieces.append((bus.via_x - half, bus.via_x + half, bus.net))
+                x0, x1 = bus.via_x - half, bus.via_x + half
             else:
                 low, high = sorted((bus.via_x, bus.column))
-                pieces.append((low - WIRE / 2, high + WIRE / 2, bus.net))
-        pieces.sort()
-        for number, (x0, x1, net) in enumerate(pieces):
-            for other_x0, _, other in pieces[number + 1:]:
-                if other_x0 >= x1 + rule("Mn_b"):
-                    break
-                if other != net:
-                    raise LayoutError(f"row {plan.name}: the {side} gate buses of {net} and "
-                                      f"{other} meet on Metal2 near x = {other_x0:.3f}")
+                x0, x1 = low - WIRE / 2, high + WIRE / 2
+            rise = (bus.via_x - WIRE / 2, bus.via_x + WIRE / 2)
+
+            def clear(lane):
+                for other_x0, other_x1, net, other_lane, other_via in placed:
+                    if net == bus.net:
+                        continue
+                    if other_lane == lane and other_x0 < x1 + space and x0 < other_x1 + space:
+                        return False
+                    if other_lane < lane and other_x0 < rise[1] + space and \
+                            rise[0] < other_x1 + space:
+                        return False
+                    if lane < other_lane and x0 < other_via + WIRE / 2 + space and \
+                            other_via - WIRE / 2 < x1 + space:
+                        return False
+                return True
+
+            lanes = [0] if bus.column is None else range(MAX_LANES + 1)
+            lane = next((lane for lane in lanes if clear(lane)), None)
+            if lane is None:
+                blocking = [net for other_x0, other_x1, net, _, _ in placed
+                            if net != bus.net and other_x0 < x1 + space and x0 < other_x1 + space]
+                raise LayoutError(f"row {plan.name}: the {side} gate buses of {bus.net} and "
+                                  f"{blocking[0] if blocking else 'another net'} meet on Metal2 "
+                                  f"near x = {x0:.3f}")
+            bus.lane = lane
+            placed.append((x0, x1, bus.net, lane, bus.via_x))
 
 
 def row_cell_name(plan):
