@@ -39,6 +39,10 @@ LU_MARGIN = 1.0             # kept inside the latch-up rules' distance to a tap
 
 MIN_TARGET = 12.0           # narrowest row width that groups fold to
 FOLD_SLACK = 1.1            # a group folds once it is this much wider than the rows that can't
+SQUARE = 1.5                # the input pair folds once wider than the root of this times the gate area
+MOST_ROWS = 64              # most rows a group folds over
+TAIL_SLACK = 1.2            # the first tail row beyond the limit before its MTAIL share is cut
+TALLEST = 2.5               # a cell taller than this times its width is drawn again wider
 
 
 @dataclass(frozen=True)
@@ -205,6 +209,42 @@ def parts_for(plan, items):
     return max(1, math.ceil(estimate_width(items) / (plan.target * FOLD_SLACK)))
 
 
+def limit(plan):
+    return plan.target * FOLD_SLACK
+
+
+def row_items(plan, left, middle):
+    """Every finger of a row drawn by add_row, for its estimated width."""
+    left = orient(left)
+    return [*left, *middle, *mirrored(plan.sizes, left)]
+
+
+def fits(plan, rows):
+    return all(estimate_width(row_items(plan, left, middle)) <= limit(plan)
+               for left, middle in rows)
+
+
+def least_rows(plan, layout_of, most):
+    """The rows of layout_of(parts) for the fewest parts whose rows all fit the limit."""
+    for parts in range(1, max(1, most) + 1):
+        rows = layout_of(parts)
+        if fits(plan, rows):
+            return rows
+    return layout_of(max(1, most))
+
+
+def add_side_rows(plan, prefix, first_number, builder, count):
+    """Booster 1's fingers of one kind from builder(share) in rows of their own, booster 2's
+    as their mirror image at the other end, folded over as few rows as fit the limit."""
+    def layout_of(parts):
+        return [(builder(share), []) for share in split(count, parts) if share]
+
+    rows = least_rows(plan, layout_of, min(count, MOST_ROWS))
+    for number, (left, middle) in enumerate(rows, first_number):
+        add_row(plan, f"{prefix}_{number}", left, middle)
+    return first_number + len(rows)
+
+
 # BOOSTERS
 def partners():
     """The second half's devices and nets by those of the first, read from the boosters."""
@@ -264,10 +304,27 @@ def place_input_pair(plan):
     contacted above, MIN2's below."""
     sizes = plan.sizes
     even, odd = halves(sizes["MIN1"].fingers)
-    for row, counts in enumerate(((even, odd), (odd, even))):
+    rows = ((even, odd), (odd, even))
+    widest = draw_width(merge([dummy(sizes, "MIN1"),
+                               *orient(quad(sizes, "MIN1", "MIN2", rows[0], 0)),
+                               dummy(sizes, "MIN1")]))
+    square = max(MIN_TARGET, math.sqrt(SQUARE * gate_area(sizes)))
+    if widest > square * FOLD_SLACK:
+        rows = quad_shares(sizes["MIN1"].fingers, math.ceil(widest / (square * FOLD_SLACK)))
+    for row, counts in enumerate(rows):
         items = quad(sizes, "MIN1", "MIN2", counts, row, ("top", "bottom"))
         plan.rows[f"pair_{row}"] = merge([dummy(sizes, "MIN1"), *orient(items),
                                           dummy(sizes, "MIN1")])
+
+
+def gate_area(sizes):
+    return sum(size.fingers * size.finger_width * size.l for size in sizes.values())
+
+
+def quad_shares(count, pairs):
+    """Each row's finger counts of a cross-coupled pair over 2 * pairs rows."""
+    shares = split(count, 2 * pairs)
+    return [(shares[row], shares[2 * pairs - 1 - row]) for row in range(2 * pairs)]
 
 
 def draw_width(segments):
@@ -287,8 +344,22 @@ def place_tail(plan):
     replica = (fingers_of(sizes, "MB7", side="bottom"), fingers_of(sizes, "MB8", side="bottom"))
     tail = fingers_of(sizes, "MTAIL")
     everything = [*sinks, *replica[0], *tail, *references, *replica[1], *sinks]
-    parts = parts_for(plan, everything)
-    for part, count in enumerate(split(sizes["MTAIL"].fingers, parts)):
+    fixed = [*replica[0], *references, *replica[1]]
+    count = sizes[roles(1)["sink"]].fingers
+    if fits(plan, [(sinks, fixed)]):
+        parts = parts_for(plan, everything)
+    else:
+        # the booster sinks alone make the first row too long, so they take rows of their own
+        sinks = []
+        parts = max(1, math.ceil(estimate_width([*fixed, *tail]) / limit(plan)))
+        add_side_rows(plan, "tail", parts, lambda share: [
+            dummy(sizes, "MTAIL"),
+            *interleave(sizes, roles(1)["sink"], roles(1)["sink_reference"], share)], count)
+    shares = split(sizes["MTAIL"].fingers, parts)
+    first = [*sinks, *fixed, *fingers_of(sizes, "MTAIL", shares[0]), *sinks]
+    if estimate_width(first) > limit(plan) * TAIL_SLACK:
+        shares = tail_shares(plan, sinks, fixed)
+    for part, count in enumerate(shares):
         if part == 0:
             before, after = split(count, 2)
             middle = [*replica[0], *fingers_of(sizes, "MTAIL", before), *references,
@@ -298,6 +369,30 @@ def place_tail(plan):
             plan.rows[f"tail_{part}"] = merge([dummy(sizes, "MTAIL"),
                                                *orient(fingers_of(sizes, "MTAIL", count)),
                                                dummy(sizes, "MTAIL")])
+
+
+def tail_shares(plan, sinks, fixed):
+    """MTAIL's fingers in each tail row, the first row holding fewer beside the references,
+    over the fewest rows that fit the limit."""
+    sizes, count = plan.sizes, plan.sizes["MTAIL"].fingers
+    for parts in range(1, MOST_ROWS + 1):
+        for first in range(math.ceil(count / parts), -1, -1):
+            rest = split(count - first, parts - 1) if parts > 1 else []
+            if parts == 1 and first != count:
+                continue
+            rows = [(sinks, [*fixed, *fingers_of(sizes, "MTAIL", first)]),
+                    *(([], [dummy(sizes, "MTAIL"), *fingers_of(sizes, "MTAIL", share),
+                            dummy(sizes, "MTAIL")]) for share in rest)]
+            if fits(plan, rows):
+                return [first, *rest]
+    return split(count, MOST_ROWS)
+
+
+def mirror_width(sizes):
+    """Width of the mirror's common centroid between its dummies, which does not fold."""
+    return draw_width(merge([dummy(sizes, "MNM1"),
+                             *orient(interleave(sizes, "MNM1", "MNM2", sizes["MNM1"].fingers)),
+                             dummy(sizes, "MNM1")]))
 
 
 def place_mirror(plan):
@@ -310,7 +405,24 @@ def place_mirror(plan):
     mirror = [dummy(sizes, "MNM1"),
               *interleave(sizes, "MNM1", "MNM2", sizes["MNM1"].fingers),
               dummy(sizes, "MNM1")]
-    add_row(plan, "mirror", cascodes, mirror)
+    if fits(plan, [(cascodes, mirror)]):
+        add_row(plan, "mirror", cascodes, mirror)
+        return
+    # the cascodes fold into rows of their own above the mirror, each row holding a share of
+    # every cascode so that each booster cascode stays beside its own NMOS cascode
+    add_row(plan, "mirror", [], mirror)
+    boosters, own = sizes[roles(1)["cascode"]].fingers, sizes["MNC1"].fingers
+
+    def layout_of(parts):
+        return [([*interleave(sizes, roles(1)["cascode"], roles(1)["cascode_reference"], first,
+                              ("bottom", "bottom")),
+                  *fingers_of(sizes, "MNC1", second)], [])
+                for first, second in zip(split(boosters, parts), split(own, parts))
+                if first or second]
+
+    rows = least_rows(plan, layout_of, min(max(boosters, own), MOST_ROWS))
+    for number, (left, middle) in enumerate(rows, 1):
+        add_row(plan, f"mirror_{number}", left, middle)
 
 
 def quad_rows(plan, first, extras=()):
@@ -336,7 +448,17 @@ def place_sources(plan):
         before, after = split(sizes["MB6"].fingers, 2)
         references = [*fingers_of(sizes, "MB6", before), *fingers_of(sizes, "MB3"),
                       *fingers_of(sizes, "MB6", after)]
-    for row, counts in enumerate(quad_rows(plan, "MSRC1", [*tails, *references])):
+    rows = quad_rows(plan, "MSRC1", [*tails, *references])
+    first = [*[finger(sizes, "MSRC1")] * rows[0][0], *references,
+             *[finger(sizes, "MSRC2")] * rows[0][1]]
+    if not fits(plan, [(tails, first)]):
+        # the booster tails take rows of their own above the sources
+        tails = []
+        rows = quad_rows(plan, "MSRC1", references)
+        add_side_rows(plan, "source", len(rows), lambda share: [
+            dummy(sizes, "MSRC1"), *fingers_of(sizes, roles(1)["tail"], share)],
+            sizes[roles(1)["tail"]].fingers)
+    for row, counts in enumerate(rows):
         if row == 0:
             middle = [*[finger(sizes, "MSRC1")] * counts[0], *references,
                       *[finger(sizes, "MSRC2")] * counts[1]]
@@ -359,13 +481,30 @@ def place_cascodes(plan):
             *interleave(sizes, sense, reference, sizes[sense].fingers, ("top", "bottom")),
             dummy(sizes, sense)]
     even, odd = halves(sizes["MPC1"].fingers)
-    for row, counts in enumerate(((even, odd), (odd, even))):
-        items = [dummy(sizes, "MPC1"), *quad(sizes, "MPC1", "MPC2", counts, row),
-                 dummy(sizes, "MPC1")]
-        if row == 0:
-            add_row(plan, "pcascode_0", loads, [*fingers_of(sizes, "MB5"), *items])
-        else:
-            add_row(plan, "pcascode_1", pair, items)
+
+    def cascode_rows(counts, sides):
+        rows = []
+        for row, share in enumerate(counts):
+            items = [dummy(sizes, "MPC1"), *quad(sizes, "MPC1", "MPC2", share, row),
+                     dummy(sizes, "MPC1")]
+            rows.append((sides[row] if row < len(sides) else [],
+                         [*fingers_of(sizes, "MB5"), *items] if row == 0 else items))
+        return rows
+
+    rows = cascode_rows(((even, odd), (odd, even)), (loads, pair))
+    if not fits(plan, rows):
+        # the booster loads and input pairs take rows of their own, and the cascodes fold
+        # over as many pairs of rows as fit the limit
+        rows = least_rows(plan, lambda pairs: cascode_rows(
+            quad_shares(sizes["MPC1"].fingers, pairs), ()), MOST_ROWS // 2)
+        number = add_side_rows(plan, "pcascode", len(rows), lambda share: interleave(
+            sizes, roles(1)["load"], roles(1)["diode"], share, ("bottom", "bottom")),
+            sizes[roles(1)["load"]].fingers)
+        add_side_rows(plan, "pcascode", number, lambda share: [
+            dummy(sizes, sense), *interleave(sizes, sense, reference, share, ("top", "bottom")),
+            dummy(sizes, sense)], sizes[sense].fingers)
+    for row, (left, middle) in enumerate(rows):
+        add_row(plan, f"pcascode_{row}", left, middle)
 
 
 def stacking(plan):
@@ -374,7 +513,11 @@ def stacking(plan):
     The pair sits at the top of the NMOS ring and the PMOS cascodes and sources above it in
     the PMOS ring, so the folding nodes' columns stay short."""
     order = ("tail", "mirror", "pair", "pcascode", "source")
-    names = sorted(plan.rows, key=lambda name: (order.index(name.split("_")[0]), name))
+    def key(name):
+        group, _, number = name.partition("_")
+        return order.index(group), int(number or -1)
+
+    names = sorted(plan.rows, key=key)
     nmos = [name for name in names if plan.rows[name][0].kind == "nmos"]
     pmos = [name for name in names if plan.rows[name][0].kind == "pmos"]
     return nmos, pmos
@@ -727,17 +870,33 @@ def check_sizes(sizes):
         raise LayoutError(f"no size for {', '.join(missing)}")
 
 
-def floorplan(sizes, currents):
+def floorplan(sizes, currents, target=0.0):
     """The rows of every group. The input pair and the mirror row do not fold, so the widest
     of them is the width that the other groups fold to."""
     plan = Floorplan(sizes, dict(currents))
     place_input_pair(plan)
+    plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()),
+                      mirror_width(plan.sizes), target)
     place_mirror(plan)
-    plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()))
     place_tail(plan)
     place_sources(plan)
     place_cascodes(plan)
     return plan
+
+
+def arrange(sizes, currents, target=0.0):
+    layout = draw.new_layout()
+    top = layout.create_cell(topology.NAME)
+    plan = floorplan(sizes, currents, target)
+    plan_rows(plan, layout)
+    add_guard_rings(plan, layout, top)
+    return layout, top, plan
+
+
+def extent(plan):
+    x0, y0 = min(box[0] for box in plan.rings.values()), min(box[1] for box in plan.rings.values())
+    x1, y1 = max(box[2] for box in plan.rings.values()), max(box[3] for box in plan.rings.values())
+    return x1 - x0, y1 - y0
 
 
 def build(sizes, currents):
@@ -745,11 +904,21 @@ def build(sizes, currents):
 
     currents gives each device's largest DC current in uA, which sizes the wires."""
     check_sizes(sizes)
-    layout = draw.new_layout()
-    top = layout.create_cell(topology.NAME)
-    plan = floorplan(sizes, currents)
-    plan_rows(plan, layout)
-    add_guard_rings(plan, layout, top)
+    layout, top, plan = arrange(sizes, currents)
+
+    # A sizing whose groups fold into many narrow rows is drawn again with wider rows, aimed
+    # at a cell twice as tall as wide, keeping the squarest of a few tries.
+    width, height = extent(plan)
+    tries = 0
+    while height > TALLEST * width and tries < 4:
+        tries += 1
+        target = max(plan.target, math.sqrt(width * height / 2) - 2 * (ROW_MARGIN_X + draw.BAR))
+        wider = arrange(sizes, currents, target)
+        new_width, new_height = extent(wider[2])
+        if max(new_width, new_height) / min(new_width, new_height) >= height / width:
+            break
+        layout, top, plan = wider
+        width, height = new_width, new_height
 
     route_tracks(plan, layout, top)
     route_gates(plan, layout, top)

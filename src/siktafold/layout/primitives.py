@@ -408,7 +408,11 @@ def check_stubs(plan):
     for side in ("top", "bottom"):
         placed = []                                # (x0, x1, net, lane, via_x)
         buses = [bus for bus in plan.buses if bus.side == side and bus.via_x is not None]
-        for bus in sorted(buses, key=lambda bus: (bus.column is not None, bus.via_x)):
+        # pads first, then the shortest stubs, whose rise would otherwise be cut by a longer one
+        def reach(bus):
+            return 0.0 if bus.column is None else abs(bus.column - bus.via_x)
+
+        for bus in sorted(buses, key=lambda bus: (bus.column is not None, reach(bus), bus.via_x)):
             if bus.column is None:
                 half = METAL2_LENGTH / 2
                 x0, x1 = bus.via_x - half, bus.via_x + half
