@@ -177,10 +177,37 @@ def stub_row(first_column, second_column):
 def test_gate_stubs_that_cross_are_refused():
     with pytest.raises(LayoutError, match="ga and gb|gb and ga"):
         stub_row(8.0, -3.0)
-    with pytest.raises(LayoutError, match="ga and gb|gb and ga"):
-        stub_row(-3.0 + 12.0, -3.0 + 12.0 - 0.4)
     plan = stub_row(-3.0, 8.0)
     assert {bus.net: bus.column for bus in plan.buses} == {"ga": -3.0, "gb": 8.0}
+    assert {bus.lane for bus in plan.buses} == {0}
+
+
+def test_a_stub_over_a_shorter_one_takes_the_next_lane():
+    plan = stub_row(-3.0 + 12.0, -3.0 + 12.0 - 0.4)
+    lanes = {bus.net: bus.lane for bus in plan.buses if bus.via_x is not None}
+    assert lanes == {"ga": 1, "gb": 0}
+    assert plan.upper == pytest.approx(plan.top_bus + draw.LANE_PITCH)
+    assert plan.lower == plan.bottom_bus
+
+
+def nested_plan(count, reverse=False):
+    plan = draw.RowPlan("nested", (), {})
+    plan.buses = [draw.Bus(f"g{number}", "top", 1.0, number - 0.2, number + 0.2, float(number),
+                           100.0 - number) for number in range(count)]
+    if reverse:
+        plan.buses.reverse()
+    return plan
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nested_stubs_up_to_the_most_lanes_in_either_order(reverse):
+    plan = nested_plan(draw.MAX_LANES + 1, reverse)
+    draw.check_stubs(plan)
+    lanes = {bus.net: bus.lane for bus in plan.buses}
+    assert lanes == {f"g{number}": draw.MAX_LANES - number
+                     for number in range(draw.MAX_LANES + 1)}
+    with pytest.raises(LayoutError, match="meet on Metal2"):
+        draw.check_stubs(nested_plan(draw.MAX_LANES + 2, reverse))
 
 
 def test_track_reaches_its_column_and_keeps_its_width():

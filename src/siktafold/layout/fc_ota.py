@@ -44,6 +44,12 @@ MOST_ROWS = 64              # most rows a group folds over
 TAIL_SLACK = 1.2            # the first tail row beyond the limit before its MTAIL share is cut
 TALLEST = 2.5               # a cell taller than this times its width is drawn again wider
 
+# PROPORTIONS
+# Every sizing must draw within these, measured on the cell's bounding box with its n-well.
+# The committed sizes draw at 1.89 and 3.78.
+ASPECT_MOST = 3.0           # longer side over shorter side
+BOX_MOST = 6.0              # bounding box over the summed gate area of every device
+
 
 @dataclass(frozen=True)
 class Finger:
@@ -926,6 +932,43 @@ def build(sizes, currents):
     route_shields(plan, layout, top)
     add_pins(plan, layout, top)
     return layout, top, plan
+
+
+@dataclass(frozen=True)
+class Proportions:
+    width: float
+    height: float
+    gate_area: float
+
+    @property
+    def box(self):
+        return self.width * self.height
+
+    @property
+    def aspect(self):
+        return max(self.width, self.height) / min(self.width, self.height)
+
+    @property
+    def box_to_gate(self):
+        return self.box / self.gate_area
+
+    def problems(self):
+        found = []
+        if self.aspect > ASPECT_MOST:
+            found.append(f"aspect ratio {self.aspect:.2f} over {ASPECT_MOST:g}")
+        if self.box_to_gate > BOX_MOST:
+            found.append(f"box {self.box_to_gate:.2f} times the gate area, over {BOX_MOST:g}")
+        return found
+
+
+def proportions(sizes, top):
+    box = top.dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise LayoutError(f"cell {top.name} is empty")
+    area = gate_area(sizes)
+    if area <= 0:
+        raise LayoutError("the sizes have no gate area")
+    return Proportions(box.width(), box.height(), area)
 
 
 def write_gds(sizes, currents, path):
