@@ -106,8 +106,62 @@ of the block:
 - The bias nets and tail take the free column nearest the middle of what they connect.
 
 A gate bus takes its via where its column crosses it, or else at its nearer end with a
-Metal2 stub along the bus to the column. A row whose stubs or via pads would meet on Metal2
-is refused, as is a row whose plan changes width between its two passes.
+Metal2 stub along the bus to the column. Where two nets' stubs would meet on Metal2, the
+longer one rises from its via to a lane beyond the bus (0.52 um pitch, at most four lanes)
+and runs to its column there, and the row's outline grows by its lanes. A row whose via pads
+meet, whose stubs cross each other's vias or need more lanes, or whose plan changes width
+between its two passes is refused. The committed sizes need no lane.
+
+Other sizings
+-------------
+
+The generator draws every sizing of the topology, not only the committed one. The input
+pair and the mirror's common centroid set the target width as before, and every other group
+folds only where a row of it would be longer than the target with 10 % to spare, so the
+committed rows stay exactly as they are:
+
+- The NMOS cascodes and the booster cascodes leave the mirror row and take rows of their
+  own above it (``mirror_1`` and up), each row holding a share of every cascode.
+- The booster sinks leave ``tail_0`` for rows of their own, and ``tail_0`` takes fewer MTAIL
+  fingers once it runs 20 % past the limit.
+- The booster tails leave ``source_0``, and the booster loads and input pairs leave the
+  PMOS cascode rows, which then fold over as many pairs of rows as fit.
+- The input pair folds over more pairs of rows, cross-coupled as before, once it is wider
+  than 1.1 times the square root of 1.5 times the gate area of the whole sizing.
+
+A cell that still comes out more than 2.5 times as tall as wide is drawn again with a wider
+target, aimed at twice as tall as wide. Every sizing must keep its bounding box (n-well
+included) within these bounds:
+
+==========================  =====
+Bound                       Limit
+==========================  =====
+Longer over shorter side    3
+Box over summed gate area   6
+==========================  =====
+
+The layout tests draw five sizings, and ``signoff run signoff/fc_ota.toml --only drc,lvs``
+with ``-D schematics`` and ``-D layouts`` passed on each:
+
+=======================================  ======  ======  =====  =====  ======  ===========
+Sizes                                    Width   Height  Box    Gate   Aspect  Box to gate
+                                         um      um      um2    um2
+=======================================  ======  ======  =====  =====  ======  ===========
+committed (``designs/fc_ota``)           62.3    117.6   7322   1938   1.89    3.78
+``runs/sizing/fc_ota``                   61.3    120.9   7415   1341   1.97    5.53
+``runs/sizing/light_load``               102.0   156.3   15945  3413   1.53    4.67
+``runs/sizing/heavy_load``               74.8    148.6   11122  2627   1.99    4.23
+long case (``tests/cases/layout``)       82.4    166.8   13752  4183   2.02    3.29
+=======================================  ======  ======  =====  =====  ======  ===========
+
+The long case is the committed sizing with MNC1 and MNC2 at 151 fingers of 0.69 um and
+MTAIL at 103 fingers of MB1's 10 um, which the previous generator drew in single rows.
+``runs/sizing/fc_ota`` stopped before on the gate stubs of low1 and vbpc in ``pcascode_1``,
+and the two load cases came out 1418 um and 1004 um long on the booster loads.
+
+The wires of another sizing are sized from ``designs/fc_ota/currents.toml``, which only
+estimates its currents. A sizing whose currents would need a wider column or more cuts than
+the generator draws is refused with the net and its current.
 
 Wire sizing
 -----------

@@ -307,7 +307,8 @@ def place_input_pair(plan):
 
     Within a device the strips run tail, fold, tail, so each folding strip serves two fingers
     and each folding node's track covers one half of each row only. MIN1's gates are
-    contacted above, MIN2's below."""
+    contacted above, MIN2's below. A pair much wider than a square of its sizing's gate area
+    is spread over more pairs of rows in the same way."""
     sizes = plan.sizes
     even, odd = halves(sizes["MIN1"].fingers)
     rows = ((even, odd), (odd, even))
@@ -351,20 +352,20 @@ def place_tail(plan):
     tail = fingers_of(sizes, "MTAIL")
     everything = [*sinks, *replica[0], *tail, *references, *replica[1], *sinks]
     fixed = [*replica[0], *references, *replica[1]]
-    count = sizes[roles(1)["sink"]].fingers
-    if fits(plan, [(sinks, fixed)]):
-        parts = parts_for(plan, everything)
-    else:
+    own_rows = not fits(plan, [(sinks, fixed)])
+    if own_rows:
         # the booster sinks alone make the first row too long, so they take rows of their own
         sinks = []
-        parts = max(1, math.ceil(estimate_width([*fixed, *tail]) / limit(plan)))
-        add_side_rows(plan, "tail", parts, lambda share: [
-            dummy(sizes, "MTAIL"),
-            *interleave(sizes, roles(1)["sink"], roles(1)["sink_reference"], share)], count)
-    shares = split(sizes["MTAIL"].fingers, parts)
+        everything = [*fixed, *tail]
+    shares = split(sizes["MTAIL"].fingers, parts_for(plan, everything))
     first = [*sinks, *fixed, *fingers_of(sizes, "MTAIL", shares[0]), *sinks]
     if estimate_width(first) > limit(plan) * TAIL_SLACK:
         shares = tail_shares(plan, sinks, fixed)
+    if own_rows:
+        add_side_rows(plan, "tail", len(shares), lambda share: [
+            dummy(sizes, "MTAIL"),
+            *interleave(sizes, roles(1)["sink"], roles(1)["sink_reference"], share)],
+            sizes[roles(1)["sink"]].fingers)
     for part, count in enumerate(shares):
         if part == 0:
             before, after = split(count, 2)
@@ -877,8 +878,9 @@ def check_sizes(sizes):
 
 
 def floorplan(sizes, currents, target=0.0):
-    """The rows of every group. The input pair and the mirror row do not fold, so the widest
-    of them is the width that the other groups fold to."""
+    """The rows of every group. The input pair and the mirror's common centroid do not fold
+    beyond their own rows, so the widest of them, or target if wider, is the width that the
+    other groups fold to."""
     plan = Floorplan(sizes, dict(currents))
     place_input_pair(plan)
     plan.target = max(MIN_TARGET, max(draw_width(segments) for segments in plan.rows.values()),
