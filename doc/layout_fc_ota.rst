@@ -129,9 +129,10 @@ committed rows stay exactly as they are:
 - The input pair folds over more pairs of rows, cross-coupled as before, once it is wider
   than 1.1 times the square root of 1.5 times the gate area of the whole sizing.
 
-A cell that still comes out more than 2.5 times as tall as wide is drawn again with a wider
-target, aimed at twice as tall as wide. Every sizing must keep its bounding box (n-well
-included) within these bounds:
+A cell whose rings come out more than 2.5 times as tall as wide, or over the box bound
+below, is drawn again with eight wider targets, spaced evenly in ratio up to twice its
+widest row, and the try furthest inside the bounds is kept. Every sizing must keep its
+bounding box (n-well included) within these bounds:
 
 ==========================  =====
 Bound                       Limit
@@ -149,10 +150,14 @@ Sizes                                    Width   Height  Box    Gate   Aspect  B
 =======================================  ======  ======  =====  =====  ======  ===========
 committed (``designs/fc_ota``)           62.3    117.6   7322   1938   1.89    3.78
 ``runs/sizing/fc_ota``                   61.3    120.9   7415   1341   1.97    5.53
-``runs/sizing/light_load``               102.0   156.3   15945  3413   1.53    4.67
+``runs/sizing/light_load``               93.9    164.6   15455  3413   1.75    4.53
 ``runs/sizing/heavy_load``               74.8    148.6   11122  2627   1.99    4.23
-long case (``tests/cases/layout``)       82.4    166.8   13752  4183   2.02    3.29
+long case (``tests/cases/layout``)       93.9    132.0   12397  4183   1.40    2.96
 =======================================  ======  ======  =====  =====  ======  ===========
+
+The references (MB1 to MB8), MB5 and the mirror's common centroid do not fold. A sizing
+that gives them tens of fingers draws a wide cell: the committed sizes with MB1, MB2 and MB4
+at 60 fingers come out 570.6 um by 97.7 um, which the tests keep as an expected failure.
 
 The long case is the committed sizing with MNC1 and MNC2 at 151 fingers of 0.69 um and
 MTAIL at 103 fingers of MB1's 10 um, which the previous generator drew in single rows.

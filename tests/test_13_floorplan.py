@@ -370,3 +370,23 @@ def test_strip_vias_take_the_most_current_of_a_net_in_either_order():
         plan.flows["source_1", "strips"][strips[1]] = second
         _, cuts = drawing.wiring(plan, "source_1")
         assert cuts["fold1"] == density.cuts_for("Via1", 900.0) == 3
+
+
+def test_many_rows_split_as_the_full_search_does():
+    generator = random.Random(5)
+    tallest = 2 * (20.0 - drawing.LU_MARGIN)
+
+    def height(group):
+        return sum(group) + drawing.ROW_GAP * (len(group) - 1) + 2 * drawing.RING_GAP
+
+    for _ in range(60):
+        outlines = [round(generator.uniform(3.0, 15.0), 2) for _ in range(generator.randint(1, 10))]
+        for order in (outlines, outlines[::-1]):
+            searched = drawing.openings(order)
+            balanced = drawing.balanced_openings(order, height, tallest)
+            assert len(balanced[0]) == len(searched[0]), order
+            assert max(balanced[1]) == pytest.approx(max(searched[1])), order
+    counts, heights = drawing.openings([9.0] * 60)
+    assert counts == [3] * 20 and max(heights) <= tallest
+    with pytest.raises(LayoutError, match="tap bars"):
+        drawing.openings([9.0] * 59 + [40.0])

@@ -194,3 +194,15 @@ def test_sizing_run_passes_drc_and_lvs(project, monkeypatch):
     assert any(line.startswith("PASS  drc") for line in lines)
     assert any(line.startswith("PASS  lvs") for line in lines)
     assert not any(line.startswith("FAIL") for line in lines)
+
+
+@pytest.mark.xfail(strict=True, reason="MB1, MB2 and MB4 sit together in tail_0 and do not "
+                   "fold, so references of many fingers draw a wide cell")
+def test_references_of_many_fingers_draw_within_the_bounds():
+    table = sizes.load(SIZES["committed"], topology)
+    for name in ("MB1", "MB2", "MB4"):
+        size = table[name]
+        table[name] = size.__class__(round(60 * size.finger_width, 6), size.l,
+                                     size.finger_width, 60)
+    layout, top, _ = drawing.build(table, currents.load(CURRENTS, topology))
+    assert drawing.proportions(table, top).problems() == []

@@ -41,8 +41,10 @@ MIN_TARGET = 12.0           # narrowest row width that groups fold to
 FOLD_SLACK = 1.1            # a group folds once it is this much wider than the rows that can't
 SQUARE = 1.5                # the input pair folds once wider than the root of this times the gate area
 MOST_ROWS = 64              # most rows a group folds over
+MOST_SPLITS = 20000         # ways of splitting a ring into openings tried one by one
 TAIL_SLACK = 1.2            # the first tail row beyond the limit before its MTAIL share is cut
 TALLEST = 2.5               # a cell taller than this times its width is drawn again wider
+RETRIES = 8
 
 # PROPORTIONS
 # Every sizing must draw within these, measured on the cell's bounding box with its n-well.
@@ -720,6 +722,8 @@ def openings(outlines):
         raise LayoutError(f"a row of {max(outlines):.2f} um does not fit between two tap bars "
                           f"within {tallest / 2:.2f} um of each")
     for count in range(1, len(outlines) + 1):
+        if math.comb(len(outlines) - 1, count - 1) > MOST_SPLITS:
+            return balanced_openings(outlines, height, tallest)
         best = None
         for cuts in itertools.combinations(range(1, len(outlines)), count - 1):
             edges = (0, *cuts, len(outlines))
@@ -729,6 +733,32 @@ def openings(outlines):
                 best = (highest, groups)
         if best is not None:
             return [len(group) for group in best[1]], [height(group) for group in best[1]]
+    raise LayoutError("the rows do not split into openings")
+
+
+def balanced_openings(outlines, height, tallest):
+    """openings() for many rows: the fewest openings and, for that count, the least tallest
+    opening, by dynamic programming over where each opening ends."""
+    total = len(outlines)
+    for count in range(1, total + 1):
+        # best[groups][end]: (tallest opening, start of the last) over outlines[:end]
+        best = [{0: (0.0, None)}]
+        for groups in range(1, count + 1):
+            step = {}
+            for end in range(groups, total + 1):
+                options = [(max(best[groups - 1][start][0], height(outlines[start:end])), start)
+                           for start in range(groups - 1, end) if start in best[groups - 1]]
+                if options:
+                    step[end] = min(options)
+            best.append(step)
+        if total in best[count] and best[count][total][0] <= tallest:
+            edges, end = [total], total
+            for groups in range(count, 0, -1):
+                end = best[groups][end][1]
+                edges.append(end)
+            edges.reverse()
+            groups = [outlines[start:end] for start, end in zip(edges, edges[1:])]
+            return [len(group) for group in groups], [height(group) for group in groups]
     raise LayoutError("the rows do not split into openings")
 
 
@@ -907,6 +937,14 @@ def extent(plan):
     return x1 - x0, y1 - y0
 
 
+def strain(sizes, plan):
+    """How far a floorplan's rings are from the bounds, and whether it should be drawn again."""
+    width, height = extent(plan)
+    ratio = width * height / gate_area(sizes)
+    worst = max(max(width, height) / min(width, height) / ASPECT_MOST, ratio / BOX_MOST)
+    return worst, height > TALLEST * width or ratio > BOX_MOST
+
+
 def build(sizes, currents):
     """The fc_ota layout as a klayout.db Layout, its top cell and its floorplan.
 
@@ -914,19 +952,16 @@ def build(sizes, currents):
     check_sizes(sizes)
     layout, top, plan = arrange(sizes, currents)
 
-    # A sizing whose groups fold into many narrow rows is drawn again with wider rows, aimed
-    # at a cell twice as tall as wide, keeping the squarest of a few tries.
-    width, height = extent(plan)
-    tries = 0
-    while height > TALLEST * width and tries < 4:
-        tries += 1
-        target = max(plan.target, math.sqrt(width * height / 2) - 2 * (ROW_MARGIN_X + draw.BAR))
-        wider = arrange(sizes, currents, target)
-        new_width, new_height = extent(wider[2])
-        if max(new_width, new_height) / min(new_width, new_height) >= height / width:
-            break
-        layout, top, plan = wider
-        width, height = new_width, new_height
+    # A sizing whose groups fold into many narrow rows, or into rows much narrower than the
+    # ring that holds them, is drawn again with wider targets, spaced evenly in ratio up to
+    # twice its widest row, keeping the try that is furthest inside the bounds.
+    score = strain(sizes, plan)
+    if score[1]:
+        low, high = plan.target, 2 * max(row.width for row in plan.plans.values())
+        for step in range(1, RETRIES + 1):
+            wider = arrange(sizes, currents, low * (high / low) ** (step / RETRIES))
+            if strain(sizes, wider[2]) < score:
+                (layout, top, plan), score = wider, strain(sizes, wider[2])
 
     route_tracks(plan, layout, top)
     route_gates(plan, layout, top)
