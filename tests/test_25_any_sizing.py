@@ -10,7 +10,7 @@ import pytest
 from siktafold import cli, currents, sizes
 from siktafold.errors import LayoutError
 from siktafold.layout import fc_ota as drawing
-from siktafold.layout import fingerprint
+from siktafold.layout import fingerprint, readback
 from siktafold.layout.rules import layer
 from siktafold.topologies import fc_ota as topology
 
@@ -87,6 +87,13 @@ def test_every_sizing_draws_within_the_bounds(case):
           f"um2, gate {measured.gate_area:.0f} um2, aspect {measured.aspect:.2f}, box to gate "
           f"{measured.box_to_gate:.2f}")
     assert measured.problems() == []
+
+
+def test_every_sizing_reads_back_its_fingers(case, tmp_path):
+    _, table, layout, _, _ = case
+    path = tmp_path / "fc_ota.gds"
+    layout.write(str(path))
+    assert readback.compare(readback.extract_fingers(path), table, topology) == []
 
 
 def test_committed_proportions_as_recorded():
