@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,6 +56,19 @@ def parameters(conditions, params=None):
     if "vdd" in merged:
         raise BenchError("parameter vdd comes from the corner, not from the conditions")
     return merged
+
+
+def for_block(text, name, where="deck"):
+    """A deck's text with its device under test instantiated as the block's subcircuit.
+
+    Only the cell name at the end of the xdut line changes, so the block's decks probe the
+    same nets as fc_ota's."""
+    pattern = re.compile(rf"^(xdut\s.*\s){BENCH_CELL}[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    renamed, count = pattern.subn(lambda match: match.group(1) + name, text)
+    if count != 1:
+        raise BenchError(f"{where}: expected one xdut line that instantiates {BENCH_CELL}, "
+                         f"found {count}")
+    return renamed
 
 
 def run_bench(bench, netlist, corner, folder, conditions, seed=None, deck_text=None,

@@ -6,6 +6,7 @@ from pathlib import Path
 from . import conditions, netlist, sizes
 from .errors import SiktaError
 from .project import root as project_root
+from .project import block as find_block
 from .project import topology, write
 
 
@@ -16,9 +17,10 @@ def sizes_path(root, cell, built):
 
 
 def chosen_sizes(args):
-    """The project root, topology, sizes file and checked sizes that a command works from."""
+    """The project root, the block's topology, sizes file and checked sizes that a command
+    works from."""
     root = project_root()
-    cell = topology(args.cell)
+    cell = find_block(args.cell, root).topology
     source = Path(args.sizes) if args.sizes else sizes_path(root, args.cell, False)
     return root, cell, source, sizes.load(source, cell)
 
@@ -28,7 +30,7 @@ def command_netlist(args):
     shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
     folder = Path(args.out) if args.out else root / "build" / "cells"
     target = folder.resolve() / f"{args.cell}.spice"
-    write(target, netlist.write_subckt(cell, table, shown))
+    write(target, netlist.write_subckt(cell, table, shown, args.cell))
     print(f"wrote {target.relative_to(root) if target.is_relative_to(root) else target}")
 
 
@@ -43,6 +45,8 @@ def command_layout(args):
     branch = currents.load(root / "designs" / args.cell / "currents.toml", cell, committed)
     target = root / "build" / "gds" / f"{args.cell}.gds"
     plan = drawing.write_gds(table, branch, target)
+    if args.cell != cell.NAME:
+        rename_top(target, args.cell)
     record = root / "build" / args.cell / "wires.txt"
     write(record, f"# made by 'siktafold layout {args.cell}' from "
                   f"{source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source}"
@@ -50,11 +54,29 @@ def command_layout(args):
     print(f"wrote {target.relative_to(root)} and {record.relative_to(root)}")
 
 
+def rename_top(path, name):
+    """The drawing's top cell takes the topology's name; a block of another name renames it
+    so that LVS and the antenna deck find the block's cell."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SiktaError(f"{path}: expected one top cell, found {len(tops)}")
+    if layout.cell(name) is not None:
+        raise SiktaError(f"{path}: a cell named {name} is already drawn inside the block")
+    tops[0].name = name
+    temporary = path.with_suffix(".part.gds")
+    layout.write(str(temporary))
+    temporary.replace(path)
+
+
 def command_plot_layout(args):
     from .layout import plot
 
     root = project_root()
-    topology(args.cell)
+    find_block(args.cell, root)
     gds = root / "build" / "gds" / f"{args.cell}.gds"
     out = plot.save_image(gds, Path(args.out))
     print(f"wrote {out}")
@@ -119,7 +141,7 @@ def command_antenna(args):
     from . import antenna
 
     root = project_root()
-    topology(args.cell)
+    find_block(args.cell, root)
     layout = root / "build" / "gds" / f"{args.cell}.gds"
     counts = antenna.run(layout, args.cell, root / "build" / "antenna" / args.cell)
     broken = {rule: count for rule, count in counts.items() if count}
@@ -201,12 +223,13 @@ def command_currents(args):
     from . import currents, specification
 
     root = project_root()
-    cell = topology(args.cell)
-    conditions = specification.for_cell(root, args.cell).params()
+    block = find_block(args.cell, root)
+    cell = block.topology
+    conditions = specification.load(block.specification).params()
     source = Path(args.netlist) if args.netlist else root / "cells" / f"{args.cell}.spice"
     shown = source.resolve().relative_to(root) if source.resolve().is_relative_to(root) else source
     readings = currents.run(source, root / "build" / args.cell / "currents", conditions, cell,
-                            workers=args.jobs)
+                            workers=args.jobs, name=args.cell)
     currents.check_supply(readings, cell)
     text = currents.render(args.cell, readings, source, cell, shown)
     target = root / "designs" / args.cell / "currents.toml"
@@ -265,12 +288,16 @@ VIEW_UPDATES = {
 
 def command_update(args):
     root = project_root()
-    topology(args.cell)
+    find_block(args.cell, root)
     pairs = []
     views = {committed: built for committed, built in VIEW_UPDATES.items()
              if (root / committed.format(cell=args.cell)).is_file()
              or (root / built.format(cell=args.cell)).is_file()}
-    for committed, built in {**UPDATES, **views}.items():
+    updates = dict(UPDATES)
+    # only a block decoded from a run of its own name has built sizes
+    if not (root / "runs" / "ga" / f"{args.cell}.json").is_file():
+        del updates["designs/{cell}/sizes.toml"]
+    for committed, built in {**updates, **views}.items():
         source = root / built.format(cell=args.cell)
         if not source.is_file():
             raise SiktaError(f"{source.relative_to(root)} is not built; run the stage that writes it")
@@ -406,6 +433,18 @@ def parser():
     step = commands.add_parser("update", help="copy built files over the committed ones")
     step.add_argument("cell")
     step.set_defaults(run=command_update)
+
+    from . import configure
+    step = commands.add_parser("configure", help="write signoff/CELL.toml, the block's sign-off "
+                                                 "configuration, from its topology's template")
+    step.add_argument("cell")
+    step.set_defaults(run=configure.command)
+
+    step = commands.add_parser("decks", help="write the decks of signoff/CELL.toml that live in "
+                                             "build/CELL/benches, with the block as the device "
+                                             "under test")
+    step.add_argument("cell")
+    step.set_defaults(run=configure.command_decks)
 
     from .ga import commands as ga_commands
     ga_commands.add_commands(commands)

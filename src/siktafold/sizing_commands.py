@@ -5,8 +5,6 @@ from .project import root as project_root
 from .project import topology, write
 
 
-
-
 # MARGINS
 def command_margins(args):
     from . import design, margins, plan, sizes, specification, tables
@@ -75,6 +73,13 @@ def add_commands(subparsers):
                       help="go on from the last generation of the run record; without it, "
                            "a folder that holds one is refused")
     step.set_defaults(run=command_size)
+
+    step = subparsers.add_parser("adopt", help="make a sizing run's design point and sizes "
+                                               "the block's, in designs/NAME/")
+    step.add_argument("specification", help="a specification file (NAME.specification.toml)")
+    step.add_argument("--from", dest="source",
+                      help="folder of the sizing run (default runs/sizing/NAME)")
+    step.set_defaults(run=command_adopt)
 
 
 def search_arguments(step):
@@ -227,4 +232,56 @@ def command_size(args):
                          boosted)
     write(folder / "corners.txt", text)
     print(text)
+    adopt(root, spec_path, folder)
+    return 0
+
+
+# HAND-OVER TO THE BLOCK
+def adopt(root, spec_path, folder):
+    """Copy a sizing run's design point and sizes into designs/NAME/ with the block file that
+    names the topology and specification. Every input is read and checked before anything is
+    written, and a folder that holds another specification's block is refused."""
+    from . import project, sizes, sizing, specification, tomlfile
+
+    spec = specification.load(spec_path)
+    if not project.BLOCK_NAME.fullmatch(spec.name):
+        raise sizing.SizingError(f"{_shown(spec_path, root)}: {spec.name!r} is not a block name "
+                                 f"(lower case letters, digits and _)")
+    sizes_file = folder / "sizes.toml"
+    point_file = folder / "point.toml"
+    for path in (sizes_file, point_file):
+        if not path.is_file():
+            raise sizing.SizingError(f"{_shown(path, root)}: not written; run siktafold size "
+                                     f"{_shown(spec_path, root)} first")
+    chosen = tomlfile.read(sizes_file, sizing.SizingError, "sizes file").get("cell")
+    if chosen not in project.TOPOLOGIES:
+        raise sizing.SizingError(f"{_shown(sizes_file, root)}: cell {chosen!r} is not a "
+                                 f"topology of the tool")
+    sizes.load(sizes_file, project.TOPOLOGIES[chosen])
+    tomlfile.read(point_file, sizing.SizingError, "design point", cell=chosen)
+
+    target = root / "designs" / spec.name
+    record = project.render_block(chosen, _shown(spec_path, root))
+    placed = project.block_file(root, spec.name)
+    if spec.name in project.TOPOLOGIES and not placed.is_file():
+        raise sizing.SizingError(f"designs/{spec.name}: the committed design of topology "
+                                 f"{spec.name}; a block needs a name of its own")
+    if placed.is_file() and placed.read_text() != record:
+        raise sizing.SizingError(f"{_shown(placed, root)}: the block {spec.name} is already "
+                                 f"another specification's or topology's; remove it first")
+    copies = {target / "sizes.toml": sizes_file.read_text(),
+              target / "point.toml": point_file.read_text(),
+              placed: record}
+    for path, text in copies.items():
+        write(path, text)
+        print(f"wrote {_shown(path, root)}")
+
+
+def command_adopt(args):
+    root = project_root()
+    spec_path = Path(args.specification).resolve()
+    from . import specification
+    spec = specification.load(spec_path)
+    folder = Path(args.source).resolve() if args.source else root / "runs" / "sizing" / spec.name
+    adopt(root, spec_path, folder)
     return 0
