@@ -6,7 +6,7 @@ CELL ?= fc_ota
 
 SWEEP ?= full
 
-.PHONY: datasheet datasheet-figures margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean veriloga veriloga-check symbol lef
+.PHONY: handover configure decks datasheet datasheet-figures margins size netlist layout layout-figure fingers antenna parasitics parasitic-fit parasitic-check currents conditions characterise plan decode ga-smoke test decoder-test signoff check pending clean veriloga veriloga-check symbol lef
 
 # The committed sizes are the best of runs/ga/$(CELL).json decoded around the current plan,
 # whose bias references were resized after that run, with the NMOS cascode and booster load
@@ -102,15 +102,46 @@ datasheet-figures: $(VENV)/ok
 decoder-test: $(VENV)/ok
 	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m pytest -q tests/test_09_ga.py -k decoder_fixed_vectors
 
+# A block with a run of the genetic algorithm under its own name (fc_ota) rebuilds its sizes
+# and views for sign-off. A block sized from its specification goes from its committed sizes.
+ifneq ($(wildcard runs/ga/$(CELL).json),)
 signoff: size antenna conditions margins symbol lef datasheet veriloga
 	signoff run signoff/$(CELL).toml
 	$(SIKTAFOLD) datasheet $(CELL) --check
+else
+signoff: handover
+	signoff run signoff/$(CELL).toml
+endif
 
-# The plan and its tests read the full sweep, so CI runs it too
+# The hand-over of a block from designs/$(CELL)/sizes.toml. The schematic and the conditions
+# are committed on the first run only, so that later runs judge them against their rebuilds.
+handover: $(VENV)/ok
+	$(SIKTAFOLD) netlist $(CELL)
+	test -f cells/$(CELL).spice || cp build/cells/$(CELL).spice cells/$(CELL).spice
+	$(SIKTAFOLD) currents $(CELL)
+	$(SIKTAFOLD) layout $(CELL)
+	$(SIKTAFOLD) fingers $(CELL)
+	$(SIKTAFOLD) antenna $(CELL)
+	$(SIKTAFOLD) conditions $(CELL)
+	test -f benches/$(CELL)_conditions.sp || cp build/$(CELL)/conditions.sp benches/$(CELL)_conditions.sp
+	$(SIKTAFOLD) configure $(CELL)
+	$(SIKTAFOLD) decks $(CELL)
+
+# The block's sign-off configuration from its topology's template; refuses one edited since
+configure: $(VENV)/ok
+	$(SIKTAFOLD) configure $(CELL)
+
+# The decks of a block whose name is not fc_ota, with the block as the device under test
+decks: $(VENV)/ok
+	$(SIKTAFOLD) decks $(CELL)
+
+# The plan and its tests read the full sweep, so CI runs it too. The light load case of
+# tests/cases/sizing/ follows fc_ota as a second block.
 check: characterise
 	$(MAKE) test PYTHON=$(PYTHON)
 	$(MAKE) ga-smoke PYTHON=$(PYTHON)
 	$(MAKE) signoff PYTHON=$(PYTHON)
+	$(MAKE) signoff PYTHON=$(PYTHON) CELL=light_load
 
 # What wire resistance changes: the extracted block at tt, capacitance-only as signed off,
 # then with parasitics = "rc". Its record is doc/runs/parasitics_$(CELL).txt. signoff sim exits 1
