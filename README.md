@@ -22,12 +22,13 @@ short specification of its load, supply, common mode, output range and reference
 of the designer's choices with the plan's estimator for both topologies, a check of the best
 points by simulation, the plan of the point chosen, a genetic algorithm that holds every
 binding limit as a constraint, and the best design's figures at the five corners
-(`doc/sizing_from_specification.rst`).
+(`doc/sizing_from_specification.rst`). The sizes then become a block of that name, which goes
+to a sign-off verdict with one more command (see Blocks below).
 
 ## Set-up
 
     make size     # characterisation, plan, decode, then netlist and layout of fc_ota, into build/
-    make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, the views, signoff run signoff/fc_ota.toml, then the datasheet check
+    make check    # the characterisation sweep, the tests, a smoke run of the genetic algorithm, the views, signoff run signoff/fc_ota.toml, the datasheet check, then make signoff CELL=light_load
 
 Every target that runs Python uses `.venv/bin/python`, which make sets up on first use with
 `python3` (or `PYTHON_BASE`) from `requirements.txt` and `requirements.lock`, and brings up to
@@ -81,6 +82,48 @@ from `benches/fc_ota_conditions.sp` through `[spice] include`. The slew bench's 
 levels and the settling band are taken from `vlow` and `vhigh` inside the control section,
 through two unloaded sources at those levels.
 
+## Blocks
+
+A block is named by its specification file (`NAME.specification.toml`), and its file
+`designs/NAME/block.toml` names its topology and specification. The block's name is its cell
+name everywhere: the subcircuit of `cells/NAME.spice`, the top cell of `build/gds/NAME.gds`,
+and the cell of `signoff/NAME.toml`. fc_ota is the block of its own topology and needs no
+block file. `netlist`, `layout`, `fingers`, `antenna`, `currents`, `conditions`, `configure`,
+`decks` and `update` take the block's name.
+
+The committed decks in `benches/` instantiate `fc_ota`. For a block of another name,
+`siktafold decks NAME` writes each deck of its configuration into `build/NAME/benches/` with
+the block's name at the end of the `xdut` line and nothing else changed, so the decks probe
+the same inner nets. The block's own conditions file, `benches/NAME_conditions.sp`, gives its
+load, reference current, common mode and output range.
+
+`siktafold configure NAME` writes `signoff/NAME.toml` from the topology's template
+(`src/siktafold/topologies/fc_ota_signoff.toml`). It takes the limits file and the output
+range from the specification, and the gain at the ends of the output range is held to the
+specification's own gain limit. The LEF, the view pairs and the datasheet are kept only for a
+block with a committed `views/NAME.lef`. The rebuilt sizes and the decoder faults are kept
+only for a block decoded from `runs/ga/NAME.json`, and the margins pair only for the block
+whose sign-off values the margins are measured from. The first line of the file holds the
+SHA-256 of the rest, and a configuration edited since configure wrote it is refused rather
+than overwritten. `signoff/fc_ota.toml` is generated in the same way.
+
+A product team runs these commands from a new specification to a verdict, shown here on the
+light load case of `tests/cases/sizing/`:
+
+    siktafold size tests/cases/sizing/light_load.specification.toml    # runs/sizing/light_load/, then designs/light_load/
+    make signoff CELL=light_load
+
+`siktafold size` ends with the hand-over of `siktafold adopt`, which copies the run's sizes
+and design point into `designs/NAME/` and writes the block file. The light load case was
+sized before the hand-over existed, so its block was made from the committed run with
+`siktafold adopt tests/cases/sizing/light_load.specification.toml`. For a block without a run
+of the genetic algorithm under its name, `make signoff CELL=NAME` runs `make handover`
+(netlist, currents, layout, fingers, antenna, conditions, configure and decks) and then
+`signoff run signoff/NAME.toml`. The schematic and the conditions are committed from their
+builds on the first run only, and later runs compare them with their rebuilds. `make check`
+runs the light load block after fc_ota. Its unmet rows stand in `signoff/pending` under its
+own name, so its verdict is `SIGNOFF OPEN`.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -102,6 +145,7 @@ through two unloaded sources at those levels.
 | `runs/study/` | the records of `siktafold study` and `siktafold searches`: the over-sizing grid, each design's sign-off table and values, the summary tables, and the nine search runs |
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
 | `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
+| `designs/light_load/` | the light load block: its block file, the sizes and design point of `runs/sizing/light_load/`, and its currents |
 | `designs/fc_plain/` | design point, settings and sizes of the folded cascode without boosters |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the study, the crossing report, the Verilog-A model, the datasheet, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
 
@@ -109,7 +153,7 @@ through two unloaded sources at those levels.
 
 | Command | Writes |
 |---|---|
-| `siktafold netlist fc_ota` | `build/cells/fc_ota.spice` |
+| `siktafold netlist fc_ota` | `build/cells/fc_ota.spice`; for any block NAME, `build/cells/NAME.spice` with `.subckt NAME`, as for every command below that takes a block's name |
 | `siktafold layout fc_ota` | `build/gds/fc_ota.gds` and `build/fc_ota/wires.txt`, the current, width and cut count of every row's tracks and every column; refuses a `designs/fc_ota/currents.toml` made from another schematic than `cells/fc_ota.spice` |
 | `siktafold plot-layout fc_ota --out FILE` | a PNG of `build/gds/fc_ota.gds` in the kit's layer colours (`make layout-figure` writes `doc/figures/layout/fc_ota.png`) |
 | `siktafold antenna fc_ota` | `build/antenna/fc_ota/`, the kit's antenna deck on the built GDS; exits 1 on any violation and fails when the deck or its report can't be read |
@@ -125,7 +169,10 @@ through two unloaded sources at those levels.
 | `siktafold conditions fc_ota` | `build/fc_ota/conditions.sp`, the load, reference current, common mode and output range of `signoff/fc_ota.specification.toml` as `.param` lines, which `make signoff` builds and sign-off compares with the committed `benches/fc_ota_conditions.sp` |
 | `siktafold margins fc_ota [--out FILE]` | `designs/margins.toml`, from `doc/runs/schematic_fc_ota_sim.txt`, `doc/runs/signoff_fc_ota_values.csv` and the plan's estimate of the committed sizes (`make margins` writes `build/margins.toml`, which sign-off compares with the committed file) |
 | `siktafold search SPECIFICATION [--topology fc_plain,fc_ota] [--budget N]` | `runs/sizing/NAME/search_TOPOLOGY.json` and `point.toml`, the design point of least supply current that meets every limit with the margins by the plan's estimator; exits 1 and names the binding limit when no point does |
-| `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too) |
+| `siktafold size SPECIFICATION [--reuse-search] [--resume] [--population N] [--generations N] [--out DIR]` | the search, then `check.json` (the search's best points simulated at tt), `ga.json`, `sizes.toml` and `corners.txt` in `runs/sizing/NAME/`, with the plan and the evaluation cache in `build/sizing/NAME/`; before it writes anything, refuses a folder whose records hash another specification or limits file, and a folder that holds a run record unless `--resume` is given (`search` refuses the first too); ends with the hand-over of `adopt` |
+| `siktafold adopt SPECIFICATION [--from DIR]` | `designs/NAME/sizes.toml`, `point.toml` and `block.toml`, the sizes and design point of the sizing run in `runs/sizing/NAME/` (or DIR) with the block's topology and specification; refuses a topology's name and a block of another specification, and reads every input before it writes |
+| `siktafold configure NAME` | `signoff/NAME.toml`, the block's sign-off configuration from its topology's template and its specification (`make configure CELL=NAME`); refuses a configuration edited since it was written |
+| `siktafold decks NAME` | `build/NAME/benches/*.sp`, the decks of `signoff/NAME.toml` with the block as the device under test (`make decks CELL=NAME`) |
 | `siktafold study fc_ota [--stage designs,layouts,signoff,report]` | the study of `doc/study_fc_ota.rst`: the equation-only, two-layer and over-sized designs in `build/study/`, the over-sizing grid in `runs/study/oversize.txt`, each design's `signoff run --only drc,lvs,pex,spec` with `-D schematics=` and `-D layouts=` in `runs/study/DESIGN/`, and the tables in `runs/study/summary.txt` |
 | `siktafold searches fc_ota --method two_layer\|classical\|de --seed N [--budget 96] [--resume]` or `--summary` | `runs/study/searches/METHOD_seedN.json`, one search of the study's sample-efficiency comparison judged as `optimise` judges; with `--summary`, the count of candidates until every limit is first met for each run, in `runs/study/searches/summary.txt` with the plot `best_cost.png` |
 | `siktafold crossings fc_ota [--netlist FILE] [--jobs N]` | `doc/runs/crossings_fc_ota.txt`, the op, ac, tran and settle benches on `build/extracted/fc_ota.spice` (`signoff extract signoff/fc_ota.toml fc_ota`) at the crossings of supply, temperature, process and reference current of `doc/crossings_fc_ota.rst`, each miss of a row and each device out of saturation named; exits 1 where a run fails |
