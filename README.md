@@ -124,6 +124,19 @@ builds on the first run only, and later runs compare them with their rebuilds. `
 runs the light load block after fc_ota. Its unmet rows stand in `signoff/pending` under its
 own name, so its verdict is `SIGNOFF OPEN`.
 
+On the extracted light load block, `signoff run` gave these misses, and every other binding
+row was met:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| DC gain with the output at 0.45 V and 0.75 V | at least 54 dB | 52.84 dB | fs, 0.75 V |
+| Phase margin | at least 60 deg | 59.10 deg | fs |
+| Phase margin, 40 mismatch samples | at least 60 deg | 58.69 deg | tt sample 15 |
+
+Its layout covers 79,037 um2, about ten times fc_ota's, so its extracted netlist is slow to
+simulate. In a clean clone on eight cores, `CI=true bash .ci/run` took 23.5 minutes, of which
+the light load block's specification table took 1,010 s and fc_ota's 131 s.
+
 ## Layout of the repository
 
 | Path | Contents |
