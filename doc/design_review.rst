@@ -458,3 +458,32 @@ Crossing report
        (``doc/runs/crossing_mend_attempts.md``). The project rows ``booster_gain_hot_1`` and
        ``booster_gain_hot_2`` hold each booster's gain at 20 or more at ff, sf and fs at
        1.08 V and 125 C in every ``signoff run``.
+
+A product team's own block
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Item
+     - Covered by
+   * - Blocks apart from topologies
+     - ``designs/NAME/block.toml`` and ``siktafold adopt``; ``tests/test_25_blocks.py``
+       builds two blocks of one topology side by side and checks that neither writes or
+       changes a file of the other.
+   * - The block's sign-off configuration
+     - ``siktafold configure NAME`` from ``src/siktafold/topologies/fc_ota_signoff.toml``.
+       ``tests/test_25_blocks.py`` refuses a configuration edited since it was written,
+       gives a block whose specification asks 57 dB that limit in its swing row, and holds
+       the committed ``signoff/fc_ota.toml`` to its rebuild.
+   * - Any sizing drawn
+     - Stub lanes and folding to the target width in ``src/siktafold/layout/``.
+       ``tests/test_25_any_sizing.py`` holds the committed layout's layers to their
+       digests, five sizings to an aspect of 3 and a box of 6 times the gate area, and runs
+       DRC and LVS on the sizing that ``siktafold size`` handed over for fc_ota's
+       specification. References of tens of fingers still draw wide, a listed miss
+       (``test_references_of_many_fingers_draw_within_the_bounds``).
+   * - One command after sizing, and the block in CI
+     - ``make signoff CELL=NAME``; ``make check`` runs the light load block after fc_ota,
+       and its unmet rows stand in ``signoff/pending`` under its own name.
