@@ -130,12 +130,12 @@ row was met:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | DC gain with the output at 0.45 V and 0.75 V | at least 54 dB | 52.84 dB | fs, 0.75 V |
-| Phase margin | at least 60 deg | 59.10 deg | fs |
-| Phase margin, 40 mismatch samples | at least 60 deg | 58.69 deg | tt sample 15 |
+| Phase margin | at least 60 deg | 59.01 deg | fs |
+| Phase margin, 40 mismatch samples | at least 60 deg | 58.42 deg | tt sample 28 |
 
-Its layout covers 79,037 um2, about ten times fc_ota's, so its extracted netlist is slow to
-simulate. In a clean clone on eight cores, `CI=true bash .ci/run` took 23.5 minutes, of which
-the light load block's specification table took 1,010 s and fc_ota's 131 s.
+Its layout, folded to the target width, covers 15,455 um2, twice fc_ota's. Its
+specification table took 1,392 s in one run on eight cores shared with another run, against
+131 s for fc_ota's in an unshared run, so it is the longest stage of CI.
 
 ## Layout of the repository
 
