@@ -61,7 +61,7 @@ def test_digests_see_one_added_box_on_its_own_layer(tmp_path):
 
 
 def test_digests_refuse_a_missing_or_garbled_layout(tmp_path):
-    with pytest.raises(LayoutError, match="no layout"):
+    with pytest.raises(LayoutError, match="no such layout"):
         fingerprint.digests(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a stream file")

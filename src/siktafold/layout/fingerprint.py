@@ -4,24 +4,15 @@ from pathlib import Path
 import klayout.db as db
 
 from ..errors import LayoutError
+from .readback import read_layout
 
 
 def digests(path):
     """A digest of each layer's merged polygons and texts over the flattened top cell, by
     "layer/datatype", so that two drawings of one geometry compare equal however their cells
     are split."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout = read_layout(path)
+    top = layout.top_cells()[0]
     found = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
