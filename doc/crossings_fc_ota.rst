@@ -3,13 +3,13 @@ Crossing report of fc_ota
 
 CI judges fc_ota at the five process corners at 1.2 V and 27 C, over mismatch at tt, and
 prints the two extremes ss at 1.08 V and 125 C and ff at 1.32 V and -40 C. The crossings of
-the specification's ranges between them are run once outside CI by ``siktafold crossings
-fc_ota`` on the extracted netlist of the committed layout (``signoff extract
-signoff/fc_ota.toml fc_ota`` writes it to ``build/extracted/``). At each crossing the
-command runs the op, ac, tran and settle benches of sign-off, reads every transistor's VDS
-and saturation voltage from an op run, and names each schematic device whose worst finger
-has |VDS| under its saturation voltage. The block has no resistor or capacitor of its own,
-so the crossings of passives against transistors do not apply.
+the table below are run once outside CI by ``siktafold crossings fc_ota`` on the extracted
+netlist of the committed layout (``signoff extract signoff/fc_ota.toml fc_ota`` writes it to
+``build/extracted/``). At each crossing the command runs the op, ac, tran and settle benches
+of sign-off, reads every transistor's VDS and saturation voltage from an op run, and names
+each schematic device whose worst finger has |VDS| under its saturation voltage. The block
+has no resistor or capacitor of its own, so the crossings of passives against transistors do
+not apply.
 
 =============  =======  ======  ======  ====  ===============================================
 Crossing       Process  Supply  Temp    Iref  Why
@@ -58,10 +58,14 @@ Settling is the slower edge to 0.1 % of the follower's step. Misses:
 - With the reference current 20 % high the supply current is 662.5 uA, over 600 uA, because
   every branch is a mirror of it.
 - With the reference current 20 % low the GBW is 99.1 MHz.
+- At -40 C the phase margin fails, just under 60 deg, at ff at 1.08 V and 1.2 V and at fs at
+  1.08 V, crossings that the table does not hold. At 125 C the GBW miss holds at 1.2 V as
+  well as at 1.08 V, and at 1.2 V the gain misses with the output at 0.75 V.
 
 Every other row is met at every crossing. The phase margin is least at ss, 1.08 V and -40 C
-(60.55 deg), and the settling time is longest at ff, 1.08 V and 125 C (33.6 ns), where the
-wider NMOS cascodes slow the doublet of booster 1. No row judges settling at the crossings.
+of the crossings in the table (60.55 deg), and the settling time is longest at ff, 1.08 V
+and 125 C (33.6 ns), where the wider NMOS cascodes slow the doublet of booster 1. No row
+judges settling at the crossings.
 
 Devices out of saturation:
 

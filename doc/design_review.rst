@@ -458,6 +458,10 @@ Crossing report
        (``doc/runs/crossing_mend_attempts.md``). The project rows ``booster_gain_hot_1`` and
        ``booster_gain_hot_2`` hold each booster's gain at 20 or more at ff, sf and fs at
        1.08 V and 125 C in every ``signoff run``.
+   * - Conditions left out of the documents
+     - The datasheet states 27 C and a low-impedance source at inp, and what heat, cold and
+       a few kOhm there do. The crossing report and ``project:crossings:misses`` list the
+       fast, cold misses.
 
 A product team's own block
 --------------------------

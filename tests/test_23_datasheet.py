@@ -2,6 +2,7 @@ import json
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -12,6 +13,7 @@ from siktafold.views.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 SUMMARY = ROOT / "doc" / "runs" / "signoff_fc_ota_summary.toml"
+NOTES = ROOT / "designs" / "fc_ota" / "datasheet.toml"
 HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
           "|---|---|---|---|---|---|---|---|\n")
 
@@ -157,9 +159,58 @@ def test_datasheet_holds_the_pins_in_order_and_every_row(committed):
 
 def test_committed_datasheet_is_the_generated_one(committed):
     spec = specification.for_cell(ROOT, "fc_ota")
+    notes = datasheet.load_notes(NOTES)
     text = datasheet.render(committed, fc_ota.PINS, spec, "doc/runs/signoff_fc_ota_summary.toml",
-                            "figures/datasheet")
+                            "figures/datasheet", notes, "designs/fc_ota/datasheet.toml")
     assert (ROOT / "doc" / "fc_ota_datasheet.rst").read_text() == text
+
+
+# OPERATING CONDITIONS
+def test_conditions_give_the_temperature_and_the_input_source(committed):
+    spec = specification.for_cell(ROOT, "fc_ota")
+    notes = datasheet.load_notes(NOTES)
+    text = datasheet.render(committed, fc_ota.PINS, spec, "the summary", "figures/datasheet",
+                            notes, "the notes")
+    conditions = text.split("Operating conditions")[1].split("Specification\n")[0]
+    assert "   * - Temperature\n     - 27 C\n" in conditions
+    assert "   * - Input source\n     - low impedance (the benches drive inp from an ideal " \
+           "source)\n" in conditions
+    assert len(notes) == 2 and all(f"\n{paragraph}\n" in conditions for paragraph in notes)
+    assert "from the summary and the notes; do not edit" in text
+    # without notes the header names the summary alone
+    bare = datasheet.render(committed, fc_ota.PINS, spec, "the summary", "figures/datasheet")
+    assert "from the summary; do not edit" in bare and notes[0] not in bare
+
+
+@pytest.mark.parametrize("corners, shown", [
+    (("tt", "ss", "ff"), "27 C"),
+    (("ss_hot", "tt", "ff_cold"), "-40 C to 125 C"),
+    (("ff_cold", "tt", "ss_hot"), "-40 C to 125 C"),
+    (("tt", "ss_hot"), "27 C to 125 C"),
+])
+def test_temperature_is_the_range_of_the_binding_corners(corners, shown):
+    assert datasheet.temperatures(SimpleNamespace(corners=corners, path="spec")) == shown
+
+
+def test_no_binding_corner_gives_no_temperature():
+    with pytest.raises(DatasheetError, match="no binding corner"):
+        datasheet.temperatures(SimpleNamespace(corners=(), path="spec"))
+
+
+def test_notes_read_and_refused(tmp_path):
+    path = tmp_path / "datasheet.toml"
+    assert datasheet.load_notes(path) == ()
+    path.write_text('conditions = ["""One\n    paragraph.""", "Two."]\n')
+    assert datasheet.load_notes(path) == ("One paragraph.", "Two.")
+    for text, message in (('conditions = ["One"\n', "not a readable TOML file"),
+                          ('condition = ["One."]\n', "unknown field 'condition'"),
+                          ("conditions = []\n", "a list of paragraphs"),
+                          ('conditions = "One."\n', "a list of paragraphs"),
+                          ('conditions = ["One.", 2]\n', "a list of paragraphs"),
+                          ('conditions = ["One.", "  "]\n', "a list of paragraphs")):
+        path.write_text(text)
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.load_notes(path)
 
 
 def test_wave_data_read_and_garbled(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import benches, executor
 from .errors import SiktaError
 
-# CROSSINGS of the specification's ranges that CI does not run
+# CROSSINGS that the report runs outside CI
 @dataclass(frozen=True)
 class Crossing:
     name: str

@@ -11,6 +11,10 @@ def summary_path(root, cell):
     return root / "doc" / "runs" / f"signoff_{cell}_summary.toml"
 
 
+def notes_path_of(root, cell):
+    return root / "designs" / cell / "datasheet.toml"
+
+
 def report_folder(root, cell):
     return root / "build" / "signoff" / cell
 
@@ -81,7 +85,10 @@ def command_datasheet(args):
             print(f"wrote {_shown(path, root)}")
         return 0
 
-    text = datasheet.render(summary, cell.PINS, spec, _shown(source, root), "figures/datasheet")
+    notes_path = notes_path_of(root, args.cell)
+    notes = datasheet.load_notes(notes_path)
+    text = datasheet.render(summary, cell.PINS, spec, _shown(source, root), "figures/datasheet",
+                            notes, _shown(notes_path, root))
     target = root / "build" / "views" / f"{args.cell}_datasheet.rst"
     write(target, text)
     print(f"wrote {_shown(target, root)}")

@@ -158,6 +158,7 @@ specification table took 1,392 s in one run on eight cores shared with another r
 | `runs/study/` | the records of `siktafold study` and `siktafold searches`: the over-sizing grid, each design's sign-off table and values, the summary tables, and the nine search runs |
 | `designs/fc_ota/parasitics.toml` | the fit of each net's wiring capacitance against device width, which the genetic algorithm adds to every candidate |
 | `designs/fc_ota/currents.toml` | each device's largest drain current over the five process corners at 1.2 V and 125 C, which sets the layout's wire widths and via counts |
+| `designs/fc_ota/datasheet.toml` | the paragraphs that the datasheet prints under its operating conditions, on temperature and on the source that drives inp |
 | `designs/light_load/` | the light load block: its block file, the sizes and design point of `runs/sizing/light_load/`, and its currents |
 | `designs/fc_plain/` | design point, settings and sizes of the folded cascode without boosters |
 | `doc/` | the first sizing, the characterisation, the plan, the genetic algorithm, the layout, the study, the crossing report, the Verilog-A model, the datasheet, the design review table, and in `doc/runs/` the output of the runs that the notes quote |
@@ -190,7 +191,7 @@ specification table took 1,392 s in one run on eight cores shared with another r
 | `siktafold searches fc_ota --method two_layer\|classical\|de --seed N [--budget 96] [--resume]` or `--summary` | `runs/study/searches/METHOD_seedN.json`, one search of the study's sample-efficiency comparison judged as `optimise` judges; with `--summary`, the count of candidates until every limit is first met for each run, in `runs/study/searches/summary.txt` with the plot `best_cost.png` |
 | `siktafold crossings fc_ota [--netlist FILE] [--jobs N]` | `doc/runs/crossings_fc_ota.txt`, the op, ac, tran and settle benches on `build/extracted/fc_ota.spice` (`signoff extract signoff/fc_ota.toml fc_ota`) at the crossings of supply, temperature, process and reference current of `doc/crossings_fc_ota.rst`, each miss of a row and each device out of saturation named; exits 1 where a run fails |
 | `siktafold summary fc_ota [--date D] [--commit C]` | `doc/runs/signoff_fc_ota_summary.toml`, the summary of the last `signoff run` (`build/signoff/fc_ota/report.json` and its specification table) that the datasheet is generated from, with the run's date, commit and verdict |
-| `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |
+| `siktafold datasheet fc_ota [--check \| --figures]` | `build/views/fc_ota_datasheet.rst` from the committed summary and `designs/fc_ota/datasheet.toml` (`make datasheet`); with `--check`, exit 1 where the summary differs from the fresh `build/signoff/fc_ota/report.json` beyond its rounding; with `--figures`, the Bode plot and step response of the extracted netlist at tt in `doc/figures/datasheet/` (`make datasheet-figures`) |
 | `siktafold veriloga fc_ota [--check]` | `build/views/fc_ota.va`, the Verilog-A model fitted to the extracted block's sign-off values at tt (`doc/veriloga_fc_ota.rst`), which `siktafold update fc_ota` copies to `views/fc_ota.va`; `--check` then compiles `views/fc_ota.va` with openvaf, runs the ac, tran and op benches on it at tt in `build/views/veriloga/` and exits 1 when a figure lies outside its tolerance (`make veriloga-check`) |
 | `siktafold symbol fc_ota [--schematic FILE]` | `build/views/fc_ota.sym`, the xschem symbol with the ports of the `.subckt` line of `cells/fc_ota.spice` in order; refuses a schematic whose ports differ from the topology's pins |
 | `siktafold lef fc_ota [--gds FILE]` | `build/views/fc_ota.lef`, the abstract of `build/gds/fc_ota.gds` with each pin's direction from the topology: the bounding box, each port's labelled pin shapes, and on every metal that the cell uses an obstruction over the metal's bounding box with the pins cut out; refuses a pin that no label names, a label on no metal, and a pin under the obstruction of the metal above |
