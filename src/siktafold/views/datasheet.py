@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .. import benches
+from .. import benches, tomlfile
 from ..errors import SiktaError
 
 STATES = ("met", "missed", "met (stretch)", "missed (stretch)")
@@ -166,10 +166,7 @@ def load_notes(path):
     path = Path(path)
     if not path.exists():
         return ()
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: not a readable TOML file ({error})") from None
+    data = tomlfile.read(path, DatasheetError, "datasheet notes file")
     unknown = sorted(set(data) - {"conditions"})
     if unknown:
         raise DatasheetError(f"{path}: unknown field {unknown[0]!r}; only 'conditions' is read")
@@ -263,7 +260,7 @@ def draw_figures(netlist_path, folder, conditions, target, cell):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    from .. import benches
+    from .. import benches, tomlfile
 
     folder, target = Path(folder), Path(target)
     decks = benches.ROOT / "benches" / "datasheet"
